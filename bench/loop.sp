@@ -1,0 +1,47 @@
+* Blaquad closed loop: the macro from preset codes, driven and loaded as on chip
+
+* supplies and bias from outside the macro
+vring vdd25 0 {vdd_ring}
+vcore vdd12 0 {vdd}
+iref vdd12 iref 10u
+
+* preset codes from the logic
+vn0 n0 0 {vdd*nsel0}
+vn1 n1 0 {vdd*nsel1}
+vn2 n2 0 {vdd*nsel2}
+vb0 b0 0 {vdd*band0}
+vb1 b1 0 {vdd*band1}
+vb2 b2 0 {vdd*band2}
+ven cp_en 0 {vdd*pump}
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vpd pd 0 0
+
+* reference through a real driver
+vrefsrc refsrc 0 pulse(0 {vdd} {tref} 50p 50p {5n - 50p} 10n)
+rrefsrc refsrc refin 100
+xrefdrv refin ref_clk vdd12 0 sg13g2_buf_2
+xcw_ref ref_clk 0 cparasitic c=20f
+
+xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
+
+* next stages of the four clocks
+xcw_i clk_i 0 cparasitic c=100f
+xcw_q clk_q 0 cparasitic c=100f
+xcw_ib clk_ib 0 cparasitic c=100f
+xcw_qb clk_qb 0 cparasitic c=100f
+xnext_i clk_i next_i vdd12 0 sg13g2_buf_8
+xnext_q clk_q next_q vdd12 0 sg13g2_buf_8
+xnext_ib clk_ib next_ib vdd12 0 sg13g2_buf_8
+xnext_qb clk_qb next_qb vdd12 0 sg13g2_buf_8
+
+.option method=trap
+.tran {tstep} {tstop} 0 {tstep}
+.meas tran iring avg i(vring) from={tstop - 200n} to={tstop}
+.meas tran icore avg i(vcore) from={tstop - 200n} to={tstop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(clk_i) v(clk_q)
+.endc

@@ -1,0 +1,1 @@
+"""Blaquad measurement, block characterisation and loop model."""

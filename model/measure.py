@@ -1,0 +1,140 @@
+"""Edge, phase, duty and spectrum measurements on simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and signal differ in shape: {t.shape} against {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time or signal holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation."""
+    t, v = _checked(t, v)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, skip=0.0, edges=3):
+    """Mean frequency over the complete cycles after skip."""
+    rises = crossings(t, v, level)
+    rises = rises[rises >= skip]
+    if rises.size < edges:
+        raise MeasureError(f"{rises.size} rising edges after {skip:g} s, fewer than {edges}")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def _edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasureError(f"{name}: fewer than three edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times are not finite and increasing")
+    return edges
+
+
+def phase_errors(reference, feedback):
+    """Feedback edge time minus the nearest reference edge, for each reference edge that has a neighbour."""
+    reference = _edge_array(reference, "reference")
+    feedback = _edge_array(feedback, "feedback")
+    period = np.median(np.diff(reference))
+    after = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    nearest = np.where(np.abs(feedback[after] - reference) < np.abs(feedback[after - 1] - reference),
+                       feedback[after], feedback[after - 1])
+    error = nearest - reference
+    keep = np.abs(error) < period / 2
+    if not np.any(keep):
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return reference[keep], error[keep]
+
+
+PHASES = ("i", "q", "ib", "qb")
+
+
+def _rising_edge_delays(first, second, period):
+    """Delay from each rising edge of first to the next rising edge of second, as a share of the period."""
+    after = np.searchsorted(second, first, side="right")
+    valid = after < second.size
+    if not np.any(valid):
+        raise MeasureError("no edge of the second output follows the first")
+    return (second[after[valid]] - first[valid]) / period
+
+
+def quadrature(rises):
+    """Phase in degrees from each output to the next of I, Q, IB, QB, and the worst error from 90.
+
+    rises maps each of i, q, ib, qb to its rising-edge times. Each step's phase is its mean over the cycles, so a
+    swap of two outputs shows as a step of 270 degrees.
+    """
+    missing = [name for name in PHASES if name not in rises]
+    if missing:
+        raise MeasureError(f"no edges for {', '.join(missing)}")
+    edges = {name: _edge_array(rises[name], name) for name in PHASES}
+    period = float(np.mean(np.diff(edges["i"])))
+    for name in PHASES:
+        spread = np.mean(np.diff(edges[name]))
+        if abs(spread - period) > 0.01 * period:
+            raise MeasureError(f"{name} runs at another period ({spread:.4g} s against {period:.4g} s)")
+    steps = {}
+    for first, second in zip(PHASES, PHASES[1:] + PHASES[:1]):
+        steps[f"{first}_{second}"] = 360.0 * float(np.mean(_rising_edge_delays(edges[first], edges[second], period)))
+    worst = max(abs(phase - 90.0) for phase in steps.values())
+    return steps, worst
+
+
+def duty(rises, falls):
+    """Mean share of each period for which the output is high, in percent."""
+    rises = _edge_array(rises, "rising edges")
+    falls = _edge_array(falls, "falling edges")
+    period = float(np.mean(np.diff(rises)))
+    after = np.searchsorted(falls, rises[:-1], side="right")
+    valid = after < falls.size
+    high = falls[after[valid]] - rises[:-1][valid]
+    if high.size == 0 or np.any(high <= 0) or np.any(high >= period):
+        raise MeasureError("falling edges do not interleave with the rising edges")
+    return 100.0 * float(np.mean(high)) / period
+
+
+def spur_dbc(t, v, carrier, offset, start, stop):
+    """Largest sideband at carrier +- offset relative to the carrier, over [start, stop], with a Hann window."""
+    t, v = _checked(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run {t[0]:g} to {t[-1]:g} s")
+    points = int(2 ** np.ceil(np.log2(40 * carrier * (stop - start))))
+    grid = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(grid, t, v)
+    samples = (samples - samples.mean()) * np.hanning(points)
+    spectrum = np.abs(np.fft.rfft(samples))
+    bins = np.fft.rfftfreq(points, grid[1] - grid[0])
+    resolution = bins[1]
+    if offset < 3 * resolution:
+        raise MeasureError(f"window of {stop - start:g} s resolves {resolution:g} Hz, too coarse for {offset:g} Hz")
+
+    def peak(frequency):
+        near = np.abs(bins - frequency) <= 1.5 * resolution
+        return spectrum[near].max()
+
+    main = peak(carrier)
+    sideband = max(peak(carrier - offset), peak(carrier + offset))
+    if main <= 0:
+        raise MeasureError("no carrier in the window")
+    return 20 * np.log10(max(sideband, 1e-30) / main)
