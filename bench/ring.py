@@ -1,0 +1,142 @@
+"""Ring oscillator bands: every band at five control voltages, loaded by the level shifter and divider."""
+
+import csv
+import os
+import sys
+
+from model import measure, spice
+
+BANDS = range(8)
+VCTRL = (0.30, 0.425, 0.55, 0.675, 0.80)
+KVCO_POINTS = (1, 3)
+
+START = 1.2e-9
+CYCLES = 10
+STEPS_PER_CYCLE = 60
+
+# Band 0 at 0.30 V never runs below this at any corner, so its first window holds enough cycles.
+FIRST_GUESS = 1.2e9
+GUESS_MARGIN = 0.85
+
+# bias currents that blq_bias sinks, or ideal sinks until it is in the netlist
+IDEAL_BIAS = """iring ib_ring 0 10u
+ief ib_ef 0 10u
+idiv ib_div 0 10u"""
+CELL_BIAS = """iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xcp_stand_in ib_cp ib_cp vdd12 vdd12 sg13_lv_pmos w=2u l=0.5u ng=1 m=1"""
+
+
+def bias_lines():
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        has_bias = any(line.lower().startswith(".subckt blq_bias ") for line in netlist)
+    return CELL_BIAS if has_bias else IDEAL_BIAS
+
+
+def deck(band, vctrl, f_guess, bias):
+    period = 1 / f_guess
+    stop = START + (CYCLES + 1.5) * period
+    step = period / STEPS_PER_CYCLE
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
+    return f"""ring band {band} at VCTRL {vctrl:.3f} V
+{spice.includes("blq_ring")}
+
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+vctrl vctrl 0 {vctrl}
+{bits}
+{bias}
+
+xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
+
+* loads as in the macro
+xcw_outp outp 0 cparasitic c=10f
+xcw_outn outn 0 cparasitic c=10f
+xshift outp outn ckp ckn vbck ib_ef vdd25 0 blq_lshift
+xvbck vbck ib_div vdd12 0 blq_vbck
+xdiv ckp ckn ip in qp qn vdd12 0 blq_div2
+xcw_ip ip 0 cparasitic c=10f
+xcw_in in 0 cparasitic c=10f
+xcw_qp qp 0 cparasitic c=10f
+xcw_qn qn 0 cparasitic c=10f
+
+* start-up kick into one ring node
+ikick 0 xring.p1 pulse(0 0.5m 0 20p 20p 100p 1)
+
+* operating-point hints, which only speed up convergence
+.nodeset v(xring.vpg)=1.0 v(xring.vbt)=1.1
+
+.option method=trap
+.control
+tran {step:.4e} {stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def point(folder, band, vctrl, f_guess, bias):
+    name = f"ring_b{band}_v{vctrl * 1000:.0f}"
+    spice.run(deck(band, vctrl, f_guess, bias), folder, name, outputs=["ring.dat"])
+    data = spice.table(folder / "ring.dat")
+    (folder / "ring.dat").rename(folder / f"{name}.dat")
+    t, v = data["time"], data["v(outp)"] - data["v(outn)"]
+    rises = measure.crossings(t, v, 0.0)
+    rises = rises[rises >= START]
+    if rises.size < CYCLES + 1:
+        raise measure.MeasureError(f"{name}: {rises.size - 1} cycles after start-up, fewer than {CYCLES}")
+    window = t >= rises[0]
+    return measure.frequency(t, v, 0.0, skip=START), v[window].max() - v[window].min()
+
+
+def figures(table):
+    lowest = min(table[band][0] for band in BANDS)
+    highest = max(table[band][-1] for band in BANDS)
+    overlaps = [(table[band][-1] - table[band + 1][0]) / table[band + 1][0] for band in BANDS[:-1]]
+    tunings = [table[band][-1] / table[band][0] - 1 for band in BANDS]
+    low, high = KVCO_POINTS
+    kvco = [(table[band][high] - table[band][low]) / (VCTRL[high] - VCTRL[low]) for band in BANDS]
+    lines = [f"f_low_ghz = {lowest / 1e9:.4f}",
+             f"f_high_ghz = {highest / 1e9:.4f}",
+             f"overlap_min_pct = {100 * min(overlaps):.3f}",
+             f"tuning_min_pct = {100 * min(tunings):.3f}"]
+    lines += [f"kvco_band{band}_ghz_v = {kvco[band] / 1e9:.4f}" for band in BANDS]
+    return lines
+
+
+def main():
+    folder = spice.run_folder()
+    bias = bias_lines()
+
+    table, swings = {}, []
+    guess = FIRST_GUESS
+    for band in BANDS:
+        row = []
+        for vctrl in VCTRL:
+            frequency, swing = point(folder, band, vctrl, guess, bias)
+            row.append(frequency)
+            swings.append(swing)
+            guess = GUESS_MARGIN * frequency
+        table[band] = row
+        guess = GUESS_MARGIN * row[0]
+
+    with open(folder / "ring_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "frequency"])
+        for band in BANDS:
+            for vctrl, frequency in zip(VCTRL, table[band]):
+                writer.writerow([band, f"{vctrl:.3f}", f"{frequency:.6e}"])
+
+    print("\n".join(figures(table)))
+    print(f"swing_min_vppd = {min(swings):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as failure:
+        print(f"ring bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
