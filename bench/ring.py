@@ -14,6 +14,11 @@ START = 1.2e-9
 CYCLES = 10
 STEPS_PER_CYCLE = 60
 
+# Drift of a calibrated band over the temperature range, at the corner's process and supplies. The overlap must
+# cover twice the drift plus one count of the band search (1.6%), since a target between two bands keeps half.
+TEMPERATURES = (-40, 125)
+COUNT_PCT = 1.6
+
 # Band 0 at 0.30 V never runs below this at any corner, so its first window holds enough cycles.
 FIRST_GUESS = 1.2e9
 GUESS_MARGIN = 0.85
@@ -33,13 +38,14 @@ def bias_lines():
     return CELL_BIAS if has_bias else IDEAL_BIAS
 
 
-def deck(band, vctrl, f_guess, bias):
+def deck(band, vctrl, f_guess, bias, temp=None):
     period = 1 / f_guess
     stop = START + (CYCLES + 1.5) * period
     step = period / STEPS_PER_CYCLE
     bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
     return f"""ring band {band} at VCTRL {vctrl:.3f} V
 {spice.includes("blq_ring")}
+{f".temp {temp}" if temp is not None else ""}
 
 vdd12 vdd12 0 {{vdd}}
 vdd25 vdd25 0 {{vdd_ring}}
@@ -77,9 +83,9 @@ wrdata ring.dat v(outp) v(outn)
 """
 
 
-def point(folder, band, vctrl, f_guess, bias):
-    name = f"ring_b{band}_v{vctrl * 1000:.0f}"
-    spice.run(deck(band, vctrl, f_guess, bias), folder, name, outputs=["ring.dat"])
+def point(folder, band, vctrl, f_guess, bias, temp=None):
+    name = f"ring_b{band}_v{vctrl * 1000:.0f}" + (f"_t{temp}" if temp is not None else "")
+    spice.run(deck(band, vctrl, f_guess, bias, temp), folder, name, outputs=["ring.dat"])
     data = spice.table(folder / "ring.dat")
     (folder / "ring.dat").rename(folder / f"{name}.dat")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
@@ -91,16 +97,19 @@ def point(folder, band, vctrl, f_guess, bias):
     return measure.frequency(t, v, 0.0, skip=START), v[window].max() - v[window].min()
 
 
+def overlap_min(table):
+    return min((table[band][-1] - table[band + 1][0]) / table[band + 1][0] for band in BANDS[:-1])
+
+
 def figures(table):
     lowest = min(table[band][0] for band in BANDS)
     highest = max(table[band][-1] for band in BANDS)
-    overlaps = [(table[band][-1] - table[band + 1][0]) / table[band + 1][0] for band in BANDS[:-1]]
     tunings = [table[band][-1] / table[band][0] - 1 for band in BANDS]
     low, high = KVCO_POINTS
     kvco = [(table[band][high] - table[band][low]) / (VCTRL[high] - VCTRL[low]) for band in BANDS]
     lines = [f"f_low_ghz = {lowest / 1e9:.4f}",
              f"f_high_ghz = {highest / 1e9:.4f}",
-             f"overlap_min_pct = {100 * min(overlaps):.3f}",
+             f"overlap_min_pct = {100 * overlap_min(table):.3f}",
              f"tuning_min_pct = {100 * min(tunings):.3f}"]
     lines += [f"kvco_band{band}_ghz_v = {kvco[band] / 1e9:.4f}" for band in BANDS]
     return lines
@@ -129,8 +138,17 @@ def main():
             for vctrl, frequency in zip(VCTRL, table[band]):
                 writer.writerow([band, f"{vctrl:.3f}", f"{frequency:.6e}"])
 
+    middle = VCTRL.index(0.55)
+    drifts = []
+    for band in BANDS:
+        hot_and_cold = [point(folder, band, VCTRL[middle], GUESS_MARGIN ** 2 * table[band][0], bias, temp)[0]
+                        for temp in TEMPERATURES]
+        drifts.append(100 * abs(hot_and_cold[1] - hot_and_cold[0]) / table[band][middle])
+
     print("\n".join(figures(table)))
     print(f"swing_min_vppd = {min(swings):.4f}")
+    print(f"drift_max_pct = {max(drifts):.3f}")
+    print(f"drift_margin_pct = {100 * overlap_min(table) - 2 * (max(drifts) + COUNT_PCT):.3f}")
     return 0
 
 
