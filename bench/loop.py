@@ -16,6 +16,11 @@ T_STEP = 5e-12
 SETTLE_WINDOW = 20 / F_REF
 V_LOW, V_MID, V_HIGH = 0.30, 0.55, 0.80
 
+# free runs: band search needs only the ring frequency, the last one also two full feedback periods
+SEARCH_RUN = 15e-9
+# first guess of a band's relative tuning, ring bench at tt
+RELATIVE_TUNING = 0.55
+
 # nodes held by the preset: the filter's integrating capacitor and one ring stage to start the ring
 FILTER_NODES = ("xtop.vctrl", "xtop.xlpf.nint")
 RING_KICK = ("xtop.xring.p1", "xtop.xring.n1")
@@ -32,7 +37,7 @@ def deck(band, vctrl, pump, tref, tstop, title):
         spice.includes("blq_ring", "blq_quad", "blaquad"),
         spice.kit_cells(),
         f".param {bits('band', band)} {bits('nsel', N_SEL)} pump={pump}",
-        f".param tref={tref:.6e} tstop={tstop:.6e} tstep={T_STEP:.3e}",
+        f".param tref={tref:.6e} tstop={tstop:.6e} tstep={T_STEP:.3e} tavg={max(0.0, tstop - SETTLE_WINDOW):.6e}",
         ".ic " + " ".join(f"v({node})={vctrl:.5f}" for node in FILTER_NODES),
         f".ic v({kick_high})={{vdd_ring - 0.1}} v({kick_low})={{vdd_ring - 0.5}}",
         f'.include "{spice.ROOT}/bench/loop.sp"',
@@ -41,7 +46,7 @@ def deck(band, vctrl, pump, tref, tstop, title):
     return "\n".join(lines)
 
 
-def free_run(folder, band, vctrl, tstop=40e-9):
+def free_run(folder, band, vctrl, tstop=30e-9):
     """The macro with its pump off and no reference: ring frequency and feedback edges at a held VCTRL."""
     name = f"free_b{band}_v{vctrl * 1000:.0f}"
     spice.run(deck(band, vctrl, 0, 1.0, tstop, f"free-running ring, band {band}, VCTRL {vctrl:.3f} V"),
@@ -59,7 +64,7 @@ def find_band(folder):
 
     def at_mid(band):
         if band not in table:
-            table[band] = free_run(folder, band, V_MID)[0]
+            table[band] = free_run(folder, band, V_MID, SEARCH_RUN)[0]
         return table[band]
 
     band = 0
@@ -73,7 +78,7 @@ def find_band(folder):
 def lock_voltage(folder, band, mid_frequency):
     """Secant steps on VCTRL until the free-running ring is within 0.05% of N x F_REF."""
     points = [(V_MID, mid_frequency)]
-    vctrl = V_HIGH if mid_frequency < F_RING else V_LOW
+    vctrl = V_MID + (F_RING / mid_frequency - 1) / RELATIVE_TUNING
     for _ in range(4):
         frequency, feedback = free_run(folder, band, vctrl)
         points.append((vctrl, frequency))
@@ -112,8 +117,31 @@ def figures(data, measures, vdd, vdd_ring):
     return {"phase_error_max_ps": 1e12 * float(np.max(np.abs(last))), "spur_dbc": spur, "power_mw": 1e3 * power}, (times, error)
 
 
+def behavioural(folder):
+    """Design aid: the same step and measurement on the behavioural loop. No figure of the specification comes from it."""
+    kvco, f_mid = 1.0e9, 2.8e9
+    vctrl = V_MID + (F_RING - f_mid) / kvco
+    params = f".param ncount={N_TOTAL} kvco={kvco:g} f0={f_mid:g} v0={V_MID} vctrl0={vctrl:.4f} tref={0.25 / F_REF - PHASE_STEP:.4e}"
+    text = (spice.ROOT / "bench" / "loop_behavioural.sp").read_text().replace(".option method=trap", params + "\n.option method=trap")
+    spice.run(text, folder, "behavioural", outputs=["loop.dat"])
+    data = spice.table(folder / "loop.dat")
+    reference = measure.crossings(data["time"], data["v(ref)"], 0.6)
+    feedback = measure.crossings(data["time"], data["v(fb)"], 0.6)
+    times, error = measure.phase_errors(reference, feedback)
+    last = error[times >= data["time"][-1] - SETTLE_WINDOW]
+    print(f"phase_error_first_ps = {1e12 * error[0]:.4g}")
+    print(f"phase_error_max_ps = {1e12 * float(np.max(np.abs(last))):.4g}")
+    print(f"vctrl_final_v = {data['v(vctrl)'][-1]:.4f}")
+
+
 def main():
     import os
+
+    if sys.argv[1:] == ["--behavioural"]:
+        folder = spice.ROOT / "build" / "behavioural"
+        folder.mkdir(parents=True, exist_ok=True)
+        behavioural(folder)
+        return
 
     folder = spice.run_folder()
     vdd, vdd_ring = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_RING"])

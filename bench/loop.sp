@@ -35,10 +35,12 @@ xnext_q clk_q next_q vdd12 0 sg13g2_buf_8
 xnext_ib clk_ib next_ib vdd12 0 sg13g2_buf_8
 xnext_qb clk_qb next_qb vdd12 0 sg13g2_buf_8
 
-.option method=trap
+* The dynamic nodes of the divider and converters give the operating point no DC path, so every node gets 10 Gohm
+* to ground. On VCTRL that leaks under 0.1 nA, a few microvolts over the run.
+.option method=trap rshunt=1e10
 .tran {tstep} {tstop} 0 {tstep}
-.meas tran iring avg i(vring) from={tstop - 200n} to={tstop}
-.meas tran icore avg i(vcore) from={tstop - 200n} to={tstop}
+.meas tran iring avg i(vring) from={tavg} to={tstop}
+.meas tran icore avg i(vcore) from={tavg} to={tstop}
 .control
 run
 set wr_singlescale

@@ -8,7 +8,7 @@ xbias IREF PD VMID IB_RING IB_EF IB_DIV IB_CP VDD12 VDD25 VSS blq_bias
 * phase detector, pump and filter
 xpfd REF_CLK FB UP UPB DN DNB VDD12 VSS blq_pfd
 xcp UP UPB DN DNB B0 B1 B2 CP_EN IB_CP VCTRL VDD12 VSS blq_cp
-xlpf VCTRL VMID PRE PREB VSS blq_lpf
+xlpf VCTRL VMID PRE PREB VDD12 VSS blq_lpf
 
 * ring and quadrature clock path
 xring VCTRL B0 B1 B2 RINGP RINGN IB_RING VDD12 VDD25 VSS blq_ring
