@@ -21,9 +21,11 @@ SEARCH_RUN = 15e-9
 # first guess of a band's relative tuning, ring bench at tt
 RELATIVE_TUNING = 0.55
 
-# nodes held by the preset: the filter's integrating capacitor and one ring stage to start the ring
+# nodes held by the preset: the filter's integrating capacitor and VCTRL
 FILTER_NODES = ("xtop.vctrl", "xtop.xlpf.nint")
-RING_KICK = ("xtop.xring.p1", "xtop.xring.n1")
+
+# A perfectly balanced divider never starts, so its master outputs begin 0.1 V apart. The ring starts by itself.
+DIVIDER_START = ".ic v(xtop.xquad.ip)=0.75 v(xtop.xquad.in)=0.65"
 
 
 def bits(name, value, width=3):
@@ -31,7 +33,6 @@ def bits(name, value, width=3):
 
 
 def deck(band, vctrl, pump, tref, tstop, title):
-    kick_high, kick_low = RING_KICK
     lines = [
         f"* {title}",
         spice.includes("blq_ring", "blq_quad", "blaquad"),
@@ -39,7 +40,7 @@ def deck(band, vctrl, pump, tref, tstop, title):
         f".param {bits('band', band)} {bits('nsel', N_SEL)} pump={pump}",
         f".param tref={tref:.6e} tstop={tstop:.6e} tstep={T_STEP:.3e} tavg={max(0.0, tstop - SETTLE_WINDOW):.6e}",
         ".ic " + " ".join(f"v({node})={vctrl:.5f}" for node in FILTER_NODES),
-        f".ic v({kick_high})={{vdd_ring - 0.1}} v({kick_low})={{vdd_ring - 0.5}}",
+        DIVIDER_START,
         f'.include "{spice.ROOT}/bench/loop.sp"',
         ".end",
     ]

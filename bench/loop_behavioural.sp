@@ -1,7 +1,7 @@
 * Blaquad closed loop with behavioural blocks, a design aid for the filter, the preset and the measurement
 
 .param vdd=1.2 ncount=32 fref=100e6
-.param kvco=1.0e9 f0=2.8e9 v0=0.55 vctrl0=0.55 icp=55e-6
+.param kvco=1.0e9 f0=2.8e9 v0=0.55 vctrl0=0.95 icp=55e-6
 .param tref=2n tstop=1u
 .param flock={ncount*fref}
 
@@ -11,12 +11,12 @@ rref refsrc ref 50
 cref ref 0 10f
 
 * ring as a phase integrator (cycles on node ph)
-bfreq 0 ph i={f0 + kvco*(v(vctrl) - v0)}
+bfreq 0 ph i=f0 + kvco*(v(vctrl) - v0)
 cph ph 0 1
-bring ring 0 v={vdd/2*(1 + tanh(8*sin(2*3.14159265*v(ph))))}
+bring ring 0 v=vdd/2*(1 + tanh(8*sin(2*pi*v(ph))))
 
 * feedback divider
-bfb fb 0 v={vdd/2*(1 + tanh(60*sin(2*3.14159265*v(ph)/ncount)))}
+bfb fb 0 v=vdd/2*(1 + tanh(60*sin(2*pi*v(ph)/ncount)))
 
 * phase-frequency detector
 aref [ref fb] [dref dfb] adc
@@ -36,12 +36,13 @@ aout [dup ddn] [up dn] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * charge pump and second-order filter
-bcp 0 vctrl i={icp*(v(up) - v(dn))/vdd}
+bcp 0 vctrl i=icp*(v(up) - v(dn))/vdd
 r1 vctrl n1 10k
 c1 n1 0 20p
 c2 vctrl 0 0.65p
 
-.ic v(vctrl)={vctrl0} v(n1)={vctrl0} v(ph)=0
+* the divider output starts a quarter period before its first rising edge
+.ic v(vctrl)={vctrl0} v(n1)={vctrl0} v(ph)={-ncount/4}
 
 .option method=trap
 .tran 5p {tstop} 0 5p uic

@@ -1,0 +1,207 @@
+"""Divide-by-2 input range, from a ring-like clock through the quadrature path."""
+
+import sys
+
+import numpy as np
+
+from model import measure, spice
+
+COARSE_GHZ = [1.0, 1.4, 1.8, 2.2, 2.7, 3.2, 4.0, 4.5, 5.0, 6.0]
+EDGE_STEPS = 3
+
+# ring output as the level shifter sees it
+RING_DROP = 0.2
+RING_AMPLITUDE = 0.175
+RING_IMPEDANCE = 300
+
+SETTLE_CYCLES = 16
+MEASURE_CYCLES = 12
+STEPS_PER_CYCLE = 60
+
+MIN_SWING = 0.2
+PERIOD_TOLERANCE = 0.05
+LAG_WINDOW = (0.15, 0.35)
+
+VECTORS = ["v(xquad.ckp)", "v(xquad.ckn)", "v(xquad.ip)", "v(xquad.in)", "v(xquad.qp)", "v(xquad.qn)"]
+
+
+def deck(fin, clocked=True):
+    period = 1 / fin
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    amplitude = RING_AMPLITUDE if clocked else 0
+    return f"""divider input range at {fin / 1e9:.4g} GHz
+{spice.includes("blq_quad")}
+{spice.kit_cells()}
+
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+vpd pd 0 0
+
+* ring outputs
+vringp sourcep 0 dc {{vdd_ring-{RING_DROP}}} sin({{vdd_ring-{RING_DROP}}} {amplitude} {fin} 0 0 0)
+vringn sourcen 0 dc {{vdd_ring-{RING_DROP}}} sin({{vdd_ring-{RING_DROP}}} {amplitude} {fin} 0 0 180)
+rringp sourcep inp {RING_IMPEDANCE}
+rringn sourcen inn {RING_IMPEDANCE}
+
+* bias from outside the macro; the ring and pump outputs of blq_bias get their usual loads
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+rring vdd25 ib_ring 40k
+rpump vdd12 ib_cp 40k
+
+xquad inp inn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+
+* next stage outside the macro
+{next_stages()}
+xcfb fbclk 0 cparasitic c=20f
+
+* mismatch stand-in that tips the latches off their balanced start
+ikick 0 xquad.ip pwl(0 0 {0.2 * period} 0 {0.3 * period} 20u {0.5 * period} 20u {0.6 * period} 0)
+
+.option method=trap
+.control
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata divider.txt {' '.join(VECTORS)}
+.endc
+.end
+"""
+
+
+def next_stages():
+    lines = []
+    for phase in ("i", "q", "ib", "qb"):
+        lines.append(f"xwire_{phase} clk_{phase} 0 cparasitic c=100f")
+        lines.append(f"xnext_{phase} next_{phase} clk_{phase} vdd12 0 sg13g2_buf_8")
+    return "\n".join(lines)
+
+
+def simulate(folder, fin, clocked=True):
+    name = f"divider_{fin / 1e9:.4f}ghz" if clocked else "divider_free"
+    spice.run(deck(fin, clocked), folder, name, outputs=["divider.txt"])
+    data = spice.table(folder / "divider.txt")
+    (folder / "divider.txt").rename(folder / f"{name}.txt")
+    return data
+
+
+def toggles(t, v, skip):
+    """Rising edges of a clean toggle after skip, or None when v does not swing through +-MIN_SWING/2."""
+    half = MIN_SWING / 2
+    window = t >= skip
+    if v[window].max() < half or v[window].min() > -half:
+        return None
+    counts = [measure.crossings(t[window], v[window], level).size for level in (-half, 0.0, half)]
+    if max(counts) - min(counts) > 1:
+        return None
+    return measure.crossings(t[window], v[window], 0.0)
+
+
+def divides(data, fin):
+    """True when I and Q run at exactly fin/2 with Q a quarter output period behind I."""
+    t = data["time"]
+    skip = SETTLE_CYCLES / fin
+    out_period = 2 / fin
+    edges = {}
+    for name, (plus, minus) in {"i": ("v(xquad.ip)", "v(xquad.in)"), "q": ("v(xquad.qp)", "v(xquad.qn)")}.items():
+        rises = toggles(t, data[plus] - data[minus], skip)
+        if rises is None or rises.size < MEASURE_CYCLES // 2 - 1:
+            return False
+        periods = np.diff(rises)
+        if np.any(np.abs(periods / out_period - 1) > PERIOD_TOLERANCE):
+            return False
+        edges[name] = rises
+    after = np.searchsorted(edges["q"], edges["i"], side="right")
+    valid = after < edges["q"].size
+    lag = (edges["q"][after[valid]] - edges["i"][valid]) / out_period
+    return lag.size > 0 and bool(np.all((lag > LAG_WINDOW[0]) & (lag < LAG_WINDOW[1])))
+
+
+def clock_swing(data, fin):
+    t = data["time"]
+    window = t >= SETTLE_CYCLES / fin
+    clock = data["v(xquad.ckp)"][window] - data["v(xquad.ckn)"][window]
+    return clock.max() - clock.min()
+
+
+def free_running(folder):
+    """Self-oscillation with the ring held at its common mode, input-referred, or None."""
+    fin = 2.7e9
+    data = simulate(folder, fin, clocked=False)
+    t = data["time"]
+    rises = toggles(t, data["v(xquad.ip)"] - data["v(xquad.in)"], SETTLE_CYCLES / fin)
+    if rises is None or rises.size < 3:
+        return None
+    return 2 * (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def main():
+    folder = spice.run_folder()
+    results = {}
+
+    def point(ghz):
+        if ghz not in results:
+            data = simulate(folder, ghz * 1e9)
+            results[ghz] = (divides(data, ghz * 1e9), clock_swing(data, ghz * 1e9))
+        return results[ghz][0]
+
+    for ghz in COARSE_GHZ:
+        point(ghz)
+
+    fosc = free_running(folder)
+
+    # contiguous run around self-oscillation, or the widest run
+    grid = sorted(results)
+    runs, current = [], []
+    for ghz in grid:
+        if results[ghz][0]:
+            current.append(ghz)
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    if not runs:
+        print("no input frequency divides correctly", file=sys.stderr)
+        return 1
+    centre = fosc / 1e9 if fosc else None
+    around = [run for run in runs if centre is not None and run[0] <= centre <= run[-1]]
+    chosen = around[0] if around else max(runs, key=lambda run: run[-1] - run[0])
+    low, high = chosen[0], chosen[-1]
+
+    # bisect each edge that lies inside the sweep
+    below = [ghz for ghz in grid if ghz < low]
+    if below:
+        failing = below[-1]
+        for _ in range(EDGE_STEPS):
+            middle = round((failing + low) / 2, 4)
+            if point(middle):
+                low = middle
+            else:
+                failing = middle
+    above = [ghz for ghz in grid if ghz > high]
+    if above:
+        failing = above[0]
+        for _ in range(EDGE_STEPS):
+            middle = round((failing + high) / 2, 4)
+            if point(middle):
+                high = middle
+            else:
+                failing = middle
+
+    working = [ghz for ghz in results if results[ghz][0] and low <= ghz <= high]
+    print(f"fin_low_ghz = {low:.4g}")
+    print(f"fin_high_ghz = {high:.4g}")
+    print(f"swing_min_vppd = {min(results[ghz][1] for ghz in working):.4g}")
+    if fosc:
+        print(f"fosc_ghz = {fosc / 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"divider bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+I/Q quadrature and duty at 1.6 GHz: ring-level clock through blq_quad into loaded outputs
+.include ../netlist/blq_quad.spice
+
+.param fin=3.2e9
+.param ring_drop=0.2
+.param ring_amplitude=0.175
+
+vdd12 vdd12 0 {vdd}
+vdd25 vdd25 0 {vdd_ring}
+vpd pd 0 0
+
+* ring outputs through their load resistance
+vringp sourcep 0 dc {vdd_ring-ring_drop} sin({vdd_ring-ring_drop} {ring_amplitude} {fin} 0 0 0)
+vringn sourcen 0 dc {vdd_ring-ring_drop} sin({vdd_ring-ring_drop} {ring_amplitude} {fin} 0 0 180)
+rringp sourcep ringp 300
+rringn sourcen ringn 300
+
+* blq_bias stand-in
+iefb ib_ef 0 10u
+idivb ib_div 0 10u
+
+xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+
+* next stage outside the macro on every phase
+xcl_i clk_i 0 cparasitic c=100f
+xcl_q clk_q 0 cparasitic c=100f
+xcl_ib clk_ib 0 cparasitic c=100f
+xcl_qb clk_qb 0 cparasitic c=100f
+xnext_i next_i clk_i vdd12 0 sg13g2_buf_8
+xnext_q next_q clk_q vdd12 0 sg13g2_buf_8
+xnext_ib next_ib clk_ib vdd12 0 sg13g2_buf_8
+xnext_qb next_qb clk_qb vdd12 0 sg13g2_buf_8
+xcn_i next_i 0 cparasitic c=20f
+xcn_q next_q 0 cparasitic c=20f
+xcn_ib next_ib 0 cparasitic c=20f
+xcn_qb next_qb 0 cparasitic c=20f
+
+* TSPC clock input
+xcfb fbclk 0 cparasitic c=20f
+
+* Tip the divider off its balanced start, as a mismatch would, so that runs without mismatch divide at once.
+ikick 0 xquad.ip pwl(0 0 60p 0 90p 20u 150p 20u 180p 0)
+
+.option method=trap
+.control
+tran 3.125p 20n
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+.endc
+.end
