@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop signoff clean
+.PHONY: all netlists test loop loop-corners loop-behavioural plots signoff clean
 
 all: netlists
 
@@ -32,3 +32,17 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# The whole 1 us loop at the other corners, which CI leaves to ten reference cycles from lock
+loop-corners: netlists
+	signoff sim signoff/blaquad.toml loop --corner ss_hot,ff_cold -D full_loop=all -j 2
+
+loop-behavioural:
+	$(PYTHON) bench/loop.py --behavioural
+
+# Datasheet plots from the typical-corner ring and loop runs
+RUNS := build/signoff/blaquad.sim
+plots: netlists
+	signoff sim signoff/blaquad.toml ring --corner tt
+	signoff sim signoff/blaquad.toml loop --corner tt
+	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt

@@ -15,9 +15,11 @@ vringn sourcen 0 dc {vdd_ring-ring_drop} sin({vdd_ring-ring_drop} {ring_amplitud
 rringp sourcep ringp 300
 rringn sourcen ringn 300
 
-* blq_bias stand-in
-iefb ib_ef 0 10u
-idivb ib_div 0 10u
+* bias from outside the macro; the ring and pump outputs of blq_bias get their usual loads
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+rring vdd25 ib_ring 40k
+rpump vdd12 ib_cp 40k
 
 xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
 

@@ -1,5 +1,7 @@
 """Closed-loop bench: the whole transistor macro locking at N = 32 from a preset VCTRL and a 0.5 ns phase step."""
 
+import argparse
+import os
 import sys
 
 import numpy as np
@@ -14,6 +16,7 @@ PHASE_STEP = 0.5e-9
 T_STOP = 1.0e-6
 T_STEP = 5e-12
 SETTLE_WINDOW = 20 / F_REF
+SHORT_CYCLES = 10
 V_LOW, V_MID, V_HIGH = 0.30, 0.55, 0.80
 
 # free runs: band search needs only the ring frequency, the last one also two full feedback periods
@@ -99,10 +102,25 @@ def first_regular_edge(feedback, frequency):
     raise spice.SimulationError(f"the feedback divider gave no regular period: {np.diff(feedback)}")
 
 
-def closed_loop(folder, band, vctrl, tref):
-    spice.run(deck(band, vctrl, 1, tref, T_STOP, f"closed loop, band {band}, N {N_TOTAL}"),
+def closed_loop(folder, band, vctrl, tref, tstop=T_STOP):
+    spice.run(deck(band, vctrl, 1, tref, tstop, f"closed loop, band {band}, N {N_TOTAL}"),
               folder, "closed", outputs=["loop.dat"])
     return spice.table(folder / "loop.dat"), spice.measures((folder / "closed.log").read_text())
+
+
+def short_figures(data, tref, vdd):
+    """Ten reference cycles from lock: the feedback count and the sign of the first correction."""
+    t = data["time"]
+    reference = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
+    feedback = measure.crossings(t, data["v(xtop.fb)"], vdd / 2)
+    times, error = measure.phase_errors(reference, feedback)
+    vctrl = data["v(xtop.vctrl)"]
+    start = np.searchsorted(t, tref)
+    return {"short_cycles": times.size,
+            "short_fb_period_ns": 1e9 * float(np.mean(np.diff(feedback[feedback >= tref]))),
+            "short_phase_error_first_ps": 1e12 * error[0],
+            "short_phase_error_last_ps": 1e12 * error[-1],
+            "short_vctrl_step_mv": 1e3 * (vctrl[-1] - vctrl[start])}
 
 
 def figures(data, measures, vdd, vdd_ring):
@@ -136,13 +154,16 @@ def behavioural(folder):
 
 
 def main():
-    import os
-
-    if sys.argv[1:] == ["--behavioural"]:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--full-at", default="all", help="corners that run the whole 1 us loop, or all")
+    arguments = parser.parse_args()
+    if arguments.behavioural:
         folder = spice.ROOT / "build" / "behavioural"
         folder.mkdir(parents=True, exist_ok=True)
         behavioural(folder)
         return
+    full_corners = arguments.full_at.split(",")
 
     folder = spice.run_folder()
     vdd, vdd_ring = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_RING"])
@@ -150,13 +171,22 @@ def main():
     band, table = find_band(folder)
     vctrl, frequency, feedback = lock_voltage(folder, band, table[band])
     tref = first_regular_edge(feedback, frequency) - PHASE_STEP
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+
+    # The whole run takes over an hour of CPU, so other corners get ten reference cycles from lock until the
+    # two-run form exists; their lock rows stay open.
+    if os.environ["SIGNOFF_CORNER"] not in full_corners and "all" not in full_corners:
+        data, _ = closed_loop(folder, band, vctrl, tref, tref + SHORT_CYCLES / F_REF + 2e-9)
+        for name, value in short_figures(data, tref, vdd).items():
+            print(f"{name} = {value:.4g}")
+        return
+
     data, measures = closed_loop(folder, band, vctrl, tref)
     values, (times, error) = figures(data, measures, vdd, vdd_ring)
 
     np.savetxt(folder / "phase_error.csv", np.column_stack([times, error]), delimiter=",", header="time,phase_error",
                comments="")
-    print(f"band = {band}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
 

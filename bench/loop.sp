@@ -20,7 +20,7 @@ vpd pd 0 0
 * reference through a real driver
 vrefsrc refsrc 0 pulse(0 {vdd} {tref} 50p 50p {5n - 50p} 10n)
 rrefsrc refsrc refin 100
-xrefdrv refin ref_clk vdd12 0 sg13g2_buf_2
+xrefdrv ref_clk refin vdd12 0 sg13g2_buf_2
 xcw_ref ref_clk 0 cparasitic c=20f
 
 xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
@@ -30,10 +30,14 @@ xcw_i clk_i 0 cparasitic c=100f
 xcw_q clk_q 0 cparasitic c=100f
 xcw_ib clk_ib 0 cparasitic c=100f
 xcw_qb clk_qb 0 cparasitic c=100f
-xnext_i clk_i next_i vdd12 0 sg13g2_buf_8
-xnext_q clk_q next_q vdd12 0 sg13g2_buf_8
-xnext_ib clk_ib next_ib vdd12 0 sg13g2_buf_8
-xnext_qb clk_qb next_qb vdd12 0 sg13g2_buf_8
+xnext_i next_i clk_i vdd12 0 sg13g2_buf_8
+xnext_q next_q clk_q vdd12 0 sg13g2_buf_8
+xnext_ib next_ib clk_ib vdd12 0 sg13g2_buf_8
+xnext_qb next_qb clk_qb vdd12 0 sg13g2_buf_8
+xcw_next_i next_i 0 cparasitic c=20f
+xcw_next_q next_q 0 cparasitic c=20f
+xcw_next_ib next_ib 0 cparasitic c=20f
+xcw_next_qb next_qb 0 cparasitic c=20f
 
 * The dynamic nodes of the divider and converters give the operating point no DC path, so every node gets 10 Gohm
 * to ground. On VCTRL that leaks under 0.1 nA, a few microvolts over the run.
