@@ -171,24 +171,21 @@ def main():
     low, high = chosen[0], chosen[-1]
 
     # bisect each edge that lies inside the sweep
+    def bisect(working, failing):
+        for _ in range(EDGE_STEPS):
+            middle = round((failing + working) / 2, 4)
+            if point(middle):
+                working = middle
+            else:
+                failing = middle
+        return working
+
     below = [ghz for ghz in grid if ghz < low]
     if below:
-        failing = below[-1]
-        for _ in range(EDGE_STEPS):
-            middle = round((failing + low) / 2, 4)
-            if point(middle):
-                low = middle
-            else:
-                failing = middle
+        low = bisect(low, below[-1])
     above = [ghz for ghz in grid if ghz > high]
     if above:
-        failing = above[0]
-        for _ in range(EDGE_STEPS):
-            middle = round((failing + high) / 2, 4)
-            if point(middle):
-                high = middle
-            else:
-                failing = middle
+        high = bisect(high, above[0])
 
     working = [ghz for ghz in results if results[ghz][0] and low <= ghz <= high]
     print(f"fin_low_ghz = {low:.4g}")
@@ -200,8 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"divider bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "divider bench")

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import sys
 
 import numpy as np
 
@@ -192,8 +191,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "loop bench")

@@ -2,7 +2,6 @@
 
 import csv
 import os
-import sys
 
 from model import measure, spice
 
@@ -153,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as failure:
-        print(f"ring bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "ring bench")

@@ -3,9 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -90,3 +93,12 @@ def measures(log):
     for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         found[name.lower()] = float(value)
     return found
+
+
+def bench_main(main, name):
+    """Run a command bench, and exit non-zero with the reason on stderr when a simulation or measurement fails."""
+    try:
+        sys.exit(main() or 0)
+    except (SimulationError, MeasureError) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+import importlib.util
+
+import numpy as np
+import pytest
+
+from model import measure, spice
+
+spec = importlib.util.spec_from_file_location("divider_bench", spice.ROOT / "bench" / "divider.py")
+divider = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(divider)
+
+FIN = 3.2e9
+
+
+def outputs(ratio=2.0, q_lag=0.25, swing=0.4, stuck_q=False):
+    """Differential I and Q at fin/ratio, Q behind I by q_lag of an output period."""
+    stop = (divider.SETTLE_CYCLES + divider.MEASURE_CYCLES) / FIN
+    t = np.linspace(0, stop, 20000)
+    f_out = FIN / ratio
+    i = swing / 2 * np.sin(2 * np.pi * f_out * t)
+    q = np.full_like(t, swing / 2) if stuck_q else swing / 2 * np.sin(2 * np.pi * f_out * (t - q_lag / f_out))
+    common = np.full_like(t, 0.7)
+    return {"time": t, "v(xquad.ip)": common + i / 2, "v(xquad.in)": common - i / 2,
+            "v(xquad.qp)": common + q / 2, "v(xquad.qn)": common - q / 2}
+
+
+def test_quarter_period_divide_by_two_passes():
+    assert divider.divides(outputs(), FIN)
+
+
+@pytest.mark.parametrize("case", [
+    {"ratio": 4.0}, {"ratio": 1.9}, {"q_lag": -0.25}, {"q_lag": 0.0}, {"swing": 0.02}, {"stuck_q": True},
+])
+def test_wrong_division_fails(case):
+    assert not divider.divides(outputs(**case), FIN)
+
+
+def test_garbled_waveform_raises():
+    data = outputs()
+    data["v(xquad.ip)"][15000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        divider.divides(data, FIN)
