@@ -12,10 +12,13 @@ vn2 n2 0 {vdd*nsel2}
 vb0 b0 0 {vdd*band0}
 vb1 b1 0 {vdd*band1}
 vb2 b2 0 {vdd*band2}
-ven cp_en 0 {vdd*pump}
 vpre pre 0 0
 vpreb preb 0 {vdd}
 vpd pd 0 0
+
+* The sequencer enables the pump half a reference period after the first reference edge, so that the feedback
+* divider's first count, which starts from the operating point's arbitrary state, never reaches the filter.
+ven cp_en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd*pump})
 
 * reference through a real driver
 vrefsrc refsrc 0 pulse(0 {vdd} {tref} 50p 50p {5n - 50p} 10n)
