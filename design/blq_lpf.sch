@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {VCTRL carries 0.65 pF in all: C2 plus about 0.1 pF of V-to-I input, pump drains and wire} -300 -420 0 0 0.2 0.2 {}
-T {preset acts on C1's own node, so C1 settles in about 20 ns and not through R1} -300 -390 0 0 0.2 0.2 {}
+T {preset acts on the node of C1, so C1 settles in tens of ns and not through R1} -300 -390 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -320 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -300 -290 0 0 {name=p2 lab=VPRE}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=PRE}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l7 lab=NINT}
 C {lab_pin.sym} -20 200 0 0 {name=l8 lab=PRE}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=VPRE}
 C {lab_pin.sym} 20 200 0 0 {name=l10 lab=VSS}
-T {preset gate near 1 kohm at 0.3 to 0.8 V} 40 210 0 0 0.2 0.2 {}
+T {preset gate, a few hundred ohms at tt} 40 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l11 lab=VPRE}
 C {lab_pin.sym} 180 200 0 0 {name=l12 lab=PREB}

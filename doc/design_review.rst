@@ -90,15 +90,18 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - ss_hot, N = 32, band 7: a 16 kohm preset gate and R1 give C1 a 520 ns time constant, so the end-band count
        starts before VCTRL has settled and about half the attempts set cal_fail.
      - serious
-     - The preset gate acts on C1's own node and is about 1 kohm at every corner, so C1 settles in tens of ns.
-     - The start-up model with the gate and C1 settling, and band 7 at ss_hot, are not yet built.
+     - The preset gate acts on C1's own node and measures 60 to 340 ohm at tt over 0.3 to 0.8 V, so C1 settles in
+       tens of ns and not through R1.
+     - The filter is built so. The start-up model with the gate and C1 settling, and band 7 at ss_hot, are not yet
+       built.
    * - R2-2
      - A target midway between two bands has half their overlap left; one count of error leaves under 2% for the
        drift from -40 to 125 C, and no row checks it.
      - serious
      - Each band's drift from -40 to 125 C at fixed process is measured, and the overlap must be at least twice the
        sum of that drift and 1.6%.
-     - Not yet built (listed).
+     - ring_drift_margin (ring bench) at every corner. The case holds: the bands drift 7.8% at tt against 17.8% of
+       overlap, so the margin is -1.0% and the row is open.
    * - R2-3
      - tt, N = 32, 20 MHz reference: an 8-bit feedback counter wraps, the search picks band 5 and cal_fail stays clear.
      - serious

@@ -106,3 +106,9 @@ the divider.
 **Reference driver and next stages wired backwards.** The first loop runs never saw a reference edge, and the clock
 outputs were driven by the buffers meant to load them. The kit's buffer cells list their output before their
 input. The loop deck now instantiates them as X then A, as blq_quad already did.
+
+**The feedback divider's first count reached the filter.** With the pump enabled from the start, the TSPC divider's
+first output edge, 2.3 ns into the run and well short of a full count, set DN six reference-free nanoseconds before
+the first reference edge, and VCTRL fell from 0.557 to 0.33 V. The divider starts from whatever state the operating
+point gives, so its first period is arbitrary. The pump is now enabled half a reference period after the first
+reference edge, as the sequencer does at loop close, and the reference is aligned to the first regular feedback edge.
