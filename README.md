@@ -56,7 +56,6 @@ the latch's working window. The replica and latch were resized, and the divider 
 corners (table above). At the crossing of ss, -40 C and 1.14 V it still stops at 3.3 GHz (listed).
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
-![Lock transient at tt](doc/lock_transient_tt.png)
 
 
 ## Set-up
