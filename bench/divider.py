@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import measure, spice
+from sim import measure, spice
 
 COARSE_GHZ = [1.0, 1.4, 1.8, 2.2, 2.7, 3.2, 4.0, 4.5, 5.0, 6.0]
 EDGE_STEPS = 3

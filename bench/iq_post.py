@@ -2,7 +2,7 @@
 
 import os
 
-from model import measure, spice
+from sim import measure, spice
 
 # Skip the first 10 ns, while the coupling capacitors of the level shifter and the converters settle.
 SETTLE = 10e-9

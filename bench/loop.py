@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from model import measure, spice
+from sim import measure, spice
 
 F_REF = 100e6
 N_SEL = 4

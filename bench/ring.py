@@ -3,7 +3,7 @@
 import csv
 import os
 
-from model import measure, spice
+from sim import measure, spice
 
 BANDS = range(8)
 VCTRL = (0.30, 0.425, 0.55, 0.675, 0.80)

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import spice
+from sim import spice
 
 DOC = Path(__file__).resolve().parent
 

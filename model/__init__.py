@@ -1,1 +1,1 @@
-"""Blaquad measurement, block characterisation and loop model."""
+"""Blaquad loop model: sampled z-domain loop, noise and start-up."""

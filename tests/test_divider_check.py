@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from model import measure, spice
+from sim import measure, spice
 
 spec = importlib.util.spec_from_file_location("divider_bench", spice.ROOT / "bench" / "divider.py")
 divider = importlib.util.module_from_spec(spec)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from sim import measure
 
 
 def square(period, delay, high_share, stop, step=1e-12, low=0.0, high=1.2, edge=10e-12):

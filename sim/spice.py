@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError
+from sim.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 

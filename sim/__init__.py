@@ -1,0 +1,1 @@
+"""ngspice runs and waveform measurements for the benches."""
