@@ -1,0 +1,610 @@
+"""Start-up of the loop from power-up to lock, with the sequencer's own constants."""
+
+import csv
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "rtl" / "blq_params.svh"
+
+REQUIRED = ("BIAS_CYCLES", "SETTLE_CYCLES", "END_SETTLE_CYCLES", "WINDOW_CYCLES", "READ_CYCLES", "CLOSE_CYCLES",
+            "LOCK_WINDOWS", "LOCK_TIMEOUT_WINDOWS", "COUNT_FLOOR", "COUNT_MAX", "REF_TOGGLE_BIT", "WATCHDOG_CYCLES",
+            *(f"BAND_{end}_{n_sel}" for n_sel in range(5) for end in ("MIN", "MAX")))
+
+N_SELS = range(5)
+BANDS = range(8)
+SETTLED_PS = 50.0
+DWELL_STEPS = 16
+
+
+class StartupError(ValueError):
+    pass
+
+
+def read_parameters(path=PARAMETERS):
+    """Every `localparam int NAME = value;` line of the RTL's parameter file; any other line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise StartupError(f"no parameter file {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("//"):
+            continue
+        match = re.fullmatch(r"localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise StartupError(f"{path}:{number}: not a constant line: {text!r}")
+        name, value = match.group(1), int(match.group(2))
+        if name in found:
+            raise StartupError(f"{path}:{number}: {name} given twice")
+        found[name] = value
+    missing = [name for name in REQUIRED if name not in found]
+    if missing:
+        raise StartupError(f"{path}: no {', '.join(missing)}")
+    for n_sel in N_SELS:
+        low, high = found[f"BAND_MIN_{n_sel}"], found[f"BAND_MAX_{n_sel}"]
+        if not 0 <= low <= high <= 7:
+            raise StartupError(f"{path}: band window {low} to {high} for n_sel {n_sel}")
+    return found
+
+
+def n_total(n_sel):
+    return 2 * (12 + n_sel)
+
+
+# ring
+
+@dataclass
+class RingTable:
+    """Ring frequency of each band at a few control voltages, as the ring bench writes it."""
+
+    vctrl: np.ndarray
+    frequency: np.ndarray
+
+    def __post_init__(self):
+        self.vctrl = np.asarray(self.vctrl, dtype=float)
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        if self.vctrl.ndim != 1 or self.vctrl.size < 2 or np.any(np.diff(self.vctrl) <= 0):
+            raise StartupError("ring table control voltages must rise")
+        if self.frequency.shape != (len(BANDS), self.vctrl.size):
+            raise StartupError(f"ring table holds {self.frequency.shape}, not 8 bands by {self.vctrl.size} points")
+        if not np.all(np.isfinite(self.frequency)) or np.any(self.frequency <= 0):
+            raise StartupError("ring table frequencies must be positive")
+        if np.any(np.diff(self.frequency, axis=1) <= 0):
+            raise StartupError("ring frequency must rise with VCTRL in every band")
+
+    @classmethod
+    def from_csv(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise StartupError(f"no ring table {path}")
+        rows = {}
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != ["band", "vctrl", "frequency"]:
+                raise StartupError(f"{path}: columns {reader.fieldnames}, not band, vctrl, frequency")
+            for row in reader:
+                try:
+                    band, vctrl, frequency = int(row["band"]), float(row["vctrl"]), float(row["frequency"])
+                except (TypeError, ValueError) as error:
+                    raise StartupError(f"{path}: unreadable row {row}") from error
+                rows.setdefault(band, []).append((vctrl, frequency))
+        if sorted(rows) != list(BANDS):
+            raise StartupError(f"{path}: bands {sorted(rows)}")
+        vctrl = [v for v, _ in sorted(rows[0])]
+        table = []
+        for band in BANDS:
+            points = sorted(rows[band])
+            if [v for v, _ in points] != vctrl:
+                raise StartupError(f"{path}: band {band} has other control voltages")
+            table.append([f for _, f in points])
+        return cls(np.array(vctrl), np.array(table))
+
+    def scaled(self, factor):
+        return RingTable(self.vctrl, self.frequency * factor)
+
+    def f(self, band, vctrl):
+        """Frequency at VCTRL; beyond the table the ring holds its end value, as the V-to-I does."""
+        return float(np.interp(vctrl, self.vctrl, self.frequency[band]))
+
+    def f_mid(self, band):
+        return self.f(band, 0.55)
+
+    def kvco(self, band, vctrl=0.55):
+        step = 0.05
+        return (self.f(band, vctrl + step) - self.f(band, vctrl - step)) / (2 * step)
+
+    def reach(self, band):
+        return self.frequency[band, 0], self.frequency[band, -1]
+
+
+# loop
+
+@dataclass
+class LoopValues:
+    """Pump, filter and preset. The pump scales with the band as f_c(band) / Kvco(band), normalised to band 3."""
+
+    icp: float = 55e-6
+    r1: float = 10e3
+    c1: float = 20e-12
+    c2: float = 0.65e-12
+    r_preset: float = 340.0
+    vmid: float = 0.55
+    v_low: float = 0.30
+    v_high: float = 0.80
+    band_law: bool = True
+
+    def __post_init__(self):
+        for name in ("icp", "r1", "c1", "c2", "r_preset", "vmid", "v_low", "v_high"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise StartupError(f"loop value {name} = {value!r} must be a positive number")
+
+
+def pump_current(loop, ring, band):
+    if not loop.band_law:
+        return loop.icp
+    law = ring.f_mid(band) / ring.kvco(band)
+    return loop.icp * law / (ring.f_mid(3) / ring.kvco(3))
+
+
+class Filter:
+    """R1 and C1 from VCTRL to ground beside C2, with the preset switch on C1's own node. Solved exactly between
+    events with the pump current and the switch held."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self._modes = {}
+
+    def _mode(self, conductance):
+        if conductance not in self._modes:
+            r1, c1, c2 = self.loop.r1, self.loop.c1, self.loop.c2
+            a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2)],
+                          [1 / (r1 * c1), -1 / (r1 * c1) - conductance / c1]])
+            values, vectors = np.linalg.eig(a)
+            self._modes[conductance] = (values.real, vectors.real, np.linalg.inv(vectors.real))
+        return self._modes[conductance]
+
+    def step(self, state, dt, current, conductance, level):
+        values, vectors, inverse = self._mode(conductance)
+        drive = np.array([current / self.loop.c2, conductance * level / self.loop.c1])
+        growth = np.exp(values * dt)
+        integral = np.where(np.abs(values) * dt < 1e-9, dt, (growth - 1) / np.where(values == 0, 1, values))
+        return vectors @ (growth * (inverse @ state) + integral * (inverse @ drive))
+
+
+@dataclass
+class Plant:
+    """Ring, divide-by-2, TSPC, detector, pump and filter, driven by the logic's outputs.
+
+    Times are in seconds. The detector is a tri-state one with an instant reset. Above divider_max_hz the
+    divide-by-2 either stops ("stop") or divides by 3 ("erratic").
+    """
+
+    ring: RingTable
+    loop: LoopValues = field(default_factory=LoopValues)
+    n_sel: int = 4
+    divider_max_hz: float = 4.5e9
+    divider_above: str = "stop"
+    jitter_s: float = 2e-12
+    seed: int = 1
+    max_step_s: float = 1e-9
+
+    def __post_init__(self):
+        if self.divider_above not in ("stop", "erratic"):
+            raise StartupError(f"divider_above = {self.divider_above!r}")
+        self.random = np.random.default_rng(self.seed)
+        self.filter = Filter(self.loop)
+        self._pump = [pump_current(self.loop, self.ring, band) for band in BANDS]
+        self.t = 0.0
+        self.state = np.array([self.loop.vmid, self.loop.vmid])
+        self.cycles = float(self.random.uniform(0, 1))
+        self.fb = 0
+        self.up = self.dn = False
+        self.band = 4
+        self.pump_enable = False
+        self.preset = True
+        self.preset_level = self.loop.vmid
+        self.powered = True
+        self.fb_dead = False
+        self.drift = 1.0
+        self._jitter = 0.0  # ring cycles by which the next FB rising edge is late
+
+    @property
+    def vctrl(self):
+        return float(self.state[0])
+
+    def ring_hz(self, vctrl=None):
+        if not self.powered:
+            return 0.0
+        return self.drift * self.ring.f(self.band, self.vctrl if vctrl is None else vctrl)
+
+    def _divider_rate(self, frequency):
+        """Ring cycles a second that reach the feedback divider; an FB half period is 12 + n_sel of them."""
+        if self.fb_dead or frequency <= 0:
+            return 0.0
+        if frequency > self.divider_max_hz:
+            return 0.0 if self.divider_above == "stop" else frequency * 2 / 3
+        return frequency
+
+    def set_controls(self, band=None, n_sel=None, pump_enable=None, preset=None, preset_level=None, powered=None):
+        for name, value in (("band", band), ("n_sel", n_sel), ("pump_enable", pump_enable), ("preset", preset),
+                            ("preset_level", preset_level), ("powered", powered)):
+            if value is not None:
+                setattr(self, name, value)
+
+    def advance(self, t):
+        while self.t < t - 1e-15:
+            dt = min(t - self.t, self.max_step_s)
+            rate_start = self._divider_rate(self.ring_hz())
+            current = self._pump[self.band] * (int(self.up) - int(self.dn))
+            current = current if self.pump_enable else 0.0
+            conductance = 1 / self.loop.r_preset if self.preset else 0.0
+            self.state = self.filter.step(self.state, dt, current, conductance, self.preset_level)
+            self.state = np.clip(self.state, 0.0, 1.2)
+            rate_end = self._divider_rate(self.ring_hz())
+            self.cycles += 0.5 * (rate_start + rate_end) * dt
+            self.t += dt
+
+    def half_period_cycles(self):
+        return 12 + self.n_sel
+
+    def _threshold(self):
+        # Rising edges carry the jitter and falling edges return to the grid, so the jitter does not accumulate.
+        return self.half_period_cycles() + (self._jitter if self.fb == 0 else -self._jitter)
+
+    def next_toggle(self):
+        """Time of the next FB edge if the ring keeps its present frequency."""
+        rate = self._divider_rate(self.ring_hz())
+        if rate <= 0:
+            return math.inf
+        return self.t + max(self._threshold() - self.cycles, 0.0) / rate
+
+    def toggle(self):
+        """FB changes level; a rising edge goes to the detector."""
+        self.cycles -= self._threshold()
+        self.fb ^= 1
+        if self.fb:
+            if self.up:
+                self.up = False
+            else:
+                self.dn = True
+        elif self.jitter_s > 0:
+            self._jitter = float(self.random.normal(0, self.jitter_s)) * self.ring_hz()
+        return self.fb
+
+    def ref_rise(self):
+        if self.dn:
+            self.dn = False
+        else:
+            self.up = True
+
+
+# search rule, as the sequencer applies it
+
+def probe_valid(count, counted_below, count_below, count_above, last_step, params):
+    if count < params["COUNT_FLOOR"]:
+        return False
+    if last_step:
+        return count < count_above
+    return not counted_below or count > count_below
+
+
+def choose_band(lower, counted, count_below, count_above, params):
+    target = params["WINDOW_CYCLES"]
+    if not counted:
+        return 0
+    if lower == 7:
+        return 7
+    return lower + 1 if count_above - target < target - count_below else lower
+
+
+def end_out_of_reach(band, count, count_at_vmid, params):
+    target, floor = params["WINDOW_CYCLES"], params["COUNT_FLOOR"]
+    if band == 0:
+        return count < floor or count > target
+    return floor <= count and count > count_at_vmid and count < target
+
+
+def band_window(params, n_sel):
+    return params[f"BAND_MIN_{n_sel}"], params[f"BAND_MAX_{n_sel}"]
+
+
+# start-up run
+
+@dataclass
+class Startup:
+    lock_us: float = math.nan
+    settled_us: float = math.nan
+    band: int = -1
+    end_check: bool = False
+    cal_fail: bool = False
+    probes: list = field(default_factory=list)
+    phase_error_ps: list = field(default_factory=list)
+
+    @property
+    def lock_time_us(self):
+        return max(self.lock_us, self.settled_us)
+
+
+class Sequence:
+    """The sequencer's steps in REF_CLK cycles around a Plant, with edges taken in time order."""
+
+    # reset release (two REF_CLK flops), run crossing (two) and the first state change
+    START_CYCLES = 5
+    # LOCK crosses to PCLK through two flops and one register; PCLK taken as 50 MHz
+    LOCK_CROSSING_S = 3 / 50e6
+
+    def __init__(self, plant, params, f_ref=100e6):
+        self.plant = plant
+        self.params = params
+        self.period = 1 / f_ref
+        self.edge = 0            # index of the next REF_CLK rising edge
+        self.window_open = False
+        self.window_count = 0
+        self.last_ref_rise = None
+        self.errors = []         # (time, t_fb - t_ref) at each FB rising edge
+
+    def _fb_edge(self, t):
+        plant = self.plant
+        plant.advance(t)
+        if plant.toggle():
+            if self.window_open:
+                self.window_count += 1
+            if self.last_ref_rise is not None:
+                error = t - self.last_ref_rise
+                if error > self.period / 2:
+                    error -= self.period
+                self.errors.append((t, error))
+
+    def cycles(self, count, at_fall=None):
+        """Run count REF_CLK periods from the next rising edge; at_fall(k) runs at the falling edge of period k."""
+        plant = self.plant
+        for k in range(count):
+            rise = self.edge * self.period
+            fall = rise + self.period / 2
+            for moment, action in ((rise, "rise"), (fall, "fall")):
+                while plant.next_toggle() <= moment:
+                    self._fb_edge(plant.next_toggle())
+                plant.advance(moment)
+                if action == "rise":
+                    plant.ref_rise()
+                    self.last_ref_rise = moment
+                elif at_fall is not None:
+                    at_fall(k)
+            self.edge += 1
+
+    def now(self):
+        return self.edge * self.period
+
+    def count_window(self):
+        """Count FB rising edges between falling edges WINDOW_CYCLES apart, then wait for the read."""
+        window = self.params["WINDOW_CYCLES"]
+        self.window_count = 0
+
+        def gate(k):
+            if k == 0:
+                self.window_open = True
+            if k == window:
+                self.window_open = False
+
+        self.cycles(window + 1, gate)
+        count = min(self.window_count, self.params["COUNT_MAX"])
+        self.cycles(self.params["READ_CYCLES"])
+        return count
+
+    def pump(self, enable):
+        """The pump and the preset change on a falling edge."""
+        def switch(k):
+            if k == 0:
+                self.plant.set_controls(pump_enable=enable, preset=not enable)
+        self.cycles(1, switch)
+
+    def run(self, n_sel, extra_windows=4):
+        params, plant = self.params, self.plant
+        loop = plant.loop
+        result = Startup()
+        plant.set_controls(n_sel=n_sel, band=4, pump_enable=False, preset=True, preset_level=loop.vmid)
+
+        # bias settle
+        self.cycles(self.START_CYCLES + params["BIAS_CYCLES"])
+
+        # band search
+        lower, counted, below, above = 0, False, 0, params["COUNT_MAX"]
+        probe = 4
+        for step in range(4):
+            plant.set_controls(band=probe)
+            self.cycles(params["SETTLE_CYCLES"])
+            count = self.count_window()
+            result.probes.append((probe, count))
+            valid = probe_valid(count, counted, below, above, step == 3, params)
+            if valid and count <= params["WINDOW_CYCLES"]:
+                lower, counted, below = probe, True, count
+            else:
+                above = count if valid else params["COUNT_MAX"]
+            self.cycles(1)
+            if step < 2:
+                probe = lower + (2 >> step)
+            elif step == 2 and not counted:
+                probe = 0
+            else:
+                break
+        band = choose_band(lower, counted, below, above, params)
+        result.band = band
+        plant.set_controls(band=band)
+        low, high = band_window(params, n_sel)
+        if not low <= band <= high:
+            result.cal_fail = True
+            return result
+
+        # end-band check
+        if band in (0, 7):
+            result.end_check = True
+            plant.set_controls(preset_level=loop.v_low if band == 0 else loop.v_high)
+            self.cycles(params["END_SETTLE_CYCLES"])
+            count = self.count_window()
+            result.probes.append((band, count))
+            if end_out_of_reach(band, count, below, params):
+                result.cal_fail = True
+                return result
+            self.cycles(1)
+
+        # loop close
+        self.pump(True)
+        self.cycles(params["CLOSE_CYCLES"])
+
+        # lock detect over contiguous windows
+        exact = 0
+        for window in range(params["LOCK_TIMEOUT_WINDOWS"]):
+            start = self.now()
+            self.window_count = 0
+            self.window_open = True
+            self.cycles(params["WINDOW_CYCLES"])
+            count = min(self.window_count, params["COUNT_MAX"])
+            exact = exact + 1 if count == params["WINDOW_CYCLES"] else 0
+            if exact >= params["LOCK_WINDOWS"]:
+                flag = start + (params["WINDOW_CYCLES"] + params["READ_CYCLES"] + 1) * self.period
+                result.lock_us = (flag + self.LOCK_CROSSING_S) * 1e6
+                break
+        self.window_open = False
+        if math.isnan(result.lock_us):
+            result.cal_fail = True
+            return result
+
+        # keep going to see the phase error stay put
+        self.cycles(extra_windows * params["WINDOW_CYCLES"])
+        limit = SETTLED_PS * 1e-12
+        settled = 0.0
+        for moment, error in self.errors:
+            if abs(error) > limit:
+                settled = moment
+        result.settled_us = settled * 1e6
+        result.phase_error_ps = [(moment * 1e6, error * 1e12) for moment, error in self.errors]
+        return result
+
+
+def start_up(ring, n_sel, loop=None, params=None, f_ref=100e6, **plant_options):
+    params = params or read_parameters()
+    plant = Plant(ring, loop or LoopValues(), n_sel=n_sel, **plant_options)
+    return Sequence(plant, params, f_ref).run(n_sel)
+
+
+def temperature_scales(drift_pct, temp_c):
+    """Ring frequency at -40 C and at 125 C over that of a table taken at temp_c, for a band that drifts drift_pct
+    of its frequency from one end to the other and runs faster cold."""
+    span = 125.0 - -40.0
+    return 1 + drift_pct / 100 * (temp_c + 40) / span, 1 - drift_pct / 100 * (125 - temp_c) / span
+
+
+def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params=None, ramp_us=20.0, steps=40):
+    """Calibrate with the ring scaled by start_scale (one temperature end), then move it to end_scale while locked.
+
+    Every window after lock is counted, and any count other than exact is a loss of lock.
+    """
+    params = params or read_parameters()
+    plant = Plant(ring, loop or LoopValues(), n_sel=n_sel)
+    plant.drift = start_scale
+    sequence = Sequence(plant, params)
+    result = sequence.run(n_sel, extra_windows=1)
+    if result.cal_fail:
+        return {"calibrated": False, "band": result.band, "held": False}
+    window = params["WINDOW_CYCLES"]
+    start_vctrl = plant.vctrl
+    windows = max(1, round(ramp_us * 1e-6 / sequence.period / window / steps))
+    lost_at = None
+    # the ramp, then a dwell at the far end
+    for step in range(1, steps + 1 + DWELL_STEPS):
+        plant.drift = start_scale + (end_scale - start_scale) * min(step, steps) / steps
+        for _ in range(windows):
+            sequence.window_count = 0
+            sequence.window_open = True
+            sequence.cycles(window)
+            sequence.window_open = False
+            if sequence.window_count != window and lost_at is None:
+                lost_at = min(step, steps) / steps
+    return {"calibrated": True, "band": result.band, "vctrl_start": start_vctrl, "vctrl_end": plant.vctrl,
+            "held": lost_at is None, "lost_at_share_of_ramp": lost_at}
+
+
+def band_windows(tables, params=None):
+    """Lowest and highest band that the search chooses for each n_sel over the given ring tables."""
+    params = params or read_parameters()
+    chosen = {n_sel: [] for n_sel in N_SELS}
+    for ring in tables:
+        for n_sel in N_SELS:
+            outcome = start_up(ring, n_sel, params=params)
+            if outcome.band < 0:
+                raise StartupError(f"no band chosen for n_sel {n_sel}")
+            chosen[n_sel].append(outcome.band)
+    return {n_sel: (min(bands), max(bands)) for n_sel, bands in chosen.items()}
+
+
+def ring_of(blocks):
+    """The ring table out of a corner's measured blocks: a RingTable, or blocks.ring or blocks["ring"]."""
+    if isinstance(blocks, RingTable):
+        return blocks
+    ring = blocks.get("ring") if isinstance(blocks, dict) else getattr(blocks, "ring", None)
+    if isinstance(ring, RingTable):
+        return ring
+    if isinstance(ring, (str, Path)):
+        return RingTable.from_csv(ring)
+    if isinstance(ring, dict) and "vctrl" in ring and "frequency" in ring:
+        return RingTable(ring["vctrl"], ring["frequency"])
+    raise StartupError("the measured blocks hold no ring table")
+
+
+def loop_of(loop_for, ring, band, n_sel):
+    """Pump and filter values from loop_for(band, n) (a LoopParameters), with the pump referred to band 3."""
+    if loop_for is None:
+        return LoopValues()
+    p = loop_for(band, n_total(n_sel))
+    law = (ring.f_mid(band) / ring.kvco(band)) / (ring.f_mid(3) / ring.kvco(3))
+    return LoopValues(icp=float(p.icp) / law, r1=float(p.r1), c1=float(p.c1), c2=float(p.c2))
+
+
+def worst_case(cases):
+    """The case with the longest lock time; one that never locked counts as the longest."""
+    if not cases:
+        raise StartupError("no start-up case ran")
+    return max(cases, key=lambda case: math.inf if math.isnan(case["lock_time_us"]) else case["lock_time_us"])
+
+
+def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0):
+    """Worst lock time of a corner over every n_sel at 100 MHz and both end bands.
+
+    For the end bands the corner's ring is scaled so that N x 100 MHz lies 10% of the band's tuning inside band 0
+    at n_sel 0, and inside band 7 at n_sel 4, so the search must end there and pass the end-band check.
+    """
+    params = params or read_parameters()
+    ring = ring_of(blocks)
+    cases = []
+
+    def one(name, table, n_sel):
+        # loop_for gives the loop at the band that the search picks, so a first run at band 3 finds the band
+        outcome = start_up(table, n_sel, loop_of(loop_for, table, 3, n_sel), params)
+        if loop_for is not None and outcome.band >= 0 and outcome.band != 3:
+            outcome = start_up(table, n_sel, loop_of(loop_for, table, outcome.band, n_sel), params)
+        cases.append({"case": name, "n_sel": n_sel, "band": outcome.band, "end_check": outcome.end_check,
+                      "cal_fail": outcome.cal_fail, "lock_us": outcome.lock_us,
+                      "settled_us": outcome.settled_us, "lock_time_us": outcome.lock_time_us})
+
+    for n_sel in N_SELS:
+        one(f"n_sel {n_sel}", ring, n_sel)
+    for band, share, n_sel in ((0, 0.1, 0), (7, 0.9, 4)):
+        low, high = ring.reach(band)
+        one(f"end band {band}", ring.scaled(n_total(n_sel) * 100e6 / (low + share * (high - low))), n_sel)
+
+    failed = [case["case"] for case in cases if case["cal_fail"] or math.isnan(case["lock_time_us"])]
+    worst = worst_case(cases)
+    result = {"lock_time_us": math.inf if failed else worst["lock_time_us"], "worst": worst["case"],
+              "failed": failed, "cases": cases}
+    if drift_pct is not None:
+        cold, hot = temperature_scales(drift_pct, temp_c)
+        result["temperature_hold"] = [
+            {"n_sel": n_sel, "direction": name, **hold_over_temperature(ring, n_sel, start, end, params=params)}
+            for n_sel in N_SELS for name, start, end in (("cold to hot", cold, hot), ("hot to cold", hot, cold))]
+    return result
