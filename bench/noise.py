@@ -1,0 +1,669 @@
+"""Jitter estimate at the I/Q outputs from ring kicks and .noise at bias points (not a noise transient)."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ring  # noqa: E402
+
+from model import loop, noise  # noqa: E402
+from sim import measure, spice  # noqa: E402
+
+F_REF = 100e6
+N_TOTAL = 32
+F_LOCK = N_TOTAL * F_REF
+V_MID = 0.55
+
+# shortest UP/DN overlap of the detector, within its 150 to 250 ps reset pulse
+RESET_PULSE = 200e-12
+
+OFFSETS = np.logspace(3, 8, 51)
+KICK_SETTLE_CYCLES = 1.5
+STEPS_PER_CYCLE = 200
+
+# ISF kicks: each pulse puts KICK_CHARGE into one node, KICK_SPACING cycles apart, after START of settling
+START = 12e-9
+KICK_SPACING = 6
+KICK_CHARGE = 1e-15
+KICK_RISE, KICK_FLAT = 2e-12, 2e-12
+KICKS = {"xring.p1": 20, "xring.xstage1.tail": 12}
+DC_CURRENT = 10e-6
+
+# phase points of the cycle at which one stage is held for .noise
+HELD_POINTS = 8
+
+# every clock output drives 100 fF of wire and an sg13g2_buf_8, as in the macro's next stage
+NEXT_STAGES = "\n".join(f"xcw_{name} clk_{name} 0 cparasitic c=100f\nxnext_{name} next_{name} clk_{name} vdd12 0 sg13g2_buf_8"
+                         for name in ("i", "q", "ib", "qb"))
+
+# A perfectly balanced divider never starts, so its master outputs begin 0.1 V apart.
+DIVIDER_START = ".ic v(xquad.ip)=0.75 v(xquad.in)=0.65"
+
+
+def ring_lines(band, vctrl, bias):
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
+    return f"""{spice.includes("blq_ring", "blq_quad")}
+{spice.kit_cells()}
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+vctrl vctrl 0 {vctrl:.5f} ac 1
+vpd pd 0 0
+{bits}
+{bias}
+xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
+xcw_outp outp 0 cparasitic c=10f
+xcw_outn outn 0 cparasitic c=10f
+xquad outp outn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+{NEXT_STAGES}
+.nodeset v(xring.vpg)=1.0 v(xring.vbt)=1.1"""
+
+
+# Lock point
+
+def find_lock(folder, bias):
+    """Band and VCTRL of the ring at N x F_REF, from short free runs of the ring bench's deck."""
+    cache = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in cache:
+            cache[key] = ring.point(folder, band, vctrl, 0.6 * F_LOCK, bias)[0]
+        return cache[key]
+
+    band = 0
+    for weight in (4, 2, 1):
+        if frequency(band + weight, V_MID) <= F_LOCK:
+            band += weight
+    if band < 7 and abs(frequency(band + 1, V_MID) - F_LOCK) < abs(frequency(band, V_MID) - F_LOCK):
+        band += 1
+
+    low, high = V_MID - 0.1, V_MID + 0.1
+    f_low, f_high = frequency(band, low), frequency(band, high)
+    kvco = (f_high - f_low) / (high - low)
+    vctrl = float(np.clip(low + (F_LOCK - f_low) / kvco, 0.30, 0.80))
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "f_ring": F_LOCK}
+
+
+# Ring ISF
+
+def kick_schedule(period):
+    kicks, time = [], START
+    for node, count in KICKS.items():
+        for k in range(count):
+            kicks.append((node, time + (k / count) * period))
+            time += KICK_SPACING * period
+    return kicks, time + KICK_SPACING * period
+
+
+RECORD = ("v(xring.p1)", "v(xring.n1)", "v(outp)", "v(outn)", "v(xring.xstage1.tail)", "v(xring.vpg)", "v(xring.vbt)",
+          "v(xring.bh0)", "v(xring.bh1)", "v(xring.bh2)", "v(xquad.ckp)", "v(xquad.ckn)", "v(xquad.ip)", "v(xquad.in)",
+          "v(xquad.conv_i)", "v(clk_i)", "v(fbclk)")
+
+
+def kick_deck(lock, bias, kicks, stop, extra="", record="kicks.dat"):
+    period = 1 / lock["f_ring"]
+    step = period / STEPS_PER_CYCLE
+    sources = []
+    for index, node in enumerate(KICKS):
+        current = KICK_CHARGE / (KICK_RISE + KICK_FLAT)
+        points = ["0 0"]
+        for name, start in kicks:
+            if name == node:
+                points += [f"{start:.6e} 0", f"{start + KICK_RISE:.6e} {current:.4e}",
+                           f"{start + KICK_RISE + KICK_FLAT:.6e} {current:.4e}",
+                           f"{start + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
+        if len(points) > 1:
+            sources.append(f"ikick{index} 0 {node} pwl({' '.join(points)})")
+    return f"""ring ISF by charge kicks, band {lock['band']} at VCTRL {lock['vctrl']:.4f} V
+{ring_lines(lock['band'], lock['vctrl'], bias)}
+istart 0 xring.p2 pulse(0 0.5m 0 20p 20p 100p 1)
+{DIVIDER_START}
+{chr(10).join(sources)}
+{extra}
+.option method=trap rshunt=1e10
+.control
+set num_threads=1
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {" ".join(RECORD)}
+.endc
+.end
+"""
+
+
+def ring_isf(folder, lock, bias):
+    kicks, stop = kick_schedule(1 / lock["f_ring"])
+    spice.run(kick_deck(lock, bias, kicks, stop), folder, "noise_kicks", outputs=["kicks.dat"])
+    data = spice.table(folder / "kicks.dat")
+    t = data["time"]
+    crossings = measure.crossings(t, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0)
+    crossings = crossings[crossings > START / 2]
+    period = float(np.median(np.diff(crossings)))
+    starts = np.array([start for _, start in kicks])
+    phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
+
+    isf = {}
+    names = np.array([name for name, _ in kicks])
+    base = window_frequency(crossings, START / 2, starts[0])
+    centre = (KICK_RISE + KICK_FLAT / 2) / period
+    for node in KICKS:
+        chosen = names == node
+        _, values = noise.periodic_grid(phases[chosen] + centre, shifts[chosen] / KICK_CHARGE, HELD_POINTS * 8)
+        isf[node] = values - np.mean(values) + dc_sensitivity(folder, lock, bias, node, base, starts[0])
+
+    # one unkicked cycle just before the first kick gives the held points' node voltages
+    last = crossings[crossings < starts[0]][-1]
+    times = last - period + np.arange(HELD_POINTS) / HELD_POINTS * period
+    waveform = {name: np.interp(times, t, data[name]) for name in
+                ("v(xring.p1)", "v(xring.n1)", "v(outp)", "v(outn)", "v(xring.xstage1.tail)")}
+    window = (t > START / 2) & (t < starts[0])
+    dc = {name: float(np.mean(data[name][window])) for name in
+          ("v(xring.vpg)", "v(xring.vbt)", "v(xring.bh0)", "v(xring.bh1)", "v(xring.bh2)", "v(outp)")}
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    slopes = {"clock": slope(t[window], (data["v(xquad.ckp)"] - data["v(xquad.ckn)"])[window], 0.0),
+              "divider": slope(t[window], (data["v(xquad.ip)"] - data["v(xquad.in)"])[window], 0.0),
+              "converter": slope(t[window], data["v(xquad.conv_i)"][window], vdd / 2),
+              "output": slope(t[window], data["v(clk_i)"][window], vdd / 2)}
+    return {"isf": isf, "waveform": waveform, "dc": dc, "period": period, "slopes": slopes}
+
+
+def dc_sensitivity(folder, lock, bias, node, base, stop):
+    """Mean of a node's ISF (rad/C) from the frequency shift that a small DC current into it gives.
+
+    A score of kicks leaves the ISF's mean, a few percent of its swing, to sampling error, and that mean alone
+    up-converts flicker noise and carries the tail bias, so it is measured directly. Both runs are equal up to
+    the first kick, so the bias network's start-up drops out of the difference.
+    """
+    name = "dc_" + node.split(".")[-1]
+    deck = kick_deck(lock, bias, [], stop, extra=f"idc 0 {node} dc {DC_CURRENT:g}", record=f"{name}.dat")
+    spice.run(deck, folder, f"noise_{name}", outputs=[f"{name}.dat"])
+    data = spice.table(folder / f"{name}.dat")
+    shifted = window_frequency(measure.crossings(data["time"], data["v(xring.p1)"] - data["v(xring.n1)"], 0.0),
+                               START / 2, stop)
+    return 2 * math.pi * (shifted - base) / DC_CURRENT
+
+
+def window_frequency(crossings, start, stop):
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 10:
+        raise measure.MeasureError(f"{inside.size} crossings between {start:.3g} and {stop:.3g} s, fewer than 10")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def slope(t, v, level):
+    """Median |dv/dt| where v crosses level, over both edges."""
+    derivative = np.gradient(v, t)
+    values = []
+    for edge in ("rise", "fall"):
+        at = measure.crossings(t, v, level, edge)
+        values += list(np.abs(np.interp(at, t, derivative)))
+    if len(values) < 4:
+        raise measure.MeasureError(f"only {len(values)} crossings of {level:g} V to take a slope from")
+    return float(np.median(values))
+
+
+# .noise runs
+
+NOISE_SWEEP = "dec 10 1e3 1e10"
+
+
+def noise_runs(folder, name, title, body, runs):
+    """Run .noise once for each (alters, output, input) and return (frequency, output PSD, input-referred PSD).
+
+    Each output is a voltage; a current is read through a 1 V/A current-controlled source on its holding source.
+    """
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    for index, (alters, output, source) in enumerate(runs):
+        control += [f"alter @{element}[dc] = {value:.6g}" for element, value in alters.items()]
+        plot = f"noise{2 * index + 1}"
+        control += [f"noise {output} {source} {NOISE_SWEEP}",
+                    f"wrdata {name}_{index}.dat {plot}.onoise_spectrum {plot}.inoise_spectrum"]
+    deck = f"""{title}
+{body}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+    outputs = [f"{name}_{index}.dat" for index in range(len(runs))]
+    spice.run(deck, folder, name, outputs=outputs)
+    spectra = []
+    for output in outputs:
+        data = spice.table(folder / output)
+        columns = list(data)
+        frequency, onoise, inoise = data[columns[0]], data[columns[1]], data[columns[2]]
+        if not (np.all(np.isfinite(onoise)) and np.all(onoise >= 0)):
+            raise measure.MeasureError(f"{name}: {output} holds a negative or undefined noise density")
+        spectra.append((frequency, onoise ** 2, inoise ** 2))
+    return spectra
+
+
+def on_offsets(frequency, psd, at=OFFSETS):
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+# Ring stage held at points of its cycle
+
+def held_stage(folder, waveform, dc, f_ring):
+    """Noise currents of stage 1 held at each point of its cycle, into a ring output and into its tail.
+
+    Every node of the stage is held at its value in the running ring, so each device sits at its bias of that
+    instant. VPG and VBT come from noiseless sources here, because the V-to-I and the tail bias are counted apart.
+    With the tail node held too, its current is the tail's own noise and the tail ISF applies, which is right for
+    slow noise. Near the carrier that overstates the output: a held tail removes the pair's degeneration and counts
+    the pair's shot noise at both ends. So the folded part comes from a second set with the tail left free, where
+    the tail noise reaches the outputs as the pair steers it.
+    """
+    held = {"vinp": waveform["v(outn)"], "vinn": waveform["v(outp)"], "vhp": waveform["v(xring.p1)"],
+            "vhn": waveform["v(xring.n1)"]}
+    tail = {"vht": waveform["v(xring.xstage1.tail)"]}
+
+    def body(tail_held):
+        nodes = {**held, **tail} if tail_held else held
+        return f"""{spice.includes()}
+vdd25 vdd25 0 {{vdd_ring}}
+vpg vpg 0 {dc['v(xring.vpg)']:.5f}
+vbt vbt 0 {dc['v(xring.vbt)']:.5f} ac 1
+vbh0 bh0 0 {dc['v(xring.bh0)']:.4f}
+vbh1 bh1 0 {dc['v(xring.bh1)']:.4f}
+vbh2 bh2 0 {dc['v(xring.bh2)']:.4f}
+{chr(10).join(f"{name} {name[1:]} 0 {values[0]:.5f}" for name, values in nodes.items())}
+xstage inp inn hp hn vpg vbt bh0 bh1 bh2 vdd25 0 blq_ring_stage
+hsp sp 0 vhp 1
+{"vtailhold xstage.tail ht 0" if tail_held else ""}
+{"hst st 0 vht 1" if tail_held else ""}"""
+
+    runs, free = [], []
+    for point in range(HELD_POINTS):
+        alters = {name: values[point] for name, values in {**held, **tail}.items()}
+        runs += [(alters, "v(sp)", "vbt"), ({}, "v(st)", "vbt")]
+        free.append(({name: values[point] for name, values in held.items()}, "v(sp)", "vbt"))
+    spectra = noise_runs(folder, "noise_held", "ring stage held at points of its cycle", body(True), runs)
+    free_spectra = noise_runs(folder, "noise_held_free", "ring stage held at points of its cycle, tail free",
+                              body(False), free)
+
+    def split(spectrum):
+        frequency, psd, _ = spectrum
+        return on_offsets(frequency, psd), float(on_offsets(frequency, psd, [f_ring])[0])
+
+    output, tail_noise, free_output, tail_gain = [], [], [], []
+    for point in range(HELD_POINTS):
+        output.append(split(spectra[2 * point]))
+        tail_noise.append(split(spectra[2 * point + 1]))
+        free_output.append(split(free_spectra[point]))
+        frequency, psd, referred = spectra[2 * point + 1]
+        tail_gain.append(math.sqrt(on_offsets(frequency, psd, [1e5])[0] / on_offsets(frequency, referred, [1e5])[0]))
+
+    def stack(pairs):
+        return np.array([low for low, _ in pairs]), np.array([white for _, white in pairs])
+
+    return {"output": stack(output), "tail": stack(tail_noise), "free_output": stack(free_output),
+            "tail_gain": np.array(tail_gain)}
+
+
+# Bias, V-to-I and filter
+
+def vctrl_sources(folder, lock, bias):
+    """Input-referred noise of the V-to-I at VCTRL, and the tail bias VBT, with the ring at its DC point."""
+    body = f"""{ring_lines(lock['band'], lock['vctrl'], bias)}
+.option rshunt=1e10"""
+    runs = [({}, "v(xring.vpg)", "vctrl"), ({}, "v(xring.vbt)", "vctrl")]
+    (frequency, _, vtoi), (_, vbt, _) = noise_runs(folder, "noise_bias", "V-to-I and tail bias at the ring's DC point",
+                                                    body, runs)
+    return on_offsets(frequency, vtoi), on_offsets(frequency, vbt)
+
+
+def filter_noise(folder, lock):
+    """Noise voltage at VCTRL of the loop filter with the pump open, preset off."""
+    body = f"""{spice.includes()}
+vdd12 vdd12 0 {{vdd}}
+vpre vpre 0 {V_MID}
+vpreoff pre 0 0
+vpreboff preb 0 {{vdd}}
+ipump 0 vctrl dc 0 ac 1
+rhold vctrl vhold 1e12 noisy=0
+vhold vhold 0 {lock['vctrl']:.5f}
+xlpf vctrl vpre pre preb vdd12 0 blq_lpf"""
+    [(frequency, psd, _)] = noise_runs(folder, "noise_filter", "loop filter noise at VCTRL", body,
+                                       [({}, "v(vctrl)", "ipump")])
+    return on_offsets(frequency, psd)
+
+
+# Pump
+
+def pump_noise(folder, lock):
+    """Output noise current of the pump with UP and DN both on (the reset pulse), and its UP and DN currents."""
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(lock['band'] >> k) & 1}}}" for k in range(3))
+    body = f"""{spice.includes()}
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 {{vdd}}
+vdnb dnb 0 0
+ven en 0 {{vdd}}
+{bits}
+vout out 0 {lock['vctrl']:.5f} ac 1
+hsense sense 0 vout 1
+xcp up upb dn dnb b0 b1 b2 en ib_cp out vdd12 0 blq_cp"""
+    [(frequency, psd, _)] = noise_runs(folder, "noise_pump", "pump output noise with UP and DN on", body,
+                                       [({}, "v(sense)", "vout")])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    currents = f"""pump UP and DN currents at VCTRL {lock['vctrl']:.4f} V
+{body}
+.control
+set num_threads=1
+alter @vdn[dc] = 0
+alter @vdnb[dc] = {vdd}
+op
+let icp_up = i(vout)
+print icp_up
+alter @vdn[dc] = {vdd}
+alter @vdnb[dc] = 0
+alter @vup[dc] = 0
+alter @vupb[dc] = {vdd}
+op
+let icp_dn = -i(vout)
+print icp_dn
+.endc
+.end
+"""
+    found = spice.measures(spice.run(currents, folder, "noise_pump_current"))
+    if "icp_up" not in found or "icp_dn" not in found:
+        raise measure.MeasureError("the pump current run printed no icp_up or icp_dn")
+    return on_offsets(frequency, psd), found["icp_up"], found["icp_dn"]
+
+
+# Edges: noise near the switching threshold over the edge's slope
+
+CONVERTER_NODE = "xconv.comp"
+TSPC_STAGES = 4
+
+
+def threshold(folder, name, body, source, node_in, node_out, vdd):
+    """Input level of a static chain at which its output sits at mid-supply."""
+    deck = f"""{name} threshold
+{body(0.0)}
+.control
+set num_threads=1
+dc {source} 0 {vdd:.4f} 0.5m
+meas dc vth find v({node_in}) when v({node_out})={vdd / 2:.4f} cross=1
+.endc
+.end
+"""
+    found = spice.measures(spice.run(deck, folder, f"{name}_threshold"))
+    if "vth" not in found:
+        raise measure.MeasureError(f"{name}: no input level puts the output at mid-supply")
+    return found["vth"]
+
+
+def static_chain(folder, name, body, source, node_in, node_out):
+    """Input-referred noise (V^2/Hz on OFFSETS) of a static CMOS chain biased at its threshold."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = threshold(folder, name, body, source, node_in, node_out, vdd)
+    [(frequency, _, referred)] = noise_runs(folder, name, f"{name} at its threshold", body(level),
+                                            [({}, f"v({node_out})", source)])
+    return on_offsets(frequency, referred), level
+
+
+def reference_edge(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def body(level):
+        return f"""{spice.includes()}
+{spice.kit_cells()}
+vdd12 vdd12 0 {{vdd}}
+vsrc refsrc 0 dc {level:.5f} ac 1 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)
+rsrc refsrc refin 100
+xdrv ref_clk refin vdd12 0 sg13g2_buf_2
+xcw ref_clk 0 cparasitic c=20f
+vfb fb 0 0
+xpfd ref_clk fb up upb dn dnb vdd12 0 blq_pfd
+.option rshunt=1e10"""
+
+    referred, level = static_chain(folder, "noise_reference", body, "vsrc", "refin", "ref_clk")
+    deck = f"""reference edge slope
+{body(0.0)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 0.6n
+wrdata reference_edge.dat v(refin)
+.endc
+.end
+"""
+    spice.run(deck, folder, "noise_reference_slope", outputs=["reference_edge.dat"])
+    data = spice.table(folder / "reference_edge.dat")
+    t, v = data["time"], data["v(refin)"]
+    at = measure.crossings(t, v, level)
+    if at.size != 1:
+        raise measure.MeasureError(f"{at.size} rising reference edges through {level:.3f} V, not one")
+    edge = float(np.interp(at[0], t, np.gradient(v, t)))
+    return noise.edge_timing_psd(OFFSETS, referred, edge, stages=2)
+
+
+def feedback_edge(folder, slope_in):
+    """The CLK_I tap buffer into the TSPC. The TSPC's own stages are counted as noisy as the tap's first.
+
+    The TSPC has no DC point with its clock at mid-supply, so 20 fF of its clock gates stands in for it as the load.
+    """
+    def body(level):
+        return f"""{spice.includes()}
+{spice.kit_cells()}
+vdd12 vdd12 0 {{vdd}}
+vsrc src 0 dc {level:.5f} ac 1
+rsrc src clk_i 10
+xtap fbclk clk_i vdd12 0 sg13g2_buf_4
+xcw fbclk 0 cparasitic c=30f"""
+
+    referred, _ = static_chain(folder, "noise_feedback", body, "vsrc", "clk_i", "fbclk")
+    return noise.edge_timing_psd(OFFSETS, referred, slope_in, stages=2 + TSPC_STAGES)
+
+
+def output_buffer_edge(folder, slope_in):
+    def body(level):
+        return f"""{spice.includes()}
+{spice.kit_cells()}
+vdd12 vdd12 0 {{vdd}}
+vpd pd 0 0
+vsrc src 0 dc {level:.5f} ac 1
+rsrc src conv 10
+xbuf conv pd clk vdd12 0 blq_obuf
+xcw clk 0 cparasitic c=110f
+xnext next clk vdd12 0 sg13g2_buf_8
+xtap tap clk vdd12 0 sg13g2_buf_4
+.option rshunt=1e10"""
+
+    referred, _ = static_chain(folder, "noise_obuf", body, "vsrc", "conv", "clk")
+    return noise.edge_timing_psd(OFFSETS, referred, slope_in, stages=2)
+
+
+def quadrature_edges(folder, ring_level, slopes, f_ring):
+    """Clock path and converter noise at their crossings, and the divider's kT/C over its output slope."""
+    f_edge = f_ring / 2
+
+    def body(probe):
+        noise_ac = 0 if probe else 1
+        return f"""{spice.includes("blq_quad")}
+{spice.kit_cells()}
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+vpd pd 0 0
+vringcm ringcm 0 {ring_level:.5f}
+vring ringp ringcm dc 0 ac {noise_ac}
+ering ringn ringcm ringp ringcm -1
+xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+{NEXT_STAGES}
+vdivcm divcm 0 {{0.8 * vdd}}
+vdiv divp divcm dc 0 ac {noise_ac}
+ediv divn divcm divp divcm -1
+xvcm vcm pd vdd12 0 blq_s2cbias
+xconv divp divn conv vdd12 0 vcm blq_s2c
+xbuf conv pd clk vdd12 0 blq_obuf
+xcw clk 0 cparasitic c=110f
+xnext next clk vdd12 0 sg13g2_buf_8
+iprobe 0 xquad.ip dc 0 ac {1 - noise_ac}
+.option rshunt=1e10"""
+
+    runs = [({}, "v(xquad.ckp,xquad.ckn)", "vring"), ({}, f"v({CONVERTER_NODE})", "vdiv")]
+    (frequency, clock, _), (_, converter, converter_referred) = noise_runs(
+        folder, "noise_quad", "clock path and converter near their crossings", body(False), runs)
+    gain_squared = float(on_offsets(frequency, converter, [f_edge])[0] / on_offsets(frequency, converter_referred,
+                                                                                       [f_edge])[0])
+
+    # The dynamic latch has no DC point near its threshold, so its noise is taken as kT/C on each output node,
+    # once per edge. C comes from the node's impedance at 20 GHz.
+    deck = f"""divider output capacitance
+{body(True)}
+.control
+set num_threads=1
+ac lin 1 20e9 20e9
+let cnode = 1 / (2 * pi * 20e9 * mag(v(xquad.ip)))
+print cnode
+.endc
+.end
+"""
+    found = spice.measures(spice.run(deck, folder, "noise_divider_capacitance"))
+    if not found.get("cnode", 0) > 0:
+        raise measure.MeasureError("no divider output capacitance")
+    energy = noise.BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    per_edge = 2 * energy / found["cnode"] / slopes["divider"] ** 2
+    return {"clock": noise.edge_timing_psd(OFFSETS, on_offsets(frequency, clock), slopes["clock"]),
+            "converter": noise.edge_timing_psd(OFFSETS, on_offsets(frequency, converter) / gain_squared,
+                                               slopes["divider"]),
+            "divider": np.full(OFFSETS.shape, 2 * per_edge / f_edge),
+            "divider_capacitance": found["cnode"]}
+
+
+# Whole estimate
+
+def sources_at(folder, lock, reset_pulse):
+    """Every noise source's PSD on OFFSETS, by kind, and the side figures of the runs."""
+    bias = ring.bias_lines()
+    kicked = ring_isf(folder, lock, bias)
+    held = held_stage(folder, kicked["waveform"], kicked["dc"], lock["f_ring"])
+    vtoi, vbt = vctrl_sources(folder, lock, bias)
+    filtered = filter_noise(folder, lock)
+    pump, icp_up, icp_dn = pump_noise(folder, lock)
+    slopes = kicked["slopes"]
+    quad = quadrature_edges(folder, kicked["dc"]["v(outp)"], slopes, lock["f_ring"])
+
+    isf_output, isf_tail = kicked["isf"]["xring.p1"], kicked["isf"]["xring.xstage1.tail"]
+    ring_own = (noise.ring_phase_psd(OFFSETS, isf_output, *held["output"], copies=6, part="low") +
+                noise.ring_phase_psd(OFFSETS, isf_tail, *held["tail"], copies=3, part="low") +
+                noise.ring_phase_psd(OFFSETS, isf_output, *held["free_output"], copies=6, part="white"))
+    ring_held_tail = (noise.ring_phase_psd(OFFSETS, isf_output, *held["output"], copies=6) +
+                      noise.ring_phase_psd(OFFSETS, isf_tail, *held["tail"], copies=3))
+    # VBT moves all three tails together, so its gain adds over the stages before squaring
+    tail_gain = noise.held_to_grid(held["tail_gain"], isf_tail.size)
+    vbt_gain = 3 * float(np.mean(isf_tail * tail_gain))
+    ring_bias = vbt_gain ** 2 * vbt / (2 * math.pi * OFFSETS) ** 2
+
+    np.savez(folder / "noise_ring.npz", offsets=OFFSETS, isf_output=isf_output, isf_tail=isf_tail,
+             output_low=held["output"][0], output_white=held["output"][1], tail_low=held["tail"][0],
+             tail_white=held["tail"][1], free_output_white=held["free_output"][1], tail_gain=held["tail_gain"],
+             vbt=vbt, vtoi=vtoi)
+
+    sources = {
+        "ring": ("ring", ring_own),
+        "ring_bias": ("ring", ring_bias),
+        "vtoi": ("vctrl", vtoi),
+        "filter": ("vctrl", filtered),
+        "pump": ("current", noise.gated_psd(pump, reset_pulse * F_REF)),
+        "reference": ("input_timing", reference_edge(folder)),
+        "feedback": ("input_timing", feedback_edge(folder, slopes["output"])),
+        "clock_path": ("output_timing", quad["clock"]),
+        "divider": ("output_timing", quad["divider"]),
+        "converter": ("output_timing", quad["converter"]),
+        "output_buffer": ("output_timing", output_buffer_edge(folder, slopes["converter"])),
+    }
+    side = {"ring_free_l1m_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, ring_own + ring_bias))),
+            "ring_own_l1m_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, ring_own))),
+            "ring_held_tail_l1m_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, ring_held_tail))),
+            "vtoi_noise_20m_nv": 1e9 * math.sqrt(float(np.interp(20e6, OFFSETS, vtoi))),
+            "filter_noise_1m_nv": 1e9 * math.sqrt(float(np.interp(1e6, OFFSETS, filtered))),
+            "vbt_gain_mhz_mv": vbt_gain / (2 * math.pi) / 1e9,
+            "isf_output_rms": float(np.sqrt(np.mean(isf_output ** 2))),
+            "isf_output_mean": float(np.mean(isf_output)),
+            "isf_tail_mean": float(np.mean(isf_tail)),
+            "divider_node_ff": 1e15 * quad["divider_capacitance"],
+            "icp_up_ua": 1e6 * icp_up, "icp_dn_ua": 1e6 * icp_dn,
+            "ring_period_ps": 1e12 * kicked["period"]}
+    return sources, side
+
+
+def write_psd(folder, offset, result):
+    names = list(result["psd"])
+    total = sum(result["psd"].values())
+    columns = [offset] + [noise.dbc(result["psd"][name]) for name in names] + [noise.dbc(total)]
+    np.savetxt(folder / "noise_psd.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
+               header="offset_hz," + ",".join(f"{name}_dbc" for name in names) + ",total_dbc", comments="")
+
+
+def jitter(folder, blocks, loop_for=None, n=N_TOTAL, reset_pulse=RESET_PULSE):
+    """The estimate at the band that the sequencer picks for n, from a model bench's block measurements.
+
+    Returns the figures as a dict. It is an estimate from simulated sensitivities and device noise.
+    """
+    folder = Path(folder)
+    band = blocks_module().sequencer_band(blocks.ring, n * F_REF, blocks.vmid)
+    point = blocks.lock_point(band, n)
+    if point is None:
+        raise measure.MeasureError(f"band {band} does not reach {n * F_REF / 1e9:.1f} GHz")
+    lock = {"band": band, "vctrl": point[0], "kvco": point[1], "f_ring": n * F_REF}
+    parameters = (loop_for or blocks.loop_for)(band, n)
+    return figures(folder, lock, parameters, reset_pulse)
+
+
+def blocks_module():
+    import blocks
+    return blocks
+
+
+def figures(folder, lock, parameters, reset_pulse):
+    sources, side = sources_at(folder, lock, reset_pulse)
+    result = noise.estimate(parameters, lock["f_ring"], OFFSETS, sources)
+    write_psd(folder, OFFSETS, result)
+    values = {"jitter_ps": 1e12 * result["jitter_s"], "band": lock["band"], "vctrl_v": lock["vctrl"],
+              "kvco_ghz_v": lock["kvco"] / 1e9, "icp_ua": 1e6 * parameters.icp,
+              "bandwidth_mhz": loop.bandwidth_hz(parameters) / 1e6}
+    values.update({f"share_{name}_pct": share for name, share in result["share_pct"].items()})
+    values.update({f"{name}_fs": 1e15 * value for name, value in result["jitter_by_source_s"].items()})
+    values.update(side)
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reset-pulse", type=float, default=RESET_PULSE)
+    arguments = parser.parse_args()
+    folder = spice.run_folder()
+
+    lock = find_lock(folder, ring.bias_lines())
+    small = blocks_module().measure_small_signal(folder)
+    _, icp_up, icp_dn = pump_noise(folder, lock)
+    parameters = loop.LoopParameters(icp=0.5 * (icp_up + icp_dn), r1=small["r1"], c1=small["c1"], c2=small["c2"],
+                                     kvco=lock["kvco"], n=N_TOTAL, f_ref=F_REF, vtoi_pole_hz=small["vtoi_pole_hz"])
+    values = figures(folder, lock, parameters, arguments.reset_pulse)
+    (folder / "noise_figures.json").write_text(json.dumps(values, indent=1))
+    print("# jitter: an estimate from simulated sensitivities and device noise, not a noise transient")
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "noise bench")
