@@ -6,7 +6,10 @@ import numpy as np
 
 from sim import measure, spice
 
-COARSE_GHZ = [1.0, 1.4, 1.8, 2.2, 2.7, 3.2, 4.0, 4.5, 5.0, 6.0]
+# every 100 MHz across the rows' span, coarse outside it, bisection at the ends of the working run
+SPAN_GHZ = (1.8, 4.0)
+SPAN_STEP_GHZ = 0.1
+OUTER_GHZ = [1.0, 1.4, 4.5, 5.0, 6.0]
 EDGE_STEPS = 3
 
 # ring output as the level shifter sees it
@@ -136,6 +139,13 @@ def free_running(folder):
     return 2 * (rises.size - 1) / (rises[-1] - rises[0])
 
 
+def sweep_points():
+    low, high = SPAN_GHZ
+    count = int(round((high - low) / SPAN_STEP_GHZ))
+    span = [round(low + k * (high - low) / count, 4) for k in range(count + 1)]
+    return sorted(set(OUTER_GHZ + span))
+
+
 def main():
     folder = spice.run_folder()
     results = {}
@@ -146,7 +156,7 @@ def main():
             results[ghz] = (divides(data, ghz * 1e9), clock_swing(data, ghz * 1e9))
         return results[ghz][0]
 
-    for ghz in COARSE_GHZ:
+    for ghz in sweep_points():
         point(ghz)
 
     fosc = free_running(folder)

@@ -4,193 +4,286 @@ K {}
 V {}
 S {}
 E {}
-T {current-steering pump; both currents stay on and are steered, so switching moves the sources little} -300 -160 0 0 0.2 0.2 {}
-T {band bits are not used yet: the band law f_c(band)/Kvco(band) is still to be drawn} -300 -130 0 0 0.2 0.2 {}
-C {ipin.sym} -300 -260 0 0 {name=p1 lab=UP}
-C {ipin.sym} -300 -240 0 0 {name=p2 lab=UPB}
-C {ipin.sym} -300 -220 0 0 {name=p3 lab=DN}
-C {ipin.sym} -300 -200 0 0 {name=p4 lab=DNB}
-C {ipin.sym} -300 -180 0 0 {name=p5 lab=B0}
-C {ipin.sym} -300 -160 0 0 {name=p6 lab=B1}
-C {ipin.sym} -300 -140 0 0 {name=p7 lab=B2}
-C {ipin.sym} -300 -120 0 0 {name=p8 lab=EN}
-C {iopin.sym} -300 -100 0 0 {name=p9 lab=IB}
-C {iopin.sym} -300 -80 0 0 {name=p10 lab=OUT}
-C {iopin.sym} -300 -60 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -300 -40 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PB l=1u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {IB reference, 1 um for matching} 30 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=PL0 l=1u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=VCN}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {copies IB into the sink side} 230 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=PL1 l=1u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l9 lab=VCN}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IB}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=IEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l13 lab=ENB}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-T {EN inverter} 630 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=IEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=ENB}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=EN}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RN w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=VCN}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=NG}
-T {cascode bias drop} 1030 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCN l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l23 lab=NG}
-C {lab_pin.sym} -20 200 0 0 {name=l24 lab=VCN}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sn}
-C {lab_pin.sym} 20 200 0 0 {name=l26 lab=VSS}
-T {self-cascoded reference} 30 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MRN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l27 lab=sn}
-C {lab_pin.sym} 180 200 0 0 {name=l28 lab=NG}
-C {lab_pin.sym} 220 230 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 220 200 0 0 {name=l30 lab=VSS}
-T {sink reference, 1 um} 230 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MCC l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l31 lab=VCP}
-C {lab_pin.sym} 380 200 0 0 {name=l32 lab=VCN}
-C {lab_pin.sym} 420 230 0 0 {name=l33 lab=sc}
-C {lab_pin.sym} 420 200 0 0 {name=l34 lab=VSS}
-T {source reference leg} 430 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l35 lab=sc}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=NG}
-C {lab_pin.sym} 620 230 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MRP l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 230 0 0 {name=l39 lab=sp}
-C {lab_pin.sym} 780 200 0 0 {name=l40 lab=PG}
-C {lab_pin.sym} 820 170 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 820 200 0 0 {name=l42 lab=VDD}
-T {source reference, 1 um} 830 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MCRP l=0.2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 0 {name=l43 lab=PG}
-C {lab_pin.sym} 980 200 0 0 {name=l44 lab=VCP}
-C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=sp}
-C {lab_pin.sym} 1020 200 0 0 {name=l46 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l47 lab=PG}
-C {lab_pin.sym} 0 430 0 0 {name=l48 lab=VCP}
-T {cascode bias drop} 30 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=SRC l=1u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 430 0 0 {name=l49 lab=sd}
-C {lab_pin.sym} 180 400 0 0 {name=l50 lab=PG}
-C {lab_pin.sym} 220 370 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 220 400 0 0 {name=l52 lab=VDD}
-T {UP current, 7 units: 36 uA for Kvco near 1.7 GHz/V} 230 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=SWU l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=l53 lab=yp}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=UPB}
-C {lab_pin.sym} 420 370 0 0 {name=l55 lab=sd}
-C {lab_pin.sym} 420 400 0 0 {name=l56 lab=VDD}
-T {UP switch, small for injection} 430 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=CSP l=0.2u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 0 {name=l57 lab=OUT}
-C {lab_pin.sym} 580 400 0 0 {name=l58 lab=VCP}
-C {lab_pin.sym} 620 370 0 0 {name=l59 lab=yp}
-C {lab_pin.sym} 620 400 0 0 {name=l60 lab=VDD}
-T {UP cascode holds output impedance} 630 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=SWUD l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 430 0 0 {name=l61 lab=ypd}
-C {lab_pin.sym} 780 400 0 0 {name=l62 lab=UP}
-C {lab_pin.sym} 820 370 0 0 {name=l63 lab=sd}
-C {lab_pin.sym} 820 400 0 0 {name=l64 lab=VDD}
-T {steers UP current to dummy} 830 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=CSPD l=0.2u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 0 {name=l65 lab=dmu}
-C {lab_pin.sym} 980 400 0 0 {name=l66 lab=VCP}
-C {lab_pin.sym} 1020 370 0 0 {name=l67 lab=ypd}
-C {lab_pin.sym} 1020 400 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=DMU l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l69 lab=dmu}
-C {lab_pin.sym} -20 600 0 0 {name=l70 lab=dmu}
-C {lab_pin.sym} 20 630 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l72 lab=VSS}
-T {dummy load keeps source on} 30 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=SNK l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l73 lab=nd}
-C {lab_pin.sym} 180 600 0 0 {name=l74 lab=NG}
-C {lab_pin.sym} 220 630 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 220 600 0 0 {name=l76 lab=VSS}
-T {DN current, 7 units: 36 uA} 230 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=SWD l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l77 lab=yn}
-C {lab_pin.sym} 380 600 0 0 {name=l78 lab=DN}
-C {lab_pin.sym} 420 630 0 0 {name=l79 lab=nd}
-C {lab_pin.sym} 420 600 0 0 {name=l80 lab=VSS}
-T {DN switch, small for injection} 430 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=CSN l=0.2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l81 lab=OUT}
-C {lab_pin.sym} 580 600 0 0 {name=l82 lab=VCN}
-C {lab_pin.sym} 620 630 0 0 {name=l83 lab=yn}
-C {lab_pin.sym} 620 600 0 0 {name=l84 lab=VSS}
-T {DN cascode holds output impedance} 630 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=SWDD l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l85 lab=ynd}
-C {lab_pin.sym} 780 600 0 0 {name=l86 lab=DNB}
-C {lab_pin.sym} 820 630 0 0 {name=l87 lab=nd}
-C {lab_pin.sym} 820 600 0 0 {name=l88 lab=VSS}
-T {steers DN current to dummy} 830 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=CSND l=0.2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l89 lab=dmd}
-C {lab_pin.sym} 980 600 0 0 {name=l90 lab=VCN}
-C {lab_pin.sym} 1020 630 0 0 {name=l91 lab=ynd}
-C {lab_pin.sym} 1020 600 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=DMD l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l93 lab=dmd}
-C {lab_pin.sym} -20 800 0 0 {name=l94 lab=dmd}
-C {lab_pin.sym} 20 770 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=l96 lab=VDD}
-T {dummy load keeps sink on} 30 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CVN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l97 lab=VCN}
-C {lab_pin.sym} 200 830 0 0 {name=l98 lab=VSS}
-T {cascode gate decoupling} 230 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=CVP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 400 830 0 0 {name=l100 lab=VCP}
-T {cascode gate decoupling} 430 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=ENN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l101 lab=NG}
-C {lab_pin.sym} 580 800 0 0 {name=l102 lab=ENB}
-C {lab_pin.sym} 620 830 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 620 800 0 0 {name=l104 lab=VSS}
-T {EN low: sink off} 630 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=ENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 830 0 0 {name=l105 lab=PG}
-C {lab_pin.sym} 780 800 0 0 {name=l106 lab=EN}
-C {lab_pin.sym} 820 770 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 820 800 0 0 {name=l108 lab=VDD}
-T {EN low: source off} 830 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 0 {name=l109 lab=OUT}
-C {lab_pin.sym} 1000 830 0 0 {name=l110 lab=VSS}
-T {output wire to filter} 1030 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l111 lab=sd}
-C {lab_pin.sym} 0 1030 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l113 lab=nd}
-C {lab_pin.sym} 200 1030 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l115 lab=VCN}
-C {lab_pin.sym} 400 1030 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l117 lab=VCP}
-C {lab_pin.sym} 600 1030 0 0 {name=l118 lab=VSS}
+C {ipin.sym} -1100 -860 0 0 {name=p1 lab=UP}
+C {ipin.sym} -990 -860 0 0 {name=p2 lab=UPB}
+C {ipin.sym} -880 -860 0 0 {name=p3 lab=DN}
+C {ipin.sym} -770 -860 0 0 {name=p4 lab=DNB}
+C {ipin.sym} -660 -860 0 0 {name=p5 lab=B0}
+C {ipin.sym} -550 -860 0 0 {name=p6 lab=B1}
+C {ipin.sym} -440 -860 0 0 {name=p7 lab=B2}
+C {ipin.sym} -330 -860 0 0 {name=p8 lab=EN}
+C {iopin.sym} -220 -860 0 0 {name=p9 lab=IB}
+C {iopin.sym} -110 -860 0 0 {name=p10 lab=OUT}
+C {iopin.sym} 0 -860 0 0 {name=p11 lab=VDD}
+C {iopin.sym} 110 -860 0 0 {name=p12 lab=VSS}
+C {lab_pin.sym} -1060 -700 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1060 700 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -980 -600 0 1 {name=PB l=1u w=51u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1020 -600 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1080 -480 0 1 {name=l4 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 -600 0 0 {name=PL l=1u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -800 -600 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -600 0 0 {name=PL0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 -600 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 -640 0 0 {name=GU0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -600 -640 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -540 0 0 {name=GP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -540 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -690 -590 0 1 {name=l9 sig_type=std_logic lab=B0}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -600 0 0 {name=PL1 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -600 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -640 0 0 {name=GU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -360 -640 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -540 0 0 {name=GP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -540 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -450 -590 0 1 {name=l13 sig_type=std_logic lab=B1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -600 0 0 {name=PL2 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 -600 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -640 0 0 {name=GU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 -640 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -540 0 0 {name=GP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -540 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -210 -590 0 1 {name=l17 sig_type=std_logic lab=B2}
+C {sg13g2_pr/rppd.sym} 160 -300 0 0 {name=RN w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 380 0 0 {name=MCN l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 380 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 520 0 1 {name=MRN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 520 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 60 500 0 0 {name=CVN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 160 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 210 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MCP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 520 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MCC l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 380 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -600 0 0 {name=MRP l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -600 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -460 0 0 {name=MCRP l=0.2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -460 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=RP w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 -140 0 0 {name=CVP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 340 20 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 340 70 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=SRC l=1u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 -600 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -460 0 0 {name=CSP l=0.2u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 -460 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -280 0 0 {name=SWUD l=0.13u w=2.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -280 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -280 0 1 {name=SWU l=0.13u w=2.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -280 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 960 -300 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 -250 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -140 0 1 {name=DMU l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -140 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -90 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=SNK l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 600 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=CSN l=0.4u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 460 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 280 0 0 {name=SWDD l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 280 0 1 {name=SWD l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 280 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 420 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 470 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 140 0 1 {name=DMD l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 140 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 90 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 0 0 0 {name=l40 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cpara.sym} 1180 60 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1180 110 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 -100 0 0 {name=xgu VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -40 0 0 {name=xgud VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 100 0 0 {name=xgdd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 690 160 0 0 {name=xgd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 480 -120 0 1 {name=l42 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 480 -80 0 1 {name=l43 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 480 80 0 1 {name=l44 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 480 120 0 1 {name=l45 sig_type=std_logic lab=EN}
+N -1060 -700 1200 -700 {lab=VDD}
+N -1060 700 1200 700 {lab=VSS}
+N -1000 -600 -1020 -600 {}
+N -1000 -630 -1000 -700 {}
+N -1000 -570 -1000 -480 {lab=IB}
+N -960 -600 -960 -480 {}
+N -1000 -480 -1080 -480 {}
+N -1000 -480 -100 -480 {}
+N -820 -600 -800 -600 {}
+N -820 -630 -820 -700 {}
+N -860 -600 -860 -480 {}
+N -820 -570 -820 -440 {}
+N -540 -600 -520 -600 {}
+N -540 -630 -540 -700 {}
+N -540 -570 -540 -440 {}
+N -620 -640 -600 -640 {}
+N -620 -540 -600 -540 {}
+N -620 -670 -620 -700 {}
+N -620 -610 -620 -570 {lab=g0}
+N -620 -600 -580 -600 {}
+N -620 -510 -620 -480 {}
+N -660 -640 -660 -540 {}
+N -660 -590 -690 -590 {}
+N -300 -600 -280 -600 {}
+N -300 -630 -300 -700 {}
+N -300 -570 -300 -440 {}
+N -380 -640 -360 -640 {}
+N -380 -540 -360 -540 {}
+N -380 -670 -380 -700 {}
+N -380 -610 -380 -570 {lab=g1}
+N -380 -600 -340 -600 {}
+N -380 -510 -380 -480 {}
+N -420 -640 -420 -540 {}
+N -420 -590 -450 -590 {}
+N -60 -600 -40 -600 {}
+N -60 -630 -60 -700 {}
+N -60 -570 -60 -440 {}
+N -140 -640 -120 -640 {}
+N -140 -540 -120 -540 {}
+N -140 -670 -140 -700 {}
+N -140 -610 -140 -570 {lab=g2}
+N -140 -600 -100 -600 {}
+N -140 -510 -140 -480 {}
+N -180 -640 -180 -540 {}
+N -180 -590 -210 -590 {}
+N -820 -440 160 -440 {lab=VCN}
+N 160 -440 160 -330 {}
+N 160 380 180 380 {}
+N 160 520 140 520 {}
+N 160 -270 160 350 {lab=NG}
+N 160 410 160 490 {lab=sn}
+N 160 550 160 700 {}
+N 160 300 840 300 {}
+N 200 520 260 520 {}
+N 260 520 260 300 {}
+N 120 380 60 380 {}
+N 60 380 60 -440 {}
+N 60 380 60 470 {}
+N 60 530 60 700 {}
+N 60 240 860 240 {}
+N 60 100 0 100 {}
+N 0 100 0 130 {}
+N 0 190 0 210 {}
+N 440 520 460 520 {}
+N 440 380 460 380 {}
+N 440 550 440 700 {}
+N 440 410 440 490 {lab=sc}
+N 400 520 360 520 {}
+N 360 520 360 300 {}
+N 400 380 380 380 {}
+N 380 380 380 240 {}
+N 440 -600 460 -600 {}
+N 440 -460 460 -460 {}
+N 440 -630 440 -700 {}
+N 440 -570 440 -490 {lab=sp}
+N 440 -430 440 -330 {lab=PG}
+N 440 -270 440 350 {lab=VCP}
+N 400 -600 380 -600 {}
+N 380 -600 380 -380 {}
+N 380 -380 440 -380 {}
+N 400 -460 360 -460 {}
+N 360 -460 360 -200 {}
+N 360 -200 440 -200 {}
+N 300 -170 300 -700 {}
+N 300 -110 300 -80 {}
+N 300 -80 440 -80 {}
+N 440 -10 340 -10 {}
+N 340 50 340 70 {}
+N 440 -380 860 -380 {}
+N 440 -200 840 -200 {}
+N 920 -600 940 -600 {}
+N 920 -460 940 -460 {}
+N 920 -630 920 -700 {}
+N 920 -570 920 -490 {lab=sd}
+N 880 -600 860 -600 {}
+N 860 -600 860 -380 {}
+N 880 -460 840 -460 {}
+N 840 -460 840 -200 {}
+N 920 -430 920 -360 {}
+N 800 -360 1040 -360 {lab=yp}
+N 800 -280 820 -280 {}
+N 1040 -280 1020 -280 {}
+N 800 -310 800 -360 {}
+N 1040 -310 1040 -360 {}
+N 960 -270 960 -250 {}
+N 960 -360 960 -330 {}
+N 800 -140 780 -140 {}
+N 800 -250 800 -170 {lab=dmu}
+N 840 -140 840 -190 {}
+N 840 -190 800 -190 {}
+N 800 -110 800 -90 {}
+N 920 600 940 600 {}
+N 920 460 940 460 {}
+N 920 630 920 700 {}
+N 920 490 920 570 {lab=nd}
+N 880 600 840 600 {}
+N 840 600 840 300 {}
+N 880 460 860 460 {}
+N 860 460 860 240 {}
+N 920 430 920 360 {}
+N 800 360 1040 360 {lab=yn}
+N 800 280 820 280 {}
+N 1040 280 1020 280 {}
+N 800 310 800 360 {}
+N 1040 310 1040 360 {}
+N 960 450 960 470 {}
+N 960 360 960 390 {}
+N 800 140 780 140 {}
+N 800 250 800 170 {lab=dmd}
+N 840 140 840 200 {}
+N 840 200 800 200 {}
+N 800 110 800 90 {}
+N 1040 -250 1040 250 {lab=OUT}
+N 1040 0 1240 0 {}
+N 1180 90 1180 110 {}
+N 1180 0 1180 30 {}
+N 500 -120 480 -120 {}
+N 500 -80 480 -80 {}
+N 500 80 480 80 {}
+N 500 120 480 120 {}
+N 620 -100 630 -100 {lab=gu}
+N 630 -100 630 -40 {}
+N 630 -40 640 -40 {}
+N 630 -100 630 -60 {}
+N 630 -60 1100 -60 {}
+N 1100 -60 1100 -280 {}
+N 1100 -280 1080 -280 {}
+N 720 -40 740 -40 {lab=gud}
+N 740 -40 740 -280 {lab=gud}
+N 740 -280 760 -280 {lab=gud}
+N 620 100 630 100 {lab=gdd}
+N 630 100 630 280 {}
+N 630 280 760 280 {}
+N 630 160 650 160 {}
+N 730 160 740 160 {lab=gd}
+N 740 160 740 60 {lab=gd}
+N 740 60 1100 60 {lab=gd}
+N 1100 60 1100 280 {lab=gd}
+N 1100 280 1080 280 {lab=gd}
+T {Band-scaled charge pump. EN low steers both currents into the dummies, so the bias stays settled.} -1100 -1000 0 0 0.26 0.26 {}
+T {UPB and DNB are left open because the detector narrows them on short pulses, so each pair is driven from UP or DN.} -1100 -970 0 0 0.2 0.2 {}
+T {IB diode, 51 units of 1u/1u} -1020 -660 0 0 0.16 0.16 {}
+T {48 + band units:} -900 -540 0 0 0.16 0.16 {}
+T {Icp(band) = Icp(3) x (48 + band) / 51} -900 -440 0 0 0.16 0.16 {}
+T {B0: 1 unit} -535 -552 0 0 0.16 0.16 {}
+T {B1: 2 units} -295 -552 0 0 0.16 0.16 {}
+T {B2: 4 units} -55 -552 0 0 0.16 0.16 {}
+T {a branch off has its gate at VDD} -420 -420 0 0 0.16 0.16 {}
+T {40u: keeps SNK out of triode at OUT 0.3 V} 175 -264 0 0 0.16 0.16 {}
+T {CSN density} 170 330 0 0 0.16 0.16 {}
+T {2 units of SNK} 220 510 0 0 0.16 0.16 {}
+T {VCN decoupling} -70 536 0 0 0.16 0.16 {}
+T {copies the leg current} 460 460 0 0 0.16 0.16 {}
+T {2 units of SRC} 450 -564 0 0 0.16 0.16 {}
+T {CSP density} 450 -424 0 0 0.16 0.16 {}
+T {VCP below PG by the cascode bias} 455 -264 0 0 0.16 0.16 {}
+T {VCP held to VDD} 180 -104 0 0 0.16 0.16 {}
+T {7 units: 37 uA at band 3} 930 -564 0 0 0.16 0.16 {}
+T {cascode: flat UP current to OUT 0.8 V} 930 -424 0 0 0.16 0.16 {}
+T {small: little gate charge on OUT} 1100 -340 0 0 0.16 0.16 {}
+T {dummy near VMID} 860 -140 0 0 0.16 0.16 {}
+T {7 units: 37 uA at band 3} 930 636 0 0 0.16 0.16 {}
+T {long cascode: flat DN current} 930 410 0 0 0.16 0.16 {}
+T {wider than SWU for equal UP and DN charge at lock} 1100 320 0 0 0.16 0.16 {}
+T {dummy near VMID} 860 140 0 0 0.16 0.16 {}
+T {NAND: EN low turns SWU and SWD off} 470 -190 0 0 0.16 0.16 {}

@@ -40,3 +40,11 @@ def test_garbled_waveform_raises():
     data["v(xquad.ip)"][15000] = np.nan
     with pytest.raises(measure.MeasureError):
         divider.divides(data, FIN)
+
+
+def test_sweep_steps_at_most_100_mhz_across_the_rows():
+    points = divider.sweep_points()
+    span = [ghz for ghz in points if 1.8 <= ghz <= 4.0]
+    assert span[0] == 1.8 and span[-1] == 4.0
+    assert max(np.diff(span)) <= 0.1 + 1e-9
+    assert min(points) < 1.8 and max(points) > 4.0
