@@ -1,8 +1,10 @@
 * Blaquad closed loop: the macro from preset codes, driven and loaded as on chip
 
 * supplies and bias from outside the macro
+* The bench's own cells draw from vdd12b, so the supply currents hold the macro alone.
 vring vdd25 0 {vdd_ring}
 vcore vdd12 0 {vdd}
+vbench vdd12b 0 {vdd}
 iref vdd12 iref 10u
 
 * preset codes from the logic
@@ -18,13 +20,20 @@ vpd pd 0 0
 
 * The sequencer enables the pump half a reference period after the first reference edge, so that the feedback
 * divider's first count, which starts from the operating point's arbitrary state, never reaches the filter.
-ven cp_en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd*pump})
+* With early=1 the pump is enabled from the operating point on instead.
+ven cp_en 0 pwl(0 {vdd*pump*early} {ten} {vdd*pump*early} {ten + 50p} {vdd*pump})
 
-* reference through a real driver
-vrefsrc refsrc 0 pulse(0 {vdd} {tref} 50p 50p {5n - 50p} 10n)
+* reference through a real driver from vrefsrc, which the bench writes
 rrefsrc refsrc refin 100
-xrefdrv ref_clk refin vdd12 0 sg13g2_buf_2
+xrefdrv ref_clk refin vdd12b 0 sg13g2_buf_2
 xcw_ref ref_clk 0 cparasitic c=20f
+
+* a copy of the reference driver beside the macro, loaded as the detector's input, for the driver's delay
+vcopysrc copysrc 0 pulse(0 {vdd} {tcopy} 50p 50p 4.95n 1)
+rcopysrc copysrc copyin 100
+xcopydrv ref_copy copyin vdd12b 0 sg13g2_buf_2
+xcw_copy ref_copy 0 cparasitic c=20f
+xcopy_load copy_n ref_copy vdd12b 0 sg13g2_inv_1
 
 xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
 
@@ -33,10 +42,10 @@ xcw_i clk_i 0 cparasitic c=100f
 xcw_q clk_q 0 cparasitic c=100f
 xcw_ib clk_ib 0 cparasitic c=100f
 xcw_qb clk_qb 0 cparasitic c=100f
-xnext_i next_i clk_i vdd12 0 sg13g2_buf_8
-xnext_q next_q clk_q vdd12 0 sg13g2_buf_8
-xnext_ib next_ib clk_ib vdd12 0 sg13g2_buf_8
-xnext_qb next_qb clk_qb vdd12 0 sg13g2_buf_8
+xnext_i next_i clk_i vdd12b 0 sg13g2_buf_8
+xnext_q next_q clk_q vdd12b 0 sg13g2_buf_8
+xnext_ib next_ib clk_ib vdd12b 0 sg13g2_buf_8
+xnext_qb next_qb clk_qb vdd12b 0 sg13g2_buf_8
 xcw_next_i next_i 0 cparasitic c=20f
 xcw_next_q next_q 0 cparasitic c=20f
 xcw_next_ib next_ib 0 cparasitic c=20f
@@ -45,12 +54,3 @@ xcw_next_qb next_qb 0 cparasitic c=20f
 * The dynamic nodes of the divider and converters give the operating point no DC path, so every node gets 10 Gohm
 * to ground. On VCTRL that leaks under 0.1 nA, a few microvolts over the run.
 .option method=trap rshunt=1e10
-.tran {tstep} {tstop} 0 {tstep}
-.meas tran iring avg i(vring) from={tavg} to={tstop}
-.meas tran icore avg i(vcore) from={tavg} to={tstop}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(clk_i) v(clk_q)
-.endc

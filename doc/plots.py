@@ -31,12 +31,12 @@ def ring_tuning(run):
 
 
 def lock_transient(run):
-    data = spice.table(run / "loop.dat")
+    data = spice.table(run / "settle.dat")
     error = np.genfromtxt(run / "phase_error.csv", delimiter=",", names=True)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=110)
-    top.plot(data["time"] * 1e6, data["v(xtop.vctrl)"], linewidth=0.6)
+    top.plot(data["time"] * 1e6, data["v(vctrl)"], linewidth=0.6)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Loop bench at tt, N = 32, 0.5 ns step, schematic", fontsize=9)
+    top.set_title("Settling run at tt, N = 32, 0.5 ns step, schematic pump and filter, behavioural ring", fontsize=8)
     bottom.plot(error["time"] * 1e6, error["phase_error"] * 1e12, ".-", markersize=2, linewidth=0.6)
     bottom.set_ylabel("t(FB) - t(REF) (ps)")
     bottom.set_xlabel("time (us)")

@@ -138,3 +138,39 @@ def spur_dbc(t, v, carrier, offset, start, stop):
     if main <= 0:
         raise MeasureError("no carrier in the window")
     return 20 * np.log10(max(sideband, 1e-30) / main)
+
+
+def cycle_counts(clock, marks):
+    """Clock cycles between consecutive marks, with the clock's phase interpolated between its edges.
+
+    The count is fractional, so a mark that lands next to a clock edge cannot flip it by one.
+    """
+    clock = _edge_array(clock, "clock")
+    marks = _edge_array(marks, "marks")
+    if marks[0] < clock[0] or marks[-1] > clock[-1]:
+        raise MeasureError(f"marks from {marks[0]:g} to {marks[-1]:g} s leave the clock's edges "
+                           f"from {clock[0]:g} to {clock[-1]:g} s")
+    phase = np.interp(marks, clock, np.arange(clock.size, dtype=float))
+    return np.diff(phase)
+
+
+def count_error(counts, ratio):
+    """Largest difference in whole cycles between a count and the divide ratio."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or counts.size == 0 or not np.all(np.isfinite(counts)):
+        raise MeasureError("no finite counts")
+    return int(np.max(np.abs(np.rint(counts) - ratio)))
+
+
+def samples_before(t, v, edges, lead):
+    """v at lead seconds before each edge, by linear interpolation."""
+    t, v = _checked(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("no finite edge times")
+    if lead < 0:
+        raise MeasureError(f"lead must not be negative, not {lead:g}")
+    moments = edges - lead
+    if moments[0] < t[0] or moments[-1] > t[-1]:
+        raise MeasureError(f"samples from {moments[0]:g} to {moments[-1]:g} s leave the run from {t[0]:g} to {t[-1]:g} s")
+    return np.interp(moments, t, v)
