@@ -3,6 +3,8 @@
 import csv
 import os
 
+import numpy as np
+
 from sim import measure, spice
 
 BANDS = range(8)
@@ -37,7 +39,7 @@ def bias_lines():
     return CELL_BIAS if has_bias else IDEAL_BIAS
 
 
-def deck(band, vctrl, f_guess, bias, temp=None):
+def deck(band, vctrl, f_guess, bias, temp=None, output="ring.dat"):
     period = 1 / f_guess
     stop = START + (CYCLES + 1.5) * period
     step = period / STEPS_PER_CYCLE
@@ -58,7 +60,7 @@ xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
 xcw_outp outp 0 cparasitic c=10f
 xcw_outn outn 0 cparasitic c=10f
 xshift outp outn ckp ckn vbck ib_ef vdd25 0 blq_lshift
-xvbck vbck ib_div vdd12 0 blq_vbck
+xvbck vbck ib_div 0 vdd12 0 blq_vbck
 xdiv ckp ckn ip in qp qn vdd12 0 blq_div2
 xcw_ip ip 0 cparasitic c=10f
 xcw_in in 0 cparasitic c=10f
@@ -76,7 +78,7 @@ ikick 0 xring.p1 pulse(0 0.5m 0 20p 20p 100p 1)
 tran {step:.4e} {stop:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat v(outp) v(outn)
+wrdata {output} v(outp) v(outn) v(xring.vpg)
 .endc
 .end
 """
@@ -84,16 +86,17 @@ wrdata ring.dat v(outp) v(outn)
 
 def point(folder, band, vctrl, f_guess, bias, temp=None):
     name = f"ring_b{band}_v{vctrl * 1000:.0f}" + (f"_t{temp}" if temp is not None else "")
-    spice.run(deck(band, vctrl, f_guess, bias, temp), folder, name, outputs=["ring.dat"])
-    data = spice.table(folder / "ring.dat")
-    (folder / "ring.dat").rename(folder / f"{name}.dat")
+    # each point writes its own data file, so that points can run side by side in one folder
+    spice.run(deck(band, vctrl, f_guess, bias, temp, f"{name}.dat"), folder, name, outputs=[f"{name}.dat"])
+    data = spice.table(folder / f"{name}.dat")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
     rises = measure.crossings(t, v, 0.0)
     rises = rises[rises >= START]
     if rises.size < CYCLES + 1:
         raise measure.MeasureError(f"{name}: {rises.size - 1} cycles after start-up, fewer than {CYCLES}")
     window = t >= rises[0]
-    return measure.frequency(t, v, 0.0, skip=START), v[window].max() - v[window].min()
+    vpg = float(np.trapezoid(data["v(xring.vpg)"][window], t[window]) / (t[-1] - t[window][0]))
+    return measure.frequency(t, v, 0.0, skip=START), v[window].max() - v[window].min(), vpg
 
 
 def overlap_min(table):
@@ -123,7 +126,7 @@ def main():
     for band in BANDS:
         row = []
         for vctrl in VCTRL:
-            frequency, swing = point(folder, band, vctrl, guess, bias)
+            frequency, swing, _ = point(folder, band, vctrl, guess, bias)
             row.append(frequency)
             swings.append(swing)
             guess = GUESS_MARGIN * frequency

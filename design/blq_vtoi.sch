@@ -4,260 +4,348 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=VCTRL}
-C {opin.sym} -200 -270 0 0 {name=p2 lab=VPG}
-C {ipin.sym} -200 -240 0 0 {name=p3 lab=VBT}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBF w=0.5u l=11.58u model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=VBF}
-T {50 ns bias filter} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CBF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 420 30 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {50 ns bias filter} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=QPD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 820 0 0 0 {name=l6 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 860 30 0 1 {name=l7 sig_type=std_logic lab=EPD}
-C {lab_pin.sym} 860 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {20 uA PMOS bias} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=REPD w=0.5u l=34.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -30 0 1 {name=l9 sig_type=std_logic lab=EPD}
-C {lab_pin.sym} 1260 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {20 uA PMOS bias} 1300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPD l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1660 0 0 0 {name=l12 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1700 30 0 1 {name=l13 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1700 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {W/L 8, low overdrive} 1720 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RPF w=0.5u l=18.88u model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 2100 -30 0 1 {name=l15 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 30 0 1 {name=l16 sig_type=std_logic lab=VBPF}
-T {40 ns gate filter} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=CPF model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 290 0 1 {name=l17 sig_type=std_logic lab=VBPF}
-C {lab_pin.sym} 0 350 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {40 ns gate filter} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 320 0 0 {name=MV l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 290 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 320 0 0 {name=l20 sig_type=std_logic lab=VBPF}
-C {lab_pin.sym} 440 350 0 1 {name=l21 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 440 320 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {60 uA} 460 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 320 0 0 {name=RV w=2u l=69.69u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 290 0 1 {name=l23 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 840 350 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {VREF about 0.58 V} 880 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 320 0 0 {name=CVF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 290 0 1 {name=l25 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1260 350 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {VREF filter} 1300 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 320 0 0 {name=MS1 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 290 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1660 320 0 0 {name=l28 sig_type=std_logic lab=VBPF}
-C {lab_pin.sym} 1700 350 0 1 {name=l29 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1700 320 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {30 uA tail} 1720 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 320 0 0 {name=MS2 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 320 0 0 {name=l32 sig_type=std_logic lab=VBPF}
-C {lab_pin.sym} 2120 350 0 1 {name=l33 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2120 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {30 uA tail} 2140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=M1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -20 640 0 0 {name=l36 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 20 670 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 640 0 1 {name=l38 sig_type=std_logic lab=S1}
-T {W=60 L=1, gm well above 1/RD} 40 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 640 0 0 {name=M2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 610 0 1 {name=l39 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 400 640 0 0 {name=l40 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 440 670 0 1 {name=l41 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 440 640 0 1 {name=l42 sig_type=std_logic lab=S2}
-T {W=60 L=1, gm well above 1/RD} 460 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 640 0 0 {name=RD w=1u l=54.03u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 610 0 1 {name=l43 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 840 670 0 1 {name=l44 sig_type=std_logic lab=S2}
-T {14 kohm sets Kvco} 880 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 640 0 0 {name=MND l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 610 0 1 {name=l45 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1240 640 0 0 {name=l46 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1280 670 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 640 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {L=2 for output resistance} 1300 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 640 0 0 {name=MNO l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 610 0 1 {name=l49 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1660 640 0 0 {name=l50 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1700 670 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 640 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {L=2 for output resistance} 1720 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=RR w=2u l=61.59u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 610 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 670 0 1 {name=l54 sig_type=std_logic lab=X}
-T {ring load x8} 2140 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MR l=0.5u w=3.125u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 960 0 0 {name=l56 sig_type=std_logic lab=VPG}
-C {lab_pin.sym} 20 990 0 1 {name=l57 sig_type=std_logic lab=X}
-C {lab_pin.sym} 20 960 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {ring PMOS / 8} 40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 960 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 930 0 1 {name=l59 sig_type=std_logic lab=X}
-C {lab_pin.sym} 400 960 0 0 {name=l60 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 440 990 0 1 {name=l61 sig_type=std_logic lab=EX}
-C {lab_pin.sym} 440 960 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {fixed share, 82 uA} 460 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 960 0 0 {name=REX w=0.5u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 930 0 1 {name=l63 sig_type=std_logic lab=EX}
-C {lab_pin.sym} 840 990 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {fixed share, 82 uA} 880 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 960 0 0 {name=RRF w=2u l=76.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 930 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 990 0 1 {name=l66 sig_type=std_logic lab=XR}
-T {target drop 0.48 V} 1300 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 960 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1700 930 0 1 {name=l67 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1660 960 0 0 {name=l68 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 1700 990 0 1 {name=l69 sig_type=std_logic lab=ERF}
-C {lab_pin.sym} 1700 960 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {target drop, 49 uA} 1720 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 960 0 0 {name=RERF w=0.5u l=14.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 930 0 1 {name=l71 sig_type=std_logic lab=ERF}
-C {lab_pin.sym} 2100 990 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {target drop, 49 uA} 2140 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=RXF w=0.5u l=11.58u model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 0 1250 0 1 {name=l73 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 0 1310 0 1 {name=l74 sig_type=std_logic lab=XRF}
-T {50 ns reference filter} 40 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1280 0 0 {name=CXF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1250 0 1 {name=l75 sig_type=std_logic lab=XRF}
-C {lab_pin.sym} 420 1310 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {50 ns reference filter} 460 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1280 0 0 {name=ROT w=0.5u l=12.22u model=rppd body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 840 1250 0 1 {name=l77 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 840 1310 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {80 uA, starts itself} 880 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MA1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1250 0 1 {name=l79 sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 1240 1280 0 0 {name=l80 sig_type=std_logic lab=XRF}
-C {lab_pin.sym} 1280 1310 0 1 {name=l81 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1280 1280 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {L=0.5 keeps node X fast} 1300 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MA2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1250 0 1 {name=l83 sig_type=std_logic lab=DA2}
-C {lab_pin.sym} 1660 1280 0 0 {name=l84 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1700 1310 0 1 {name=l85 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1700 1280 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {L=0.5 keeps node X fast} 1720 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1280 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1250 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 1280 0 0 {name=l88 sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 2120 1310 0 1 {name=l89 sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 2120 1280 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {OTA load} 2140 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1600 0 0 {name=l92 sig_type=std_logic lab=DA2}
-C {lab_pin.sym} 20 1630 0 1 {name=l93 sig_type=std_logic lab=DA2}
-C {lab_pin.sym} 20 1600 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {OTA load} 40 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MP1O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1570 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 1600 0 0 {name=l96 sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 440 1630 0 1 {name=l97 sig_type=std_logic lab=DN1}
-C {lab_pin.sym} 440 1600 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {x2 output mirror} 460 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1600 0 0 {name=MP2O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1600 0 0 {name=l100 sig_type=std_logic lab=DA2}
-C {lab_pin.sym} 860 1630 0 1 {name=l101 sig_type=std_logic lab=VPG}
-C {lab_pin.sym} 860 1600 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {x2 output mirror} 880 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l103 sig_type=std_logic lab=DN1}
-C {lab_pin.sym} 1240 1600 0 0 {name=l104 sig_type=std_logic lab=DN1}
-C {lab_pin.sym} 1280 1630 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1600 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {x2 output mirror} 1300 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MN2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 1 {name=l107 sig_type=std_logic lab=VPG}
-C {lab_pin.sym} 1660 1600 0 0 {name=l108 sig_type=std_logic lab=DN1}
-C {lab_pin.sym} 1700 1630 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 1600 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {x2 output mirror} 1720 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1600 0 0 {name=CWVBF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 1570 0 1 {name=l111 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 2100 1630 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {local route} 2140 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1920 0 0 {name=CWVBP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1890 0 1 {name=l113 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 0 1950 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {local route} 40 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1920 0 0 {name=CWVBPF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 1890 0 1 {name=l115 sig_type=std_logic lab=VBPF}
-C {lab_pin.sym} 420 1950 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {local route} 460 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1920 0 0 {name=CWEPD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 1890 0 1 {name=l117 sig_type=std_logic lab=EPD}
-C {lab_pin.sym} 840 1950 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {local route} 880 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=CWVREF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 1890 0 1 {name=l119 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1260 1950 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {local route} 1300 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1920 0 0 {name=CWS1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 1890 0 1 {name=l121 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1680 1950 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {local route} 1720 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1920 0 0 {name=CWS2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 1890 0 1 {name=l123 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2100 1950 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {local route} 2140 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2210 0 1 {name=l125 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 0 2270 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {local route} 40 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2240 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 2210 0 1 {name=l127 sig_type=std_logic lab=X}
-C {lab_pin.sym} 420 2270 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {local route} 460 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=CWEX model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 2210 0 1 {name=l129 sig_type=std_logic lab=EX}
-C {lab_pin.sym} 840 2270 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {local route} 880 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2240 0 0 {name=CWXR model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 2210 0 1 {name=l131 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1260 2270 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {local route} 1300 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2240 0 0 {name=CWERF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 2210 0 1 {name=l133 sig_type=std_logic lab=ERF}
-C {lab_pin.sym} 1680 2270 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {local route} 1720 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2240 0 0 {name=CWXRF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 2210 0 1 {name=l135 sig_type=std_logic lab=XRF}
-C {lab_pin.sym} 2100 2270 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {local route} 2140 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=CWOT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2530 0 1 {name=l137 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 0 2590 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {local route} 40 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2560 0 0 {name=CWDA1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 2530 0 1 {name=l139 sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 420 2590 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {local route} 460 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2560 0 0 {name=CWDA2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 2530 0 1 {name=l141 sig_type=std_logic lab=DA2}
-C {lab_pin.sym} 840 2590 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {local route} 880 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2560 0 0 {name=CWDN1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 2530 0 1 {name=l143 sig_type=std_logic lab=DN1}
-C {lab_pin.sym} 1260 2590 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {local route} 1300 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2560 0 0 {name=CWVPG model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 2530 0 1 {name=l145 sig_type=std_logic lab=VPG}
-C {lab_pin.sym} 1680 2590 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {local route} 1720 2600 0 0 0.2 0.2 {}
+C {ipin.sym} 640 -300 0 0 {name=p1 lab=VCTRL}
+C {opin.sym} 2700 -100 0 0 {name=p2 lab=VPG}
+C {ipin.sym} -200 200 0 0 {name=p3 lab=VBT}
+C {iopin.sym} -200 -640 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -200 640 0 1 {name=p5 lab=VSS}
+N -200 -640 2700 -640 {}
+N -200 640 2700 640 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RBF w=0.5u l=11.58u b=3 model=rppd body=VSS spiceprefix=X m=1}
+T {50 ns bias filter} -170 250 0 0 0.2 0.2 {}
+N -200 200 0 200 {}
+N 0 200 0 230 {}
+N 0 290 0 360 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CBF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+T {50 ns bias filter} -170 470 0 0 0.2 0.2 {}
+N 0 360 0 410 {}
+N 0 470 0 640 {}
+C {sg13g2_pr/cap_cpara.sym} 60 440 0 0 {name=CWVBF model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 60 470 0 0 {name=l6 sig_type=std_logic lab=VSS}
+N 60 360 60 410 {}
+C {sg13g2_pr/npn13G2.sym} 160 420 0 0 {name=QPD model=npn13G2 spiceprefix=X Nx=1}
+T {20 uA PMOS bias} 90 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 420 0 1 {name=l7 sig_type=std_logic lab=VSS}
+N 140 360 140 420 {}
+N 180 450 180 470 {}
+N 180 470 180 490 {}
+C {sg13g2_pr/rppd.sym} 180 520 0 0 {name=REPD w=0.5u l=34.89u b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 180 550 180 640 {}
+C {sg13g2_pr/cap_cpara.sym} 240 520 0 0 {name=CWEPD model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 240 550 0 0 {name=l8 sig_type=std_logic lab=VSS}
+N 180 470 240 470 {}
+N 240 470 240 490 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -540 0 0 {name=MPD l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 uA PMOS bias} 20 -470 0 0 0.2 0.2 {}
+N 180 -570 180 -640 {}
+C {lab_pin.sym} 180 -540 0 1 {name=l9 sig_type=std_logic lab=VDD}
+N 180 -510 180 -460 {}
+N 140 -540 120 -540 {}
+N 120 -540 120 -460 {}
+N 120 -460 180 -460 {}
+N 180 -460 180 -360 {}
+N 180 -360 180 -200 {}
+N 180 -200 180 390 {}
+C {sg13g2_pr/rppd.sym} 260 -300 0 0 {name=RPF w=0.5u l=18.88u b=3 model=rppd body=VSS spiceprefix=X m=1}
+T {40 ns gate filter} 200 -240 0 0 0.2 0.2 {}
+N 180 -360 260 -360 {}
+N 260 -360 260 -330 {}
+N 260 -270 260 -250 {}
+N 260 -250 320 -250 {}
+N 320 -250 320 -400 {}
+N 320 -400 320 -600 {}
+C {sg13g2_pr/cap_cmim.sym} 380 -300 0 0 {name=CPF model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+T {40 ns gate filter} 400 -260 0 0 0.2 0.2 {}
+N 320 -400 380 -400 {}
+N 380 -400 380 -330 {}
+C {lab_pin.sym} 380 -270 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 240 -170 0 0 {name=CWVBP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 240 -140 0 0 {name=l11 sig_type=std_logic lab=VSS}
+N 180 -200 240 -200 {}
+C {sg13g2_pr/cap_cpara.sym} 440 -540 0 0 {name=CWVBPF model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 440 -510 0 0 {name=l12 sig_type=std_logic lab=VSS}
+N 440 -600 440 -570 {}
+N 320 -600 440 -600 {}
+N 440 -600 460 -600 {}
+N 460 -600 720 -600 {}
+N 720 -600 1080 -600 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -540 0 0 {name=MV l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {60 uA} 540 -470 0 0 0.2 0.2 {}
+N 520 -570 520 -640 {}
+C {lab_pin.sym} 520 -540 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 480 -540 460 -540 {}
+N 460 -540 460 -600 {}
+N 520 -510 520 -100 {}
+N 520 -100 520 460 {}
+N 520 460 520 490 {}
+C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RV w=2u l=69.69u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {VREF about 0.58 V} 330 580 0 0 0.2 0.2 {}
+N 520 550 520 640 {}
+C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=CVF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+T {VREF filter} 620 580 0 0 0.2 0.2 {}
+N 520 460 600 460 {}
+N 600 460 600 490 {}
+N 600 550 600 640 {}
+C {sg13g2_pr/cap_cpara.sym} 580 -70 0 0 {name=CWVREF model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 580 -40 0 0 {name=l14 sig_type=std_logic lab=VSS}
+N 520 -100 580 -100 {}
+N 580 -100 580 -100 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -540 0 0 {name=MS1 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {30 uA tail} 620 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -540 0 1 {name=MS2 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {30 uA tail} 1080 -500 0 0 0.2 0.2 {}
+N 780 -570 780 -640 {}
+C {lab_pin.sym} 780 -540 0 1 {name=l15 sig_type=std_logic lab=VDD}
+N 740 -540 720 -540 {}
+N 720 -540 720 -600 {}
+N 1020 -570 1020 -640 {}
+C {lab_pin.sym} 1020 -540 0 0 {name=l16 sig_type=std_logic lab=VDD}
+N 1060 -540 1080 -540 {}
+N 1080 -540 1080 -600 {}
+N 780 -510 780 -480 {}
+N 780 -480 780 -440 {}
+N 780 -440 780 -360 {}
+N 780 -360 780 -330 {}
+N 1020 -510 1020 -480 {}
+N 1020 -480 1020 -380 {}
+N 1020 -380 1020 -360 {}
+N 1020 -360 1020 -330 {}
+C {sg13g2_pr/rppd.sym} 900 -410 0 0 {name=RD w=1u l=54.03u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {14 kohm sets Kvco} 840 -470 0 0 0.2 0.2 {}
+N 780 -440 900 -440 {}
+N 900 -380 1020 -380 {}
+C {sg13g2_pr/cap_cpara.sym} 700 -450 0 0 {name=CWS1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 -420 0 0 {name=l17 sig_type=std_logic lab=VSS}
+N 780 -480 700 -480 {}
+N 700 -480 700 -480 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 -450 0 0 {name=CWS2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 -420 0 0 {name=l18 sig_type=std_logic lab=VSS}
+N 1020 -480 1100 -480 {}
+N 1100 -480 1100 -480 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -300 0 0 {name=M1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm well above 1/RD} 600 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -300 0 1 {name=M2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm well above 1/RD} 1060 -250 0 0 0.2 0.2 {}
+N 780 -300 800 -300 {}
+N 800 -300 800 -360 {}
+N 800 -360 780 -360 {}
+N 1020 -300 1000 -300 {}
+N 1000 -300 1000 -360 {}
+N 1000 -360 1020 -360 {}
+N 640 -300 740 -300 {}
+N 780 -270 780 640 {}
+N 580 -100 1120 -100 {}
+N 1120 -100 1120 -300 {}
+N 1120 -300 1060 -300 {}
+N 1020 -270 1020 -220 {}
+N 1020 -220 1020 100 {}
+N 1020 100 1020 130 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 -190 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1080 -160 0 0 {name=l19 sig_type=std_logic lab=VSS}
+N 1020 -220 1080 -220 {}
+N 1080 -220 1080 -220 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 160 0 0 {name=MND l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L=2 for output resistance} 880 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N 1020 190 1020 640 {}
+N 980 160 960 160 {}
+N 960 160 960 100 {}
+N 960 100 1020 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 160 0 0 {name=MNO l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L=2 for output resistance} 1160 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 160 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 1180 190 1180 640 {}
+N 1020 100 1120 100 {}
+N 1120 100 1120 160 {}
+N 1120 160 1140 160 {}
+N 1180 130 1180 60 {}
+N 1180 60 1240 60 {}
+N 1240 60 1240 -400 {}
+N 1240 -400 1280 -400 {}
+C {sg13g2_pr/rppd.sym} 1280 -480 0 0 {name=RR w=2u l=61.59u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {ring load x8} 1140 -560 0 0 0.2 0.2 {}
+N 1280 -510 1280 -640 {}
+N 1280 -450 1280 -400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -480 0 0 {name=MR l=0.5u w=3.125u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ring PMOS / 8} 1420 -440 0 0 0.2 0.2 {}
+N 1400 -510 1400 -640 {}
+C {lab_pin.sym} 1400 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
+N 1400 -450 1400 -400 {}
+N 1360 -480 1340 -480 {}
+N 1340 -480 1340 -560 {}
+N 1280 -400 1340 -400 {}
+N 1340 -400 1400 -400 {}
+N 1400 -400 1480 -400 {}
+N 1480 -400 1480 -580 {}
+N 1480 -580 2420 -580 {}
+N 2420 -580 2420 0 {}
+N 2420 0 2360 0 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -220 0 0 {name=MXC l=0.5u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, QX near 1 V VCE} 1140 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -220 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1340 -220 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 1340 -400 1340 -320 {}
+N 1340 -320 1340 -250 {}
+N 1340 -190 1340 390 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 -290 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 -260 0 0 {name=l25 sig_type=std_logic lab=VSS}
+N 1340 -320 1400 -320 {}
+N 1400 -320 1400 -320 {}
+C {sg13g2_pr/npn13G2.sym} 1320 420 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
+T {fixed share, 82 uA} 1200 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
+N 1300 360 1300 420 {}
+N 1340 450 1340 470 {}
+N 1340 470 1340 490 {}
+C {sg13g2_pr/rppd.sym} 1340 520 0 0 {name=REX w=0.5u l=8u b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 1340 550 1340 640 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=CWEX model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 550 0 0 {name=l27 sig_type=std_logic lab=VSS}
+N 1340 470 1400 470 {}
+N 1400 470 1400 490 {}
+C {sg13g2_pr/rppd.sym} 1620 -480 0 0 {name=RRF w=2u l=76.25u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {target drop 0.48 V} 1640 -540 0 0 0.2 0.2 {}
+N 1620 -510 1620 -640 {}
+N 1620 -450 1620 -400 {}
+N 1620 -400 1620 -320 {}
+N 1620 -320 1620 -250 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -220 0 0 {name=MRFC l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, QRF near 1 V VCE} 1640 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 -220 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -220 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N 1620 -190 1620 390 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 -290 0 0 {name=CWXR model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 -260 0 0 {name=l30 sig_type=std_logic lab=VSS}
+N 1620 -320 1560 -320 {}
+N 1560 -320 1560 -320 {}
+C {sg13g2_pr/npn13G2.sym} 1600 420 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
+T {target drop, 49 uA} 1480 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
+N 1580 360 1580 420 {}
+N 1620 450 1620 470 {}
+N 1620 470 1620 490 {}
+C {sg13g2_pr/rppd.sym} 1620 520 0 0 {name=RERF w=0.5u l=14.07u b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 1620 550 1620 640 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 520 0 0 {name=CWERF model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 550 0 0 {name=l32 sig_type=std_logic lab=VSS}
+N 1620 470 1680 470 {}
+N 1680 470 1680 490 {}
+C {sg13g2_pr/rppd.sym} 1720 -340 0 0 {name=RXF w=0.5u l=11.58u b=3 model=rppd body=VSS spiceprefix=X m=1}
+T {50 ns reference filter} 1740 -400 0 0 0.2 0.2 {}
+N 1620 -400 1720 -400 {}
+N 1720 -400 1720 -370 {}
+N 1720 -310 1720 -280 {}
+N 1720 -280 1720 -160 {}
+N 1720 -160 1720 -40 {}
+N 1720 -40 2040 -40 {}
+N 2040 -40 2040 0 {}
+N 2040 0 2080 0 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -220 0 0 {name=CXF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+T {50 ns reference filter} 1740 -100 0 0 0.2 0.2 {}
+N 1720 -280 1800 -280 {}
+N 1800 -280 1800 -250 {}
+C {lab_pin.sym} 1800 -190 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1780 -130 0 0 {name=CWXRF model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1780 -100 0 0 {name=l34 sig_type=std_logic lab=VSS}
+N 1720 -160 1780 -160 {}
+N 1780 -160 1780 -160 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MA1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L=0.5 keeps X fast} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 0 0 1 {name=MA2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+N 2120 30 2120 80 {}
+N 2120 80 2220 80 {}
+N 2220 80 2320 80 {}
+N 2320 80 2320 30 {}
+N 2220 80 2220 200 {}
+N 2220 200 2220 390 {}
+C {sg13g2_pr/npn13G2.sym} 2200 420 0 0 {name=QOT model=npn13G2 spiceprefix=X Nx=1}
+T {80 uA tail from VBT, off without IREF} 1900 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 420 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 2180 360 2180 420 {}
+N 2220 450 2220 470 {}
+N 2220 470 2220 490 {}
+C {sg13g2_pr/rppd.sym} 2220 520 0 0 {name=REOT w=0.5u l=9u b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 2220 550 2220 640 {}
+C {sg13g2_pr/cap_cpara.sym} 2280 230 0 0 {name=CWOT model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2280 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
+N 2220 200 2280 200 {}
+N 2280 200 2280 200 {}
+N 0 360 60 360 {}
+N 60 360 140 360 {}
+N 140 360 1300 360 {}
+N 1300 360 1580 360 {}
+N 1580 360 2180 360 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {OTA load} 2140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -300 0 1 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2120 -330 2120 -640 {}
+C {lab_pin.sym} 2120 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
+N 2320 -330 2320 -640 {}
+C {lab_pin.sym} 2320 -300 0 0 {name=l40 sig_type=std_logic lab=VDD}
+N 2120 -270 2120 -200 {}
+N 2120 -200 2120 -150 {}
+N 2120 -150 2120 -30 {}
+N 2080 -300 2060 -300 {}
+N 2060 -300 2060 -200 {}
+N 2060 -200 2120 -200 {}
+N 2320 -270 2320 -200 {}
+N 2320 -200 2320 -150 {}
+N 2320 -150 2320 -30 {}
+N 2360 -300 2380 -300 {}
+N 2380 -300 2380 -200 {}
+N 2380 -200 2320 -200 {}
+C {sg13g2_pr/cap_cpara.sym} 2180 -120 0 0 {name=CWDA1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2180 -90 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N 2120 -150 2180 -150 {}
+N 2180 -150 2180 -150 {}
+C {sg13g2_pr/cap_cpara.sym} 2260 -120 0 0 {name=CWDA2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2260 -90 0 0 {name=l42 sig_type=std_logic lab=VSS}
+N 2320 -150 2260 -150 {}
+N 2260 -150 2260 -150 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -300 0 1 {name=MP1O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x2 output mirror} 1800 -330 0 0 0.2 0.2 {}
+N 1940 -330 1940 -640 {}
+C {lab_pin.sym} 1940 -300 0 0 {name=l43 sig_type=std_logic lab=VDD}
+N 1980 -300 2000 -300 {}
+N 2000 -300 2000 -200 {}
+N 2000 -200 2060 -200 {}
+N 1940 -270 1940 -180 {}
+N 1940 -180 1940 100 {}
+N 1940 100 1940 130 {}
+C {sg13g2_pr/cap_cpara.sym} 1880 -150 0 0 {name=CWDN1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1880 -120 0 0 {name=l44 sig_type=std_logic lab=VSS}
+N 1940 -180 1880 -180 {}
+N 1880 -180 1880 -180 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 160 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x2 output mirror} 1780 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 160 0 1 {name=l45 sig_type=std_logic lab=VSS}
+N 1940 190 1940 640 {}
+N 1900 160 1880 160 {}
+N 1880 160 1880 100 {}
+N 1880 100 1940 100 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -300 0 0 {name=MP2O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x2 output mirror} 2520 -330 0 0 0.2 0.2 {}
+N 2500 -330 2500 -640 {}
+C {lab_pin.sym} 2500 -300 0 1 {name=l46 sig_type=std_logic lab=VDD}
+N 2460 -300 2440 -300 {}
+N 2440 -300 2440 -200 {}
+N 2440 -200 2380 -200 {}
+N 2500 -270 2500 -100 {}
+N 2500 -100 2500 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 160 0 0 {name=MN2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x2 output mirror} 2520 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 160 0 1 {name=l47 sig_type=std_logic lab=VSS}
+N 2500 190 2500 640 {}
+N 1940 100 2460 100 {}
+N 2460 100 2460 160 {}
+N 2500 -100 2560 -100 {}
+N 2560 -100 2600 -100 {}
+N 2600 -100 2700 -100 {}
+N 2600 -100 2600 -560 {}
+N 2600 -560 1340 -560 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 -40 0 0 {name=CWVPG model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2560 -10 0 0 {name=l48 sig_type=std_logic lab=VSS}
+N 2560 -100 2560 -70 {}
+T {V-to-I: VCTRL against VREF sets the current in a replica of one ring load, the amplifier drives VPG until the drop matches} -200 -720 0 0 0.3 0.3 {}

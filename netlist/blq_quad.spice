@@ -4,7 +4,7 @@
 
 * level shifter and divider
 xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift
-xvbck VBCK IB_DIV VDD12 VSS blq_vbck
+xvbck VBCK IB_DIV PD VDD12 VSS blq_vbck
 xdiv CKP CKN IP IN QP QN VDD12 VSS blq_div2
 
 * converters, master latch to I and IB, slave latch to Q and QB

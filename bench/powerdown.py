@@ -1,0 +1,101 @@
+"""Power-down: supply current of the whole macro and the level of every clock output, with PD asserted."""
+
+import os
+
+import numpy as np
+
+from sim import spice
+
+OUTPUTS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+HIGH_SHARE = 0.1
+STOP = 20e-9
+WINDOW = 10e-9
+
+# The reference keeps running in power-down. The driver and the next stages sit on a supply of their own, so that
+# only the macro's pins are counted.
+DECK = """* Blaquad power-down
+{includes}
+{cells}
+vring vdd25 0 {{vdd_ring}}
+vcore vdd12 0 {{vdd}}
+voutside vout 0 {{vdd}}
+iref vout iref 10u
+
+vpd pd 0 {{vdd}}
+vb0 b0 0 {{vdd}}
+vb1 b1 0 {{vdd}}
+vb2 b2 0 {{vdd}}
+vn0 n0 0 0
+vn1 n1 0 0
+vn2 n2 0 {{vdd}}
+ven cp_en 0 0
+vpre pre 0 0
+vpreb preb 0 {{vdd}}
+
+vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {{5n - 50p}} 10n)
+rrefsrc refsrc refin 100
+xrefdrv ref_clk refin vout 0 sg13g2_buf_2
+xcw_ref ref_clk 0 cparasitic c=20f
+
+xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
+
+xcw_i clk_i 0 cparasitic c=100f
+xcw_q clk_q 0 cparasitic c=100f
+xcw_ib clk_ib 0 cparasitic c=100f
+xcw_qb clk_qb 0 cparasitic c=100f
+xnext_i next_i clk_i vout 0 sg13g2_buf_8
+xnext_q next_q clk_q vout 0 sg13g2_buf_8
+xnext_ib next_ib clk_ib vout 0 sg13g2_buf_8
+xnext_qb next_qb clk_qb vout 0 sg13g2_buf_8
+
+* The dynamic nodes of the divider and converters have no DC path, so every node gets 10 Gohm to ground.
+.option method=trap rshunt=1e10
+.control
+set num_threads=1
+op
+print i(vring) i(vcore)
+tran 20p {stop:.3e} 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.dat i(vring) i(vcore) {outputs}
+.endc
+.end
+"""
+
+
+def deck():
+    return DECK.format(includes=spice.includes("blq_ring", "blq_quad", "blaquad"), cells=spice.kit_cells(),
+                       stop=STOP, outputs=" ".join(f"v({name})" for name in OUTPUTS))
+
+
+def figures(data, vdd):
+    """Mean supply current and the count of outputs above HIGH_SHARE of VDD over the last WINDOW."""
+    missing = [name for name in ("time", "i(vring)", "i(vcore)", *(f"v({out})" for out in OUTPUTS)) if name not in data]
+    if missing:
+        raise spice.SimulationError(f"powerdown.dat lacks {', '.join(missing)}")
+    t = data["time"]
+    if t[-1] - t[0] < WINDOW:
+        raise spice.SimulationError(f"the run ends at {t[-1] * 1e9:.3g} ns, shorter than its {WINDOW * 1e9:.3g} ns window")
+    last = t >= t[-1] - WINDOW
+    currents = {}
+    for supply in ("vring", "vcore"):
+        current = -data[f"i({supply})"]
+        currents[supply] = float(np.trapezoid(current[last], t[last]) / (t[last][-1] - t[last][0]))
+    high = sum(int(np.max(data[f"v({name})"][last]) > HIGH_SHARE * vdd) for name in OUTPUTS)
+    return currents, high
+
+
+def main():
+    folder = spice.run_folder()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spice.run(deck(), folder, "powerdown", outputs=["powerdown.dat"])
+    currents, high = figures(spice.table(folder / "powerdown.dat"), vdd)
+    print(f"current_vdd25_ua = {1e6 * currents['vring']:.4g}")
+    print(f"current_vdd12_ua = {1e6 * currents['vcore']:.4g}")
+    print(f"current_ua = {1e6 * (currents['vring'] + currents['vcore']):.4g}")
+    print(f"outputs_high = {high}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "powerdown bench")
