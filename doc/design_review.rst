@@ -31,7 +31,8 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
        VCTRL at 125 C.
      - serious
      - V-to-I with a replica load (rppd in parallel with the same PMOS), at least 18% tuning at the weakest corner.
-     - ring_band_overlap at ss_hot (ring bench); the model run that calibrates cold and holds lock hot is not yet built.
+     - ring_band_overlap at ss_hot (ring bench), and the start-up model's hold_over_temperature case, which
+       calibrates at one temperature end and ramps to the other at every n_sel and corner (RL-12).
    * - DR-4
      - The DSCL divider has no tail, so its speed follows sg13_lv; centred at tt it needs a 4.5:1 range around
        self-oscillation.
@@ -54,22 +55,26 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - ff_cold, N = 24: the search ends at band 0, which counts fast at VMID although it would lock at 0.38 V.
      - serious
      - At band 0 or 7, count again with VCTRL preset to 0.30 or 0.80 V before setting cal_fail.
-     - cocotb cases at each end band (not yet built).
+     - cocotb cases end_band_low, end_band_high and their out-of-reach twins (rtl bench), and the start-up model's
+       end bands at every corner (model bench).
    * - DR-8
      - A window of 32 counts cannot separate adjacent bands near their midpoint and lets a railed loop report lock.
      - serious
      - Windows of 64 reference cycles opened and closed on falling REF_CLK edges; lock is two exact windows in a row.
-     - cocotb cases with a target between bands and a railed loop (not yet built), and lock_time.
+     - cocotb cases target_between_bands and railed_loop at 0.7% and 2.0% short (rtl bench), and lock_time. The
+       railed case at 0.7% raised LOCK after two exact windows, because 128 cycles can pass without a slip, so lock
+       now needs three contiguous windows (192 cycles), which catch any loop more than 0.52% off.
    * - DR-9
      - tt, locked, REF_CLK stops: LOCK is made on REF_CLK and never falls.
      - serious
      - A watchdog on PCLK sets ref_lost; LOCK is locked and not ref_lost; REF_CLK and FB flops reset asynchronously.
-     - cocotb case that stops and restarts REF_CLK while locked (not yet built).
+     - cocotb case reference_stopped_while_locked (rtl bench).
    * - DR-10
      - 150 MHz reference at n_sel = 0: the loop locks on band 7 with the outputs at 1.8 GHz and no error flag.
      - serious
      - cal_fail also when the chosen band lies outside the window that the ring bench gives for that N.
-     - cocotb cases at 50 and 150 MHz at every n_sel and an absent reference (not yet built).
+     - cocotb cases reference_out_of_range at 20, 50 and 150 MHz and reference_absent, each at every n_sel (rtl
+       bench), and a test that the RTL's band windows agree with the recorded ring tables.
    * - DR-11
      - A 2 ns phase step puts 200 fC on C2 and moves VCTRL about 0.28 V, which is large-signal.
      - minor
@@ -92,8 +97,8 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - serious
      - The preset gate acts on C1's own node and measures 60 to 340 ohm at tt over 0.3 to 0.8 V, so C1 settles in
        tens of ns and not through R1.
-     - The filter is built so. The start-up model with the gate and C1 settling, and band 7 at ss_hot, are not yet
-       built.
+     - The filter is built so. The start-up model covers band 7 at ss_hot with the 340 ohm gate (count 67 at the
+       0.80 V check) and lock_time at every corner (model bench).
    * - R2-2
      - A target midway between two bands has half their overlap left; one count of error leaves under 2% for the
        drift from -40 to 125 C, and no row checks it.
@@ -106,7 +111,7 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - tt, N = 32, 20 MHz reference: an 8-bit feedback counter wraps, the search picks band 5 and cal_fail stays clear.
      - serious
      - The feedback counter saturates at 255, which counts as too fast.
-     - cocotb case with a 20 MHz reference (not yet built).
+     - cocotb case reference_out_of_range at 20 MHz, where the count reaches 255 (rtl bench).
    * - R2-4
      - A loop gain 60% high moves the phase-error response by at most 18% of the step, so model_agreement passes a
        model whose bandwidth is 1.5 times off.
@@ -119,4 +124,109 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - serious
      - Clear the feedback counter asynchronously from the REF_CLK domain before each window and read it after a fixed
        number of REF_CLK cycles.
-     - cocotb case that stops FB after lock (not yet built).
+     - cocotb case feedback_stopped_after_lock (rtl bench).
+
+Review of the first transistor loop
+-----------------------------------
+
+After the loop first locked on transistors at tt, a reviewer with no part in the design read the netlists, benches
+and waveforms of a sign-off run. Each finding is kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - tt, N = 32: the whole 1 us transistor loop took about 90 CPU minutes, and CI used 104 of its 120 minutes.
+     - serious
+     - The two-run form at every corner: a settling run with the transistor detector, pump, filter, V-to-I and
+       bias around a behavioural ring fitted at the corner, and ten cycles of the whole macro started in lock. The
+       whole run stays as ``make loop-full``. The old deck also ran its transient twice, which is mended.
+     - lock_typical, lock, lock_count and lock_correction at every corner (loop bench), and CI's recorded wall time.
+   * - RL-2
+     - Any loop close: the disabled pump grounded its own bias, so after enable it gave only DN kicks for 50 to
+       90 ns.
+     - serious
+     - The bias runs while disabled, and the enable steers both currents into the dummies.
+     - pump_enable at every corner (pump bench, first cycle after enable against a settled one), and
+       lock_correction.
+   * - RL-3
+     - ss_hot and ff_cold: the step was aligned at the ideal source, so 335 to 407 ps reached REF_CLK instead of
+       0.5 ns, and VCTRL was read on top of the last kick.
+     - serious
+     - A copy of the reference driver measures its delay, so the step is aligned at the driven REF_CLK node and the
+       measured first error goes to the model. The correction is judged on the integrating node 50 ps before each
+       reference edge.
+     - lock_correction and model_agreement (loop bench).
+   * - RL-4
+     - n_sel 0 to 3 at ss_hot: the TSPC's divide-by-3 state was never simulated, so a swapped mode input would pass.
+     - serious
+     - A TSPC bench counts exact periods at every n_sel at the highest input that the search can produce at the
+       corner, and the ten-cycle loop was run once at N = 24.
+     - tspc_count and tspc_input_range at every corner (tspc bench), and the fault tspc_swapped_select.
+   * - RL-5
+     - Power-down at ff_cold: sg13_lv PMOS mirror devices of blq_lshift on VDD25 held 1.5 to 2.0 V.
+     - serious
+     - sg13_hv mirror devices, and MOS follower tails in place of the bipolar ones.
+     - soa_excess at every corner in run, power-down and start-up (soa bench).
+   * - RL-6
+     - tt and ff_cold: QR of blq_ringbias and QX and QRF of blq_vtoi ran at 1.64 to 1.94 V collector to emitter,
+       above the 1.4 V minimum BVceo.
+     - serious
+     - Cascodes hold QR, QX and QRF near 1.05 V, and a collector resistor serves QH.
+     - soa_excess (soa bench). Every steady mode is within ratings. QH during start-up and the ring tails on
+       entering power-down at ff_cold are still over, and listed.
+   * - RL-7
+     - tt, 30 samples: quadrature error 6.45 degrees with mismatch against 4.
+     - serious
+     - The converter's redesign for quadrature, drawn with its layout.
+     - quadrature_error (iq bench), listed until the redesign.
+   * - RL-8
+     - Without mismatch all four outputs give 46.4% duty at ss_hot and 51.5% at ff_cold.
+     - serious
+     - Locked rows at every corner, and the converter's redesign.
+     - duty_cycle_low_corners and duty_cycle_high_corners (iq bench); the low row is listed until the redesign.
+   * - RL-9
+     - Power-down at any corner: blq_vbck and the V-to-I kept drawing, VBCK was not pulled low, and the VMID divider
+       drew about 185 uA.
+     - serious
+     - blq_vbck has a PD input that cuts its replica and grounds VBCK, the ring bias and V-to-I stop when their bias
+       current goes, and a switch opens the VMID divider.
+     - powerdown_current and powerdown_outputs_high at every corner (powerdown bench), and the cocotb case
+       power_down_while_locked.
+   * - RL-10
+     - ss_hot against ff_cold: the pulse shrink after the reset delay can leave the pump with pulses too short to
+       switch.
+     - serious
+     - Seen at ss_hot, band 7, where the pump's charge is flat from -50 to +20 ps and the loop rests near -55 ps.
+     - The pump bench and the model bench's charge curve at bands 0, 3 and 7, and lock at every corner.
+   * - RL-11
+     - A failing window between 2.2 and 2.7 GHz would pass the divider bench's ten coarse points.
+     - minor
+     - Steps of 100 MHz from 1.8 to 4.0 GHz.
+     - divider_low_end and divider_high_end (divider bench), and a test of the grid.
+   * - RL-12
+     - ss_hot: the bands drift 7.4% from -40 to 125 C against 12.8% of overlap, so a loop calibrated at one end
+       rails at the other.
+     - serious
+     - Open. At tt the ring core alone drifts 7.6% at a fixed PMOS gate voltage in band 3, and the V-to-I brings
+       that to 4.6%. More V-to-I gain widens the overlap faster than the drift.
+     - ring_drift_margin (ring bench) and the start-up model's hold_over_temperature case, both listed.
+   * - RL-13
+     - ss, 1.14 V, -40 C: the divider stops at 3.3 GHz, so a faster band counts too slow and the search can end on
+       a wrong band.
+     - serious
+     - A failed or erratic count counts as too fast.
+     - cocotb cases divider_fails_in_search (stop and erratic): the right band is chosen, and the lock timeout then
+       raises cal_fail because the loop runs past the divider's range. Listed.
+   * - RL-14
+     - Every leaf was drawn as a grid of devices joined by labels.
+     - minor
+     - blq_cp, blq_lshift, blq_ringbias, blq_vtoi, blq_vbck and blq_bias are redrawn as circuits. blq_div2 and
+       blq_s2c are redrawn with their layout.
+     - Reading the schematics at the next review.

@@ -112,3 +112,105 @@ first output edge, 2.3 ns into the run and well short of a full count, set DN si
 the first reference edge, and VCTRL fell from 0.557 to 0.33 V. The divider starts from whatever state the operating
 point gives, so its first period is arbitrary. The pump is now enabled half a reference period after the first
 reference edge, as the sequencer does at loop close, and the reference is aligned to the first regular feedback edge.
+
+**The transient ran twice.** A deck with ``.tran``, ``.meas`` and a control-block ``run`` makes ``ngspice -b`` run
+the transient a second time, so the old loop bench paid double. The analysis and measures now sit in the control
+block.
+
+**Free and closed runs disagreed on the first feedback edge.** That edge follows the operating point, which moved
+whenever the two decks differed. The free run now uses exactly the closed run's deck up to the window.
+
+**Count error of 2.** The divider's first edge after the operating point ends a partial count (29.77 ring cycles).
+The reference is aligned to the first feedback edge after 3 ns, and any earlier feedback edge gets a reference edge
+of its own, because an unpaired one leaves DN set.
+
+**Applied step only 380 ps.** The reference was aligned at the ideal source. A copy of the driver now measures its
+delay (88 ps at tt, 124 ps at ss_hot, 65 ps at ff_cold).
+
+**Behavioural ring fitted 1% slow.** Ring points at 23 steps a cycle run slow, so the fit uses fine-step points
+alone.
+
+**Written time stopped increasing.** At ``numdgt=10`` the times near 0.1 us repeated after breakpoints. The loop
+decks write 15 digits.
+
+**Settling run aborted.** The squared VPG term of the fitted ring overflowed on a solver trial value, so the source
+clamps VPG.
+
+Charge pump
+-----------
+
+**Bias collapsed on enable.** The enable grounded the mirror gates and pulled the source side's gates to VDD, so
+after enable only the 10 uA reference recharged them and the first 50 to 90 ns gave DN kicks alone. The bias now
+runs all the time and the enable gates the switch drive, which steers both currents into the dummies.
+
+**Floating cascode source.** With the switch between mirror and cascode, the cascode source leaked towards VCTRL
+while off, so the first UP pulse after a long disable carried 14.1 fC against 21.8 fC settled. The switches now sit
+at the cascode drains.
+
+**Narrow complementary pulses.** The detector makes UPB and DNB narrower than UP and DN on short pulses (62 to
+104 ps against 152 ps at tt), and a DN switch driven through a NOR reached only 0.42 V of gate drive. Each switch
+pair is now driven from UP or DN alone.
+
+**Sink out of headroom at 0.30 V.** UP/DN mismatch reached 5.65% at ss_hot. A shorter source resistor and a longer
+sink cascode bring it to 1.7%.
+
+**Static offset from the dummies.** With the diode dummies up to 0.13 V away from VCTRL at the corners, the net
+charge at zero phase error was -0.8 fC at tt and +2.8 fC at ff_cold, about +10 and -68 ps of static phase offset.
+
+**Plan's pump current too high.** The ring's measured relative tuning is 0.56/V against the plan's 0.357/V, so
+55 uA would give 1.57 of the nominal loop gain. Band 3 runs at about 37 uA.
+
+Feedback divider bench
+----------------------
+
+**Window too short at ff_cold.** The TSPC bench saw three of four periods and reported two errors. It now runs
+1.2 periods past the measured ones.
+
+Logic
+-----
+
+**A railed loop reported lock.** Two exact windows cover 128 reference cycles, shorter than the 143 cycles between
+slips of a loop 0.7% slow. Lock now takes three contiguous windows, and two feedback counters take turns so that no
+gap between windows can hide a slip.
+
+**Loss of lock with a band override started a search.** A loss now relocks through a short bias step that keeps the
+override.
+
+**Stale band windows in the bench.** The cocotb runner did not rebuild after an include file changed. It now
+rebuilds every time.
+
+Jitter estimate
+---------------
+
+**ISF mean from kicks was unreliable.** A score of kicks gave the tail's mean sensitivity as +1.1e12 rad/C
+interpolated and -0.8e12 unweighted, against 2.1e12 from a DC current. The mean is now measured with a DC current
+into the node.
+
+**Holding the tail overstated the ring's noise.** It removes the pair's degeneration and added about 7 dB. The part
+near the carrier uses the stage held with its tail free.
+
+**Dynamic nodes without a DC point.** The TSPC and the converter chain have no DC point at their threshold, so a
+20 fF load stands in for the TSPC and the converter is read at its internal comparator node.
+
+**Jitter over its row (open).** The estimate gives 14.2 to 14.4 ps against 8 ps. The V-to-I's input noise (83 to
+136 nV/rtHz at 20 MHz) carries 63 to 80% of the variance, the ring tails' bias 14 to 33%, and the ring itself
+3 to 5%.
+
+Bias, level shifter and power-down
+----------------------------------
+
+**Ring bias held VBT up without IREF.** With no tail current, the amplifier's input devices passed current from the
+diode node to the output, which held VBT at 0.75 V and about 600 uA in the ring tails. A sense path now switches
+the load off and grounds the output node when IREF is missing.
+
+**Mirror node floated up in power-down.** Leakage lifted the level shifter's mirror node to 1.3 V and its helper
+device drew 12 uA. The NMOS diode reference of the new MOS tails gives that node a path to ground.
+
+**Bipolar follower tails broke 1.4 V on every bias edge.** Cascodes and larger resistors still left 1.6 to 2.6 V
+while the bias rose or fell. The follower tails are MOS devices now.
+
+**VMID divider drew 185 uA in power-down.** Its top resistor stayed on VDD12 while VMID was grounded. A switch opens
+the top of the divider.
+
+**Safe-area bench flagged the kit's own cells.** Their floating internal nodes sit about 0.2 V outside the rails at
+nominal supply, so standard cells are held to the 1.65 V peak rating only.
