@@ -1,0 +1,589 @@
+"""Block measurements at one corner for the loop model: ring, detector and pump, filter and V-to-I."""
+
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ring  # noqa: E402
+from model.loop import LoopParameters  # noqa: E402
+from sim import measure, spice  # noqa: E402
+
+F_REF = 100e6
+PERIOD = 1 / F_REF
+BANDS = tuple(range(8))
+V_LOW, V_HIGH = 0.30, 0.80
+RATIOS = tuple(range(24, 33, 2))
+HOLD = 0.55
+SIMULATORS = 2
+
+# Lowest credible ring frequency at a point, for the length of its run: band 0 at 0.30 V never runs below
+# ring.FIRST_GUESS, and each band and the tuning range add at least this much at every corner.
+BAND_STEP = 1.08
+TUNING_FLOOR = 0.15
+
+# detector and pump: phase errors (t_fb - t_ref) of the measured cycles, the first one repeated at the end
+PUMP_BANDS = (0, 3, 7)
+PUMP_ERRORS_PS = (200, 0, 5, -5, 10, -10, 20, -20, 30, -30, 50, -50, 100, -100, 200, -200, 300, -300)
+PUMP_IDLE_CYCLES = 1
+PUMP_STEP = 10e-12
+EDGE = 50e-12
+GAIN_SPAN = 30e-12
+SIDE_SPAN = (40e-12, 320e-12)
+DEAD_SPAN = 50e-12
+# a 40 uA pump gives this in half a picosecond; less counts as no charge
+ZERO_CHARGE = 0.02e-15
+
+# filter and V-to-I, small signal at VCTRL
+AC_BAND = 3
+AC_START, AC_STOP = 1e4, 1e9
+POLE_FIT = (1e6, 20e6)
+
+
+class BlockError(measure.MeasureError):
+    pass
+
+
+# ring
+
+@dataclass
+class RingBand:
+    vctrl: np.ndarray
+    frequency: np.ndarray
+    vpg: np.ndarray
+
+    def __post_init__(self):
+        self.vctrl, self.frequency, self.vpg = (np.asarray(x, dtype=float) for x in (self.vctrl, self.frequency,
+                                                                                     self.vpg))
+        if self.vctrl.size < 3 or not (self.vctrl.shape == self.frequency.shape == self.vpg.shape):
+            raise BlockError("a band needs at least three points of VCTRL, frequency and VPG")
+        if not np.all(np.isfinite(self.frequency)) or np.any(np.diff(self.vctrl) <= 0):
+            raise BlockError("band points must be finite with VCTRL increasing")
+        if np.any(np.diff(self.frequency) <= 0):
+            raise BlockError("the ring frequency must rise with VCTRL in every band")
+        self.curve = np.polyfit(self.vctrl, self.frequency, 2)
+
+    def frequency_at(self, vctrl):
+        return np.polyval(self.curve, vctrl)
+
+    def kvco_at(self, vctrl):
+        return np.polyval(np.polyder(self.curve), vctrl)
+
+    def relative_tuning(self, vctrl):
+        return self.kvco_at(vctrl) / self.frequency_at(vctrl)
+
+    def lock_vctrl(self, target):
+        """VCTRL at which the band runs at target, or None outside 0.30 to 0.80 V."""
+        if not self.frequency_at(V_LOW) <= target <= self.frequency_at(V_HIGH):
+            return None
+        return optimize.brentq(lambda v: self.frequency_at(v) - target, V_LOW, V_HIGH, xtol=1e-6)
+
+
+def sequencer_band(ring_bands, target, vmid):
+    """Binary search at VMID (faster than target steps down), then the nearer of that band and the next up."""
+    band = 0
+    for weight in (4, 2, 1):
+        if ring_bands[band + weight].frequency_at(vmid) <= target:
+            band += weight
+    candidates = [k for k in (band, band + 1) if k in ring_bands]
+    return min(candidates, key=lambda k: abs(ring_bands[k].frequency_at(vmid) - target))
+
+
+def band_law(ring_bands, vmid):
+    """Pump scale S(3) / S(band) with S = Kvco / f at VMID, which holds Icp Kvco / N over the bands."""
+    tuning = {band: ring_bands[band].relative_tuning(vmid) for band in ring_bands}
+    return {band: tuning[3] / tuning[band] for band in ring_bands}
+
+
+def measure_ring(folder, pool):
+    bias = ring.bias_lines()
+    jobs = {}
+    for band in BANDS:
+        for vctrl in ring.VCTRL:
+            guess = ring.FIRST_GUESS * BAND_STEP ** band * (1 + TUNING_FLOOR * (vctrl - V_LOW) / (V_HIGH - V_LOW))
+            jobs[band, vctrl] = pool.submit(ring.point, folder, band, vctrl, guess, bias)
+    bands = {}
+    for band in BANDS:
+        points = [jobs[band, vctrl].result() for vctrl in ring.VCTRL]
+        bands[band] = RingBand(ring.VCTRL, [p[0] for p in points], [p[2] for p in points])
+    return bands
+
+
+# detector and pump
+
+@dataclass
+class PumpCurve:
+    band: int
+    phase_error: np.ndarray
+    charge: np.ndarray
+    vmid: float = math.nan
+
+    def __post_init__(self):
+        self.phase_error = np.asarray(self.phase_error, dtype=float)
+        self.charge = np.asarray(self.charge, dtype=float)
+        if self.phase_error.shape != self.charge.shape or self.phase_error.size < 6:
+            raise BlockError("a pump curve needs equal arrays of at least six phase errors and charges")
+        if not (np.all(np.isfinite(self.phase_error)) and np.all(np.isfinite(self.charge))):
+            raise BlockError("a pump curve holds NaN or infinity")
+        self.figures = pump_figures(self.phase_error, self.charge)
+
+    @property
+    def gain(self):
+        return self.figures["gain"]
+
+
+def _slope(x, y, keep, what):
+    if np.count_nonzero(keep) < 2 or np.ptp(x[keep]) == 0:
+        raise BlockError(f"too few distinct phase errors for the {what}")
+    return np.polyfit(x[keep], y[keep], 1)
+
+
+def zero_crossing(x, y):
+    """Lock point of a sorted curve: where the net charge leaves negative values and where it turns positive,
+    interpolated, and the midpoint of the two. They differ only where a dead zone gives no charge at all."""
+    y = np.where(np.abs(y) < ZERO_CHARGE, 0.0, y)
+
+    def crossing(left, right):
+        found = np.nonzero(left(y[:-1]) & right(y[1:]))[0]
+        if found.size == 0:
+            raise BlockError("the pump curve never changes sign, so it has no lock point")
+        k = found[0]
+        return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+    leaves = crossing(lambda y: y < 0, lambda y: y >= 0)
+    turns = crossing(lambda y: y <= 0, lambda y: y > 0)
+    return float(0.5 * (leaves + turns))
+
+
+def pump_figures(phase_error, charge):
+    """Gain, offset, dead zone and UP/DN mismatch of a net-charge curve (phase error t_fb - t_ref in s, charge in C).
+
+    The gain is the slope at the lock point, where the net charge is zero, since that is what the locked loop sees.
+    The first cycle after enable is left out of the fits and compared with the same phase error later on, so a pump
+    that wakes slowly shows.
+    """
+    order = np.argsort(phase_error[1:], kind="stable")
+    x, y = phase_error[1:][order], charge[1:][order]
+
+    if np.polyfit(x, y, 1)[0] <= 0:
+        raise BlockError("the pump curve falls with phase error: UP and DN are swapped")
+    offset = zero_crossing(x, y)
+    distance = x - offset
+    low, high = SIDE_SPAN
+    up = _slope(x, y, (distance >= low) & (distance <= high), "UP side")[0]
+    down = _slope(x, y, (distance <= -low) & (distance >= -high), "DN side")[0]
+    if up <= 0 or down <= 0:
+        raise BlockError(f"the pump curve falls with phase error (UP {up:.3g} A, DN {down:.3g} A): UP and DN swapped")
+    current = 0.5 * (up + down)
+
+    # at least the four nearest points, where the lock point sits off the sweep's fine steps
+    nearest = np.sort(np.abs(distance))[min(3, distance.size - 1)]
+    gain = _slope(x, y, np.abs(distance) <= max(GAIN_SPAN, nearest), "gain at the lock point")[0]
+
+    # flat steps around the lock point, where the curve gives less than half the pump current
+    near = np.abs(x - offset) <= DEAD_SPAN
+    steps = np.diff(x)
+    flat = (np.diff(y) < 0.5 * current * steps) & near[:-1] & near[1:] & (steps > 0)
+    dead_zone = float(np.sum(steps[flat]))
+
+    return {"gain": float(gain),
+            "current": float(current),
+            "offset": offset,
+            "charge_at_zero": float(np.interp(0.0, x, y)),
+            "dead_zone": dead_zone,
+            "up_gain": float(up),
+            "down_gain": float(down),
+            "mismatch_pct": float(100 * (up - down) / current),
+            "first_cycle_pct": first_cycle_pct(phase_error, charge)}
+
+
+def first_cycle_pct(phase_error, charge):
+    repeats = np.nonzero(np.abs(phase_error[1:] - phase_error[0]) < 2e-12)[0]
+    if repeats.size == 0 or charge[repeats[-1] + 1] == 0:
+        return math.nan
+    return float(100 * charge[0] / charge[repeats[-1] + 1])
+
+
+def cycle_charge(t, current, centres, period=PERIOD):
+    """Net charge of current over one period around each centre, by the trapezoid rule on the solver's points."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise BlockError("current waveform is not a single increasing time series")
+    cumulative = np.r_[0.0, np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))]
+    starts, stops = np.asarray(centres) - period / 2, np.asarray(centres) + period / 2
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise BlockError("a charge window runs outside the simulated time")
+    return np.interp(stops, t, cumulative) - np.interp(starts, t, cumulative)
+
+
+def pump_schedule(errors_ps=PUMP_ERRORS_PS):
+    """Feedback edges and reference edges of the pump run: idle cycles, then one measured cycle per error."""
+    first = 2 * PERIOD
+    cycles = PUMP_IDLE_CYCLES + len(errors_ps)
+    feedback = first + PERIOD * np.arange(cycles)
+    errors = np.r_[np.zeros(PUMP_IDLE_CYCLES), 1e-12 * np.asarray(errors_ps, dtype=float)]
+    reference = feedback - errors
+    enable = feedback[PUMP_IDLE_CYCLES] - PERIOD / 2
+    return feedback, reference, enable
+
+
+def clock_pwl(rises, high=0.5 * PERIOD, edge=EDGE):
+    points = ["0 0"]
+    for rise in rises:
+        points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {{vdd}}")
+        points.append(f"{rise + high - edge / 2:.6e} {{vdd}} {rise + high + edge / 2:.6e} 0")
+    return " ".join(points)
+
+
+def pump_deck(band):
+    feedback, reference, enable = pump_schedule()
+    stop = feedback[-1] + PERIOD / 2 + 1e-9
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
+    return f"""* detector and pump, band {band}: net charge per reference cycle against phase error
+{spice.includes()}
+{spice.kit_cells()}
+
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+rload_ring vdd25 ib_ring 40k
+rload_ef vdd25 ib_ef 40k
+rload_div vdd12 ib_div 40k
+xcw_vmid vmid 0 cparasitic c=10f
+
+{bits}
+ven en 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})
+
+* reference and feedback through kit drivers
+vrefsrc refsrc 0 pwl({clock_pwl(reference)})
+rrefsrc refsrc refin 100
+xrefdrv ref refin vdd12 0 sg13g2_buf_2
+xcw_ref ref 0 cparasitic c=10f
+vfbsrc fbsrc 0 pwl({clock_pwl(feedback)})
+rfbsrc fbsrc fbin 100
+xfbdrv fb fbin vdd12 0 sg13g2_buf_2
+xcw_fb fb 0 cparasitic c=10f
+
+xpfd ref fb up upb dn dnb vdd12 0 blq_pfd
+xcp up upb dn dnb b0 b1 b2 en ib_cp vctrl vdd12 0 blq_cp
+xcw_up up 0 cparasitic c=5f
+xcw_upb upb 0 cparasitic c=5f
+xcw_dn dn 0 cparasitic c=5f
+xcw_dnb dnb 0 cparasitic c=5f
+
+* The pump output is held near VMID, and the source's current is the pump's. The series resistor (a few mV at
+* full current) keeps the solver from stalling on the ideal source at clock breakpoints.
+rhold vctrl held 100
+vhold held 0 {HOLD}
+
+.option method=trap
+.control
+set num_threads=1
+tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata pump_b{band}.dat v(ref) v(fb) i(vhold) v(vmid)
+.endc
+.end
+"""
+
+
+def measure_pump(folder, band, vdd):
+    name = f"pump_b{band}"
+    spice.run(pump_deck(band), folder, name, outputs=[f"{name}.dat"])
+    data = spice.table(folder / f"{name}.dat")
+    # ngspice may write a breakpoint twice at the same time
+    kept = np.r_[True, np.diff(data["time"]) > 0]
+    data = {key: values[kept] for key, values in data.items()}
+    t = data["time"]
+    reference = measure.crossings(t, data["v(ref)"], vdd / 2)
+    feedback = measure.crossings(t, data["v(fb)"], vdd / 2)
+    scheduled, _, enable = pump_schedule()
+    if reference.size != scheduled.size or feedback.size != scheduled.size:
+        raise measure.MeasureError(f"{name}: {reference.size} reference and {feedback.size} feedback edges, "
+                                   f"{scheduled.size} driven")
+    measured = feedback > enable
+    # ngspice's i(vhold) is positive into the source, which is the pump's current into VCTRL
+    charge = cycle_charge(t, data["i(vhold)"], feedback[measured])
+    error = (feedback - reference)[measured]
+    vmid = float(np.interp(enable, t, data["v(vmid)"]))
+    return PumpCurve(band, error, charge, vmid)
+
+
+# filter and V-to-I
+
+def admittance(f, r1, c1, c2):
+    s = 2j * np.pi * np.asarray(f)
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def fit_filter(f, y):
+    """R1, C1 and C2 from the admittance at VCTRL, fitted in relative terms over the whole sweep."""
+    f, y = np.asarray(f, dtype=float), np.asarray(y, dtype=complex)
+    if f.size < 10 or f.shape != y.shape or not np.all(np.isfinite(y)):
+        raise BlockError("the admittance sweep needs at least ten finite points")
+    if np.any(y.imag <= 0):
+        raise BlockError("the admittance at VCTRL is not capacitive over the sweep")
+    c_low = y[0].imag / (2 * np.pi * f[0])
+    c_high = y[-1].imag / (2 * np.pi * f[-1])
+    corner = f[np.argmax(y.real / y.imag)]
+    guess = np.log([1 / (2 * np.pi * corner * max(c_low - c_high, c_high)), max(c_low - c_high, c_high), c_high])
+
+    def residual(log_values):
+        model = admittance(f, *np.exp(log_values))
+        relative = (model - y) / np.abs(y)
+        return np.r_[relative.real, relative.imag]
+
+    found = optimize.least_squares(residual, guess, x_scale=1.0)
+    r1, c1, c2 = np.exp(found.x)
+    return r1, c1, c2, float(np.max(np.abs(residual(found.x))))
+
+
+def fit_pole(f, h, span=POLE_FIT):
+    """Single pole with the phase lag of a response, fitted over the span given.
+
+    The replica loop's response is flat in magnitude to beyond 50 MHz and peaks above, so only its phase, which is
+    what costs margin, is fitted. The residual is the largest phase error of the fit in degrees.
+    """
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
+    keep = (f >= span[0]) & (f <= span[1])
+    if np.count_nonzero(keep) < 5 or not np.all(np.isfinite(h)) or h[0] == 0:
+        raise BlockError("the V-to-I response needs at least five finite points in the fitting span")
+    lag = -np.unwrap(np.angle(h / h[0]))[keep]
+    if np.any(lag[-3:] <= 0):
+        raise BlockError("the V-to-I response shows no phase lag at the top of the span")
+
+    def residual(log_pole):
+        return np.arctan(f[keep] / math.exp(log_pole[0])) - lag
+
+    found = optimize.least_squares(residual, [math.log(10 * span[1])], bounds=([math.log(1e5)], [math.log(1e11)]))
+    return math.exp(found.x[0]), float(np.degrees(np.max(np.abs(residual(found.x)))))
+
+
+def small_signal_deck(band=AC_BAND):
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
+    return f"""* VCTRL small signal: admittance with every load of the macro, and the V-to-I response
+{spice.includes("blq_ring")}
+{spice.kit_cells()}
+
+vdd12 vdd12 0 {{vdd}}
+vdd25 vdd25 0 {{vdd_ring}}
+iref vdd12 iref 10u
+xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+rload_ef vdd25 ib_ef 40k
+rload_div vdd12 ib_div 40k
+{bits}
+
+* loop closed and idle: preset off, pump enabled with neither UP nor DN
+vpre pre 0 0
+vpreb preb 0 {{vdd}}
+ven en 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+
+vctrl vctrl 0 {HOLD} ac 1
+xlpf vctrl vmid pre preb vdd12 0 blq_lpf
+xcp up upb dn dnb b0 b1 b2 en ib_cp vctrl vdd12 0 blq_cp
+xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
+xcw_vctrl vctrl 0 cparasitic c=10f
+xcw_outp outp 0 cparasitic c=10f
+xcw_outn outn 0 cparasitic c=10f
+
+.nodeset v(xring.vpg)=1.0 v(xring.vbt)=1.1
+.control
+set num_threads=1
+ac dec 40 {AC_START:g} {AC_STOP:g}
+set wr_singlescale
+set wr_vecnames
+wrdata small_signal.dat i(vctrl) v(xring.vpg)
+.endc
+.end
+"""
+
+
+def read_complex(path):
+    """Real and imaginary columns of a complex wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no data file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    # wrdata writes each complex vector as two columns, each under the vector's name
+    vectors = names[1::2]
+    if len(names) < 3 or data.shape[1] != len(names) or names[2::2] != vectors:
+        raise spice.SimulationError(f"{path}: columns {names} are not a scale and complex vectors")
+    columns = {"frequency": data[:, 0]}
+    for index, name in enumerate(vectors):
+        columns[name.lower()] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return columns
+
+
+def measure_small_signal(folder):
+    spice.run(small_signal_deck(), folder, "small_signal", outputs=["small_signal.dat"])
+    data = read_complex(folder / "small_signal.dat")
+    f = data["frequency"].real
+    # the source's current flows into its positive terminal, so the network draws -i(vctrl)
+    r1, c1, c2, filter_residual = fit_filter(f, -data["i(vctrl)"])
+    pole, pole_residual = fit_pole(f, data["v(xring.vpg)"])
+    return {"r1": r1, "c1": c1, "c2": c2, "filter_residual": filter_residual,
+            "vtoi_pole_hz": pole, "vtoi_residual": pole_residual, "vtoi_gain": float(data["v(xring.vpg)"][0].real)}
+
+
+# record and lock points
+
+@dataclass
+class Blocks:
+    """What measure_blocks() found at one corner, as the loop, noise and start-up models read it.
+
+    | Field | Contents |
+    |---|---|
+    | corner, vdd, vdd_ring | corner name and supplies (V) |
+    | vmid | preset voltage VMID from blq_bias (V) |
+    | ring | band -> RingBand: vctrl, frequency (Hz) and mean vpg (V) at the ring bench's five VCTRL points |
+    | pump | band -> PumpCurve: phase_error (s, t_fb - t_ref) and net charge into VCTRL per cycle (C) |
+    | icp | band -> pump gain (A = C/s), measured in bands 0, 3 and 7 and by the band law in between |
+    | r1, c1, c2 | filter fitted to the admittance at VCTRL with every load of the macro (ohm, F) |
+    | vtoi_pole_hz, vtoi_gain | phase lag and DC gain of VPG against VCTRL |
+
+    loop_for(band, n) gives the model's LoopParameters at that band's lock point for n x f_ref.
+    """
+
+    corner: str
+    vdd: float
+    vdd_ring: float
+    vmid: float
+    ring: dict
+    pump: dict
+    icp: dict
+    r1: float
+    c1: float
+    c2: float
+    vtoi_pole_hz: float
+    vtoi_gain: float
+    fits: dict = field(default_factory=dict)
+
+    def lock_point(self, band, n):
+        """VCTRL and Kvco where band runs at n x f_ref, or None when the band can't reach it."""
+        vctrl = self.ring[band].lock_vctrl(n * F_REF)
+        if vctrl is None:
+            return None
+        return vctrl, float(self.ring[band].kvco_at(vctrl))
+
+    def loop_for(self, band, n):
+        """Model parameters at the lock point. A band that can't reach n x f_ref is taken at its nearer end."""
+        point = self.lock_point(band, n)
+        if point is None:
+            end = V_LOW if n * F_REF < self.ring[band].frequency_at(V_LOW) else V_HIGH
+            point = end, float(self.ring[band].kvco_at(end))
+        return LoopParameters(icp=self.icp[band], r1=self.r1, c1=self.c1, c2=self.c2, kvco=point[1], n=n,
+                              f_ref=F_REF, vtoi_pole_hz=self.vtoi_pole_hz)
+
+    def lock_points(self):
+        """Every (band, N) that locks within 0.30 to 0.80 V, and the band that the sequencer picks for each N."""
+        reachable = [(band, n) for n in RATIOS for band in BANDS if self.lock_point(band, n) is not None]
+        chosen = {n: sequencer_band(self.ring, n * F_REF, self.vmid) for n in RATIOS}
+        return reachable, chosen
+
+
+def write_ring_table(blocks, path):
+    """The ring table in the ring bench's own columns (band, vctrl, frequency)."""
+    with open(path, "w") as handle:
+        handle.write("band,vctrl,frequency\n")
+        for band in BANDS:
+            for vctrl, frequency in zip(blocks.ring[band].vctrl, blocks.ring[band].frequency):
+                handle.write(f"{band},{vctrl:.3f},{frequency:.6e}\n")
+
+
+def pump_gains(curves, law):
+    """Gain in every band: measured where a curve exists, and in between the band law times the measured bands'
+    departure from it, interpolated over the band code. A pump without the law then keeps its flat gain."""
+    if 3 not in curves:
+        raise BlockError("band 3's pump curve is needed to scale the others")
+    measured = sorted(curves)
+    departure = [curves[band].gain / (curves[3].gain * law[band]) for band in measured]
+    gains = {}
+    for band in BANDS:
+        if band in curves:
+            gains[band] = curves[band].gain
+        else:
+            gains[band] = curves[3].gain * law[band] * float(np.interp(band, measured, departure))
+    return gains
+
+
+def save_blocks(blocks, path):
+    """Blocks as JSON, so that a model can be rerun on a corner's measurements without simulating."""
+    record = {"corner": blocks.corner, "vdd": blocks.vdd, "vdd_ring": blocks.vdd_ring, "vmid": blocks.vmid,
+              "r1": blocks.r1, "c1": blocks.c1, "c2": blocks.c2, "vtoi_pole_hz": blocks.vtoi_pole_hz,
+              "vtoi_gain": blocks.vtoi_gain,
+              "ring": {band: {"vctrl": list(r.vctrl), "frequency": list(r.frequency), "vpg": list(r.vpg)}
+                       for band, r in blocks.ring.items()},
+              "pump": {band: {"phase_error": list(c.phase_error), "charge": list(c.charge), "vmid": c.vmid}
+                       for band, c in blocks.pump.items()},
+              "fits": {"filter_residual": blocks.fits["filter_residual"],
+                       "vtoi_residual": blocks.fits["vtoi_residual"]}}
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def load_blocks(path):
+    record = json.loads(Path(path).read_text())
+    ring_bands = {int(band): RingBand(**values) for band, values in record.pop("ring").items()}
+    curves = {int(band): PumpCurve(int(band), **values) for band, values in record.pop("pump").items()}
+    fits = record.pop("fits")
+    fits["band_law"] = band_law(ring_bands, record["vmid"])
+    return Blocks(ring=ring_bands, pump=curves, icp=pump_gains(curves, fits["band_law"]), fits=fits, **record)
+
+
+def measure_blocks(folder, corner, vdd, vdd_ring):
+    folder = Path(folder)
+    with ThreadPoolExecutor(SIMULATORS) as pool:
+        small_signal = pool.submit(measure_small_signal, folder)
+        pumps = {band: pool.submit(measure_pump, folder, band, vdd) for band in PUMP_BANDS}
+        ring_bands = measure_ring(folder, pool)
+        curves = {band: job.result() for band, job in pumps.items()}
+        small = small_signal.result()
+
+    vmid = curves[3].vmid
+    law = band_law(ring_bands, vmid)
+    return Blocks(corner=corner, vdd=vdd, vdd_ring=vdd_ring, vmid=vmid, ring=ring_bands, pump=curves,
+                  icp=pump_gains(curves, law), r1=small["r1"], c1=small["c1"], c2=small["c2"],
+                  vtoi_pole_hz=small["vtoi_pole_hz"], vtoi_gain=small["vtoi_gain"],
+                  fits={"filter_residual": small["filter_residual"], "vtoi_residual": small["vtoi_residual"],
+                        "band_law": law})
+
+
+def block_figures(blocks):
+    """Printed figures of the block measurements (name, value)."""
+    lines = [("vmid_v", blocks.vmid), ("r1_kohm", blocks.r1 / 1e3), ("c1_pf", blocks.c1 * 1e12),
+             ("c2_pf", blocks.c2 * 1e12), ("filter_fit_pct", 100 * blocks.fits["filter_residual"]),
+             ("vtoi_pole_mhz", blocks.vtoi_pole_hz / 1e6), ("vtoi_gain", blocks.vtoi_gain),
+             ("vtoi_fit_deg", blocks.fits["vtoi_residual"]),
+             ("vtoi_gain_ring", float(np.polyfit(blocks.ring[AC_BAND].vctrl, blocks.ring[AC_BAND].vpg, 1)[0])),
+             ("ring_mhz_per_vpg", float(np.polyfit(blocks.ring[AC_BAND].vpg, blocks.ring[AC_BAND].frequency, 1)[0]) / 1e6)]
+    for band, curve in sorted(blocks.pump.items()):
+        figures = curve.figures
+        lines += [(f"cp_b{band}_gain_ua", 1e6 * figures["gain"]),
+                  (f"cp_b{band}_current_ua", 1e6 * figures["current"]),
+                  (f"cp_b{band}_up_gain_ua", 1e6 * figures["up_gain"]),
+                  (f"cp_b{band}_down_gain_ua", 1e6 * figures["down_gain"]),
+                  (f"cp_b{band}_offset_ps", 1e12 * figures["offset"]),
+                  (f"cp_b{band}_charge_at_zero_fc", 1e15 * figures["charge_at_zero"]),
+                  (f"cp_b{band}_dead_zone_ps", 1e12 * figures["dead_zone"]),
+                  (f"cp_b{band}_mismatch_pct", figures["mismatch_pct"]),
+                  (f"cp_b{band}_first_cycle_pct", figures["first_cycle_pct"])]
+    lines.append(("cp_dead_zone_max_ps", 1e12 * max(c.figures["dead_zone"] for c in blocks.pump.values())))
+    lines.append(("cp_mismatch_max_pct", max(abs(c.figures["mismatch_pct"]) for c in blocks.pump.values())))
+    for band in BANDS:
+        lines += [(f"kvco_b{band}_ghz_v", blocks.ring[band].kvco_at(blocks.vmid) / 1e9),
+                  (f"band_law_b{band}", blocks.fits["band_law"][band])]
+    return lines

@@ -1,0 +1,204 @@
+"""Loop benches: the blocks measured once at the corner, then the z-domain model (--mode model) or the loop runs."""
+
+import argparse
+import importlib
+import inspect
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks as block_bench  # noqa: E402
+from model import loop  # noqa: E402
+from sim import spice  # noqa: E402
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def optional_module(name):
+    """A model module of the project, or None while it is not written. An error inside it is not hidden."""
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as missing:
+        if missing.name == name:
+            return None
+        raise
+
+
+def corner_blocks(folder):
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd, vdd_ring = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_RING"])
+    measured = block_bench.measure_blocks(folder, corner, vdd, vdd_ring)
+    block_bench.write_ring_table(measured, folder / "ring_table.csv")
+    block_bench.save_blocks(measured, folder / "blocks.json")
+    for name, value in block_bench.block_figures(measured):
+        show(name, value)
+    return measured
+
+
+# model
+
+def lock_table(measured):
+    """Bandwidth and phase margin at every lock point within 0.30 to 0.80 V, and the sequencer's band for each N."""
+    reachable, chosen = measured.lock_points()
+    table = []
+    for band, n in reachable:
+        parameters = measured.loop_for(band, n)
+        table.append({"band": band, "n": n, "vctrl": measured.lock_point(band, n)[0], "kvco": parameters.kvco,
+                      "icp": parameters.icp, "bw": loop.bandwidth_hz(parameters),
+                      "pm": loop.phase_margin_deg(parameters), "chosen": chosen[n] == band})
+    return table, chosen
+
+
+def worst(table):
+    if not table:
+        raise block_bench.BlockError("no band reaches any N x f_ref within the control range")
+    low = min(table, key=lambda row: row["bw"])
+    high = max(table, key=lambda row: row["bw"])
+    margin = min(table, key=lambda row: row["pm"])
+    return low, high, margin
+
+
+def model_mode(folder):
+    started = cpu_seconds()
+    measured = corner_blocks(folder)
+    show("blocks_cpu_s", cpu_seconds() - started)
+    table, chosen = lock_table(measured)
+
+    with open(folder / "lock_points.csv", "w") as handle:
+        handle.write("band,n,vctrl,kvco_ghz_v,icp_ua,bandwidth_mhz,phase_margin_deg,chosen\n")
+        for row in table:
+            handle.write(f"{row['band']},{row['n']},{row['vctrl']:.4f},{row['kvco'] / 1e9:.4f},{row['icp'] * 1e6:.3f},"
+                         f"{row['bw'] / 1e6:.4f},{row['pm']:.3f},{int(row['chosen'])}\n")
+
+    low, high, margin = worst(table)
+    show("bw_min_mhz", low["bw"] / 1e6)
+    show("bw_max_mhz", high["bw"] / 1e6)
+    show("pm_min_deg", margin["pm"])
+    show("bw_min_band", low["band"])
+    show("bw_min_n", low["n"])
+    show("bw_max_band", high["band"])
+    show("bw_max_n", high["n"])
+    show("pm_min_band", margin["band"])
+    show("pm_min_n", margin["n"])
+    show("lock_points", len(table))
+    show("ratios_unreached", sum(1 for n in block_bench.RATIOS if not any(row["n"] == n for row in table)))
+
+    # the sequencer's own choice, which must reach its N
+    picked = [row for row in table if row["chosen"]]
+    show("chosen_unreachable", sum(1 for n, band in chosen.items() if not any(r["n"] == n for r in picked)))
+    if picked:
+        low, high, margin = worst(picked)
+        show("bw_min_chosen_mhz", low["bw"] / 1e6)
+        show("bw_max_chosen_mhz", high["bw"] / 1e6)
+        show("pm_min_chosen_deg", margin["pm"])
+
+    # A row whose model is missing, fails or finds no lock prints no figure, so signoff fails that row alone.
+    noise = optional_module("model.noise")
+    if noise is not None and hasattr(noise, "jitter"):
+        try:
+            result = noise.jitter(folder, measured, measured.loop_for)
+            show("jitter_ps", result["jitter_ps"])
+            for name, value in result.items():
+                if name != "jitter_ps" and isinstance(value, (int, float)) and math.isfinite(value):
+                    show(f"jitter_{name}", value)
+        except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
+            print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
+    else:
+        print("jitter: model.noise has no jitter() yet, so no figure", file=sys.stderr)
+
+    startup = optional_module("model.startup")
+    if startup is not None and hasattr(startup, "lock_time_us"):
+        try:
+            result = startup.lock_time_us({"ring": folder / "ring_table.csv"}, loop_for=measured.loop_for)
+            show("lock_failed_cases", len(result["failed"]))
+            if result["failed"]:
+                print(f"lock time: no lock in {', '.join(result['failed'])}", file=sys.stderr)
+            else:
+                show("lock_time_us", result["lock_time_us"])
+        except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
+            print(f"lock time: {type(failure).__name__}: {failure}", file=sys.stderr)
+    else:
+        print("lock time: model.startup has no lock_time_us() yet, so no figure", file=sys.stderr)
+
+    show("cpu_s", cpu_seconds() - started)
+
+
+# loop runs
+
+def model_error(parameters, response):
+    """Model against the settling run's phase-step response, from its first error after the pump starts.
+
+    The figure is the larger of the fitted loop gain's relative difference and the largest response difference
+    relative to the step, in percent.
+    """
+    response = np.asarray(response, dtype=float)
+    step = float(response[0])
+    predicted = loop.phase_step(parameters, step, response.size)
+    gain = loop.fit_loop_gain(parameters, response, step)
+    return {"model_error_pct": 100 * max(abs(gain - 1), float(np.max(np.abs(predicted - response))) / abs(step)),
+            "model_gain_fit": gain,
+            "model_response_error_pct": 100 * float(np.max(np.abs(predicted - response))) / abs(step)}
+
+
+def loop_mode(folder, run="two"):
+    started = cpu_seconds()
+    loop_bench = importlib.import_module("loop")
+    if run == "full":
+        # the whole transistor loop stands alone, and the model comparison stays with the two-run form
+        for name, value in loop_bench.full_run(folder, os.environ).items():
+            if np.ndim(value) == 0 and math.isfinite(value):
+                show(name, value)
+        return
+    if not hasattr(loop_bench, "run_loop"):
+        raise spice.SimulationError("bench/loop.py has no run_loop()")
+    measured = corner_blocks(folder)
+
+    keywords = {}
+    if "blocks" in inspect.signature(loop_bench.run_loop).parameters:
+        keywords["blocks"] = measured
+    values = loop_bench.run_loop(folder, os.environ, **keywords)
+
+    if "model_error_pct" not in values:
+        parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
+        if hasattr(loop_bench, "model_agreement"):
+            values.update(loop_bench.model_agreement(values, parameters))
+        else:
+            values.update(model_error(parameters, values["settle_error"]))
+
+    for name, value in values.items():
+        if isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value):
+            show(name, value)
+    show("bench_cpu_s", cpu_seconds() - started)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=("model", "loop"), required=True)
+    parser.add_argument("--run", choices=("two", "full"), default="two",
+                        help="loop mode: the settling run and ten transistor cycles, or the whole 1 us transistor loop")
+    arguments = parser.parse_args()
+    folder = spice.run_folder()
+    wall = time.time()
+    if arguments.mode == "model":
+        model_mode(folder)
+    else:
+        loop_mode(folder, arguments.run)
+    show("wall_s", time.time() - wall)
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "pll bench")

@@ -1,0 +1,299 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import blocks  # noqa: E402
+import pll  # noqa: E402
+from model import loop  # noqa: E402
+
+VCTRL = np.array([0.30, 0.425, 0.55, 0.675, 0.80])
+
+
+def ring_band(f_mid, tuning=0.56, curvature=0.0):
+    """A band with relative tuning `tuning` per volt at 0.55 V and some bow."""
+    offset = VCTRL - 0.55
+    frequency = f_mid * (1 + tuning * offset + curvature * offset ** 2)
+    return blocks.RingBand(VCTRL, frequency, 1.2 - 0.4 * VCTRL)
+
+
+def ring_table(step=1.09, tuning=0.56):
+    return {band: ring_band(2.15e9 * step ** band, tuning) for band in range(8)}
+
+
+# per-cycle charge
+
+def test_cycle_charge_of_known_pulses():
+    t = np.linspace(0, 40e-9, 40001)
+    current = np.zeros_like(t)
+    # 36 uA for 100 ps in the first cycle, -36 uA for 200 ps in the second, 10 uA for 50 ps in the third
+    for start, width, level in ((5e-9, 100e-12, 36e-6), (15e-9, 200e-12, -36e-6), (25e-9, 50e-12, 10e-6)):
+        current[(t >= start) & (t < start + width)] = level
+    charge = blocks.cycle_charge(t, current, [5e-9, 15e-9, 25e-9])
+    assert charge == pytest.approx([3.6e-15, -7.2e-15, 0.5e-15], rel=0.02)
+
+
+def test_cycle_charge_window_outside_run_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charge(t, np.zeros_like(t), [17e-9])
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charge(t[::-1], np.zeros_like(t), [10e-9])
+
+
+# pump curve figures
+
+def pump_curve(up=36e-6, down=36e-6, offset=0.0, dead=0.0, first=1.0):
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    shifted = error - offset
+    live = np.sign(shifted) * np.maximum(np.abs(shifted) - dead / 2, 0)
+    charge = np.where(live > 0, up * live, down * live)
+    charge[0] *= first
+    return error, charge
+
+
+def test_pump_gain_and_offset():
+    figures = blocks.pump_figures(*pump_curve(offset=12e-12))
+    assert figures["gain"] == pytest.approx(36e-6, rel=0.01)
+    assert figures["offset"] == pytest.approx(12e-12, abs=1e-12)
+    assert figures["dead_zone"] == 0
+    assert abs(figures["mismatch_pct"]) < 0.5
+
+
+@pytest.mark.parametrize("up, down, sign", [(40e-6, 32e-6, 1), (32e-6, 40e-6, -1)])
+def test_pump_mismatch_in_both_orders(up, down, sign):
+    figures = blocks.pump_figures(*pump_curve(up=up, down=down))
+    assert figures["up_gain"] == pytest.approx(up, rel=1e-6)
+    assert figures["down_gain"] == pytest.approx(down, rel=1e-6)
+    assert figures["mismatch_pct"] == pytest.approx(sign * 22.2, abs=0.1)
+
+
+def test_gain_is_the_slope_at_the_lock_point():
+    # a detector whose charge rises twice as steeply within 40 ps of its lock point
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    shifted = error - 15e-12
+    charge = 36e-6 * (shifted + np.clip(shifted, -40e-12, 40e-12))
+    figures = blocks.pump_figures(error, charge)
+    assert figures["offset"] == pytest.approx(15e-12, abs=0.5e-12)
+    assert figures["gain"] == pytest.approx(72e-6, rel=0.02)
+    assert figures["current"] == pytest.approx(36e-6, rel=0.02)
+
+
+def test_lock_point_far_from_zero():
+    figures = blocks.pump_figures(*pump_curve(offset=-84e-12))
+    assert figures["offset"] == pytest.approx(-84e-12, abs=0.5e-12)
+    assert figures["gain"] == pytest.approx(36e-6, rel=0.01)
+    assert figures["charge_at_zero"] == pytest.approx(36e-6 * 84e-12, rel=0.01)
+
+
+def test_slow_first_cycle_leaves_the_gain_alone():
+    figures = blocks.pump_figures(*pump_curve(first=0.05))
+    assert figures["gain"] == pytest.approx(36e-6, rel=0.01)
+    assert figures["first_cycle_pct"] == pytest.approx(5, abs=0.1)
+
+
+@pytest.mark.parametrize("dead, offset", [(20e-12, 0.0), (70e-12, -15e-12)])
+def test_pump_dead_zone_shows(dead, offset):
+    figures = blocks.pump_figures(*pump_curve(dead=dead, offset=offset))
+    assert figures["dead_zone"] == pytest.approx(dead, abs=1e-12)
+    assert figures["offset"] == pytest.approx(offset, abs=1e-12)
+    assert figures["gain"] < 0.75 * figures["current"]
+
+
+def test_slow_first_cycle_shows():
+    curve = blocks.PumpCurve(3, *pump_curve(first=0.1))
+    assert curve.figures["first_cycle_pct"] == pytest.approx(10, abs=0.1)
+
+
+def test_swapped_pump_fails():
+    error, charge = pump_curve()
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_figures(error, -charge)
+
+
+@pytest.mark.parametrize("error, charge", [
+    (np.zeros(3), np.zeros(3)),
+    (np.linspace(-1e-10, 1e-10, 8), np.r_[np.zeros(7), np.nan]),
+    (np.linspace(-1e-10, 1e-10, 8), np.zeros(9)),
+])
+def test_garbled_pump_curve_fails(error, charge):
+    with pytest.raises(blocks.BlockError):
+        blocks.PumpCurve(3, error, charge)
+
+
+def test_pump_schedule_steps_the_reference():
+    feedback, reference, enable = blocks.pump_schedule((200, -50))
+    idle = blocks.PUMP_IDLE_CYCLES
+    assert np.allclose(feedback - reference, [0] * idle + [200e-12, -50e-12])
+    assert feedback[idle - 1] < enable < feedback[idle]
+
+
+# filter and V-to-I
+
+def test_filter_fit_recovers_the_network():
+    f = np.logspace(4, 9, 200)
+    r1, c1, c2, residual = blocks.fit_filter(f, blocks.admittance(f, 9.9e3, 20.1e-12, 0.67e-12))
+    assert (r1, c1, c2) == pytest.approx((9.9e3, 20.1e-12, 0.67e-12), rel=1e-3)
+    assert residual < 1e-3
+    doubled = blocks.fit_filter(f, blocks.admittance(f, 9.9e3, 20.1e-12, 1.34e-12))[2]
+    assert doubled == pytest.approx(1.34e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_a_resistive_node():
+    f = np.logspace(4, 9, 50)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(f, np.full(f.shape, 1e-4 + 0j))
+
+
+def test_pole_fit_recovers_the_pole():
+    f = np.logspace(3, 8, 100)
+    pole, residual = blocks.fit_pole(f, -0.41 / (1 + 1j * f / 70e6))
+    assert pole == pytest.approx(70e6, rel=1e-3)
+    assert residual < 0.01
+    assert blocks.fit_pole(f, -0.41 / (1 + 1j * f / 35e6))[0] == pytest.approx(35e6, rel=1e-3)
+
+
+def test_pole_fit_refuses_a_leading_response():
+    f = np.logspace(3, 8, 100)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_pole(f, 1 + 1j * f / 70e6)
+
+
+def test_complex_table_is_read(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency i(vctrl) i(vctrl) v(x.vpg) v(x.vpg)\n"
+                    " 1e4 -1e-8 -1e-6 -0.41 1e-5\n 2e4 -2e-8 -2e-6 -0.41 2e-5\n")
+    data = blocks.read_complex(path)
+    assert data["i(vctrl)"][1] == pytest.approx(-2e-8 - 2e-6j)
+    assert data["v(x.vpg)"][0] == pytest.approx(-0.41 + 1e-5j)
+    path.write_text(" frequency i(vctrl) v(x.vpg)\n 1e4 -1e-8 -1e-6\n")
+    with pytest.raises(Exception):
+        blocks.read_complex(path)
+
+
+# ring table, band choice and band law
+
+def test_ring_band_lock_point_and_gain():
+    band = ring_band(2.8e9, tuning=0.5)
+    assert band.lock_vctrl(2.8e9) == pytest.approx(0.55, abs=1e-5)
+    assert band.kvco_at(0.55) == pytest.approx(1.4e9, rel=1e-6)
+    assert band.lock_vctrl(5e9) is None
+    with pytest.raises(blocks.BlockError):
+        blocks.RingBand(VCTRL, 2.8e9 * (1 - 0.5 * (VCTRL - 0.55)), VCTRL)
+
+
+def test_sequencer_picks_the_nearer_band():
+    table = ring_table()
+    mid = {band: table[band].frequency_at(0.55) for band in table}
+    assert blocks.sequencer_band(table, mid[4] * 1.02, 0.55) == 4
+    assert blocks.sequencer_band(table, mid[4] * 1.07, 0.55) == 5
+    assert blocks.sequencer_band(table, mid[0] * 0.8, 0.55) == 0
+    assert blocks.sequencer_band(table, mid[7] * 1.2, 0.55) == 7
+
+
+def test_band_law_corrects_relative_tuning():
+    table = {band: ring_band(2.15e9 * 1.09 ** band, tuning=0.56 * (1 - 0.02 * (band - 3))) for band in range(8)}
+    law = blocks.band_law(table, 0.55)
+    assert law[3] == pytest.approx(1.0)
+    assert law[7] == pytest.approx(1 / 0.92, rel=1e-6)
+    assert law[0] == pytest.approx(1 / 1.06, rel=1e-6)
+
+
+def synthetic_blocks(icp3=36e-6):
+    table = ring_table()
+    law = blocks.band_law(table, 0.55)
+    return blocks.Blocks(corner="tt", vdd=1.2, vdd_ring=2.5, vmid=0.55, ring=table, pump={},
+                         icp={band: icp3 * law[band] for band in range(8)}, r1=10e3, c1=20e-12, c2=0.65e-12,
+                         vtoi_pole_hz=70e6, vtoi_gain=-0.41, fits={"band_law": law})
+
+
+def test_loop_for_takes_the_lock_point():
+    measured = synthetic_blocks()
+    band = blocks.sequencer_band(measured.ring, 2.8e9, 0.55)
+    vctrl, kvco = measured.lock_point(band, 28)
+    assert measured.ring[band].frequency_at(vctrl) == pytest.approx(2.8e9, rel=1e-6)
+    parameters = measured.loop_for(band, 28)
+    assert parameters.kvco == kvco and parameters.n == 28 and parameters.icp == measured.icp[band]
+    # an unreachable band is taken at the nearer end of the control range
+    assert measured.loop_for(0, 32).kvco == pytest.approx(measured.ring[0].kvco_at(0.80))
+
+
+def test_every_ratio_has_a_lock_point():
+    reachable, chosen = synthetic_blocks().lock_points()
+    assert {n for _, n in reachable} == set(blocks.RATIOS)
+    assert all((band, n) in reachable for n, band in chosen.items())
+
+
+# worst case and model comparison
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_rows_in_both_orders(order):
+    rows = [{"band": 1, "n": 24, "bw": 3e6, "pm": 70.0}, {"band": 5, "n": 32, "bw": 6e6, "pm": 58.0}][::order]
+    low, high, margin = pll.worst(rows)
+    assert (low["band"], high["band"], margin["band"]) == (1, 5, 5)
+
+
+def test_no_lock_point_fails():
+    with pytest.raises(blocks.BlockError):
+        pll.worst([])
+
+
+def test_model_error_of_a_scaled_loop():
+    parameters = synthetic_blocks().loop_for(4, 28)
+    faster = loop.LoopParameters(parameters.icp * 1.15, parameters.r1, parameters.c1, parameters.c2,
+                                 parameters.kvco, parameters.n, parameters.f_ref, parameters.vtoi_pole_hz)
+    same = pll.model_error(parameters, loop.phase_step(parameters, 0.5e-9, 40))
+    assert same["model_error_pct"] < 0.1
+    scaled = pll.model_error(parameters, loop.phase_step(faster, 0.5e-9, 40))
+    assert scaled["model_gain_fit"] == pytest.approx(1.15, rel=1e-3)
+    assert scaled["model_error_pct"] == pytest.approx(15, abs=0.5)
+    assert math.isfinite(scaled["model_response_error_pct"])
+
+
+def flat_curve(band, gain):
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    return blocks.PumpCurve(band, error, gain * error, 0.55)
+
+
+def test_pump_gains_between_measured_bands():
+    law = {band: 0.95 + 0.02 * band for band in range(8)}
+    law = {band: value / law[3] for band, value in law.items()}
+    flat = blocks.pump_gains({band: flat_curve(band, 36e-6) for band in (0, 3, 7)}, law)
+    assert all(gain == pytest.approx(36e-6, rel=0.01) for gain in flat.values())
+    lawful = blocks.pump_gains({band: flat_curve(band, 36e-6 * law[band]) for band in (0, 3, 7)}, law)
+    assert all(lawful[band] == pytest.approx(36e-6 * law[band], rel=1e-6) for band in range(8))
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_gains({0: flat_curve(0, 36e-6)}, law)
+
+
+def test_blocks_survive_a_round_trip(tmp_path):
+    measured = synthetic_blocks()
+    measured.pump = {band: flat_curve(band, 36e-6) for band in (0, 3, 7)}
+    measured.fits.update(filter_residual=0.001, vtoi_residual=0.2)
+    blocks.save_blocks(measured, tmp_path / "blocks.json")
+    again = blocks.load_blocks(tmp_path / "blocks.json")
+    before, after = measured.loop_for(4, 28), again.loop_for(4, 28)
+    assert (after.kvco, after.r1, after.c2, after.vtoi_pole_hz) == (before.kvco, before.r1, before.c2, 70e6)
+    assert again.icp[3] == pytest.approx(36e-6)
+
+
+def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
+    import types
+
+    measured = synthetic_blocks()
+    parameters = measured.loop_for(5, 32)
+    response = loop.phase_step(parameters, 0.5e-9, 40)
+    fake = types.ModuleType("loop")
+    fake.N_SEL = 4
+    fake.Divide = lambda n_sel: types.SimpleNamespace(ratio=2 * (12 + n_sel))
+    fake.run_loop = lambda folder, environment: {"band": 5, "settle_error": response, "phase_error_max_ps": 3.0}
+    monkeypatch.setitem(sys.modules, "loop", fake)
+    monkeypatch.setattr(pll, "corner_blocks", lambda folder: measured)
+    pll.loop_mode(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_error_pct"]) < 0.1
+    assert float(printed["phase_error_max_ps"]) == 3.0
