@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-corners loop-behavioural plots signoff clean
+.PHONY: all netlists test loop loop-full loop-corners loop-behavioural plots signoff clean
 
 all: netlists
 
@@ -33,9 +33,15 @@ signoff: netlists
 clean:
 	rm -rf build
 
-# The whole 1 us loop at the other corners, which CI leaves to ten reference cycles from lock
-loop-corners: netlists
-	signoff sim signoff/blaquad.toml loop --corner ss_hot,ff_cold -D full_loop=all -j 2
+# The whole 1 us transistor loop, which CI replaces by the settling run and ten transistor cycles. It takes about
+# 90 CPU minutes a corner, past the loop bench's time-out, so it runs under a configuration with more patience.
+LOOP_JOBS ?= 1
+loop-full: netlists
+	printf 'include = "signoff/blaquad.toml"\npatience = 4\n' > build/loop_full.toml
+	signoff sim build/loop_full.toml loop --corner $(CORNER) -D loop_run=full -j $(LOOP_JOBS)
+
+loop-corners:
+	$(MAKE) loop-full CORNER=ss_hot,ff_cold LOOP_JOBS=2
 
 loop-behavioural:
 	$(PYTHON) bench/loop.py --behavioural
@@ -46,3 +52,21 @@ plots: netlists
 	signoff sim signoff/blaquad.toml ring --corner tt
 	signoff sim signoff/blaquad.toml loop --corner tt
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
+
+# Control logic mapped onto sg13g2_stdcell; fails on a latch or a cell that is not the library's
+.PHONY: rtl rtl-bench ring-tables
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -c rtl/map.tcl
+	@tail -n 4 build/rtl/blq_logic.stat
+
+rtl-bench:
+	signoff sim signoff/blaquad.toml rtl --corner tt
+
+# Ring tables of the logic bench, remade from the ring bench. The bench exits non-zero while ring_drift_margin is
+# missed, so only a missing table stops the copy.
+ring-tables: netlists
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/blaquad.toml ring --corner $$corner; \
+	  cp $(RUNS).ring/spec/ring/$$corner/ring_table.csv tests/cases/ring/$$corner.csv || exit 1; \
+	done
