@@ -1,0 +1,109 @@
+Crossings
+=========
+
+The three sign-off corners pair slow devices with heat and low supply, and fast devices with cold and high supply.
+The specification's ranges also allow the other pairings, so each block's shortest bench was run once outside CI at
+these crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Core and ring supply
+     - Temperature
+     - Passives and HBT
+   * - ss_cold_low
+     - ss
+     - 1.14 V, 2.375 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.14 V, 2.625 V
+     - 125 C
+     - bcs
+   * - ss_passives_fast
+     - ss
+     - 1.14 V, 2.375 V
+     - 125 C
+     - bcs
+   * - ff_passives_slow
+     - ff
+     - 1.26 V, 2.625 V
+     - -40 C
+     - wcs
+
+Every figure is a schematic run with estimated wire loads, on the working tree of the commit that added this page,
+through ``signoff sim`` with a development configuration that adds the crossings as corners.
+
+Ring bench
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_low (GHz)
+     - f_high (GHz)
+     - Overlap (%)
+     - Tuning (%)
+     - Drift margin (%)
+   * - ss_cold_low
+     - 1.480
+     - 3.764
+     - 20.5
+     - 33.3
+     - +2.87
+   * - ff_hot_low
+     - 2.269
+     - 4.748
+     - 11.65
+     - 20.9
+     - -16.3
+   * - ss_passives_fast
+     - 2.340
+     - 5.275
+     - 16.9
+     - 27.2
+     - -11.5
+   * - ff_passives_slow
+     - 1.459
+     - 3.586
+     - 17.3
+     - 29.5
+     - +1.70
+
+Every locked ring row holds at every crossing, but ss_passives_fast leaves band 0 only 2.5% under 2.4 GHz. The
+drift margin, the project's own row, misses where fast passives meet heat. Three of the four runs used the level
+shifter with bipolar follower tails, before its MOS tails. The ss_passives_fast run was repeated with the MOS tails,
+and the tt ring moved by 0.1% between the two.
+
+Divider and TSPC benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Divider input range (GHz)
+     - TSPC count errors
+     - TSPC highest input (GHz)
+   * - ss_cold_low
+     - 1.0 to 3.325
+     - 0 at 2.0 GHz
+     - 2.5
+   * - ff_hot_low
+     - 1.3 to 6.0
+     - 0 at 2.8 GHz
+     - 4.16
+
+The divider misses the 4.0 GHz end at ss_cold_low, where each divider output carries two converter inputs and its
+route. The logic treats a failed count during the search as too fast (RL-13), but the loop can still run past the
+divider's range after loop close, so the case is listed. The TSPC counts exactly at both crossings.
+
+Not run at the crossings
+------------------------
+
+The iq, pump, model and loop benches have not been run at the crossings yet, and the divider and TSPC benches were
+not run at the two passive crossings.
