@@ -54,7 +54,7 @@ plots: netlists
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
 
 # Control logic mapped onto sg13g2_stdcell; fails on a latch or a cell that is not the library's
-.PHONY: rtl rtl-bench ring-tables
+.PHONY: rtl rtl-bench ring-tables crossings
 rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -c rtl/map.tcl
@@ -69,4 +69,15 @@ ring-tables: netlists
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/blaquad.toml ring --corner $$corner; \
 	  cp $(RUNS).ring/spec/ring/$$corner/ring_table.csv tests/cases/ring/$$corner.csv || exit 1; \
+	done
+
+# Shortest benches at the crossings that the specification's ranges allow, outside CI (doc/crossings.rst)
+CROSSING_BENCHES ?= ring divider tspc
+crossings: netlists
+	printf 'include = "signoff/blaquad.toml"\n' > build/crossings.toml
+	printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\nparams = {vdd_ring = %s}\n' \
+	  ss_cold_low ss 1.14 -40 wcs wcs wcs 2.375 ff_hot_low ff 1.14 125 bcs bcs bcs 2.375 \
+	  ss_passives_fast ss 1.2 27 bcs bcs bcs 2.5 ff_passives_slow ff 1.2 27 wcs wcs wcs 2.5 >> build/crossings.toml
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings.toml $$bench --corner ss_cold_low,ff_hot_low,ss_passives_fast,ff_passives_slow -j 2; \
 	done

@@ -20,22 +20,23 @@ these crossings:
      - wcs
    * - ff_hot_low
      - ff
-     - 1.14 V, 2.625 V
+     - 1.14 V, 2.375 V
      - 125 C
      - bcs
    * - ss_passives_fast
      - ss
-     - 1.14 V, 2.375 V
-     - 125 C
+     - 1.2 V, 2.5 V
+     - 27 C
      - bcs
    * - ff_passives_slow
      - ff
-     - 1.26 V, 2.625 V
-     - -40 C
+     - 1.2 V, 2.5 V
+     - 27 C
      - wcs
 
 Every figure is a schematic run with estimated wire loads, on the working tree of the commit that added this page,
-through ``signoff sim`` with a development configuration that adds the crossings as corners.
+through ``signoff sim`` with a configuration that adds the crossings as corners (``make crossings`` writes it and
+runs the three benches). The divider and TSPC runs at ff_hot_low kept the ring supply at 2.625 V.
 
 Ring bench
 ----------
