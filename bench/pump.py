@@ -1,4 +1,4 @@
-"""Pump current per band, UP/DN mismatch over the control range, and the charge of the first cycle after enable."""
+"""Pump current per band, UP/DN mismatch over the control range, the first cycle after enable and the static phase offset."""
 
 import numpy as np
 
@@ -137,6 +137,24 @@ def first_cycle_error_pct(charges):
     return float(100 * abs(charges[0] - charges[-1]) / abs(charges[-1]))
 
 
+def offset_ps(settled):
+    """Feedback delay at which the settled charge per cycle crosses zero, in ps.
+
+    settled maps each lag (feedback after reference, s) to its settled charge per cycle; the
+    pump gain is the slope between the two outer lags, and the zero-lag charge sets the offset.
+    """
+    if 0.0 not in settled or len(settled) < 3:
+        raise measure.MeasureError("the offset needs the zero-lag charge and two others")
+    values = np.array([settled[lag] for lag in sorted(settled)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a settled charge is not finite")
+    low, high = min(settled), max(settled)
+    slope = (settled[high] - settled[low]) / (high - low)
+    if not slope > 0:
+        raise measure.MeasureError("the settled charge does not rise with the feedback delay")
+    return float(-settled[0.0] / slope * 1e12)
+
+
 def main():
     folder = spice.run_folder()
 
@@ -161,19 +179,25 @@ def main():
     print(f"law_error_pct = {law_error:.4g}")
 
     worst = 0.0
+    settled = {}
     starts = [ENABLE + (k + 0.5) * PERIOD for k in range(CYCLES)]
-    for lag in LAGS:
+    for lag in LAGS + (0.0,):
         name = f"pump_enable_{lag * 1e12:+.0f}ps"
         spice.run(enable_deck(lag), folder, name, outputs=["pump_enable.txt"])
         data = spice.table(folder / "pump_enable.txt")
         (folder / "pump_enable.txt").rename(folder / f"{name}.txt")
         charges = cycle_charges(data["time"], data["i(vmeter)"], starts, PERIOD)
+        settled[lag] = charges[-1]
+        if lag == 0.0:
+            print(f"zero_charge_fc = {charges[-1] * 1e15:.4g}")
+            continue
         if np.sign(charges[0]) != np.sign(lag):
             raise measure.MeasureError(f"{name}: the first cycle after enable pumps the wrong way ({charges[0]:.3g} C)")
         print(f"first_charge_fc_{'lead' if lag > 0 else 'lag'} = {charges[0] * 1e15:.4g}")
         print(f"settled_charge_fc_{'lead' if lag > 0 else 'lag'} = {charges[-1] * 1e15:.4g}")
         worst = max(worst, first_cycle_error_pct(charges))
     print(f"enable_error_pct = {worst:.4g}")
+    print(f"offset_ps = {offset_ps(settled):.4g}")
     return 0
 
 

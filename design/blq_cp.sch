@@ -74,9 +74,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -280 0 1 {name=SWU l=0.13u w=2.8u ng=2 m=1 m
 C {lab_pin.sym} 1020 -280 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 960 -300 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 -250 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -140 0 1 {name=DMU l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -140 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 -90 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=SNK l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 600 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=CSN l=0.4u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -87,9 +84,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1060 280 0 1 {name=SWD l=0.13u w=6.4u ng=4 m=1 mo
 C {lab_pin.sym} 1020 280 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 420 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 470 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 140 0 1 {name=DMD l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 140 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 90 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 0 0 0 {name=l40 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cpara.sym} 1180 60 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1180 110 0 0 {name=l41 sig_type=std_logic lab=VSS}
@@ -101,8 +95,8 @@ C {lab_pin.sym} 480 -120 0 1 {name=l42 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 480 -80 0 1 {name=l43 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 480 80 0 1 {name=l44 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 480 120 0 1 {name=l45 sig_type=std_logic lab=EN}
-N -1060 -700 1200 -700 {lab=VDD}
-N -1060 700 1200 700 {lab=VSS}
+N -1060 -700 1880 -700 {lab=VDD}
+N -1060 700 1880 700 {lab=VSS}
 N -1000 -600 -1020 -600 {}
 N -1000 -630 -1000 -700 {}
 N -1000 -570 -1000 -480 {lab=IB}
@@ -207,11 +201,6 @@ N 800 -310 800 -360 {}
 N 1040 -310 1040 -360 {}
 N 960 -270 960 -250 {}
 N 960 -360 960 -330 {}
-N 800 -140 780 -140 {}
-N 800 -250 800 -170 {lab=dmu}
-N 840 -140 840 -190 {}
-N 840 -190 800 -190 {}
-N 800 -110 800 -90 {}
 N 920 600 940 600 {}
 N 920 460 940 460 {}
 N 920 630 920 700 {}
@@ -228,11 +217,6 @@ N 800 310 800 360 {}
 N 1040 310 1040 360 {}
 N 960 450 960 470 {}
 N 960 360 960 390 {}
-N 800 140 780 140 {}
-N 800 250 800 170 {lab=dmd}
-N 840 140 840 200 {}
-N 840 200 800 200 {}
-N 800 110 800 90 {}
 N 1040 -250 1040 250 {lab=OUT}
 N 1040 0 1240 0 {}
 N 1180 90 1180 110 {}
@@ -281,9 +265,94 @@ T {VCP held to VDD} 180 -104 0 0 0.16 0.16 {}
 T {7 units: 37 uA at band 3} 930 -564 0 0 0.16 0.16 {}
 T {cascode: flat UP current to OUT 0.8 V} 930 -424 0 0 0.16 0.16 {}
 T {small: little gate charge on OUT} 1100 -340 0 0 0.16 0.16 {}
-T {dummy near VMID} 860 -140 0 0 0.16 0.16 {}
 T {7 units: 37 uA at band 3} 930 636 0 0 0.16 0.16 {}
 T {long cascode: flat DN current} 930 410 0 0 0.16 0.16 {}
 T {wider than SWU for equal UP and DN charge at lock} 1100 320 0 0 0.16 0.16 {}
-T {dummy near VMID} 860 140 0 0 0.16 0.16 {}
 T {NAND: EN low turns SWU and SWD off} 470 -190 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -560 0 1 {name=FLA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -560 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -560 0 0 {name=FLB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -560 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -200 0 0 {name=FNA l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -200 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -200 0 1 {name=FNB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -200 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 560 0 0 {name=FNT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1490 560 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1730 -560 0 0 {name=FPT l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -560 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=FPA l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 1 {name=FPB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 560 0 1 {name=FLC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 560 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 560 0 0 {name=FLD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 560 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1250 130 0 0 {name=CDM model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 200 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {dummies held at VCTRL by the follower} 600 190 0 0 0.16 0.16 {}
+T {Follower: dummy node at VCTRL so each source sees the same drain voltage on OUT or dummy} 1300 -820 0 0 0.16 0.16 {}
+T {NMOS pair: works at VCTRL 0.55 to 0.8 V} 1180 -150 0 0 0.16 0.16 {}
+T {PMOS pair, bulk at source: works at VCTRL 0.3 to 0.6 V} 1560 250 0 0 0.16 0.16 {}
+T {1u pairs: few mV between dummy and VCTRL} 1300 -260 0 0 0.16 0.16 {}
+T {mirror loads} 1560 -610 0 0 0.16 0.16 {}
+T {1 unit of SNK: 5 uA, off in power-down} 1480 600 0 0 0.16 0.16 {}
+T {1 unit of SRC: 5 uA, off in power-down} 1760 -610 0 0 0.16 0.16 {}
+T {mirror loads} 1700 620 0 0 0.16 0.16 {}
+T {holds dm through a pulse, sets the follower's dominant pole} 1050 215 0 0 0.16 0.16 {}
+N 800 -250 800 250 {lab=dm}
+N 800 100 1860 100 {lab=dm}
+N 1250 160 1250 200 {}
+N 1240 0 1320 0 {}
+N 1320 -200 1320 300 {lab=OUT}
+N 1320 -200 1360 -200 {}
+N 1320 300 1620 300 {}
+N 1620 300 1620 200 {}
+N 1620 200 1640 200 {}
+N 840 600 840 660 {}
+N 840 660 1430 660 {}
+N 1430 560 1430 660 {}
+N 860 -600 860 -660 {}
+N 860 -660 1710 -660 {}
+N 1710 -560 1710 -660 {}
+N 1400 -590 1400 -700 {}
+N 1540 -590 1540 -700 {}
+N 1400 -560 1380 -560 {}
+N 1540 -560 1560 -560 {}
+N 1440 -560 1500 -560 {}
+N 1470 -560 1470 -480 {}
+N 1470 -480 1400 -480 {}
+N 1400 -530 1400 -230 {lab=na}
+N 1540 -530 1540 -230 {lab=dm}
+N 1400 -200 1420 -200 {}
+N 1540 -200 1520 -200 {}
+N 1400 -170 1400 -120 {}
+N 1400 -120 1540 -120 {lab=nt}
+N 1540 -120 1540 -170 {}
+N 1470 -120 1470 530 {}
+N 1470 560 1490 560 {}
+N 1470 590 1470 700 {}
+N 1540 -470 1600 -470 {}
+N 1600 -470 1600 100 {lab=dm}
+N 1580 -200 1600 -200 {}
+N 1750 -590 1750 -700 {}
+N 1750 -560 1770 -560 {}
+N 1750 -530 1750 140 {lab=pt}
+N 1680 170 1680 140 {}
+N 1680 140 1800 140 {}
+N 1800 140 1800 170 {}
+N 1680 200 1700 200 {}
+N 1700 200 1700 140 {}
+N 1800 200 1780 200 {}
+N 1780 200 1780 140 {}
+N 1680 230 1680 530 {lab=pa}
+N 1800 230 1800 530 {lab=dm}
+N 1720 560 1760 560 {}
+N 1740 560 1740 480 {}
+N 1740 480 1680 480 {}
+N 1680 560 1660 560 {}
+N 1800 560 1820 560 {}
+N 1680 590 1680 700 {}
+N 1800 590 1800 700 {}
+N 1800 480 1860 480 {}
+N 1860 480 1860 100 {lab=dm}
+N 1840 200 1860 200 {}

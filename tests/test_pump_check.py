@@ -55,3 +55,26 @@ def test_band_law_is_the_drawn_one():
     assert pump.law(3) == 1.0
     assert pump.law(7) == pytest.approx(55 / 51)
     assert pump.law(0) == pytest.approx(48 / 51)
+
+
+def settled_line(gain, offset, lags=(400e-12, -400e-12, 0.0)):
+    return {lag: gain * (lag - offset) for lag in lags}
+
+
+def test_offset_of_a_known_line():
+    assert pump.offset_ps(settled_line(37e-6, 12e-12)) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_offset_sign_follows_the_zero_lag_charge():
+    assert pump.offset_ps({400e-12: 16e-15, -400e-12: -18e-15, 0.0: 1e-15}) < 0
+    assert pump.offset_ps({400e-12: 18e-15, -400e-12: -16e-15, 0.0: -1e-15}) > 0
+    assert pump.offset_ps(settled_line(37e-6, -68e-12)) == pytest.approx(-68.0, rel=1e-9)
+
+
+def test_offset_of_garbled_charges_raises():
+    with pytest.raises(measure.MeasureError):
+        pump.offset_ps({400e-12: 16e-15, -400e-12: -16e-15})
+    with pytest.raises(measure.MeasureError):
+        pump.offset_ps({400e-12: np.nan, -400e-12: -16e-15, 0.0: 0.0})
+    with pytest.raises(measure.MeasureError):
+        pump.offset_ps({400e-12: -16e-15, -400e-12: 16e-15, 0.0: 1e-15})
