@@ -11,7 +11,12 @@ C {iopin.sym} -180 520 0 1 {name=p4 lab=VSS}
 N -180 -500 1560 -500 {}
 N -180 520 1560 520 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RIB w=0.5u l=12.35u b=5 model=rppd body=VSS spiceprefix=X m=1}
-T {40 kohm, A 0.4 V below VDD} -170 -440 0 0 0.2 0.2 {}
+T {40 kohm, A 0.4 V below VDD} -170 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -120 -420 0 0 {name=CIB model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+T {1 pF, IB noise pole near 4 MHz} -175 -365 0 0 0.2 0.2 {}
+N -120 -450 -120 -500 {}
+N -120 -390 -120 -370 {}
+N -120 -370 0 -370 {}
 N 0 -450 0 -500 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -320 0 0 {name=MPB l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {IB diode} -150 -300 0 0 0.2 0.2 {}

@@ -110,8 +110,8 @@ N 1020 -510 1020 -480 {}
 N 1020 -480 1020 -380 {}
 N 1020 -380 1020 -360 {}
 N 1020 -360 1020 -330 {}
-C {sg13g2_pr/rppd.sym} 900 -410 0 0 {name=RD w=1u l=54.03u b=0 model=rppd body=VSS spiceprefix=X m=1}
-T {14 kohm sets Kvco} 840 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -410 0 0 {name=RD w=1u l=32.4u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {8.4 kohm, Kvco and drift} 840 -470 0 0 0.2 0.2 {}
 N 780 -440 900 -440 {}
 N 900 -380 1020 -380 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -450 0 0 {name=CWS1 model=cparasitic C=2f spiceprefix=X}
@@ -151,8 +151,8 @@ N 1020 190 1020 640 {}
 N 980 160 960 160 {}
 N 960 160 960 100 {}
 N 960 100 1020 100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 160 0 0 {name=MNO l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {L=2 for output resistance} 1160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 160 0 0 {name=MNO l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x4 of MND, L=2 for output resistance} 1160 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 160 0 1 {name=l21 sig_type=std_logic lab=VSS}
 N 1180 190 1180 640 {}
 N 1020 100 1120 100 {}
@@ -162,12 +162,12 @@ N 1180 130 1180 60 {}
 N 1180 60 1240 60 {}
 N 1240 60 1240 -400 {}
 N 1240 -400 1280 -400 {}
-C {sg13g2_pr/rppd.sym} 1280 -480 0 0 {name=RR w=2u l=61.59u b=0 model=rppd body=VSS spiceprefix=X m=1}
-T {ring load x8} 1140 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 -480 0 0 {name=RR w=8u l=61.59u b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {ring load x2} 1140 -560 0 0 0.2 0.2 {}
 N 1280 -510 1280 -640 {}
 N 1280 -450 1280 -400 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -480 0 0 {name=MR l=0.5u w=3.125u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ring PMOS / 8} 1420 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -480 0 0 {name=MR l=0.5u w=12.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ring PMOS / 2} 1420 -440 0 0 0.2 0.2 {}
 N 1400 -510 1400 -640 {}
 C {lab_pin.sym} 1400 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N 1400 -450 1400 -400 {}
@@ -180,7 +180,7 @@ N 1480 -400 1480 -580 {}
 N 1480 -580 2420 -580 {}
 N 2420 -580 2420 0 {}
 N 2420 0 2360 0 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -220 0 0 {name=MXC l=0.5u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -220 0 0 {name=MXC l=0.5u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode, QX near 1 V VCE} 1140 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -220 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 -220 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -191,13 +191,13 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -290 0 0 {name=CWX model=cparasitic C=2f spicep
 C {lab_pin.sym} 1400 -260 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N 1340 -320 1400 -320 {}
 N 1400 -320 1400 -320 {}
-C {sg13g2_pr/npn13G2.sym} 1320 420 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
-T {fixed share, 82 uA} 1200 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1320 420 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=4}
+T {fixed share, 330 uA, x4 for lower noise} 1200 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 1300 360 1300 420 {}
 N 1340 450 1340 470 {}
 N 1340 470 1340 490 {}
-C {sg13g2_pr/rppd.sym} 1340 520 0 0 {name=REX w=0.5u l=8u b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1340 520 0 0 {name=REX w=2u l=8u b=0 model=rppd body=VSS spiceprefix=X m=1}
 N 1340 550 1340 640 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=CWEX model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 550 0 0 {name=l27 sig_type=std_logic lab=VSS}
