@@ -68,10 +68,10 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 750 0 0 {name=xdelay_drive VDD=VDD VSS=
 C {lab_pin.sym} 460 750 0 0 {name=l36 lab=reset_n}
 C {lab_pin.sym} 540 750 0 0 {name=l37 lab=reset}
 T {low output resistance} 450 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 780 0 0 {name=Rdelay w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 780 0 0 {name=Rdelay w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 750 0 0 {name=l38 lab=reset}
 C {lab_pin.sym} 700 810 0 0 {name=l39 lab=reset_ramp}
-T {1.2k, a small trim, the gates set the pulse} 640 850 0 0 0.2 0.2 {}
+T {8.4k, sets the minimum pulse} 720 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 780 0 0 {name=Mdelay l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 810 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 830 780 0 0 {name=l41 lab=reset_ramp}
@@ -81,76 +81,82 @@ T {gate capacitor, Cox tracks the corner} 890 790 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 750 0 0 {name=xdelay_sense VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1060 750 0 0 {name=l44 lab=reset_ramp}
 C {lab_pin.sym} 1140 750 0 0 {name=l45 lab=reset_late_n}
-T {UP and UPB drivers} 150 910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 210 1000 0 0 {name=lup1 lab=up_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 1000 0 0 {name=xup_pulse VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 290 1000 310 1000 {}
-N 310 1000 350 1000 {}
-N 350 1000 410 1000 {}
-C {sg13g2_pr/cap_cpara.sym} 310 1030 0 0 {name=Cw15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 310 1060 0 0 {name=lup2 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 450 1000 0 0 {name=xup_buffer VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 490 1000 530 1000 {}
-N 530 1000 690 1000 {}
-C {sg13g2_pr/cap_cpara.sym} 530 1030 0 0 {name=Cw16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 530 1060 0 0 {name=lup3 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 730 1000 0 0 {name=xup_drive VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {x2 for the pump gate} 700 950 0 0 0.2 0.2 {}
-N 770 1000 860 1000 {}
-C {lab_pin.sym} 860 1000 0 1 {name=lup4 lab=UP}
-N 350 1000 350 1200 {}
-N 350 1200 420 1200 {}
-N 420 1200 620 1200 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1170 0 0 {name=Mup_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1170 0 0 {name=lup5 lab=VDD}
-C {lab_pin.sym} 420 1170 0 1 {name=lup6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1170 0 0 {name=Mup_pass_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1170 0 0 {name=lup7 lab=VSS}
-C {lab_pin.sym} 620 1170 0 1 {name=lup8 lab=VDD}
-T {minimum, always on, matches the buffer delay} 380 1220 0 0 0.2 0.2 {}
-N 420 1140 620 1140 {}
-N 620 1140 690 1140 {}
-N 690 1140 730 1140 {}
-C {sg13g2_pr/cap_cpara.sym} 690 1170 0 0 {name=Cw17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 690 1200 0 0 {name=lup9 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 770 1140 0 0 {name=xup_drive_n VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 810 1140 860 1140 {}
-C {lab_pin.sym} 860 1140 0 1 {name=lup10 lab=UPB}
-T {DN and DNB drivers} 150 1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 210 1450 0 0 {name=ldn1 lab=dn_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 1450 0 0 {name=xdn_pulse VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 290 1450 310 1450 {}
-N 310 1450 350 1450 {}
-N 350 1450 410 1450 {}
-C {sg13g2_pr/cap_cpara.sym} 310 1480 0 0 {name=Cw18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 310 1510 0 0 {name=ldn2 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 450 1450 0 0 {name=xdn_buffer VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 490 1450 530 1450 {}
-N 530 1450 690 1450 {}
-C {sg13g2_pr/cap_cpara.sym} 530 1480 0 0 {name=Cw19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 530 1510 0 0 {name=ldn3 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 730 1450 0 0 {name=xdn_drive VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {x2 for the pump gate} 700 1400 0 0 0.2 0.2 {}
-N 770 1450 860 1450 {}
-C {lab_pin.sym} 860 1450 0 1 {name=ldn4 lab=DN}
-N 350 1450 350 1650 {}
-N 350 1650 420 1650 {}
-N 420 1650 620 1650 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1620 0 0 {name=Mdn_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1620 0 0 {name=ldn5 lab=VDD}
-C {lab_pin.sym} 420 1620 0 1 {name=ldn6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1620 0 0 {name=Mdn_pass_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1620 0 0 {name=ldn7 lab=VSS}
-C {lab_pin.sym} 620 1620 0 1 {name=ldn8 lab=VDD}
-T {minimum, always on, matches the buffer delay} 380 1670 0 0 0.2 0.2 {}
-N 420 1590 620 1590 {}
-N 620 1590 690 1590 {}
-N 690 1590 730 1590 {}
-C {sg13g2_pr/cap_cpara.sym} 690 1620 0 0 {name=Cw20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 690 1650 0 0 {name=ldn9 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 770 1590 0 0 {name=xdn_drive_n VDD=VDD VSS=VSS prefix=sg13g2_ }
-N 810 1590 860 1590 {}
-C {lab_pin.sym} 860 1590 0 1 {name=ldn10 lab=DNB}
+T {UP pulse shrink, 4 stages} 150 910 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 1000 0 0 {name=xup_delay1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 210 1000 0 0 {name=l46 lab=up_n}
+C {lab_pin.sym} 290 1000 0 0 {name=l47 lab=up_delay1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 410 1000 0 0 {name=xup_delay2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 370 1000 0 0 {name=l48 lab=up_delay1}
+C {lab_pin.sym} 450 1000 0 0 {name=l49 lab=up_delay2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 570 1000 0 0 {name=xup_delay3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 530 1000 0 0 {name=l50 lab=up_delay2}
+C {lab_pin.sym} 610 1000 0 0 {name=l51 lab=up_delay3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 730 1000 0 0 {name=xup_delay4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 690 1000 0 0 {name=l52 lab=up_delay3}
+C {lab_pin.sym} 770 1000 0 0 {name=l53 lab=up_delay4}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 940 1020 0 0 {name=xup_pulse VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 880 1000 0 0 {name=l54 lab=up_n}
+C {lab_pin.sym} 880 1040 0 0 {name=l55 lab=up_delay4}
+C {lab_pin.sym} 1000 1020 0 0 {name=l56 lab=up_pulse}
+T {UP and UPB} 1190 910 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1290 940 0 0 {name=xup_buffer VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1250 940 0 0 {name=l57 lab=up_pulse}
+C {lab_pin.sym} 1330 940 0 0 {name=l58 lab=up_pulse_n}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1490 940 0 0 {name=xup_drive VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1450 940 0 0 {name=l59 lab=up_pulse_n}
+C {lab_pin.sym} 1530 940 0 0 {name=l60 lab=UP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1080 0 0 {name=Mup_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1050 0 0 {name=l61 lab=up_pass}
+C {lab_pin.sym} 1220 1080 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 1260 1110 0 0 {name=l63 lab=up_pulse}
+C {lab_pin.sym} 1260 1080 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1080 0 0 {name=Mup_pass_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1110 0 0 {name=l65 lab=up_pulse}
+C {lab_pin.sym} 1340 1080 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1380 1050 0 0 {name=l67 lab=up_pass}
+C {lab_pin.sym} 1380 1080 0 0 {name=l68 lab=VDD}
+T {delay match} 1400 1090 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1590 1080 0 0 {name=xup_drive_n VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1550 1080 0 0 {name=l69 lab=up_pass}
+C {lab_pin.sym} 1630 1080 0 0 {name=l70 lab=UPB}
+T {DN pulse shrink, 4 stages} 150 1260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 1350 0 0 {name=xdn_delay1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 210 1350 0 0 {name=l71 lab=dn_n}
+C {lab_pin.sym} 290 1350 0 0 {name=l72 lab=dn_delay1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 410 1350 0 0 {name=xdn_delay2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 370 1350 0 0 {name=l73 lab=dn_delay1}
+C {lab_pin.sym} 450 1350 0 0 {name=l74 lab=dn_delay2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 570 1350 0 0 {name=xdn_delay3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 530 1350 0 0 {name=l75 lab=dn_delay2}
+C {lab_pin.sym} 610 1350 0 0 {name=l76 lab=dn_delay3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 730 1350 0 0 {name=xdn_delay4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 690 1350 0 0 {name=l77 lab=dn_delay3}
+C {lab_pin.sym} 770 1350 0 0 {name=l78 lab=dn_delay4}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 940 1370 0 0 {name=xdn_pulse VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 880 1350 0 0 {name=l79 lab=dn_n}
+C {lab_pin.sym} 880 1390 0 0 {name=l80 lab=dn_delay4}
+C {lab_pin.sym} 1000 1370 0 0 {name=l81 lab=dn_pulse}
+T {DN and DNB} 1190 1260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1290 1290 0 0 {name=xdn_buffer VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1250 1290 0 0 {name=l82 lab=dn_pulse}
+C {lab_pin.sym} 1330 1290 0 0 {name=l83 lab=dn_pulse_n}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1490 1290 0 0 {name=xdn_drive VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1450 1290 0 0 {name=l84 lab=dn_pulse_n}
+C {lab_pin.sym} 1530 1290 0 0 {name=l85 lab=DN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1430 0 0 {name=Mdn_pass_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1400 0 0 {name=l86 lab=dn_pass}
+C {lab_pin.sym} 1220 1430 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 1260 1460 0 0 {name=l88 lab=dn_pulse}
+C {lab_pin.sym} 1260 1430 0 0 {name=l89 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1430 0 0 {name=Mdn_pass_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1460 0 0 {name=l90 lab=dn_pulse}
+C {lab_pin.sym} 1340 1430 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 1380 1400 0 0 {name=l92 lab=dn_pass}
+C {lab_pin.sym} 1380 1430 0 0 {name=l93 lab=VDD}
+T {delay match} 1400 1440 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1590 1430 0 0 {name=xdn_drive_n VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1550 1430 0 0 {name=l94 lab=dn_pass}
+C {lab_pin.sym} 1630 1430 0 0 {name=l95 lab=DNB}
 T {wire loads, 2f local, 5f to the pump and the inputs} -400 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -400 1850 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -400 1820 0 0 {name=l96 lab=ref_n}
@@ -194,6 +200,48 @@ C {lab_pin.sym} 680 1880 0 0 {name=l121 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 770 1850 0 0 {name=Cw14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 770 1820 0 0 {name=l122 lab=reset_late_n}
 C {lab_pin.sym} 770 1880 0 0 {name=l123 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 860 1850 0 0 {name=Cw15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 860 1820 0 0 {name=l124 lab=up_delay1}
+C {lab_pin.sym} 860 1880 0 0 {name=l125 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 950 1850 0 0 {name=Cw16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 950 1820 0 0 {name=l126 lab=up_delay2}
+C {lab_pin.sym} 950 1880 0 0 {name=l127 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -400 1970 0 0 {name=Cw17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -400 1940 0 0 {name=l128 lab=up_delay3}
+C {lab_pin.sym} -400 2000 0 0 {name=l129 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -310 1970 0 0 {name=Cw18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -310 1940 0 0 {name=l130 lab=up_delay4}
+C {lab_pin.sym} -310 2000 0 0 {name=l131 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -220 1970 0 0 {name=Cw19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -220 1940 0 0 {name=l132 lab=up_pulse}
+C {lab_pin.sym} -220 2000 0 0 {name=l133 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -130 1970 0 0 {name=Cw20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -130 1940 0 0 {name=l134 lab=up_pulse_n}
+C {lab_pin.sym} -130 2000 0 0 {name=l135 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -40 1970 0 0 {name=Cw21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -40 1940 0 0 {name=l136 lab=up_pass}
+C {lab_pin.sym} -40 2000 0 0 {name=l137 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 50 1970 0 0 {name=Cw22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 50 1940 0 0 {name=l138 lab=dn_delay1}
+C {lab_pin.sym} 50 2000 0 0 {name=l139 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 140 1970 0 0 {name=Cw23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 140 1940 0 0 {name=l140 lab=dn_delay2}
+C {lab_pin.sym} 140 2000 0 0 {name=l141 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 230 1970 0 0 {name=Cw24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 230 1940 0 0 {name=l142 lab=dn_delay3}
+C {lab_pin.sym} 230 2000 0 0 {name=l143 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 1970 0 0 {name=Cw25 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 320 1940 0 0 {name=l144 lab=dn_delay4}
+C {lab_pin.sym} 320 2000 0 0 {name=l145 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 410 1970 0 0 {name=Cw26 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 410 1940 0 0 {name=l146 lab=dn_pulse}
+C {lab_pin.sym} 410 2000 0 0 {name=l147 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 1970 0 0 {name=Cw27 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 1940 0 0 {name=l148 lab=dn_pulse_n}
+C {lab_pin.sym} 500 2000 0 0 {name=l149 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 590 1970 0 0 {name=Cw28 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 590 1940 0 0 {name=l150 lab=dn_pass}
+C {lab_pin.sym} 590 2000 0 0 {name=l151 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 680 1970 0 0 {name=Cw29 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 680 1940 0 0 {name=l152 lab=REF}
 C {lab_pin.sym} 680 2000 0 0 {name=l153 lab=VSS}
