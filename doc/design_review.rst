@@ -203,7 +203,9 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - ss_hot against ff_cold: the pulse shrink after the reset delay can leave the pump with pulses too short to
        switch.
      - serious
-     - Seen at ss_hot, band 7, where the pump's charge is flat from -50 to +20 ps and the loop rests near -55 ps.
+     - Open. Seen at ss_hot, band 7, where the charge is flat from -50 to +10 ps and the loop rests near -55 ps.
+       Removing the shrink removed the dead zone but exposed a 16% UP/DN charge difference in the pump, so it waits
+       for the pump to match its charge on full-width pulses.
      - The pump bench and the model bench's charge curve at bands 0, 3 and 7, and lock at every corner.
    * - RL-11
      - A failing window between 2.2 and 2.7 GHz would pass the divider bench's ten coarse points.
@@ -214,9 +216,11 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - ss_hot: the bands drift 7.4% from -40 to 125 C against 12.8% of overlap, so a loop calibrated at one end
        rails at the other.
      - serious
-     - Open. At tt the ring core alone drifts 7.6% at a fixed PMOS gate voltage in band 3, and the V-to-I brings
-       that to 4.6%. More V-to-I gain widens the overlap faster than the drift.
-     - ring_drift_margin (ring bench) and the start-up model's hold_over_temperature case, both listed.
+     - At tt the ring core alone drifts 7.6% at a fixed PMOS gate voltage in band 3, and the V-to-I brings that to
+       4.6%. A V-to-I with 1.34 times the gain widens the overlap faster than the drift, for a margin of +1.2% at
+       ss_hot and more elsewhere.
+     - ring_drift_margin at every corner (ring bench), and the start-up model's hold_over_temperature case, which is
+       listed until it is rerun on the new ring tables.
    * - RL-13
      - ss, 1.14 V, -40 C: the divider stops at 3.3 GHz, so a faster band counts too slow and the search can end on
        a wrong band.

@@ -214,3 +214,37 @@ the top of the divider.
 
 **Safe-area bench flagged the kit's own cells.** Their floating internal nodes sit about 0.2 V outside the rails at
 nominal supply, so standard cells are held to the 1.65 V peak rating only.
+
+Detector and pump together
+--------------------------
+
+**Dead zone at ss_hot (open).** The detector and pump give no charge from -50 to +10 ps at ss_hot, band 7, so the
+loop rests near -55 ps. The four-inverter pulse shrink cuts the reset pulse to runts of about 90 ps at zero error,
+and the pump's gate logic filters them out. Removing the shrink and cutting the reset resistor to 2 um gave a
+shortest pulse of 146 to 266 ps at the switch gates and a charge curve that is linear through zero at every corner
+(slope within 20 ps of zero 1.14 to 1.16 of the slope at 200 ps). The pump then delivered 16% less charge on UP
+than on DN (34 against 40 uA of gain at tt), a static offset of 57 ps at tt and 99 ps at ss_hot, and wider DN
+switches brought tt only to 48 ps. That would have broken lock at tt, so the shrink is back until the pump's UP and
+DN charge are matched on full-width pulses.
+
+**Excess gain near zero.** With the shrink, the UP-DN width difference grows 1.43 ps per ps of phase error within
+35 ps at tt, so the charge slope near lock is about twice the pump current and the model's bandwidth at tt is
+twice the plan's.
+
+Ring drift and noise
+--------------------
+
+**Drift margin below zero.** The bands drifted 7.4 to 8.3% from -40 to 125 C against 12.8 to 17.8% of overlap. At
+tt the ring core drifts 7.6% in band 3 with its PMOS gate held, and the V-to-I brought that to 4.6%. A V-to-I with
+1.34 times the gain (degeneration 8.4 instead of 14 kohm) widens the overlap faster than the drift, and the margin
+is now +6.9% at tt, +1.2% at ss_hot and +9.6% at ff_cold (ring bench). The loop gain rises with it, so the pump's
+band-3 current must follow.
+
+**V-to-I noise is a matter of scale.** A quiet input needs low fractional current noise on the replica node. Four
+times the replica current cut VPG noise at 20 MHz from 39 to 30 nV/rtHz, and MND, MS2 and the OTA now set the
+floor. Doubling the OTA tail made it worse.
+
+**Tail-bias noise came from its reference.** The reference current from blq_bias and RIB dominated VBT near 10 MHz.
+A 1 pF capacitor across RIB filters it outside the loop. Slowing the VBT loop itself filtered more but delayed VPG
+settling past 1 us at ss_hot, so it was not kept. VPG now settles within 0.4 mV in 817 ns at tt and 941 ns at
+ss_hot, inside the 1.0 us bias step.
