@@ -17,54 +17,105 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/blaquad.toml` on a clean clone, on schematics with estimated
-wire loads (no layout is drawn yet), so each is a schematic figure. "Worst" is over tt, ss_hot and ff_cold unless the
-row names fewer. The model rows wait for the z-domain model, and every row not met stands on the pending list.
+The figures below come from runs on schematics with estimated wire loads (no layout is drawn yet), so each is a
+schematic figure, or a model figure where the model bench makes it. "Worst" is over tt, ss_hot and ff_cold unless
+the row names fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-| Row | Limit | Figure | Run (signoff run, schematic) | Status |
+Figures come from `signoff sim` runs of single benches on the working tree of this commit's parents, each named in
+the last column; the clean-clone `signoff run` of this commit is recorded under "CI run" below.
+
+| Row | Limit | Figure | Run (schematic unless marked model) | Status |
 |---|---|---|---|---|
-| ring_low_end | at most 2.4 GHz | 2.28 GHz | ring bench, worst ff_cold | met |
-| ring_high_end | at least 3.2 GHz | 3.35 GHz | ring bench, worst ss_hot | met |
-| ring_band_overlap | at least 3% | 12.8% | ring bench, worst ss_hot | met |
-| ring_drift_margin (own row) | at least 0% | -5.2% | ring bench, worst ss_hot | open |
+| ring_low_end | at most 2.4 GHz | 2.12 GHz worst (ff_cold) | ring bench, every corner, after the V-to-I repair | met |
+| ring_high_end | at least 3.2 GHz | 3.34 GHz worst (ss_hot) | ring bench, every corner | met |
+| ring_band_overlap | at least 3% | 20.3% worst (ss_hot) | ring bench, every corner | met |
+| ring_drift_margin (own row) | at least 0% | +1.16% worst (ss_hot) | ring bench, every corner | met |
 | divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, every corner | met |
-| divider_high_end | at least 4.0 GHz | 4.5 GHz | divider bench, worst ss_hot | met |
-| quadrature_error | at most 4 deg, 30 samples | 6.45 deg | iq bench, tt, worst of 30 | open |
-| quadrature_error_corners | at most 4 deg | 0.13 deg | iq bench, worst ss_hot | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 6.45 deg | iq bench, tt, worst of 30 | stretch, missed |
-| duty_cycle_low | at least 48% | 48.88% | iq bench, tt, worst of 30 | met |
-| duty_cycle_high | at most 52% | 51.92% | iq bench, tt, worst of 30 | met |
-| lock_typical | at most 50 ps | not recorded here | loop bench, tt, last 20 reference cycles | run unfinished when written |
-| lock | at most 50 ps | not recorded here | loop bench; ss_hot and ff_cold run ten cycles only | open |
-| reference_spur | at most -35 dBc | not recorded here | loop bench, CLK_I over the last 20 reference cycles | open |
-| power | at most 30 mW | about 21 mW (150 ns probe) | loop bench, tt; a 150 ns closed-loop probe drew 5.2 mA at 2.5 V and 6.6 mA at 1.2 V | run unfinished when written |
-| bandwidth_low, bandwidth_high, phase_margin, jitter, lock_time | | none | model bench, not built | open |
-| model_agreement | at most 20% | none | model not built | open |
-| logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | none | logic not built | open |
+| divider_high_end | at least 4.0 GHz | 4.375 GHz (ss_hot) | divider bench, every corner | met |
+| quadrature_error | at most 4 deg, 30 samples | 5.57 deg, 4 of 30 over | iq bench, tt | open |
+| quadrature_error_corners | at most 4 deg | 0.12 deg worst (ss_hot) | iq bench, every corner | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 5.57 deg | iq bench, tt | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 49.08 to 51.56% | iq bench, tt | met |
+| duty_cycle_low_corners | at least 48% | 46.3% (ss_hot) | iq bench, every corner | open |
+| duty_cycle_high_corners | at most 52% | 50.3% (tt) | iq bench, every corner | met |
+| lock_typical | at most 50 ps | 16.8 ps | loop bench, tt, settling run | met |
+| lock | at most 50 ps | 56.1 ps (ss_hot), 18.0 ps (ff_cold) | loop bench, settling run | open |
+| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles | met |
+| lock_correction | at least 1 mV | 2.14 mV (tt) | loop bench, ten transistor cycles | met |
+| reference_spur | at most -35 dBc | -62.8 dBc worst (ff_cold) | loop bench, settling run | met |
+| power | at most 30 mW | 20.7 mW | loop bench, tt, ten transistor cycles | met |
+| model_agreement | at most 20% | 45.1% (tt), 9.1% (ff_cold) | loop bench, model against settling run | open |
+| bandwidth_low | at least 2.5 MHz | 0.003 MHz (ss_hot, dead zone) | model bench (model) | open |
+| bandwidth_high | at most 8 MHz | 16.0 MHz (tt) | model bench (model) | open |
+| phase_margin | at least 55 deg | 0.15 deg (ss_hot, dead zone) | model bench (model) | open |
+| jitter | at most 8 ps rms | 10.1 ps (tt) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| lock_time | at most 10 us | 9.33 us (tt, ff_cold), none at ss_hot | model bench (model) | open |
+| logic_bench, logic_reset | 0 | 0 failures of 44 cases, 0 unknown outputs | rtl bench | met |
+| logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
+| pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.7%, 0.19%, 2.3%, +32 ps (tt) | pump bench, every corner | offset open |
+| tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.5 GHz (ss_hot) | tspc bench, every corner | met |
+| soa_excess (own) | 0 V | 1.21 V (ff_cold, start-up) | soa bench, every corner | open |
+| powerdown rows (own) | 20 uA, outputs low | 12.6 uA worst, all low | powerdown bench, every corner | met |
 
-The closed loop runs the whole macro on transistors: bias, detector, pump, filter, V-to-I, ring, level shifter,
-divide-by-2, converters, output buffers and the TSPC divider, with REF_CLK through a kit buffer, IREF from outside
-and each clock output loaded by 100 fF and an sg13g2_buf_8. It starts at N = 32 in the band that the bench finds
-for 3.2 GHz, from VCTRL preset to the free-running lock value and a 0.5 ns phase step, and runs 1.0 us at most
-5 ps a step. The pump is enabled half a reference period after the first reference edge, as the sequencer
-does at loop close. A 150 ns closed-loop probe at tt took 815 s of CPU, so the whole run takes about 90 CPU minutes, well over the 30 minutes a corner that the specification allows before its two-run form applies. The two-run form comes next. The tt run of this commit had not finished when this table was written, so its lock, spur and power figures are printed by `signoff run` only. At ss_hot and ff_cold the bench runs ten reference cycles from lock instead, and their
-lock rows stay open until the two-run form exists. `make loop-corners` runs the whole loop there.
+The ss_hot loop rows and the model rows there come from the detector's dead zone at ss_hot (RL-10, see
+`doc/failures.rst`), and the model's high bandwidth at tt from its excess gain near zero. Those model figures were
+made before the V-to-I repair, which raises the ring's relative tuning 1.34 times, so the pump's current is due to
+follow it.
 
-The divider bench was run at ss_hot and ff_cold as soon as the divider existed (DR-4). The first cut divided
-1.81 to 2.75 GHz at ss_hot and 2.13 to 6.0 GHz at ff_cold (1.47 to 5.38 GHz at tt), because VBCK sat on the edges of
-the latch's working window. The replica and latch were resized, and the divider now covers the rows at all three
-corners (table above). At the crossing of ss, -40 C and 1.14 V it still stops at 3.3 GHz (listed).
+### CI run
+
+CI_RUN
+
+The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
+loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
+bias around a behavioural ring whose frequency is fitted to VPG from ring points at that corner, and a behavioural
+feedback divider. It starts from the lock voltage with a 0.5 ns step at the driven REF_CLK node and runs 1 us. The
+transistor run holds the whole macro for ten reference cycles, started in lock with the same step, and gives the
+feedback count, the correction of the filter's integrating node and the power. The spur comes from the settling
+run, with CLK_I made from the behavioural ring's phase. `make loop-full CORNER=tt` runs the whole transistor loop.
+Its last run, on commit eaed955 before the pump was mended, printed 4.82 ps of phase error over the last 20
+reference cycles, -49.9 dBc and 20.97 mW at tt.
+
+The model bench measures the ring (every band at five control voltages), the detector and pump (net charge per
+reference cycle against phase error at bands 0, 3 and 7), the filter with every capacitance on VCTRL, and the
+V-to-I's lag at the corner, and feeds them to the sampled z-domain loop in `model/loop.py`. Jitter is an estimate
+from simulated sensitivities and device noise (`model/noise.py`): ring impulse sensitivities from charge kicks and
+the sources from .noise at bias points, each shaped by the loop. The lock time runs the sequencer's steps with the
+RTL's own constants from `rtl/blq_params.svh`.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
 
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+## Logic
+
+The start-up and register logic (`rtl/`, SystemVerilog) runs the sequence on REF_CLK: bias settle with VCTRL preset
+to VMID, a binary band search that counts FB over 64-cycle windows opened and closed on falling REF_CLK edges, the
+end-band check at 0.30 or 0.80 V where the search ends on band 0 or 7, and loop close. Lock needs three exact
+windows in a row, because two let a loop 0.7% slow report lock. A watchdog on PCLK sets ref_lost when REF_CLK
+stops, and LOCK is locked and not ref_lost. `make rtl` maps it onto sg13g2_stdcell with Yosys and fails on a latch or
+a cell outside the library (942 cells, 16176 um2 at the typical library).
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 run (reset 1), 1 restart (self-clearing), 2 relock_on_loss (reset 1) |
+| 1 | DIV | 2:0 n_sel, 0 to 4 for N_tspc 12 to 16 (reset 4); other values are ignored |
+| 2 | BAND | 2:0 band, 3 override_en |
+| 3 | STATUS | 0 locked (LOCK), 1 loss_sticky (write 1 to clear), 2 cal_fail, 3 ref_lost, 6:4 band |
+| 4 | COUNT | last feedback count of a search or lock window |
+
+Writing DIV or BAND while running restarts the sequence. The cocotb bench (`tests/cocotb/`) closes the logic's
+loops around a ring and divider model built on recorded ring tables, and its cases are named in
+`doc/design_review.rst`.
 
 ## Set-up
 
-The tools are the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Python 3.11 and `signoff`, the project's
-sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every
-failure stands on the pending list, `signoff/pending`.
+The tools are the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys, Python 3.11 with
+cocotb, and `signoff`, the project's sign-off command, which the project needs and does not build. Only a last line
+of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure stands on the pending list,
+`signoff/pending`.
 
-Run the typical closed loop, which prints its lock figures:
+Run the typical closed loop in its two-run form, which prints its lock figures:
 
     pip install -e ".[test]" && make loop
 
@@ -72,8 +123,17 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 
     make test
 
-`make plots` remakes the plots in `doc/` from the typical-corner ring and loop runs, and `make loop-behavioural`
-runs the behavioural loop that served as a design aid for the filter, the preset and the measurement.
+| Target | What it runs |
+|---|---|
+| `make loop` | the loop bench at tt (settling run and ten transistor cycles) |
+| `make loop-full CORNER=tt` | the whole 1 us transistor loop, about 90 CPU minutes a corner |
+| `make loop-corners` | the whole transistor loop at ss_hot and ff_cold |
+| `make rtl` | the logic mapped onto sg13g2_stdcell |
+| `make rtl-bench` | the cocotb bench and the reset test |
+| `make crossings` | the ring, divider and TSPC benches at the crossings (doc/crossings.rst) |
+| `make ring-tables` | the ring tables of the logic bench, remade from the ring bench |
+| `make plots` | the plots in `doc/` from the typical ring and loop runs |
+| `make loop-behavioural` | the behavioural loop that served as a design aid |
 
 ## Layout
 
@@ -82,7 +142,9 @@ runs the behavioural loop that served as a design aid for the filter, the preset
 | design/ | xschem schematics of the leaf cells |
 | netlist/ | hand-written SPICE levels above the leaves (ring, quadrature path, macro) |
 | bench/ | ngspice decks and the command benches that signoff runs |
-| model/ | Python measurement code (edges, phase error, quadrature, duty, spur) |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | datasheet notes, design review, failure notes and plots |
+| sim/ | ngspice runs and waveform measurements (edges, phase error, counts, quadrature, duty, spur, overstress) |
+| model/ | the sampled z-domain loop, the jitter estimate and the start-up model |
+| rtl/ | SystemVerilog start-up and register logic, and its Yosys script |
+| tests/ | pytest tests, the cocotb bench, test cases and planted faults |
+| signoff/ | the configuration, the locked limits copies and the pending list |
+| doc/ | design review, failure notes, crossings and plots |
