@@ -172,12 +172,18 @@ def loop_mode(folder, run="two"):
         keywords["blocks"] = measured
     values = loop_bench.run_loop(folder, os.environ, **keywords)
 
+    # A detector with a dead zone has no gain at the lock point, so the model is undefined there. The transistor
+    # figures still stand, and model_error_pct is left out, which fails its row.
     if "model_error_pct" not in values:
-        parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
-        if hasattr(loop_bench, "model_agreement"):
-            values.update(loop_bench.model_agreement(values, parameters))
+        try:
+            parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
+        except ValueError as failure:
+            print(f"model comparison not made: {failure}", file=sys.stderr)
         else:
-            values.update(model_error(parameters, values["settle_error"]))
+            if hasattr(loop_bench, "model_agreement"):
+                values.update(loop_bench.model_agreement(values, parameters))
+            else:
+                values.update(model_error(parameters, values["settle_error"]))
 
     for name, value in values.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value):
