@@ -21,50 +21,51 @@ The figures below come from runs on schematics with estimated wire loads (no lay
 schematic figure, or a model figure where the model bench makes it. "Worst" is over tt, ss_hot and ff_cold unless
 the row names fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from `signoff sim` runs of single benches on the working tree of this commit's parents, each named in
-the last column; the clean-clone `signoff run` of this commit is recorded under "CI run" below.
+Figures come from the clean-clone `bash .ci/run` of commit e7296ca (empty HOME, 8 cores), which ran
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold and ended SIGNOFF OPEN.
 
 | Row | Limit | Figure | Run (schematic unless marked model) | Status |
 |---|---|---|---|---|
-| ring_low_end | at most 2.4 GHz | 2.12 GHz worst (ff_cold) | ring bench, every corner, after the V-to-I repair | met |
-| ring_high_end | at least 3.2 GHz | 3.34 GHz worst (ss_hot) | ring bench, every corner | met |
-| ring_band_overlap | at least 3% | 20.3% worst (ss_hot) | ring bench, every corner | met |
-| ring_drift_margin (own row) | at least 0% | +1.16% worst (ss_hot) | ring bench, every corner | met |
-| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, every corner | met |
-| divider_high_end | at least 4.0 GHz | 4.375 GHz (ss_hot) | divider bench, every corner | met |
+| ring_low_end | at most 2.4 GHz | 2.116 GHz worst (ff_cold) | ring bench | met |
+| ring_high_end | at least 3.2 GHz | 3.345 GHz worst (ss_hot) | ring bench | met |
+| ring_band_overlap | at least 3% | 20.3% worst (ss_hot) | ring bench | met |
+| ring_drift_margin (own row) | at least 0% | +1.16% worst (ss_hot) | ring bench | met |
+| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench | met |
+| divider_high_end | at least 4.0 GHz | 4.375 GHz worst (ss_hot) | divider bench | met |
 | quadrature_error | at most 4 deg, 30 samples | 5.57 deg, 4 of 30 over | iq bench, tt | open |
-| quadrature_error_corners | at most 4 deg | 0.12 deg worst (ss_hot) | iq bench, every corner | met |
+| quadrature_error_corners | at most 4 deg | 0.12 deg worst (ss_hot) | iq bench | met |
 | quadrature_error_stretch | at most 2 deg, 30 samples | 5.57 deg | iq bench, tt | stretch, missed |
 | duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 49.08 to 51.56% | iq bench, tt | met |
-| duty_cycle_low_corners | at least 48% | 46.3% (ss_hot) | iq bench, every corner | open |
-| duty_cycle_high_corners | at most 52% | 50.3% (tt) | iq bench, every corner | met |
+| duty_cycle_low_corners | at least 48% | 46.28% (ss_hot) | iq bench | open |
+| duty_cycle_high_corners | at most 52% | 51.48% (ff_cold) | iq bench | met |
 | lock_typical | at most 50 ps | 16.8 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 56.1 ps (ss_hot), 18.0 ps (ff_cold) | loop bench, settling run | open |
-| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles | met |
-| lock_correction | at least 1 mV | 2.14 mV (tt) | loop bench, ten transistor cycles | met |
-| reference_spur | at most -35 dBc | -62.8 dBc worst (ff_cold) | loop bench, settling run | met |
+| lock | at most 50 ps | 56.1 ps (ss_hot), 25.5 ps (ff_cold) | loop bench, settling run | open |
+| lock_count | 0 cycles | 0 at tt and ff_cold, 0 at ss_hot | loop bench, ten transistor cycles | met |
+| lock_correction | at least 1 mV | 2.14 (tt), 4.00 (ss_hot), 2.55 mV (ff_cold) | loop bench, ten transistor cycles | met |
+| reference_spur | at most -35 dBc | -66.8 (tt), -71.7 (ss_hot), -63.7 dBc (ff_cold) | loop bench, settling run | met |
 | power | at most 30 mW | 20.7 mW | loop bench, tt, ten transistor cycles | met |
-| model_agreement | at most 20% | 45.1% (tt), 9.1% (ff_cold) | loop bench, model against settling run | open |
-| bandwidth_low | at least 2.5 MHz | 0.003 MHz (ss_hot, dead zone) | model bench (model) | open |
-| bandwidth_high | at most 8 MHz | 16.0 MHz (tt) | model bench (model) | open |
-| phase_margin | at least 55 deg | 0.15 deg (ss_hot, dead zone) | model bench (model) | open |
-| jitter | at most 8 ps rms | 10.1 ps (tt) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| model_agreement | at most 20% | 45.1% (tt), 19.7% (ff_cold), none at ss_hot | loop bench, model against settling run | open |
+| bandwidth_low | at least 2.5 MHz | 16.3 (tt), 7.7 MHz (ff_cold), none at ss_hot | model bench (model) | open |
+| bandwidth_high | at most 8 MHz | 21.1 (tt), 12.2 MHz (ff_cold) | model bench (model) | open |
+| phase_margin | at least 55 deg | 46.8 (tt), 61.0 deg (ff_cold) | model bench (model) | open |
+| jitter | at most 8 ps rms | 5.46 (tt), 8.51 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us (tt, ff_cold), none at ss_hot | model bench (model) | open |
 | logic_bench, logic_reset | 0 | 0 failures of 44 cases, 0 unknown outputs | rtl bench | met |
 | logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
-| pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.7%, 0.19%, 2.3%, +32 ps (tt) | pump bench, every corner | offset open |
-| tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.5 GHz (ss_hot) | tspc bench, every corner | met |
-| soa_excess (own) | 0 V | 1.21 V (ff_cold, start-up) | soa bench, every corner | open |
-| powerdown rows (own) | 20 uA, outputs low | 12.6 uA worst, all low | powerdown bench, every corner | met |
+| pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.70%, 0.20%, 2.27%, +32.1 ps (tt) | pump bench | offset open |
+| tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.5 GHz (ss_hot) | tspc bench | met |
+| soa_excess (own) | 0 V | 0.92 V (ss_hot), 0.37 V (ff_cold), 0.085 V (tt) | soa bench | open |
+| powerdown rows (own) | 20 uA, outputs low | 12.2 uA worst (ff_cold), all low | powerdown bench | met |
 
-The ss_hot loop rows and the model rows there come from the detector's dead zone at ss_hot (RL-10, see
-`doc/failures.rst`), and the model's high bandwidth at tt from its excess gain near zero. Those model figures were
-made before the V-to-I repair, which raises the ring's relative tuning 1.34 times, so the pump's current is due to
-follow it.
+The jitter estimate at tt meets its limit only because the model's bandwidth there is 16 to 21 MHz, far over its
+row, which suppresses the V-to-I's noise. The model runs on the measured detector and pump, whose gain near zero
+phase error is about twice the pump current at tt, and the V-to-I's repair raised the ring's relative tuning 1.34
+times. The pump's current must come down to about 0.75 of today's before the bandwidth and jitter rows mean much.
+At ss_hot the detector has a dead zone, so the model has no gain at the lock point and prints no figure.
 
-### CI run
+CI took 22.7 minutes (1363 s) of wall time on 8 cores. The faults window_on_rising_edge and tspc_swapped_select were caught.
 
-CI_RUN
+
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
