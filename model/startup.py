@@ -530,6 +530,32 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
             "held": lost_at is None, "lost_at_share_of_ramp": lost_at}
 
 
+def relock_after_power_down(ring, n_sel, loop=None, params=None, off_us=2.0):
+    """Lock, enter power-down for off_us, leave it, and time the second start-up from the moment run returns.
+
+    In power-down VMID is grounded and the preset switch holds the filter on it, so the second start-up begins from
+    VCTRL near 0 V.
+    """
+    params = params or read_parameters()
+    plant = Plant(ring, loop or LoopValues(), n_sel=n_sel)
+    first = Sequence(plant, params)
+    locked = first.run(n_sel, extra_windows=1)
+    if locked.cal_fail:
+        return locked
+
+    plant.set_controls(powered=False, pump_enable=False, preset=True, preset_level=0.0)
+    first.cycles(round(off_us * 1e-6 / first.period))
+    plant.set_controls(powered=True)
+
+    again = Sequence(plant, params)
+    again.edge = first.edge
+    start_us = again.now() * 1e6
+    result = again.run(n_sel)
+    result.lock_us -= start_us
+    result.settled_us = max(result.settled_us - start_us, 0.0)
+    return result
+
+
 def band_windows(tables, params=None):
     """Lowest and highest band that the search chooses for each n_sel over the given ring tables."""
     params = params or read_parameters()
@@ -574,7 +600,7 @@ def worst_case(cases):
 
 
 def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0):
-    """Worst lock time of a corner over every n_sel at 100 MHz and both end bands.
+    """Worst lock time of a corner over every n_sel at 100 MHz, both end bands and a relock after power-down.
 
     For the end bands the corner's ring is scaled so that N x 100 MHz lies 10% of the band's tuning inside band 0
     at n_sel 0, and inside band 7 at n_sel 4, so the search must end there and pass the end-band check.
@@ -583,11 +609,11 @@ def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0
     ring = ring_of(blocks)
     cases = []
 
-    def one(name, table, n_sel):
+    def one(name, table, n_sel, start=start_up):
         # loop_for gives the loop at the band that the search picks, so a first run at band 3 finds the band
-        outcome = start_up(table, n_sel, loop_of(loop_for, table, 3, n_sel), params)
+        outcome = start(table, n_sel, loop_of(loop_for, table, 3, n_sel), params)
         if loop_for is not None and outcome.band >= 0 and outcome.band != 3:
-            outcome = start_up(table, n_sel, loop_of(loop_for, table, outcome.band, n_sel), params)
+            outcome = start(table, n_sel, loop_of(loop_for, table, outcome.band, n_sel), params)
         cases.append({"case": name, "n_sel": n_sel, "band": outcome.band, "end_check": outcome.end_check,
                       "cal_fail": outcome.cal_fail, "lock_us": outcome.lock_us,
                       "settled_us": outcome.settled_us, "lock_time_us": outcome.lock_time_us})
@@ -597,6 +623,7 @@ def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0
     for band, share, n_sel in ((0, 0.1, 0), (7, 0.9, 4)):
         low, high = ring.reach(band)
         one(f"end band {band}", ring.scaled(n_total(n_sel) * 100e6 / (low + share * (high - low))), n_sel)
+    one("relock after power-down", ring, 2, relock_after_power_down)
 
     failed = [case["case"] for case in cases if case["cal_fail"] or math.isnan(case["lock_time_us"])]
     worst = worst_case(cases)

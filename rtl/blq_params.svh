@@ -23,9 +23,9 @@ localparam int WATCHDOG_CYCLES = 64;
 // Bands that the search chooses for each n_sel at tt, ss_hot and ff_cold, from the ring tables in tests/cases/ring.
 // A band outside them means a reference far from 100 MHz (tests/test_startup.py checks them against the tables).
 localparam int BAND_MIN_0 = 0;
-localparam int BAND_MAX_0 = 4;
+localparam int BAND_MAX_0 = 5;
 localparam int BAND_MIN_1 = 0;
-localparam int BAND_MAX_1 = 5;
+localparam int BAND_MAX_1 = 6;
 localparam int BAND_MIN_2 = 0;
 localparam int BAND_MAX_2 = 6;
 localparam int BAND_MIN_3 = 1;

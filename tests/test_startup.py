@@ -156,6 +156,23 @@ def test_end_band_adds_its_check(params):
     assert result.lock_us == pytest.approx(sequence_us(params, end_check=True, probes=4), abs=0.011)
 
 
+def test_relock_after_power_down(params):
+    ring = synthetic_ring()
+    first = startup.start_up(ring, 4, params=params)
+    again = startup.relock_after_power_down(ring, 4, params=params, off_us=2.0)
+    assert not again.cal_fail and again.band == first.band
+    # timed from the moment run returns, with the bias step starting from a filter near 0 V
+    assert again.lock_us == pytest.approx(first.lock_us, abs=0.05)
+    assert 0 <= again.settled_us < again.lock_us
+
+
+def test_relock_is_timed_from_leaving_power_down(params):
+    ring = synthetic_ring()
+    short = startup.relock_after_power_down(ring, 4, params=params, off_us=1.0)
+    long = startup.relock_after_power_down(ring, 4, params=params, off_us=8.0)
+    assert short.lock_us == pytest.approx(long.lock_us, abs=0.05)
+
+
 def test_reference_far_off_fails(params):
     result = startup.start_up(synthetic_ring(), 4, params=params, f_ref=20e6)
     assert result.cal_fail and math.isnan(result.lock_us)
@@ -178,7 +195,7 @@ def test_lock_time_us_worst_over_cases(params):
     assert not result["failed"]
     times = [case["lock_time_us"] for case in result["cases"]]
     assert result["lock_time_us"] == max(times)
-    assert {case["case"] for case in result["cases"]} >= {"end band 0", "end band 7"}
+    assert {case["case"] for case in result["cases"]} >= {"end band 0", "end band 7", "relock after power-down"}
     assert all(case["end_check"] for case in result["cases"] if case["case"].startswith("end band"))
 
 
