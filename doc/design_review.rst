@@ -197,8 +197,9 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - serious
      - blq_vbck has a PD input that cuts its replica and grounds VBCK, the ring bias and V-to-I stop when their bias
        current goes, and a switch opens the VMID divider.
-     - powerdown_current and powerdown_outputs_high at every corner (powerdown bench), and the cocotb case
-       power_down_while_locked.
+     - powerdown_current and powerdown_outputs_high at every corner (powerdown bench), the cocotb case
+       power_down_while_locked, and the start-up model's case "relock after power-down", which lock_time includes
+       (model bench, tests/test_startup.py).
    * - RL-10
      - ss_hot against ff_cold: the pulse shrink after the reset delay can leave the pump with pulses too short to
        switch.
