@@ -242,24 +242,26 @@ def clock_pwl(rises, high=0.5 * PERIOD, edge=EDGE):
     return " ".join(points)
 
 
+def bias_lines(band, loaded):
+    """Supplies, IREF into blq_bias with the outputs named in `loaded` tied to 40 kohm loads, and the band bits."""
+    loads = {"ib_ring": "vdd25", "ib_ef": "vdd25", "ib_div": "vdd12"}
+    lines = ["vdd12 vdd12 0 {vdd}", "vdd25 vdd25 0 {vdd_ring}", "iref vdd12 iref 10u",
+             "xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias"]
+    lines += [f"rload_{output[3:]} {loads[output]} {output} 40k" for output in loaded]
+    lines += [f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3)]
+    return "\n".join(lines)
+
+
 def pump_deck(band):
     feedback, reference, enable = pump_schedule()
     stop = feedback[-1] + PERIOD / 2 + 1e-9
-    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
     return f"""* detector and pump, band {band}: net charge per reference cycle against phase error
 {spice.includes()}
 {spice.kit_cells()}
 
-vdd12 vdd12 0 {{vdd}}
-vdd25 vdd25 0 {{vdd_ring}}
-iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
-rload_ring vdd25 ib_ring 40k
-rload_ef vdd25 ib_ef 40k
-rload_div vdd12 ib_div 40k
+{bias_lines(band, ("ib_ring", "ib_ef", "ib_div"))}
 xcw_vmid vmid 0 cparasitic c=10f
 
-{bits}
 ven en 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})
 
 * reference and feedback through kit drivers
@@ -369,18 +371,11 @@ def fit_pole(f, h, span=POLE_FIT):
 
 
 def small_signal_deck(band=AC_BAND):
-    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
     return f"""* VCTRL small signal: admittance with every load of the macro, and the V-to-I response
 {spice.includes("blq_ring")}
 {spice.kit_cells()}
 
-vdd12 vdd12 0 {{vdd}}
-vdd25 vdd25 0 {{vdd_ring}}
-iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
-rload_ef vdd25 ib_ef 40k
-rload_div vdd12 ib_div 40k
-{bits}
+{bias_lines(band, ("ib_ef", "ib_div"))}
 
 * loop closed and idle: preset off, pump enabled with neither UP nor DN
 vpre pre 0 0
@@ -392,7 +387,7 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 
 vctrl vctrl 0 {HOLD} ac 1
-xlpf vctrl vmid pre preb vdd12 0 blq_lpf
+xlpf vctrl vmid vlow vhigh pre preb 0 0 vdd12 0 blq_lpf
 xcp up upb dn dnb b0 b1 b2 en ib_cp vctrl vdd12 0 blq_cp
 xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
 xcw_vctrl vctrl 0 cparasitic c=10f

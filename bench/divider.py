@@ -49,7 +49,7 @@ rringn sourcen inn {RING_IMPEDANCE}
 
 * bias from outside the macro; the ring and pump outputs of blq_bias get their usual loads
 iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 rring vdd25 ib_ring 40k
 rpump vdd12 ib_cp 40k
 

@@ -17,25 +17,15 @@ rringn sourcen ringn 300
 
 * bias from outside the macro; the ring and pump outputs of blq_bias get their usual loads
 iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 rring vdd25 ib_ring 40k
 rpump vdd12 ib_cp 40k
 
 xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
 
 * next stage outside the macro on every phase
-xcl_i clk_i 0 cparasitic c=100f
-xcl_q clk_q 0 cparasitic c=100f
-xcl_ib clk_ib 0 cparasitic c=100f
-xcl_qb clk_qb 0 cparasitic c=100f
-xnext_i next_i clk_i vdd12 0 sg13g2_buf_8
-xnext_q next_q clk_q vdd12 0 sg13g2_buf_8
-xnext_ib next_ib clk_ib vdd12 0 sg13g2_buf_8
-xnext_qb next_qb clk_qb vdd12 0 sg13g2_buf_8
-xcn_i next_i 0 cparasitic c=20f
-xcn_q next_q 0 cparasitic c=20f
-xcn_ib next_ib 0 cparasitic c=20f
-xcn_qb next_qb 0 cparasitic c=20f
+.include macro_loads.sp
+xloads clk_i clk_q clk_ib clk_qb vdd12 0 clock_loads
 
 * TSPC clock input
 xcfb fbclk 0 cparasitic c=20f

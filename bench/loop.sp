@@ -16,6 +16,8 @@ vb1 b1 0 {vdd*band1}
 vb2 b2 0 {vdd*band2}
 vpre pre 0 0
 vpreb preb 0 {vdd}
+vpre_low pre_low 0 0
+vpre_high pre_high 0 0
 vpd pd 0 0
 
 * The sequencer enables the pump half a reference period after the first reference edge, so that the feedback
@@ -23,33 +25,19 @@ vpd pd 0 0
 * With early=1 the pump is enabled from the operating point on instead.
 ven cp_en 0 pwl(0 {vdd*pump*early} {ten} {vdd*pump*early} {ten + 50p} {vdd*pump})
 
+.include macro_loads.sp
+
 * reference through a real driver from vrefsrc, which the bench writes
-rrefsrc refsrc refin 100
-xrefdrv ref_clk refin vdd12b 0 sg13g2_buf_2
-xcw_ref ref_clk 0 cparasitic c=20f
+xref refsrc ref_clk vdd12b 0 reference_driver
 
 * a copy of the reference driver beside the macro, loaded as the detector's input, for the driver's delay
 vcopysrc copysrc 0 pulse(0 {vdd} {tcopy} 50p 50p 4.95n 1)
-rcopysrc copysrc copyin 100
-xcopydrv ref_copy copyin vdd12b 0 sg13g2_buf_2
-xcw_copy ref_copy 0 cparasitic c=20f
+xcopy copysrc ref_copy vdd12b 0 reference_driver
 xcopy_load copy_n ref_copy vdd12b 0 sg13g2_inv_1
 
-xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
-
-* next stages of the four clocks
-xcw_i clk_i 0 cparasitic c=100f
-xcw_q clk_q 0 cparasitic c=100f
-xcw_ib clk_ib 0 cparasitic c=100f
-xcw_qb clk_qb 0 cparasitic c=100f
-xnext_i next_i clk_i vdd12b 0 sg13g2_buf_8
-xnext_q next_q clk_q vdd12b 0 sg13g2_buf_8
-xnext_ib next_ib clk_ib vdd12b 0 sg13g2_buf_8
-xnext_qb next_qb clk_qb vdd12b 0 sg13g2_buf_8
-xcw_next_i next_i 0 cparasitic c=20f
-xcw_next_q next_q 0 cparasitic c=20f
-xcw_next_ib next_ib 0 cparasitic c=20f
-xcw_next_qb next_qb 0 cparasitic c=20f
+xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pre_low pre_high pd
++ blaquad
+xloads clk_i clk_q clk_ib clk_qb vdd12b 0 clock_loads
 
 * The dynamic nodes of the divider and converters give the operating point no DC path, so every node gets 10 Gohm
 * to ground. On VCTRL that leaks under 0.1 nA, a few microvolts over the run.

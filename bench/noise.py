@@ -331,7 +331,7 @@ vpreboff preb 0 {{vdd}}
 ipump 0 vctrl dc 0 ac 1
 rhold vctrl vhold 1e12 noisy=0
 vhold vhold 0 {lock['vctrl']:.5f}
-xlpf vctrl vpre pre preb vdd12 0 blq_lpf"""
+xlpf vctrl vpre vpre vpre pre preb 0 0 vdd12 0 blq_lpf"""
     [(frequency, psd, _)] = noise_runs(folder, "noise_filter", "loop filter noise at VCTRL", body,
                                        [({}, "v(vctrl)", "ipump")])
     return on_offsets(frequency, psd)
@@ -346,7 +346,7 @@ def pump_noise(folder, lock):
 vdd12 vdd12 0 {{vdd}}
 vdd25 vdd25 0 {{vdd_ring}}
 iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 vup up 0 {{vdd}}
 vupb upb 0 0
 vdn dn 0 {{vdd}}
@@ -500,7 +500,7 @@ def quadrature_edges(folder, ring_level, slopes, f_ring):
 vdd12 vdd12 0 {{vdd}}
 vdd25 vdd25 0 {{vdd_ring}}
 iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 vpd pd 0 0
 vringcm ringcm 0 {ring_level:.5f}
 vring ringp ringcm dc 0 ac {noise_ac}

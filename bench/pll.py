@@ -1,8 +1,6 @@
 """Loop benches: the blocks measured once at the corner, then the z-domain model (--mode model) or the loop runs."""
 
 import argparse
-import importlib
-import inspect
 import math
 import os
 import resource
@@ -15,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks as block_bench  # noqa: E402
-from model import loop  # noqa: E402
+import loop as loop_bench  # noqa: E402
+from model import loop, noise, startup  # noqa: E402
 from sim import spice  # noqa: E402
 
 
@@ -26,16 +25,6 @@ def cpu_seconds():
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def optional_module(name):
-    """A model module of the project, or None while it is not written. An error inside it is not hidden."""
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as missing:
-        if missing.name == name:
-            return None
-        raise
 
 
 def corner_blocks(folder):
@@ -107,83 +96,49 @@ def model_mode(folder):
         show("pm_min_chosen_deg", margin["pm"])
 
     # A row whose model is missing, fails or finds no lock prints no figure, so signoff fails that row alone.
-    noise = optional_module("model.noise")
-    if noise is not None and hasattr(noise, "jitter"):
-        try:
-            result = noise.jitter(folder, measured, measured.loop_for)
-            show("jitter_ps", result["jitter_ps"])
-            for name, value in result.items():
-                if name != "jitter_ps" and isinstance(value, (int, float)) and math.isfinite(value):
-                    show(f"jitter_{name}", value)
-        except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
-            print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
-    else:
-        print("jitter: model.noise has no jitter() yet, so no figure", file=sys.stderr)
+    try:
+        result = noise.jitter(folder, measured, measured.loop_for)
+        show("jitter_ps", result["jitter_ps"])
+        for name, value in result.items():
+            if name != "jitter_ps" and isinstance(value, (int, float)) and math.isfinite(value):
+                show(f"jitter_{name}", value)
+    except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
+        print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
 
-    startup = optional_module("model.startup")
-    if startup is not None and hasattr(startup, "lock_time_us"):
-        try:
-            result = startup.lock_time_us({"ring": folder / "ring_table.csv"}, loop_for=measured.loop_for)
-            show("lock_failed_cases", len(result["failed"]))
-            if result["failed"]:
-                print(f"lock time: no lock in {', '.join(result['failed'])}", file=sys.stderr)
-            else:
-                show("lock_time_us", result["lock_time_us"])
-        except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
-            print(f"lock time: {type(failure).__name__}: {failure}", file=sys.stderr)
-    else:
-        print("lock time: model.startup has no lock_time_us() yet, so no figure", file=sys.stderr)
+    try:
+        result = startup.lock_time_us({"ring": folder / "ring_table.csv"}, loop_for=measured.loop_for)
+        show("lock_failed_cases", len(result["failed"]))
+        if result["failed"]:
+            print(f"lock time: no lock in {', '.join(result['failed'])}", file=sys.stderr)
+        else:
+            show("lock_time_us", result["lock_time_us"])
+    except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
+        print(f"lock time: {type(failure).__name__}: {failure}", file=sys.stderr)
 
     show("cpu_s", cpu_seconds() - started)
 
 
 # loop runs
 
-def model_error(parameters, response):
-    """Model against the settling run's phase-step response, from its first error after the pump starts.
-
-    The figure is the larger of the fitted loop gain's relative difference and the largest response difference
-    relative to the step, in percent.
-    """
-    response = np.asarray(response, dtype=float)
-    step = float(response[0])
-    predicted = loop.phase_step(parameters, step, response.size)
-    gain = loop.fit_loop_gain(parameters, response, step)
-    return {"model_error_pct": 100 * max(abs(gain - 1), float(np.max(np.abs(predicted - response))) / abs(step)),
-            "model_gain_fit": gain,
-            "model_response_error_pct": 100 * float(np.max(np.abs(predicted - response))) / abs(step)}
-
-
 def loop_mode(folder, run="two"):
     started = cpu_seconds()
-    loop_bench = importlib.import_module("loop")
     if run == "full":
         # the whole transistor loop stands alone, and the model comparison stays with the two-run form
         for name, value in loop_bench.full_run(folder, os.environ).items():
             if np.ndim(value) == 0 and math.isfinite(value):
                 show(name, value)
         return
-    if not hasattr(loop_bench, "run_loop"):
-        raise spice.SimulationError("bench/loop.py has no run_loop()")
     measured = corner_blocks(folder)
-
-    keywords = {}
-    if "blocks" in inspect.signature(loop_bench.run_loop).parameters:
-        keywords["blocks"] = measured
-    values = loop_bench.run_loop(folder, os.environ, **keywords)
+    values = loop_bench.run_loop(folder, os.environ, blocks=measured)
 
     # A detector with a dead zone has no gain at the lock point, so the model is undefined there. The transistor
     # figures still stand, and model_error_pct is left out, which fails its row.
-    if "model_error_pct" not in values:
-        try:
-            parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
-        except ValueError as failure:
-            print(f"model comparison not made: {failure}", file=sys.stderr)
-        else:
-            if hasattr(loop_bench, "model_agreement"):
-                values.update(loop_bench.model_agreement(values, parameters))
-            else:
-                values.update(model_error(parameters, values["settle_error"]))
+    try:
+        parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
+    except ValueError as failure:
+        print(f"model comparison not made: {failure}", file=sys.stderr)
+    else:
+        values.update(loop_bench.model_agreement(values, parameters))
 
     for name, value in values.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value):

@@ -16,6 +16,7 @@ WINDOW = 10e-9
 DECK = """* Blaquad power-down
 {includes}
 {cells}
+.include "{loads}"
 vring vdd25 0 {{vdd_ring}}
 vcore vdd12 0 {{vdd}}
 voutside vout 0 {{vdd}}
@@ -31,22 +32,14 @@ vn2 n2 0 {{vdd}}
 ven cp_en 0 0
 vpre pre 0 0
 vpreb preb 0 {{vdd}}
+vpre_low pre_low 0 0
+vpre_high pre_high 0 0
 
 vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {{5n - 50p}} 10n)
-rrefsrc refsrc refin 100
-xrefdrv ref_clk refin vout 0 sg13g2_buf_2
-xcw_ref ref_clk 0 cparasitic c=20f
-
-xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
-
-xcw_i clk_i 0 cparasitic c=100f
-xcw_q clk_q 0 cparasitic c=100f
-xcw_ib clk_ib 0 cparasitic c=100f
-xcw_qb clk_qb 0 cparasitic c=100f
-xnext_i next_i clk_i vout 0 sg13g2_buf_8
-xnext_q next_q clk_q vout 0 sg13g2_buf_8
-xnext_ib next_ib clk_ib vout 0 sg13g2_buf_8
-xnext_qb next_qb clk_qb vout 0 sg13g2_buf_8
+xref refsrc ref_clk vout 0 reference_driver
+xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pre_low pre_high pd
++ blaquad
+xloads clk_i clk_q clk_ib clk_qb vout 0 clock_loads
 
 * The dynamic nodes of the divider and converters have no DC path, so every node gets 10 Gohm to ground.
 .option method=trap rshunt=1e10
@@ -65,7 +58,8 @@ wrdata powerdown.dat i(vring) i(vcore) {outputs}
 
 def deck():
     return DECK.format(includes=spice.includes("blq_ring", "blq_quad", "blaquad"), cells=spice.kit_cells(),
-                       stop=STOP, outputs=" ".join(f"v({name})" for name in OUTPUTS))
+                       loads=spice.ROOT / "bench" / "macro_loads.sp", stop=STOP,
+                       outputs=" ".join(f"v({name})" for name in OUTPUTS))
 
 
 def figures(data, vdd):

@@ -22,7 +22,7 @@ TRAN_STEP = 2e-12
 ENABLE_BAND = 3
 
 BIAS = """iref{n} vdd iref{n} 10u
-xbias{n} iref{n} 0 vmid{n} ib_ring{n} ib_ef{n} ib_div{n} ib_cp{n} vdd vdd25 0 blq_bias
+xbias{n} iref{n} 0 vmid{n} vlow{n} vhigh{n} ib_ring{n} ib_ef{n} ib_div{n} ib_cp{n} vdd vdd25 0 blq_bias
 rring{n} vdd25 ib_ring{n} 40k
 rfollow{n} vdd25 ib_ef{n} 40k
 rdiv{n} vdd ib_div{n} 40k"""
@@ -89,7 +89,7 @@ xcp up upb dn dnb b0 b1 b2 en ib_cp1 out vdd 0 blq_cp
 
 * the filter as the next stage, preset off, starting at VMID; the meter reads the pump's current
 vmeter out vctrl 0
-xlpf vctrl vpre 0 vdd vdd 0 blq_lpf
+xlpf vctrl vpre vpre vpre 0 vdd 0 0 vdd 0 blq_lpf
 vpre vpre 0 {VMID}
 .ic v(vctrl)={VMID} v(xlpf.nint)={VMID}
 

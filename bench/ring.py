@@ -29,7 +29,7 @@ IDEAL_BIAS = """iring ib_ring 0 10u
 ief ib_ef 0 10u
 idiv ib_div 0 10u"""
 CELL_BIAS = """iref vdd12 iref 10u
-xbias iref 0 vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 xcp_stand_in ib_cp ib_cp vdd12 vdd12 sg13_lv_pmos w=2u l=0.5u ng=1 m=1"""
 
 

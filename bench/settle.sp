@@ -16,22 +16,23 @@ vpd pd 0 0
 ven cp_en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
 * reference through a real driver
+.include macro_loads.sp
 vrefsrc refsrc 0 pulse(0 {vdd} {tref} 50p 50p {5n - 50p} 10n)
-rrefsrc refsrc refin 100
-xrefdrv ref_clk refin vdd12b 0 sg13g2_buf_2
-xcw_ref ref_clk 0 cparasitic c=20f
+xref refsrc ref_clk vdd12b 0 reference_driver
 
 * bias, detector, pump and filter as in the macro
-xbias iref pd vmid ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
+xbias iref pd vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 xpfd ref_clk fb up upb dn dnb vdd12 0 blq_pfd
 xcp up upb dn dnb b0 b1 b2 cp_en ib_cp vctrl vdd12 0 blq_cp
-xlpf vctrl vmid pre preb vdd12 0 blq_lpf
+xlpf vctrl vmid vlow vhigh pre preb 0 0 vdd12 0 blq_lpf
 xcw_up up 0 cparasitic c=5f
 xcw_upb upb 0 cparasitic c=5f
 xcw_dn dn 0 cparasitic c=5f
 xcw_dnb dnb 0 cparasitic c=5f
 xcw_fb fb 0 cparasitic c=10f
 xcw_vmid vmid 0 cparasitic c=10f
+xcw_vlow vlow 0 cparasitic c=10f
+xcw_vhigh vhigh 0 cparasitic c=10f
 xcw_vctrl vctrl 0 cparasitic c=10f
 
 * the other bias outputs into their next stages

@@ -25,23 +25,13 @@ REFERENCE_START = 2e-9
 DIVIDER_START = "v(xtop.xquad.ip)=0.75 v(xtop.xquad.in)=0.65"
 FILTER_NODES = ("xtop.vctrl", "xtop.xlpf.nint")
 
-OUTSIDE = """* reference through a real driver
-vrefsrc refsrc 0 pulse(0 {{vdd}} {reference_start} 50p 50p {{5n - 50p}} 10n)
-rrefsrc refsrc refin 100
-xrefdrv ref_clk refin vdd12 0 sg13g2_buf_2
-xcw_ref ref_clk 0 cparasitic c=20f
-
-xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pd blaquad
-
-* next stages of the four clocks
-xcw_i clk_i 0 cparasitic c=100f
-xcw_q clk_q 0 cparasitic c=100f
-xcw_ib clk_ib 0 cparasitic c=100f
-xcw_qb clk_qb 0 cparasitic c=100f
-xnext_i next_i clk_i vdd12 0 sg13g2_buf_8
-xnext_q next_q clk_q vdd12 0 sg13g2_buf_8
-xnext_ib next_ib clk_ib vdd12 0 sg13g2_buf_8
-xnext_qb next_qb clk_qb vdd12 0 sg13g2_buf_8
+# the macro between its reference driver and the next stages of its clocks
+MACRO = ("xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_en pre preb pre_low pre_high "
+         "pd blaquad")
+OUTSIDE = """vrefsrc refsrc 0 pulse(0 {{vdd}} {reference_start} 50p 50p {{5n - 50p}} 10n)
+xref refsrc ref_clk vdd12 0 reference_driver
+{macro}
+xloads clk_i clk_q clk_ib clk_qb vdd12 0 clock_loads
 """
 
 
@@ -54,17 +44,18 @@ def waveform(points, full):
 def deck(mode, settings, vdd, vdd_ring, saved):
     logic = settings.get("vdd12", STEADY)
     bits = {f"b{k}": (settings["band"] >> k) & 1 for k in range(3)}
-    bits.update({"n0": 0, "n1": 0, "n2": 1, "cp_en": 0, "pre": 0, "preb": 1})
+    bits.update({"n0": 0, "n1": 0, "n2": 1, "cp_en": 0, "pre": 0, "preb": 1, "pre_low": 0, "pre_high": 0})
     sources = [f"v{name} {name} 0 {waveform(logic, vdd * level)}" for name, level in bits.items()]
     sources.append(f"vpd pd 0 {waveform(settings.get('pd', [(0, 0)]), vdd)}")
     lines = [f"* safe operating area, {mode}",
              spice.includes("blq_ring", "blq_quad", "blaquad"),
              spice.kit_cells(),
+             f'.include "{spice.ROOT / "bench" / "macro_loads.sp"}"',
              f"vring vdd25 0 {waveform(settings.get('vdd25', STEADY), vdd_ring)}",
              f"vcore vdd12 0 {waveform(logic, vdd)}",
              f"iref vdd12 iref {waveform(settings.get('iref', STEADY), 10e-6)}",
              *sources,
-             OUTSIDE.format(reference_start=f"{settings.get('reference', REFERENCE_START):.3e}")]
+             OUTSIDE.format(macro=MACRO, reference_start=f"{settings.get('reference', REFERENCE_START):.3e}")]
     if settings["vctrl"] is not None:
         lines.append(".ic " + " ".join(f"v({node})={settings['vctrl']:.3f}" for node in FILTER_NODES))
         lines.append(f".ic {DIVIDER_START}")
@@ -83,8 +74,8 @@ def macro_devices():
         overstress.parse(open(path).read(), subckts)
     overstress.parse(open(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/"
                           "sg13g2_stdcell.spice").read(), subckts)
-    top = [("xtop", ["vdd25", "vdd12", "0", "iref", "ref_clk", "clk_i", "clk_q", "clk_ib", "clk_qb", "n0", "n1",
-                     "n2", "b0", "b1", "b2", "cp_en", "pre", "preb", "pd"], "blaquad")]
+    name, *ports, cell = MACRO.split()
+    top = [(name, ports, cell)]
     return overstress.flatten(subckts, top)
 
 

@@ -132,6 +132,16 @@ module blq_sequencer (
   wire window_exact = window_count == TARGET;
   wire lock_reached = window_exact && 32'(exact_run) + 1 >= LOCK_WINDOWS;
 
+  // band search and end-band check: settle, then open one count window
+  task automatic settle_then_count();
+    if (timer != 8'd0)
+      timer <= timer - 1'b1;
+    else begin
+      window_start <= 1'b1;
+      counting     <= 1'b1;
+    end
+  endtask
+
   // sequence
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
@@ -220,14 +230,9 @@ module blq_sequencer (
             end
 
           SEARCH:
-            if (!counting) begin
-              if (timer != 8'd0)
-                timer <= timer - 1'b1;
-              else begin
-                window_start <= 1'b1;
-                counting     <= 1'b1;
-              end
-            end else if (window_done) begin
+            if (!counting)
+              settle_then_count();
+            else if (window_done) begin
               lower         <= next_lower;
               lower_counted <= next_lower_counted;
               lower_count   <= next_lower_count;
@@ -262,14 +267,9 @@ module blq_sequencer (
             end
 
           END_CHECK:
-            if (!counting) begin
-              if (timer != 8'd0)
-                timer <= timer - 1'b1;
-              else begin
-                window_start <= 1'b1;
-                counting     <= 1'b1;
-              end
-            end else if (window_done) begin
+            if (!counting)
+              settle_then_count();
+            else if (window_done) begin
               counting <= 1'b0;
               if (end_out_of_reach) begin
                 state       <= FAIL;

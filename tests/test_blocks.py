@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import blocks  # noqa: E402
+import loop as loop_bench  # noqa: E402
 import pll  # noqa: E402
 from model import loop  # noqa: E402
 
@@ -242,16 +243,43 @@ def test_no_lock_point_fails():
         pll.worst([])
 
 
-def test_model_error_of_a_scaled_loop():
+def loop_values(response, kicks=9, correction=0.01):
+    """Loop bench values around a settling response, with ten transistor cycles whose integrating node moves by
+    `correction` volts over the kicks."""
+    return {"band": 5, "settle_error": np.asarray(response), "phase_error_max_ps": 3.0,
+            "macro_error": np.full(kicks + 1, 0.5e-9), "macro_kicks": kicks,
+            "macro_integrating": np.linspace(0.55, 0.55 + correction, kicks + 1)}
+
+
+def test_model_agreement_of_a_scaled_loop():
     parameters = synthetic_blocks().loop_for(4, 28)
     faster = loop.LoopParameters(parameters.icp * 1.15, parameters.r1, parameters.c1, parameters.c2,
                                  parameters.kvco, parameters.n, parameters.f_ref, parameters.vtoi_pole_hz)
-    same = pll.model_error(parameters, loop.phase_step(parameters, 0.5e-9, 40))
+    same = loop_bench.model_agreement(loop_values(loop.phase_step(parameters, 0.5e-9, 300)), parameters)
     assert same["model_error_pct"] < 0.1
-    scaled = pll.model_error(parameters, loop.phase_step(faster, 0.5e-9, 40))
-    assert scaled["model_gain_fit"] == pytest.approx(1.15, rel=1e-3)
+    scaled = loop_bench.model_agreement(loop_values(loop.phase_step(faster, 0.5e-9, 300)), parameters)
+    assert scaled["model_gain_scale"] == pytest.approx(1.15, rel=1e-3)
     assert scaled["model_error_pct"] == pytest.approx(15, abs=0.5)
     assert math.isfinite(scaled["model_response_error_pct"])
+
+
+def test_model_agreement_takes_out_the_settled_offset():
+    parameters = synthetic_blocks().loop_for(4, 28)
+    response = loop.phase_step(parameters, 0.5e-9, 300)
+    plain = loop_bench.model_agreement(loop_values(response), parameters)
+    shifted = loop_bench.model_agreement(loop_values(response + 30e-12), parameters)
+    assert shifted["model_error_pct"] == pytest.approx(plain["model_error_pct"], abs=0.01)
+
+
+def test_model_correction_against_the_transistor_cycles():
+    parameters = synthetic_blocks().loop_for(4, 28)
+    response = loop.phase_step(parameters, 0.5e-9, 300)
+    model_volts = 1e-3 * loop_bench.model_agreement(loop_values(response), parameters)["model_correction_mv"]
+    assert model_volts > 0
+    matched = loop_bench.model_agreement(loop_values(response, correction=model_volts), parameters)
+    assert matched["model_correction_error_pct"] < 0.1
+    doubled = loop_bench.model_agreement(loop_values(response, correction=2 * model_volts), parameters)
+    assert doubled["model_correction_error_pct"] == pytest.approx(50, abs=0.1)
 
 
 def flat_curve(band, gain):
@@ -281,19 +309,28 @@ def test_blocks_survive_a_round_trip(tmp_path):
     assert again.icp[3] == pytest.approx(36e-6)
 
 
-def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
-    import types
+def run_loop_mode(monkeypatch, tmp_path, capsys, measured, response):
+    def fake_run_loop(folder, environment, blocks):
+        assert blocks is measured
+        return loop_values(response)
 
-    measured = synthetic_blocks()
-    parameters = measured.loop_for(5, 32)
-    response = loop.phase_step(parameters, 0.5e-9, 40)
-    fake = types.ModuleType("loop")
-    fake.N_SEL = 4
-    fake.Divide = lambda n_sel: types.SimpleNamespace(ratio=2 * (12 + n_sel))
-    fake.run_loop = lambda folder, environment: {"band": 5, "settle_error": response, "phase_error_max_ps": 3.0}
-    monkeypatch.setitem(sys.modules, "loop", fake)
+    monkeypatch.setattr(pll.loop_bench, "run_loop", fake_run_loop)
     monkeypatch.setattr(pll, "corner_blocks", lambda folder: measured)
     pll.loop_mode(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
+    measured = synthetic_blocks()
+    response = loop.phase_step(measured.loop_for(5, 32), 0.5e-9, 300)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, measured, response)
     assert float(printed["model_error_pct"]) < 0.1
+    assert float(printed["phase_error_max_ps"]) == 3.0
+
+
+def test_loop_mode_without_pump_gain_keeps_the_transistor_figures(monkeypatch, tmp_path, capsys):
+    measured = synthetic_blocks(icp3=-1e-6)
+    response = loop.phase_step(synthetic_blocks().loop_for(5, 32), 0.5e-9, 300)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, measured, response)
+    assert "model_error_pct" not in printed
     assert float(printed["phase_error_max_ps"]) == 3.0

@@ -55,6 +55,12 @@ async def check_locked(bench, hold_us=3.0):
     return status
 
 
+def corner_point(point):
+    """Corner and n_sel of a case point such as ss_hot_n0."""
+    corner, n_sel = point.rsplit("_n", 1)
+    return corner, int(n_sel)
+
+
 async def expect_cal_fail(bench, limit_us, poll_ns=200):
     """Wait for cal_fail with LOCK low all along; returns the status and the largest COUNT read on the way."""
     start, largest = now_s(), 0
@@ -85,7 +91,7 @@ async def nominal_lock(dut, n_sel):
 @cocotb.parametrize(point=["ss_hot_n0", "ff_cold_n4"])
 async def corner_lock(dut, point):
     """100 MHz reference with the ring of another corner, away from the end bands."""
-    corner, n_sel = point.rsplit("_n", 1)[0], int(point.rsplit("_n", 1)[1])
+    corner, n_sel = corner_point(point)
     bench, began = await start(dut, corner, n_sel)
     lock_us = await lock_from(bench, began)
     assert lock_us <= LIMIT_US, f"lock after {lock_us:.2f} us"
@@ -96,7 +102,7 @@ async def corner_lock(dut, point):
 @cocotb.parametrize(point=["tt_n4", "ff_cold_n0"])
 async def lock_time_matches_model(dut, point):
     """LOCK rises when the start-up model says, within 0.1 us."""
-    corner, n_sel = point.rsplit("_n", 1)[0], int(point.rsplit("_n", 1)[1])
+    corner, n_sel = corner_point(point)
     bench, began = await start(dut, corner, n_sel)
     lock_us = await lock_from(bench, began)
     model = start_up(ring_table(corner), n_sel, params=PARAMS)
@@ -105,48 +111,48 @@ async def lock_time_matches_model(dut, point):
 
 # end bands (DR-7)
 
+END_LEVELS = {"PRE_LOW": "0.30 V", "PRE_HIGH": "0.80 V"}
+
+
+async def end_band_lock(dut, corner, n_sel, preset, band):
+    watch = Watch(dut)
+    bench, began = await start(dut, corner, n_sel)
+    lock_us = await lock_from(bench, began)
+    assert preset in watch.seen, f"no end-band check at {END_LEVELS[preset]}"
+    assert bench.plant.band == band
+    assert lock_us <= LIMIT_US, f"lock after {lock_us:.2f} us"
+    await check_locked(bench)
+
+
+async def end_band_out_of_reach(dut, n_sel, target_hz, preset, band):
+    watch = Watch(dut)
+    bench, _ = await start(dut, "tt", n_sel, f_ref=target_hz / n_total(n_sel))
+    status, _ = await expect_cal_fail(bench, 15)
+    assert preset in watch.seen and status["band"] == band, status
+
+
 @cocotb.test()
 async def end_band_low(dut):
     """ff_cold, N = 24: band 0 counts fast at VMID, passes at 0.30 V and locks."""
-    watch = Watch(dut)
-    bench, began = await start(dut, "ff_cold", 0)
-    lock_us = await lock_from(bench, began)
-    assert "PRE_LOW" in watch.seen, "no end-band check at 0.30 V"
-    assert bench.plant.band == 0
-    assert lock_us <= LIMIT_US, f"lock after {lock_us:.2f} us"
-    await check_locked(bench)
+    await end_band_lock(dut, "ff_cold", 0, "PRE_LOW", 0)
 
 
 @cocotb.test()
 async def end_band_high(dut):
     """ss_hot, N = 32: band 7 counts slow at VMID, passes at 0.80 V and locks."""
-    watch = Watch(dut)
-    bench, began = await start(dut, "ss_hot", 4)
-    lock_us = await lock_from(bench, began)
-    assert "PRE_HIGH" in watch.seen, "no end-band check at 0.80 V"
-    assert bench.plant.band == 7
-    assert lock_us <= LIMIT_US, f"lock after {lock_us:.2f} us"
-    await check_locked(bench)
+    await end_band_lock(dut, "ss_hot", 4, "PRE_HIGH", 7)
 
 
 @cocotb.test()
 async def end_band_low_out_of_reach(dut):
     """tt, n_sel 2, target 3% under band 0 at 0.30 V: cal_fail after the end-band check."""
-    ring = ring_table("tt")
-    watch = Watch(dut)
-    bench, _ = await start(dut, "tt", 2, f_ref=0.97 * ring.reach(0)[0] / n_total(2))
-    status, _ = await expect_cal_fail(bench, 15)
-    assert "PRE_LOW" in watch.seen and status["band"] == 0, status
+    await end_band_out_of_reach(dut, 2, 0.97 * ring_table("tt").reach(0)[0], "PRE_LOW", 0)
 
 
 @cocotb.test()
 async def end_band_high_out_of_reach(dut):
     """tt, n_sel 4, target 3% over band 7 at 0.80 V: cal_fail after the end-band check."""
-    ring = ring_table("tt")
-    watch = Watch(dut)
-    bench, _ = await start(dut, "tt", 4, f_ref=1.03 * ring.reach(7)[1] / n_total(4))
-    status, _ = await expect_cal_fail(bench, 15)
-    assert "PRE_HIGH" in watch.seen and status["band"] == 7, status
+    await end_band_out_of_reach(dut, 4, 1.03 * ring_table("tt").reach(7)[1], "PRE_HIGH", 7)
 
 
 # count resolution and lock detect (DR-8)
