@@ -55,8 +55,9 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - ff_cold, N = 24: the search ends at band 0, which counts fast at VMID although it would lock at 0.38 V.
      - serious
      - At band 0 or 7, count again with VCTRL preset to 0.30 or 0.80 V before setting cal_fail.
-     - cocotb cases end_band_low, end_band_high and their out-of-reach twins (rtl bench), and the start-up model's
-       end bands at every corner (model bench).
+     - cocotb cases end_band_low, end_band_high and their out-of-reach twins (rtl bench), the start-up model's
+       end bands at every corner (model bench), and preset_settle and preset_gates at every corner (preset bench),
+       which take VCTRL to each tap within the 20-cycle preset and check the gate of every control state.
    * - DR-8
      - A window of 32 counts cannot separate adjacent bands near their midpoint and lets a railed loop report lock.
      - serious

@@ -215,6 +215,16 @@ the top of the divider.
 **Safe-area bench flagged the kit's own cells.** Their floating internal nodes sit about 0.2 V outside the rails at
 nominal supply, so standard cells are held to the 1.65 V peak rating only.
 
+End-band presets
+----------------
+
+**An end gate on its own signal clamped the filter in loop close.** The logic holds PRE_LOW or PRE_HIGH through
+loop close with PRE low, so a gate driven by PRE_LOW alone would have held C1 at 0.30 V with the pump running. Each
+end gate now needs PRE as well, and the VMID gate stays off while either end signal is set.
+
+**The low tap settled late.** At the divider's first current the 0.30 V step was still about 3.6 mV off after the
+200 ns preset at tt. The divider now draws about 203 uA, which costs 0.12 mW in run and nothing in power-down.
+
 Detector and pump together
 --------------------------
 

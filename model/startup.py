@@ -132,7 +132,8 @@ class LoopValues:
     r1: float = 10e3
     c1: float = 20e-12
     c2: float = 0.65e-12
-    r_preset: float = 340.0
+    # tap and gate against C1, the slowest of the preset bench's corners (ss_hot)
+    r_preset: float = 1.9e3
     vmid: float = 0.55
     v_low: float = 0.30
     v_high: float = 0.80

@@ -174,3 +174,23 @@ def samples_before(t, v, edges, lead):
     if moments[0] < t[0] or moments[-1] > t[-1]:
         raise MeasureError(f"samples from {moments[0]:g} to {moments[-1]:g} s leave the run from {t[0]:g} to {t[-1]:g} s")
     return np.interp(moments, t, v)
+
+
+def settle_time(t, v, start, target, tolerance):
+    """Time from start until v last enters target +- tolerance and stays there to the end of the run."""
+    t, v = _checked(t, v)
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance:g}")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run from {t[0]:g} to {t[-1]:g} s")
+    after = t >= start
+    outside = np.nonzero(after & (np.abs(v - target) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError(f"still {v[-1] - target:+.4g} from the target at the end of the run")
+    # where the signal crosses the band's edge between the last sample outside and the next one
+    edge = target + np.sign(v[last] - target) * tolerance
+    share = (v[last] - edge) / (v[last] - v[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]) - start)

@@ -175,3 +175,46 @@ def test_spur_window_too_short_fails():
     t, v = modulated(-40, -40)
     with pytest.raises(measure.MeasureError):
         measure.spur_dbc(t, v, 1.6e9, 100e6, 0, 20e-9)
+
+
+# settle time
+
+def exponential(start, begin, end, tau, stop=1e-6, step=1e-9):
+    t = np.arange(0.0, stop, step)
+    v = np.where(t < start, begin, end + (begin - end) * np.exp(-(t - start) / tau))
+    return t, v
+
+
+def test_settle_time_of_an_exponential():
+    # 0.25 V falling with 40 ns: within 2.5 mV after 40 ns x ln(100)
+    t, v = exponential(20e-9, 0.55, 0.30, 40e-9)
+    assert measure.settle_time(t, v, 20e-9, 0.30, 2.5e-3) == pytest.approx(40e-9 * np.log(100), rel=0.01)
+    t, v = exponential(20e-9, 0.55, 0.80, 80e-9)
+    assert measure.settle_time(t, v, 20e-9, 0.80, 2.5e-3) == pytest.approx(80e-9 * np.log(100), rel=0.01)
+
+
+def test_settle_time_counts_the_last_excursion():
+    t, v = exponential(20e-9, 0.55, 0.30, 10e-9)
+    v = np.where((t > 500e-9) & (t < 510e-9), 0.31, v)
+    assert measure.settle_time(t, v, 20e-9, 0.30, 2.5e-3) == pytest.approx(490e-9, abs=2e-9)
+
+
+def test_settle_time_of_a_signal_already_there():
+    t = np.linspace(0, 1e-6, 101)
+    assert measure.settle_time(t, np.full(t.size, 0.3), 0.0, 0.3, 1e-3) == 0.0
+
+
+def test_settle_time_never_settled_fails():
+    t, v = exponential(20e-9, 0.55, 0.30, 400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 20e-9, 0.30, 2.5e-3)
+
+
+def test_settle_time_garbled_input_fails():
+    t, v = exponential(20e-9, 0.55, 0.30, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v[:-1], 20e-9, 0.30, 2.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 2e-6, 0.30, 2.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 20e-9, 0.30, 0.0)
