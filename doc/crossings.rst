@@ -103,8 +103,48 @@ The divider misses the 4.0 GHz end at ss_cold_low, where each divider output car
 route. The logic treats a failed count during the search as too fast (RL-13), but the loop can still run past the
 divider's range after loop close, so the case is listed. The TSPC counts exactly at both crossings.
 
+Quadrature bench
+----------------
+
+The iq bench drives the divide-by-2 at 3.2 GHz. It was run at the four crossings on commit 230ef0e with
+``make crossings CROSSING_BENCHES=iq``, without mismatch and over its 30 mismatch samples, in about 20 minutes of wall
+time on two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Quadrature error, no mismatch (deg)
+     - Duty, no mismatch (%)
+     - Quadrature error, 30 samples (deg)
+     - Duty, 30 samples (%)
+   * - ss_cold_low
+     - 0.34
+     - 39.9 to 40.0
+     - 9 of 30 samples give fewer than three edges
+     - not measured
+   * - ff_hot_low
+     - 0.03
+     - 49.7
+     - 0.57 to 5.48
+     - 48.2 to 51.4
+   * - ss_passives_fast
+     - 0.09
+     - 48.2
+     - 0.67 to 6.33
+     - 46.1 to 50.1
+   * - ff_passives_slow
+     - 0.08
+     - 51.6 to 51.6
+     - 0.92 to 5.55
+     - 50.4 to 53.3
+
+At ss_cold_low the divide-by-2 runs 4% under the highest input it reaches there (3.325 GHz), so its outputs are
+small, the converters give 40% duty, and with mismatch almost a third of the samples stop. The mismatch spread at
+the other crossings is that of tt, which the converter's redesign must mend (RL-7, RL-8).
+
 Not run at the crossings
 ------------------------
 
-The iq, pump, model and loop benches have not been run at the crossings yet, and the divider and TSPC benches were
-not run at the two passive crossings.
+The pump, model and loop benches have not been run at the crossings yet, and the divider and TSPC benches were not
+run at the two passive crossings.
