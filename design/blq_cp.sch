@@ -64,9 +64,9 @@ C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=RP w=0.5u l=30u model=rppd body=VSS sp
 C {sg13g2_pr/cap_cmim.sym} 300 -140 0 0 {name=CVP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 340 20 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 340 70 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=SRC l=1u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=SRC l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -600 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -460 0 0 {name=CSP l=0.2u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -460 0 0 {name=CSP l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -460 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -280 0 0 {name=SWUD l=0.13u w=2.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l28 sig_type=std_logic lab=VDD}
@@ -74,27 +74,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -280 0 1 {name=SWU l=0.13u w=2.8u ng=2 m=1 m
 C {lab_pin.sym} 1020 -280 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 960 -300 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 -250 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=SNK l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=SNK l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 600 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=CSN l=0.4u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=CSN l=0.4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 460 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 280 0 0 {name=SWDD l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 280 0 0 {name=SWDD l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 280 0 1 {name=SWD l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 280 0 1 {name=SWD l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 280 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 420 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 470 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 0 0 0 {name=l40 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cpara.sym} 1180 60 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1180 110 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 -100 0 0 {name=xgu VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -40 0 0 {name=xgud VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 100 0 0 {name=xgdd VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 690 160 0 0 {name=xgd VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 480 -120 0 1 {name=l42 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 480 -80 0 1 {name=l43 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 80 0 1 {name=l44 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 480 120 0 1 {name=l45 sig_type=std_logic lab=EN}
 N -1060 -700 1880 -700 {lab=VDD}
 N -1060 700 1880 700 {lab=VSS}
 N -1000 -600 -1020 -600 {}
@@ -221,31 +213,9 @@ N 1040 -250 1040 250 {lab=OUT}
 N 1040 0 1240 0 {}
 N 1180 90 1180 110 {}
 N 1180 0 1180 30 {}
-N 500 -120 480 -120 {}
-N 500 -80 480 -80 {}
-N 500 80 480 80 {}
-N 500 120 480 120 {}
-N 620 -100 630 -100 {lab=gu}
-N 630 -100 630 -40 {}
-N 630 -40 640 -40 {}
-N 630 -100 630 -60 {}
-N 630 -60 1100 -60 {}
-N 1100 -60 1100 -280 {}
 N 1100 -280 1080 -280 {}
-N 720 -40 740 -40 {lab=gud}
-N 740 -40 740 -280 {lab=gud}
-N 740 -280 760 -280 {lab=gud}
-N 620 100 630 100 {lab=gdd}
-N 630 100 630 280 {}
-N 630 280 760 280 {}
-N 630 160 650 160 {}
-N 730 160 740 160 {lab=gd}
-N 740 160 740 60 {lab=gd}
-N 740 60 1100 60 {lab=gd}
-N 1100 60 1100 280 {lab=gd}
 N 1100 280 1080 280 {lab=gd}
 T {Band-scaled charge pump. EN low steers both currents into the dummies, so the bias stays settled.} -1100 -1000 0 0 0.26 0.26 {}
-T {UPB and DNB are left open because the detector narrows them on short pulses, so each pair is driven from UP or DN.} -1100 -970 0 0 0.2 0.2 {}
 T {IB diode, 51 units of 1u/1u} -1020 -660 0 0 0.16 0.16 {}
 T {48 + band units:} -900 -540 0 0 0.16 0.16 {}
 T {Icp(band) = Icp(3) x (48 + band) / 51} -900 -440 0 0 0.16 0.16 {}
@@ -262,13 +232,12 @@ T {2 units of SRC} 450 -564 0 0 0.16 0.16 {}
 T {CSP density} 450 -424 0 0 0.16 0.16 {}
 T {VCP below PG by the cascode bias} 455 -264 0 0 0.16 0.16 {}
 T {VCP held to VDD} 180 -104 0 0 0.16 0.16 {}
-T {7 units: 37 uA at band 3} 930 -564 0 0 0.16 0.16 {}
+T {4 units: 21 uA at band 3, for a 2.5 to 8 MHz loop} 930 -564 0 0 0.16 0.16 {}
 T {cascode: flat UP current to OUT 0.8 V} 930 -424 0 0 0.16 0.16 {}
 T {small: little gate charge on OUT} 1100 -340 0 0 0.16 0.16 {}
-T {7 units: 37 uA at band 3} 930 636 0 0 0.16 0.16 {}
+T {4 units: 21 uA at band 3} 930 636 0 0 0.16 0.16 {}
 T {long cascode: flat DN current} 930 410 0 0 0.16 0.16 {}
-T {wider than SWU for equal UP and DN charge at lock} 1100 320 0 0 0.16 0.16 {}
-T {NAND: EN low turns SWU and SWD off} 470 -190 0 0 0.16 0.16 {}
+T {wider than SWU: sets the DN edge against UP for zero offset} 1100 320 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -560 0 1 {name=FLA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -560 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -560 0 0 {name=FLB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -289,7 +258,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1780 560 0 0 {name=FLD l=1u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 1820 560 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1250 130 0 0 {name=CDM model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 200 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {dummies held at VCTRL by the follower} 600 190 0 0 0.16 0.16 {}
 T {Follower: dummy node at VCTRL so each source sees the same drain voltage on OUT or dummy} 1300 -820 0 0 0.16 0.16 {}
 T {NMOS pair: works at VCTRL 0.55 to 0.8 V} 1180 -150 0 0 0.16 0.16 {}
 T {PMOS pair, bulk at source: works at VCTRL 0.3 to 0.6 V} 1560 250 0 0 0.16 0.16 {}
@@ -299,8 +267,6 @@ T {1 unit of SNK: 5 uA, off in power-down} 1480 600 0 0 0.16 0.16 {}
 T {1 unit of SRC: 5 uA, off in power-down} 1760 -610 0 0 0.16 0.16 {}
 T {mirror loads} 1700 620 0 0 0.16 0.16 {}
 T {holds dm through a pulse, sets the follower's dominant pole} 1050 215 0 0 0.16 0.16 {}
-N 800 -250 800 250 {lab=dm}
-N 800 100 1860 100 {lab=dm}
 N 1250 160 1250 200 {}
 N 1240 0 1320 0 {}
 N 1320 -200 1320 300 {lab=OUT}
@@ -356,3 +322,68 @@ N 1800 590 1800 700 {}
 N 1800 480 1860 480 {}
 N 1860 480 1860 100 {lab=dm}
 N 1840 200 1860 200 {}
+N 800 -250 800 -220 {}
+N 800 -220 1000 -220 {}
+N 1000 -220 1000 220 {}
+N 1000 220 800 220 {}
+N 800 220 800 250 {}
+N 1000 100 1860 100 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 540 -30 0 0 {name=xgu VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 480 -50 0 1 {name=l200 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 480 -10 0 1 {name=l201 sig_type=std_logic lab=EN}
+N 600 -30 620 -30 {}
+N 620 -30 640 -30 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -30 0 0 {name=xgu_buffer1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 780 -30 0 0 {name=xgu_buffer2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+N 720 -30 740 -30 {}
+N 820 -30 1100 -30 {}
+N 1100 -30 1100 -280 {}
+N 620 -30 620 -90 {}
+N 620 -90 680 -90 {}
+N 680 -90 820 -90 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -120 0 0 {name=MUN_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -120 0 0 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 -120 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=MUP_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -120 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -120 0 1 {name=l205 sig_type=std_logic lab=VDD}
+N 680 -150 820 -150 {}
+N 820 -150 840 -150 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 880 -150 0 0 {name=xgu_dummy VDD=VDD VSS=VSS prefix=sg13g2_ }
+N 920 -150 940 -150 {}
+N 940 -150 940 -185 {}
+N 940 -185 740 -185 {}
+N 740 -185 740 -280 {}
+N 740 -280 760 -280 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 540 70 0 0 {name=xgd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 480 50 0 1 {name=l206 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 480 90 0 1 {name=l207 sig_type=std_logic lab=EN}
+N 600 70 620 70 {}
+N 620 70 680 70 {}
+N 680 70 820 70 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 100 0 0 {name=MDN_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 100 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 100 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MDP_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 100 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 100 0 1 {name=l211 sig_type=std_logic lab=VDD}
+N 680 130 820 130 {}
+N 820 130 840 130 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 880 130 0 0 {name=xgd_main VDD=VDD VSS=VSS prefix=sg13g2_ }
+N 920 130 1100 130 {}
+N 1100 130 1100 280 {}
+N 620 70 620 170 {}
+N 620 170 640 170 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 170 0 0 {name=xgd_buffer1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 780 170 0 0 {name=xgd_buffer2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+N 720 170 740 170 {}
+N 820 170 840 170 {}
+N 840 170 840 205 {}
+N 840 205 740 205 {}
+N 740 205 740 280 {}
+N 740 280 760 280 {}
+T {NAND: EN low turns SWU and SWD off and the dummies on} 470 -230 0 0 0.16 0.16 {}
+T {Each switch and its dummy are driven through two inverters against a pass gate and one inverter, so they change over at the same delay and UP and DN lose equal charge at each edge.} -1100 -940 0 0 0.2 0.2 {}
+T {minimum, always on, matches the first inverter} 560 -175 0 0 0.16 0.16 {}
+T {minimum, always on, matches the first inverter} 560 215 0 0 0.16 0.16 {}
+T {UPB and DNB are left open: the drive makes its own complements after the enable gate.} -1100 -970 0 0 0.2 0.2 {}
