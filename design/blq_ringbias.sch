@@ -173,8 +173,8 @@ C {sg13g2_pr/cap_cmim.sym} 1140 100 0 0 {name=CO model=cap_cmim w=25.77u l=25.77
 T {1 pF dominant pole} 1040 160 0 0 0.2 0.2 {}
 N 1140 -120 1140 70 {}
 N 1140 130 1140 520 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MPDN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {O to ground without IREF} 1240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MPDN l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 um, holds O at ground without IREF and while VDD rises} 1240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 100 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 1220 70 1220 -120 {}
 N 1220 130 1220 520 {}
@@ -197,4 +197,8 @@ N 1460 490 1460 520 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 460 0 0 {name=CWVBT model=cparasitic C=2f spiceprefix=X}
 N 1400 400 1400 430 {}
 C {lab_pin.sym} 1400 490 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 60 -300 0 0 {name=CIBV model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {200 fF, IB follows VDD up} 70 -230 0 0 0.2 0.2 {}
+N 60 -330 60 -500 {}
+N 60 -270 60 -250 {}
 T {Ring tail bias: QR carries 5 x IB, VBT follows; every current stops without IB} -180 -580 0 0 0.3 0.3 {}
