@@ -116,6 +116,48 @@ def measure_ring(folder, pool):
     return bands
 
 
+def band_drift_pct(cold, hot, at_corner):
+    """Drift of a band from -40 to 125 C in % of its frequency at the corner, positive where it runs faster cold."""
+    try:
+        values = np.array([cold, hot, at_corner], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BlockError(f"drift needs three frequencies, not {cold!r}, {hot!r}, {at_corner!r}") from error
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BlockError(f"drift needs three positive frequencies, not {cold!r}, {hot!r}, {at_corner!r}")
+    return float(100 * (values[0] - values[1]) / values[2])
+
+
+def measure_drift(folder, ring_bands):
+    """The ring bench's points at both temperature ends with the corner's process and supplies, at the lowest,
+    middle and highest of its control voltages in every band.
+
+    Returns vctrl, cold and hot (each band's frequency at -40 C and at 125 C over that at the corner, 8 rows) and
+    drift (band_drift_pct, 8 rows). The ends are measured too, because the top of a band drifts about twice as much
+    as its middle.
+    """
+    points = (0, len(ring.VCTRL) // 2, len(ring.VCTRL) - 1)
+    vctrl = [ring.VCTRL[k] for k in points]
+    for band in BANDS:
+        for k in points:
+            if not math.isclose(ring_bands[band].vctrl[k], ring.VCTRL[k]):
+                raise BlockError(f"band {band} holds no point at {ring.VCTRL[k]} V")
+    bias = ring.bias_lines()
+    cold, hot = ring.TEMPERATURES
+    with ThreadPoolExecutor(SIMULATORS) as pool:
+        jobs = {(band, k, temp): pool.submit(ring.point, folder, band, ring.VCTRL[k],
+                                             ring.GUESS_MARGIN ** 2 * ring_bands[band].frequency[0], bias, temp)
+                for band in BANDS for k in points for temp in ring.TEMPERATURES}
+        found = {key: job.result()[0] for key, job in jobs.items()}
+    result = {"vctrl": vctrl, "cold": [], "hot": [], "drift": []}
+    for band in BANDS:
+        at_corner = [ring_bands[band].frequency[k] for k in points]
+        drift = [band_drift_pct(found[band, k, cold], found[band, k, hot], f) for k, f in zip(points, at_corner)]
+        result["drift"].append(drift)
+        result["cold"].append([found[band, k, cold] / f for k, f in zip(points, at_corner)])
+        result["hot"].append([found[band, k, hot] / f for k, f in zip(points, at_corner)])
+    return result
+
+
 # detector and pump
 
 @dataclass

@@ -61,6 +61,20 @@ def worst(table):
     return low, high, margin
 
 
+def hold_outcome(hold):
+    """One line on a loop calibrated at one temperature end and held at the other."""
+    if not hold["calibrated"]:
+        return f"{hold['case']}: no lock at {hold['start_c']} C (band {hold['band']})"
+    if hold["held"]:
+        state = "held"
+    else:
+        state = f"lost at {hold['lost_at_share_of_ramp']:.3f} of the ramp"
+    return (f"{hold['case']}: band {hold['band']}, {state}, VCTRL {hold['vctrl_start']:.3f} V to "
+            f"{hold['vctrl_end']:.3f} V (range {hold['vctrl_low']:.3f} to {hold['vctrl_high']:.3f} V), "
+            f"N x 100 MHz {hold['margin_pct']:+.2f}% inside the band at {hold['end_c']} C, "
+            f"lock {hold['lock_time_us']:.2f} us")
+
+
 def model_mode(folder):
     started = cpu_seconds()
     measured = corner_blocks(folder)
@@ -105,8 +119,24 @@ def model_mode(folder):
     except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
         print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
 
+    # each band at -40 and 125 C, for the loops calibrated at one end and held at the other
+    drift = block_bench.measure_drift(folder, measured.ring)
+    with open(folder / "ring_drift.csv", "w") as handle:
+        handle.write("band,vctrl,cold_ratio,hot_ratio,drift_pct\n")
+        for band in block_bench.BANDS:
+            for k, vctrl in enumerate(drift["vctrl"]):
+                handle.write(f"{band},{vctrl:.3f},{drift['cold'][band][k]:.5f},{drift['hot'][band][k]:.5f},"
+                             f"{drift['drift'][band][k]:.4f}\n")
+                show(f"drift_b{band}_v{vctrl * 1000:.0f}_pct", drift["drift"][band][k])
+
     try:
-        result = startup.lock_time_us({"ring": folder / "ring_table.csv"}, loop_for=measured.loop_for)
+        ring_table = startup.RingTable.from_csv(folder / "ring_table.csv")
+        scales = [startup.measured_scales(ring_table, drift["vctrl"], drift[end]) for end in ("cold", "hot")]
+        result = startup.lock_time_us(ring_table, loop_for=measured.loop_for, scales=scales)
+        holds = result["temperature_hold"]
+        show("temperature_hold_lost", sum(1 for hold in holds if not hold["held"]))
+        for hold in holds:
+            print(f"# {hold_outcome(hold)}")
         show("lock_failed_cases", len(result["failed"]))
         if result["failed"]:
             print(f"lock time: no lock in {', '.join(result['failed'])}", file=sys.stderr)

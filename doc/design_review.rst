@@ -31,8 +31,8 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
        VCTRL at 125 C.
      - serious
      - V-to-I with a replica load (rppd in parallel with the same PMOS), at least 18% tuning at the weakest corner.
-     - ring_band_overlap at ss_hot (ring bench), and the start-up model's hold_over_temperature case, which
-       calibrates at one temperature end and ramps to the other at every n_sel and corner (RL-12).
+     - ring_band_overlap at ss_hot (ring bench), and lock_time with temperature_hold_lost (model bench), which
+       calibrate at one temperature end and ramp to the other at every n_sel and corner (RL-12).
    * - DR-4
      - The DSCL divider has no tail, so its speed follows sg13_lv; centred at tt it needs a 4.5:1 range around
        self-oscillation.
@@ -179,9 +179,13 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - tt and ff_cold: QR of blq_ringbias and QX and QRF of blq_vtoi ran at 1.64 to 1.94 V collector to emitter,
        above the 1.4 V minimum BVceo.
      - serious
-     - Cascodes hold QR, QX and QRF near 1.05 V, and a collector resistor serves QH.
-     - soa_excess (soa bench). Every steady mode is within ratings. QH during start-up and the ring tails on
-       entering power-down at ff_cold are still over, and listed.
+     - Cascodes hold QR, QX and QRF near 1.05 V, and a collector resistor serves QH. A 200 fF capacitor from VDD
+       carries the ring bias's IB up with the supply, so the bias stays off on the VDD25 ramp, and a 171 ohm
+       collector resistor takes QF1 and QF2 of the level shifter off 1.42 V. The TSPC's floating nodes are held
+       by gate and MIM capacitors.
+     - soa_excess (soa bench): within ratings at tt and ss_hot, 23 mV over at ff_cold in the TSPC, listed. The
+       bench stops 29 ns after IREF and 10 ns after PD, and a longer deck of the ring and its bias shows every
+       HBT driven from VBT at 1.5 to 2.6 V while its current passes 1 uA, which is listed as soa_transitions.
    * - RL-7
      - tt, 30 samples: quadrature error 6.45 degrees with mismatch against 4.
      - serious
@@ -205,10 +209,10 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - ss_hot against ff_cold: the pulse shrink after the reset delay can leave the pump with pulses too short to
        switch.
      - serious
-     - Open. Seen at ss_hot, band 7, where the charge is flat from -50 to +10 ps and the loop rests near -55 ps.
-       Removing the shrink removed the dead zone but exposed a 16% UP/DN charge difference in the pump, so it waits
-       for the pump to match its charge on full-width pulses.
-     - The pump bench and the model bench's charge curve at bands 0, 3 and 7, and lock at every corner.
+     - The detector has no pulse shrink, so its shortest pulse is the full reset pulse, and the pump drives each
+       switch pair through matched paths so that UP and DN give the same charge on full-width pulses.
+     - pump_offset at every corner (pump bench), the model bench's charge curve at bands 0, 3 and 7 with
+       bandwidth_low, bandwidth_high and phase_margin at every corner, and lock at every corner (loop bench).
    * - RL-11
      - A failing window between 2.2 and 2.7 GHz would pass the divider bench's ten coarse points.
      - minor
@@ -221,8 +225,10 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - At tt the ring core alone drifts 7.6% at a fixed PMOS gate voltage in band 3, and the V-to-I brings that to
        4.6%. A V-to-I with 1.34 times the gain widens the overlap faster than the drift, for a margin of +1.2% at
        ss_hot and more elsewhere.
-     - ring_drift_margin at every corner (ring bench), and the start-up model's hold_over_temperature case, which is
-       listed until it is rerun on the new ring tables.
+     - ring_drift_margin at every corner (ring bench), and lock_time with temperature_hold_lost (model bench): every
+       n_sel calibrates at -40 C and at 125 C on ring points measured at both ends (0.30, 0.55 and 0.80 V in every
+       band) and must keep exact lock windows over a 20 us ramp to the other end (tests/test_startup.py for the
+       model). All 30 runs held, the worst with 0.41% of tuning left (ff_cold, n_sel 3, band 1).
    * - RL-13
      - ss, 1.14 V, -40 C: the divider stops at 3.3 GHz, so a faster band counts too slow and the search can end on
        a wrong band.

@@ -133,6 +133,11 @@ alone.
 **Written time stopped increasing.** At ``numdgt=10`` the times near 0.1 us repeated after breakpoints. The loop
 decks write 15 digits.
 
+**DN latched by the operating point.** At ff_cold the macro's operating point leaves FB high and the detector's
+DN latched. Every reference edge then cleared it and the next feedback edge set it again, so the pump pumped DN
+after enable and VCTRL fell from 0.58 to 0.47 V before the ten cycles. The free run now reads DN at its start, and
+when it is latched a reference edge of its own clears it well ahead of the first aligned one.
+
 **Settling run aborted.** The squared VPG term of the fitted ring overflowed on a solver trial value, so the source
 clamps VPG.
 
@@ -158,7 +163,8 @@ sink cascode bring it to 1.7%.
 charge at zero phase error was -0.8 fC at tt and +2.8 fC at ff_cold, about +10 and -68 ps of static phase offset.
 
 **Plan's pump current too high.** The ring's measured relative tuning is 0.56/V against the plan's 0.357/V, so
-55 uA would give 1.57 of the nominal loop gain. Band 3 runs at about 37 uA.
+55 uA would give 1.57 of the nominal loop gain. Band 3 ran at about 37 uA, and at 21 uA once the V-to-I's
+gain rose and the detector lost its shrink.
 
 Feedback divider bench
 ----------------------
@@ -225,20 +231,54 @@ end gate now needs PRE as well, and the VMID gate stays off while either end sig
 **The low tap settled late.** At the divider's first current the 0.30 V step was still about 3.6 mV off after the
 200 ns preset at tt. The divider now draws about 203 uA, which costs 0.12 mW in run and nothing in power-down.
 
+**Ring bias woke on the supply ramp.** With IREF absent, IB trailed VDD25 by 0.5 V, so MPT passed current and
+the sense path powered the amplifier, which charged the follower's base. QH carried 7.7 uA at 2.3 V (ss_hot). A
+200 fF capacitor from VDD to IB now carries IB up with the supply, and MPDN is 4 um wide so that it holds the base
+while the sense node catches up.
+
+**Level-shifter followers at 1.42 V.** QF1 and QF2 had their collectors on VDD25. A shared 171 ohm collector
+resistor with 1 pF to ground takes 0.2 V off.
+
+**TSPC nodes past the rails (partly open).** Charge injection and gate coupling held floating nodes up to 0.4 V
+past a rail for a whole clock phase, which put 1.69 V across thin oxide at ff_cold. Gate and MIM capacitors now sit
+on the floating nodes, and the latch's clock device sits at the foot. Capacitors on the latch feet pulled a held-high
+output down by charge sharing, and capacitors on every internal node stopped the divider at 2 GHz at ss_hot, so
+neither was kept. The highest input fell from 2.5 to 2.25 GHz at ss_hot, and 23 mV of excess remains at ff_cold.
+
+**HBTs driven from VBT cross their rating while the bias moves (open).** The soa bench stops 29 ns after IREF and
+10 ns after PD. A 1.6 us deck of the ring and its bias shows every HBT driven from VBT at 1.5 to 2.6 V collector to
+emitter while its current passes 1 uA, on start-up and on entering power-down. Cascodes whose bias rises with VBT
+would mend it, which needs a new bias port on blq_ring_stage.
+
 Detector and pump together
 --------------------------
 
-**Dead zone at ss_hot (open).** The detector and pump give no charge from -50 to +10 ps at ss_hot, band 7, so the
-loop rests near -55 ps. The four-inverter pulse shrink cuts the reset pulse to runts of about 90 ps at zero error,
-and the pump's gate logic filters them out. Removing the shrink and cutting the reset resistor to 2 um gave a
+**Dead zone at ss_hot.** The detector and pump gave no charge from -50 to +10 ps at ss_hot, band 7, so the
+loop rested near -55 ps. The four-inverter pulse shrink cut the reset pulse to runts of about 90 ps at zero error,
+and the pump's gate logic filtered them out. Removing the shrink and cutting the reset resistor to 2 um gave a
 shortest pulse of 146 to 266 ps at the switch gates and a charge curve that is linear through zero at every corner
 (slope within 20 ps of zero 1.14 to 1.16 of the slope at 200 ps). The pump then delivered 16% less charge on UP
 than on DN (34 against 40 uA of gain at tt), a static offset of 57 ps at tt and 99 ps at ss_hot, and wider DN
-switches brought tt only to 48 ps. That would have broken lock at tt, so the shrink is back until the pump's UP and
-DN charge are matched on full-width pulses.
+switches brought tt only to 48 ps. That would have broken lock at tt, so the shrink stayed until the pump's UP and DN charge
+were matched on full-width pulses (below), and the detector now has none.
 
-**Excess gain near zero.** With the shrink, the UP-DN width difference grows 1.43 ps per ps of phase error within
-35 ps at tt, so the charge slope near lock is about twice the pump current and the model's bandwidth at tt is
+**UP charge short of DN on full-width pulses.** SWU switched on its enable NAND directly and SWUD one inverter
+later, while SWD switched one inverter after its NAND and SWDD directly. The two pairs changed over out of step at
+each edge, and UP lost about 2 fC a pulse against DN (56.6 ps of static offset at tt). Each pair is now driven from
+its NAND through two inverters on one side and through a pass gate and an inverter on the other, whose delays match,
+and the offset is within 7 ps at every corner. A NOR drive for DN was tried and left 22 to 112 ps.
+
+**Slope near zero still above the pump current.** Without the shrink the detector widens the UP-DN difference by
+1.15 to 1.2 ps per ps of phase error within 50 ps, and the slope near zero is about 1.36 times the pump current
+(2.6 times with the shrink). The model takes the measured slope. The pump's output devices went from seven units to
+four (21 uA at band 3), which puts the loop at 3.45 to 6.49 MHz over every band, N and corner.
+
+**A 5 ps step in the charge curve that is not a gap.** About 0.15 fC of the charge of the preceding 200 ps cycle
+reaches the filter in the next cycle, so the curve's point at 0 ps sits high at tt and ss_hot and the model bench
+prints a 5 ps dead zone. The settled charge at zero phase error is 0.0006 fC at tt.
+
+**Excess gain near zero.** With the shrink, the UP-DN width difference grew 1.43 ps per ps of phase error within
+35 ps at tt, so the charge slope near lock was about twice the pump current and the model's bandwidth at tt was
 twice the plan's.
 
 Ring drift and noise
@@ -258,3 +298,9 @@ floor. Doubling the OTA tail made it worse.
 A 1 pF capacitor across RIB filters it outside the loop. Slowing the VBT loop itself filtered more but delayed VPG
 settling past 1 us at ss_hot, so it was not kept. VPG now settles within 0.4 mV in 817 ns at tt and 941 ns at
 ss_hot, inside the 1.0 us bias step.
+
+**Drift read at the middle of a band only.** The ring bench and the first hold runs scaled a band by its drift at
+0.55 V, but a band's top drifts about twice as much as its middle (tt, band 3: 12.8% at 0.80 V against 5.7% at
+0.55 V, and nothing at 0.30 V). That overstated the tuning left hot. The model bench now measures every band at
+0.30, 0.55 and 0.80 V at both temperature ends and spreads the factors along VCTRL. The ring bench's
+ring_drift_margin still reads the middle alone.

@@ -183,7 +183,8 @@ class Plant:
     """Ring, divide-by-2, TSPC, detector, pump and filter, driven by the logic's outputs.
 
     Times are in seconds. The detector is a tri-state one with an instant reset. Above divider_max_hz the
-    divide-by-2 either stops ("stop") or divides by 3 ("erratic").
+    divide-by-2 either stops ("stop") or divides by 3 ("erratic"). drift scales the ring's frequency, by one factor,
+    one for each band, or one for each band at each of the table's control voltages.
     """
 
     ring: RingTable
@@ -222,7 +223,16 @@ class Plant:
     def ring_hz(self, vctrl=None):
         if not self.powered:
             return 0.0
-        return self.drift * self.ring.f(self.band, self.vctrl if vctrl is None else vctrl)
+        vctrl = self.vctrl if vctrl is None else vctrl
+        return self.scale(vctrl) * self.ring.f(self.band, vctrl)
+
+    def scale(self, vctrl):
+        if np.ndim(self.drift) == 0:
+            return self.drift
+        factors = self.drift[self.band]
+        if np.ndim(factors) == 0:
+            return factors
+        return float(np.interp(vctrl, self.ring.vctrl, factors))
 
     def _divider_rate(self, frequency):
         """Ring cycles a second that reach the feedback divider; an FB half period is 12 + n_sel of them."""
@@ -494,17 +504,80 @@ def start_up(ring, n_sel, loop=None, params=None, f_ref=100e6, **plant_options):
     return Sequence(plant, params, f_ref).run(n_sel)
 
 
+def band_drifts(drift_pct):
+    """Drift from -40 to 125 C in % of a band's frequency, positive where the band runs faster cold: one figure for
+    every band, or one for each band as eight values or a dict by band."""
+    if isinstance(drift_pct, dict):
+        try:
+            by_band = {int(band): value for band, value in drift_pct.items()}
+        except (TypeError, ValueError) as error:
+            raise StartupError(f"drift keyed by {sorted(drift_pct)}, not by band") from error
+        if sorted(by_band) != list(BANDS):
+            raise StartupError(f"drift given for bands {sorted(by_band)}, not 0 to 7")
+        drift_pct = [by_band[band] for band in BANDS]
+    try:
+        drift = np.asarray(drift_pct, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise StartupError(f"drift {drift_pct!r} is not a number") from error
+    if drift.shape not in ((), (len(BANDS),)):
+        raise StartupError(f"drift holds {drift.size} values, not one or one for each of 8 bands")
+    # half the frequency or more is no ring's drift, more likely a figure in the wrong unit
+    if not np.all(np.isfinite(drift)) or np.any(np.abs(drift) >= 50):
+        raise StartupError(f"drift {drift_pct!r} % is not a credible figure")
+    return drift
+
+
 def temperature_scales(drift_pct, temp_c):
-    """Ring frequency at -40 C and at 125 C over that of a table taken at temp_c, for a band that drifts drift_pct
-    of its frequency from one end to the other and runs faster cold."""
+    """Ring frequency at -40 C and at 125 C over that of a table taken at temp_c, for bands that drift drift_pct
+    (band_drifts) from one end to the other. A figure for each band gives eight factors at each end."""
+    drift = band_drifts(drift_pct)
+    if not isinstance(temp_c, (int, float)) or not -40 <= temp_c <= 125:
+        raise StartupError(f"table temperature {temp_c!r} lies outside -40 to 125 C")
     span = 125.0 - -40.0
-    return 1 + drift_pct / 100 * (temp_c + 40) / span, 1 - drift_pct / 100 * (125 - temp_c) / span
+    cold = 1 + drift / 100 * (temp_c + 40) / span
+    hot = 1 - drift / 100 * (125 - temp_c) / span
+    if drift.ndim == 0:
+        return float(cold), float(hot)
+    return cold, hot
+
+
+def measured_scales(ring, vctrl, ratio):
+    """Ring frequency at one temperature end over the table's, measured in every band at a few control voltages
+    (ratio holds 8 rows of one value for each of vctrl), and spread over the table's own control voltages."""
+    try:
+        vctrl, ratio = np.asarray(vctrl, dtype=float), np.asarray(ratio, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise StartupError("measured scales must be numbers") from error
+    if vctrl.ndim != 1 or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise StartupError("the control voltages of the measured scales must rise")
+    if ratio.shape != (len(BANDS), vctrl.size):
+        raise StartupError(f"measured scales hold {ratio.shape}, not 8 bands by {vctrl.size} points")
+    # a ring that halves or gains half its frequency over the range is no credible measurement
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0.5) or np.any(ratio >= 1.5):
+        raise StartupError("measured scales must lie between 0.5 and 1.5")
+    return np.array([np.interp(ring.vctrl, vctrl, ratio[band]) for band in BANDS])
+
+
+def check_scale(scale, ring):
+    """A scale as Plant.drift takes it: one factor, one for each band, or one for each band and table point."""
+    try:
+        scale = np.asarray(scale, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise StartupError(f"scale {scale!r} is not a number") from error
+    if scale.shape not in ((), (len(BANDS),), (len(BANDS), ring.vctrl.size)):
+        raise StartupError(f"scale holds {scale.shape}, not one, 8, or 8 by {ring.vctrl.size} factors")
+    if not np.all(np.isfinite(scale)) or np.any(scale <= 0):
+        raise StartupError("scales must be positive")
+    return scale
 
 
 def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params=None, ramp_us=20.0, steps=40):
     """Calibrate with the ring scaled by start_scale (one temperature end), then move it to end_scale while locked.
 
-    Every window after lock is counted, and any count other than exact is a loss of lock.
+    A scale is one factor, one for each band, or one for each band and table point (Plant.drift). Every window after
+    lock is counted, and any count other than exact is a loss of lock. margin_pct is how far N x f_ref lies inside
+    the calibrated band's reach at end_scale, as a share of N x f_ref, so a negative margin means that VCTRL rails
+    at the far end.
     """
     params = params or read_parameters()
     plant = Plant(ring, loop or LoopValues(), n_sel=n_sel)
@@ -512,9 +585,18 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
     sequence = Sequence(plant, params)
     result = sequence.run(n_sel, extra_windows=1)
     if result.cal_fail:
-        return {"calibrated": False, "band": result.band, "held": False}
+        return {"calibrated": False, "band": result.band, "held": False, "lock_time_us": math.nan}
+
+    band = result.band
+    target = n_total(n_sel) / sequence.period
+    end = end_scale if np.ndim(end_scale) == 0 else end_scale[band]
+    end_low, end_high = (end, end) if np.ndim(end) == 0 else (end[0], end[-1])
+    low, high = end_low * ring.reach(band)[0], end_high * ring.reach(band)[1]
+    margin_pct = 100 * min(target - low, high - target) / target
+
     window = params["WINDOW_CYCLES"]
     start_vctrl = plant.vctrl
+    lowest = highest = start_vctrl
     windows = max(1, round(ramp_us * 1e-6 / sequence.period / window / steps))
     lost_at = None
     # the ramp, then a dwell at the far end
@@ -525,9 +607,11 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
             sequence.window_open = True
             sequence.cycles(window)
             sequence.window_open = False
+            lowest, highest = min(lowest, plant.vctrl), max(highest, plant.vctrl)
             if sequence.window_count != window and lost_at is None:
                 lost_at = min(step, steps) / steps
-    return {"calibrated": True, "band": result.band, "vctrl_start": start_vctrl, "vctrl_end": plant.vctrl,
+    return {"calibrated": True, "band": band, "lock_time_us": result.lock_time_us, "vctrl_start": start_vctrl,
+            "vctrl_end": plant.vctrl, "vctrl_low": lowest, "vctrl_high": highest, "margin_pct": margin_pct,
             "held": lost_at is None, "lost_at_share_of_ramp": lost_at}
 
 
@@ -600,21 +684,30 @@ def worst_case(cases):
     return max(cases, key=lambda case: math.inf if math.isnan(case["lock_time_us"]) else case["lock_time_us"])
 
 
-def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0):
+def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0, scales=None):
     """Worst lock time of a corner over every n_sel at 100 MHz, both end bands and a relock after power-down.
 
     For the end bands the corner's ring is scaled so that N x 100 MHz lies 10% of the band's tuning inside band 0
     at n_sel 0, and inside band 7 at n_sel 4, so the search must end there and pass the end-band check.
+
+    With scales, the ring at -40 C and at 125 C over the table (Plant.drift), or else drift_pct (band_drifts) of a
+    table taken at temp_c, every n_sel also calibrates at each temperature end and must hold lock while the ring
+    moves to the other end. Those start-ups count towards the worst, and a hold that loses lock is a failed case.
     """
     params = params or read_parameters()
     ring = ring_of(blocks)
     cases = []
 
-    def one(name, table, n_sel, start=start_up):
+    def with_loop(start, table, n_sel, band_of, *options):
         # loop_for gives the loop at the band that the search picks, so a first run at band 3 finds the band
-        outcome = start(table, n_sel, loop_of(loop_for, table, 3, n_sel), params)
-        if loop_for is not None and outcome.band >= 0 and outcome.band != 3:
-            outcome = start(table, n_sel, loop_of(loop_for, table, outcome.band, n_sel), params)
+        outcome = start(table, n_sel, *options, loop=loop_of(loop_for, table, 3, n_sel), params=params)
+        band = band_of(outcome)
+        if loop_for is not None and band >= 0 and band != 3:
+            outcome = start(table, n_sel, *options, loop=loop_of(loop_for, table, band, n_sel), params=params)
+        return outcome
+
+    def one(name, table, n_sel, start=start_up):
+        outcome = with_loop(start, table, n_sel, lambda outcome: outcome.band)
         cases.append({"case": name, "n_sel": n_sel, "band": outcome.band, "end_check": outcome.end_check,
                       "cal_fail": outcome.cal_fail, "lock_us": outcome.lock_us,
                       "settled_us": outcome.settled_us, "lock_time_us": outcome.lock_time_us})
@@ -626,13 +719,29 @@ def lock_time_us(blocks, loop_for=None, params=None, drift_pct=None, temp_c=27.0
         one(f"end band {band}", ring.scaled(n_total(n_sel) * 100e6 / (low + share * (high - low))), n_sel)
     one("relock after power-down", ring, 2, relock_after_power_down)
 
+    holds = []
+    if scales is not None:
+        if len(scales) != 2:
+            raise StartupError("scales must be given for -40 C and for 125 C")
+        cold, hot = (check_scale(scale, ring) for scale in scales)
+    elif drift_pct is not None:
+        cold, hot = temperature_scales(drift_pct, temp_c)
+    if scales is not None or drift_pct is not None:
+        for n_sel in N_SELS:
+            for start_c, end_c, start, end in ((-40, 125, cold, hot), (125, -40, hot, cold)):
+                outcome = with_loop(hold_over_temperature, ring, n_sel, lambda outcome: outcome["band"], start, end)
+                holds.append({"case": f"hold n_sel {n_sel} from {start_c} to {end_c} C", "n_sel": n_sel,
+                              "start_c": start_c, "end_c": end_c, **outcome})
+                cases.append({"case": f"n_sel {n_sel} at {start_c} C", "n_sel": n_sel, "band": outcome["band"],
+                              "end_check": False, "cal_fail": not outcome["calibrated"],
+                              "lock_us": outcome["lock_time_us"], "settled_us": math.nan,
+                              "lock_time_us": outcome["lock_time_us"]})
+
     failed = [case["case"] for case in cases if case["cal_fail"] or math.isnan(case["lock_time_us"])]
+    failed += [hold["case"] for hold in holds if hold["calibrated"] and not hold["held"]]
     worst = worst_case(cases)
     result = {"lock_time_us": math.inf if failed else worst["lock_time_us"], "worst": worst["case"],
               "failed": failed, "cases": cases}
-    if drift_pct is not None:
-        cold, hot = temperature_scales(drift_pct, temp_c)
-        result["temperature_hold"] = [
-            {"n_sel": n_sel, "direction": name, **hold_over_temperature(ring, n_sel, start, end, params=params)}
-            for n_sel in N_SELS for name, start, end in (("cold to hot", cold, hot), ("hot to cold", hot, cold))]
+    if scales is not None or drift_pct is not None:
+        result["temperature_hold"] = holds
     return result

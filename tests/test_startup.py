@@ -1,12 +1,19 @@
 """Start-up model: parameter file, ring tables, search rule and lock time on a synthetic ring."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import startup
 from model.startup import RingTable, StartupError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import blocks as bench_blocks  # noqa: E402
+import pll  # noqa: E402
 
 VCTRL = (0.30, 0.425, 0.55, 0.675, 0.80)
 
@@ -235,3 +242,194 @@ def test_lock_time_us_takes_the_loop_from_loop_for(params):
     result = startup.lock_time_us({"ring": synthetic_ring()}, loop_for=loop_for, params=params)
     assert not result["failed"]
     assert (3, 32) in calls and any(band != 3 for band, _ in calls)
+
+
+def test_band_drifts_one_figure_or_one_for_each_band():
+    assert startup.band_drifts(5.0) == pytest.approx(5.0)
+    by_band = {band: 2.0 + band for band in range(8)}
+    assert startup.band_drifts(by_band) == pytest.approx(np.arange(2.0, 10.0))
+    assert startup.band_drifts({str(band): value for band, value in by_band.items()}) == pytest.approx(
+        np.arange(2.0, 10.0))
+    assert startup.band_drifts([-1.0] * 8) == pytest.approx([-1.0] * 8)
+
+
+@pytest.mark.parametrize("garbled", [[4.0] * 7, {band: 4.0 for band in range(7)}, [4.0] * 7 + [math.nan],
+                                     "4.0x", None, 400.0, {"x": 4.0}])
+def test_band_drifts_garbled_fail(garbled):
+    with pytest.raises(StartupError):
+        startup.band_drifts(garbled)
+
+
+def test_temperature_scales_for_each_band():
+    drift = [2.0] * 4 + [8.0] * 4
+    cold, hot = startup.temperature_scales(drift, 125)
+    assert cold == pytest.approx([1.02] * 4 + [1.08] * 4)
+    assert hot == pytest.approx([1.0] * 8)
+    cold, hot = startup.temperature_scales(drift, -40)
+    assert cold == pytest.approx([1.0] * 8)
+    assert hot == pytest.approx([0.98] * 4 + [0.92] * 4)
+    with pytest.raises(StartupError):
+        startup.temperature_scales(drift, 150)
+
+
+def test_plant_scales_each_band_by_its_own_drift():
+    ring = synthetic_ring()
+    plant = startup.Plant(ring)
+    plant.drift = np.arange(0.90, 1.29, 0.05)
+    plant.set_controls(band=2)
+    assert plant.ring_hz(0.55) == pytest.approx(1.0 * ring.f(2, 0.55))
+    plant.set_controls(band=5)
+    assert plant.ring_hz(0.55) == pytest.approx(1.15 * ring.f(5, 0.55))
+
+
+
+def test_plant_scales_along_the_control_range():
+    ring = synthetic_ring()
+    plant = startup.Plant(ring)
+    plant.drift = np.ones((8, 5))
+    plant.drift[6] = [1.0, 0.98, 0.96, 0.94, 0.92]
+    plant.set_controls(band=6)
+    assert plant.ring_hz(0.30) == pytest.approx(ring.f(6, 0.30))
+    assert plant.ring_hz(0.6125) == pytest.approx(0.95 * ring.f(6, 0.6125))
+    plant.set_controls(band=5)
+    assert plant.ring_hz(0.80) == pytest.approx(ring.f(5, 0.80))
+
+
+def test_measured_scales_spread_over_the_table():
+    ring = synthetic_ring()
+    ratio = np.tile([1.00, 0.95, 0.90], (8, 1))
+    ratio[2] = [1.10, 1.05, 1.00]
+    scales = startup.measured_scales(ring, (0.30, 0.55, 0.80), ratio)
+    assert scales.shape == (8, 5)
+    assert scales[0] == pytest.approx([1.00, 0.975, 0.95, 0.925, 0.90])
+    assert scales[2] == pytest.approx([1.10, 1.075, 1.05, 1.025, 1.00])
+
+
+@pytest.mark.parametrize("vctrl, ratio", [((0.30, 0.55, 0.80), np.ones((7, 3))), ((0.30, 0.55, 0.80), np.ones(8)),
+                                          ((0.30, 0.80, 0.55), np.ones((8, 3))),
+                                          ((0.30, 0.55, 0.80), np.full((8, 3), math.nan)),
+                                          ((0.30, 0.55, 0.80), np.full((8, 3), 92.0)),
+                                          ((0.30, 0.55, 0.80), [["x"] * 3] * 8)])
+def test_measured_scales_garbled_fail(vctrl, ratio):
+    with pytest.raises(StartupError):
+        startup.measured_scales(synthetic_ring(), vctrl, ratio)
+
+
+def test_hold_takes_the_top_of_the_band_in_both_orders(params):
+    # n_sel 4 calibrates on band 4, which must then reach 3.2 GHz with its top or its bottom 20% down
+    ring = synthetic_ring()
+    for falls, holds in ((np.linspace(1.0, 0.80, 5), False), (np.linspace(0.80, 1.0, 5), True)):
+        end = np.ones((8, 5))
+        end[4] = falls
+        outcome = startup.hold_over_temperature(ring, 4, 1.0, end, params=params, ramp_us=5, steps=10)
+        assert outcome["calibrated"] and outcome["band"] == 4
+        assert outcome["held"] is holds
+        assert bool(outcome["margin_pct"] > 0) is holds
+
+def test_hold_takes_the_calibrated_band_drift_in_both_orders(params):
+    # n_sel 4 calibrates on band 4; only that band's drift may decide the hold
+    ring = synthetic_ring()
+    small, large = 0.96, 0.70
+    for band_four, others, holds in ((small, large, True), (large, small, False)):
+        end = np.full(8, others)
+        end[4] = band_four
+        outcome = startup.hold_over_temperature(ring, 4, 1.0, end, params=params, ramp_us=5, steps=10)
+        assert outcome["calibrated"] and outcome["band"] == 4
+        assert outcome["held"] is holds
+        assert bool(outcome["margin_pct"] > 0) is holds
+
+
+def test_hold_margin_known_answer(params):
+    # band 4 reaches 0.87 to 1.13 of 3.221 GHz, so 3.2 GHz lies 0.87 x 3.221 x 1.02 GHz away from its low end
+    ring = synthetic_ring()
+    outcome = startup.hold_over_temperature(ring, 4, 1.0, 1.02, params=params, ramp_us=5, steps=10)
+    centre = 2.2e9 * 1.1 ** 4 * 1.02
+    assert outcome["margin_pct"] == pytest.approx(100 * (3.2e9 - 0.87 * centre) / 3.2e9)
+    assert outcome["held"] and outcome["vctrl_low"] <= outcome["vctrl_end"] < outcome["vctrl_start"]
+
+
+def test_lock_time_us_holds_over_temperature(params):
+    result = startup.lock_time_us(synthetic_ring(), params=params, drift_pct=[4.0] * 8, temp_c=27.0)
+    holds = result["temperature_hold"]
+    assert len(holds) == 10 and all(hold["held"] for hold in holds)
+    assert {(hold["start_c"], hold["end_c"]) for hold in holds} == {(-40, 125), (125, -40)}
+    assert not result["failed"]
+    assert result["lock_time_us"] == max(case["lock_time_us"] for case in result["cases"])
+    assert sum(case["case"].endswith(" C") for case in result["cases"]) == 10
+
+
+@pytest.mark.parametrize("outcome, failed", [
+    ({"calibrated": True, "band": 4, "held": False, "lock_time_us": 7.0}, "hold n_sel 2 from -40 to 125 C"),
+    ({"calibrated": False, "band": 4, "held": False, "lock_time_us": math.nan}, "n_sel 2 at -40 C")])
+def test_lock_time_us_fails_on_a_lost_hold(params, monkeypatch, outcome, failed):
+    def hold(ring, n_sel, start, end, loop=None, params=None):
+        if n_sel == 2 and np.all(np.asarray(start) > np.asarray(end)):
+            return dict(outcome)
+        return {"calibrated": True, "band": 4, "held": True, "lock_time_us": 7.0}
+
+    monkeypatch.setattr(startup, "hold_over_temperature", hold)
+    result = startup.lock_time_us(synthetic_ring(), params=params, drift_pct=4.0, temp_c=27.0)
+    assert result["failed"] == [failed]
+    assert result["lock_time_us"] == math.inf
+
+
+def test_lock_time_us_garbled_drift_fails(params):
+    with pytest.raises(StartupError):
+        startup.lock_time_us(synthetic_ring(), params=params, drift_pct={0: 4.0}, temp_c=27.0)
+    for scales in ((1.0,), (1.0, np.ones((8, 3))), (1.0, [math.nan] * 8), (-1.0, 1.0)):
+        with pytest.raises(StartupError):
+            startup.lock_time_us(synthetic_ring(), params=params, scales=scales)
+
+
+# drift measurement and the bench's lines
+
+def test_band_drift_known_answer_and_sign():
+    assert bench_blocks.band_drift_pct(2.7e9, 2.5e9, 2.5e9) == pytest.approx(8.0)
+    assert bench_blocks.band_drift_pct(2.5e9, 2.7e9, 2.5e9) == pytest.approx(-8.0)
+    assert bench_blocks.band_drift_pct(2.7e9, 2.5e9, 2.7e9) == pytest.approx(100 * 0.2 / 2.7)
+
+
+@pytest.mark.parametrize("cold, hot, at_corner", [(math.nan, 2.5e9, 2.5e9), (2.7e9, 0.0, 2.5e9),
+                                                  ("2.7e9x", 2.5e9, 2.5e9), (2.7e9, None, 2.5e9)])
+def test_band_drift_garbled_fails(cold, hot, at_corner):
+    with pytest.raises(bench_blocks.BlockError):
+        bench_blocks.band_drift_pct(cold, hot, at_corner)
+
+
+def test_drift_needs_the_middle_point(tmp_path):
+    vctrl = (0.30, 0.425, 0.60, 0.675, 0.80)
+    bands = {band: bench_blocks.RingBand(vctrl, [2e9 + 1e8 * k for k in range(5)], [1.0] * 5)
+             for band in range(8)}
+    with pytest.raises(bench_blocks.BlockError, match="no point"):
+        bench_blocks.measure_drift(tmp_path, bands)
+
+
+def test_hold_outcome_lines():
+    held = {"case": "hold n_sel 1 from -40 to 125 C", "calibrated": True, "band": 4, "held": True,
+            "lost_at_share_of_ramp": None, "vctrl_start": 0.55, "vctrl_end": 0.7, "vctrl_low": 0.55,
+            "vctrl_high": 0.71, "margin_pct": 2.5, "end_c": 125, "start_c": -40, "lock_time_us": 7.45}
+    lost = dict(held, held=False, lost_at_share_of_ramp=0.8, margin_pct=-1.2)
+    failed = {"case": held["case"], "calibrated": False, "band": 7, "held": False, "start_c": -40}
+    assert "band 4, held" in pll.hold_outcome(held)
+    assert "lost at 0.800 of the ramp" in pll.hold_outcome(lost) and "-1.20%" in pll.hold_outcome(lost)
+    assert "no lock at -40 C" in pll.hold_outcome(failed)
+    assert all("=" not in pll.hold_outcome(hold) for hold in (held, lost, failed))
+
+
+def test_measure_drift_ratios_known_answer(tmp_path, monkeypatch):
+    vctrl = (0.30, 0.425, 0.55, 0.675, 0.80)
+    bands = {band: bench_blocks.RingBand(vctrl, [2.0e9, 2.2e9, 2.5e9, 2.8e9, 3.0e9], [1.0] * 5) for band in range(8)}
+
+    # cold runs 4% fast and hot 6% slow at the top only, 1% and 2% elsewhere
+    def point(folder, band, v, guess, bias, temp):
+        at_corner = dict(zip(vctrl, bands[band].frequency))[v]
+        change = (0.04 if temp < 0 else -0.06) if v == 0.80 else (0.01 if temp < 0 else -0.02)
+        return at_corner * (1 + change), 0.5, 1.0
+
+    monkeypatch.setattr(bench_blocks.ring, "point", point)
+    monkeypatch.setattr(bench_blocks.ring, "bias_lines", lambda: "")
+    found = bench_blocks.measure_drift(tmp_path, bands)
+    assert found["vctrl"] == [0.30, 0.55, 0.80]
+    assert np.array(found["cold"]) == pytest.approx(np.tile([1.01, 1.01, 1.04], (8, 1)))
+    assert np.array(found["hot"]) == pytest.approx(np.tile([0.98, 0.98, 0.94], (8, 1)))
+    assert np.array(found["drift"]) == pytest.approx(np.tile([3.0, 3.0, 10.0], (8, 1)))
