@@ -526,6 +526,28 @@ class Blocks:
         return LoopParameters(icp=self.icp[band], r1=self.r1, c1=self.c1, c2=self.c2, kvco=point[1], n=n,
                               f_ref=F_REF, vtoi_pole_hz=self.vtoi_pole_hz)
 
+    def charge_curve(self, band):
+        """Net charge per reference cycle against phase error at a band: the measured curve of the nearest measured
+        band, scaled to the band's gain, and straight beyond its ends."""
+        if not self.pump:
+            raise BlockError("no pump curve was measured")
+        nearest = min(self.pump, key=lambda measured: abs(measured - band))
+        curve = self.pump[nearest]
+        order = np.argsort(curve.phase_error)
+        error = curve.phase_error[order]
+        charge = curve.charge[order] * self.icp[band] / curve.gain
+        low_slope = (charge[1] - charge[0]) / (error[1] - error[0])
+        high_slope = (charge[-1] - charge[-2]) / (error[-1] - error[-2])
+
+        def at(phase_error):
+            if phase_error < error[0]:
+                return float(charge[0] + (phase_error - error[0]) * low_slope)
+            if phase_error > error[-1]:
+                return float(charge[-1] + (phase_error - error[-1]) * high_slope)
+            return float(np.interp(phase_error, error, charge))
+
+        return at
+
     def lock_points(self):
         """Every (band, N) that locks within 0.30 to 0.80 V, and the band that the sequencer picks for each N."""
         reachable = [(band, n) for n in RATIOS for band in BANDS if self.lock_point(band, n) is not None]

@@ -44,6 +44,9 @@ SAMPLE_LEAD = 50e-12
 SOURCE_EDGE = 50e-12
 COPY_EDGE = 0.2e-9
 DIVIDER_START = 3e-9
+# a reference edge that clears DN latched by the operating point, at most this early and this far ahead of the next
+CLEAR_EDGE = 1e-9
+CLEAR_GAP = 1e-9
 
 # nodes held by the preset: the filter's integrating capacitor and VCTRL
 FILTER_NODES = ("xtop.vctrl", "xtop.xlpf.nint")
@@ -279,7 +282,7 @@ resume
 delete all
 stop when v(xtop.fb) > {0.5 * vdd:.4f}
 resume
-{write_probes("free.dat", "v(ref_copy)")}
+{write_probes("free.dat", "v(ref_copy) v(xtop.xpfd.dn_n)")}
 .endc"""
     spice.run(macro_deck(divide, band, vctrl, int(early), rises, analysis, f"macro up to a feedback edge, band {band}",
                          early), folder, "free", outputs=["free.dat"])
@@ -291,7 +294,8 @@ resume
     copy = measure.crossings(data["time"], data["v(ref_copy)"], vdd / 2)
     if copy.size != 1:
         raise measure.MeasureError(f"the reference driver's copy gave {copy.size} rising edges, not one")
-    return float(feedback[0]), float(copy[0] - COPY_EDGE - SOURCE_EDGE / 2)
+    down_latched = bool(data["v(xtop.xpfd.dn_n)"][0] < vdd / 2)
+    return float(feedback[0]), float(copy[0] - COPY_EDGE - SOURCE_EDGE / 2), down_latched
 
 
 def aligned_reference(edge, driver):
@@ -310,14 +314,23 @@ def window_start(folder, divide, band, vctrl, vdd, early):
     move the later ones, so the macro is run again up to the next feedback edge after each.
     """
     rises, after, seconds = [], 0.0, 0.0
-    for _ in range(4):
-        edge, driver = next_feedback_edge(folder, divide, band, vctrl, vdd, rises, after, early)
+    for _ in range(5):
+        edge, driver, down_latched = next_feedback_edge(folder, divide, band, vctrl, vdd, rises, after, early)
         seconds += analysis_seconds(folder, "free")
+        if down_latched and not rises:
+            # DN latched by the operating point pairs every later feedback edge with the wrong reference edge, so
+            # a reference edge of its own clears it well ahead of the first aligned one.
+            clear = min(CLEAR_EDGE, aligned_reference(edge, driver) - CLEAR_GAP)
+            if clear < SOURCE_EDGE:
+                raise measure.MeasureError(f"DN is latched at the start and the feedback edge at {edge * 1e9:.2f} ns "
+                                           "leaves no room to clear it")
+            rises.append(clear)
+            continue
         if edge >= DIVIDER_START:
             return rises, aligned_reference(edge, driver), driver, seconds
         rises.append(aligned_reference(edge, driver))
         after = edge + SOURCE_EDGE
-    raise measure.MeasureError(f"the feedback divider gave no edge after {DIVIDER_START * 1e9:.0f} ns in four runs")
+    raise measure.MeasureError(f"the feedback divider gave no edge after {DIVIDER_START * 1e9:.0f} ns in five runs")
 
 
 def macro(folder, divide, band, vctrl, rises, tstop, name, early=False):
@@ -400,8 +413,9 @@ def settled_response(values):
     return error - offset, error[0] - offset
 
 
-def model_agreement(values, parameters):
-    """The model against the settling run and the ten transistor cycles, for one LoopParameters at this lock point.
+def model_agreement(values, parameters, charge=None):
+    """The model against the settling run and the ten transistor cycles, for one LoopParameters at this lock point,
+    with the measured charge curve of the detector and pump where it is given.
 
     model_error_pct is the larger of the loop gain fitted to the settling response against the model's own (1) and
     the largest difference of the two step responses, both relative to the step. model_correction_error_pct
@@ -410,8 +424,8 @@ def model_agreement(values, parameters):
     from model import loop as model_loop
 
     response, step = settled_response(values)
-    predicted = model_loop.phase_step(parameters, step, response.size)
-    gain = model_loop.fit_loop_gain(parameters, response, step)
+    predicted = model_loop.phase_step(parameters, step, response.size, charge)
+    gain = model_loop.fit_loop_gain(parameters, response, step, charge)
     shape = float(np.max(np.abs(response - predicted)) / abs(step))
     figures = {"model_gain_scale": gain,
                "model_gain_error_pct": 100 * abs(gain - 1),
@@ -425,8 +439,8 @@ def model_agreement(values, parameters):
     first = float(values["macro_error"][-kicks - 1])
     transition, kick, _ = model_loop._sampled(parameters)
     state = np.zeros(transition.shape[0])
-    for cycle_error in model_loop.phase_step(parameters, first, kicks):
-        state = transition @ state + kick * cycle_error
+    for cycle_error in model_loop.phase_step(parameters, first, kicks, charge):
+        state = transition @ state + kick * (cycle_error if charge is None else charge(cycle_error) / parameters.icp)
     measured = integrating[-1] - integrating[-kicks - 1]
     figures["model_correction_mv"] = 1e3 * state[0] * np.sign(first)
     figures["model_correction_error_pct"] = 100 * abs(state[0] - measured) / abs(measured)

@@ -168,7 +168,7 @@ def loop_mode(folder, run="two"):
     except ValueError as failure:
         print(f"model comparison not made: {failure}", file=sys.stderr)
     else:
-        values.update(loop_bench.model_agreement(values, parameters))
+        values.update(loop_bench.model_agreement(values, parameters, measured.charge_curve(int(values["band"]))))
 
     for name, value in values.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value):

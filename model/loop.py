@@ -159,10 +159,11 @@ def closed_loop_poles(p):
     return np.linalg.eigvals(transition - np.outer(kick, c))
 
 
-def phase_step(p, step_s, cycles):
+def phase_step(p, step_s, cycles, charge=None):
     """Phase error at each reference edge after the reference steps ahead by step_s at edge 0.
 
-    Returns t_e[k] = t_fb[k] - t_ref[k] for k = 0 .. cycles - 1, so the first entry is step_s.
+    Returns t_e[k] = t_fb[k] - t_ref[k] for k = 0 .. cycles - 1, so the first entry is step_s. charge gives the
+    detector and pump's net charge per reference cycle against phase error; without it the charge is icp * t_e.
     """
     if cycles < 1 or int(cycles) != cycles:
         raise ValueError(f"cycles = {cycles!r} must be a positive integer")
@@ -173,12 +174,15 @@ def phase_step(p, step_s, cycles):
     error = np.empty(int(cycles))
     for k in range(int(cycles)):
         error[k] = step_s - c @ state
-        state = transition @ state + kick * error[k]
+        # the kick is scaled for icp * t_e, so a measured charge enters as the error that would give it
+        drive = error[k] if charge is None else charge(error[k]) / p.icp
+        state = transition @ state + kick * drive
     return error
 
 
-def fit_loop_gain(p, response, step_s):
-    """Scale factor on icp that best fits a measured phase-step response (least squares over every edge given)."""
+def fit_loop_gain(p, response, step_s, charge=None):
+    """Scale factor on the pump's charge that best fits a measured phase-step response (least squares over every
+    edge given)."""
     response = np.asarray(response, dtype=float)
     if not math.isfinite(step_s) or step_s == 0:
         raise ValueError("step_s must be finite and non-zero")
@@ -186,8 +190,10 @@ def fit_loop_gain(p, response, step_s):
         raise ValueError("a step response needs at least three finite phase errors")
 
     def residual(log_scale):
-        scaled = LoopParameters(p.icp * math.exp(log_scale[0]), p.r1, p.c1, p.c2, p.kvco, p.n, p.f_ref, p.vtoi_pole_hz)
-        return (phase_step(scaled, step_s, response.size) - response) / abs(step_s)
+        scale = math.exp(log_scale[0])
+        scaled = LoopParameters(p.icp * scale, p.r1, p.c1, p.c2, p.kvco, p.n, p.f_ref, p.vtoi_pole_hz)
+        scaled_charge = None if charge is None else (lambda error: scale * charge(error))
+        return (phase_step(scaled, step_s, response.size, scaled_charge) - response) / abs(step_s)
 
     found = optimize.least_squares(residual, x0=[0.0], bounds=([-3.0], [3.0]))
     return math.exp(found.x[0])

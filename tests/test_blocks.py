@@ -207,7 +207,8 @@ def test_band_law_corrects_relative_tuning():
 def synthetic_blocks(icp3=36e-6):
     table = ring_table()
     law = blocks.band_law(table, 0.55)
-    return blocks.Blocks(corner="tt", vdd=1.2, vdd_ring=2.5, vmid=0.55, ring=table, pump={},
+    return blocks.Blocks(corner="tt", vdd=1.2, vdd_ring=2.5, vmid=0.55, ring=table,
+                         pump={band: flat_curve(band, abs(icp3) * law[band]) for band in (0, 3, 7)},
                          icp={band: icp3 * law[band] for band in range(8)}, r1=10e3, c1=20e-12, c2=0.65e-12,
                          vtoi_pole_hz=70e6, vtoi_gain=-0.41, fits={"band_law": law})
 
@@ -334,3 +335,22 @@ def test_loop_mode_without_pump_gain_keeps_the_transistor_figures(monkeypatch, t
     printed = run_loop_mode(monkeypatch, tmp_path, capsys, measured, response)
     assert "model_error_pct" not in printed
     assert float(printed["phase_error_max_ps"]) == 3.0
+
+
+def test_charge_curve_scales_to_the_band_and_runs_straight_beyond_its_ends():
+    measured = synthetic_blocks()
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    # steeper near zero, as the detector is: 1.3 x at zero falling to 1.0 x at 300 ps
+    charge = 36e-6 * error * (1.3 - 0.3 * np.abs(error) / 300e-12)
+    measured.pump = {3: blocks.PumpCurve(3, error, charge, 0.55)}
+    curve = measured.charge_curve(7)
+    scale = measured.icp[7] / measured.pump[3].gain
+    assert curve(100e-12) == pytest.approx(scale * 36e-6 * 100e-12 * 1.2, rel=1e-3)
+    assert curve(-100e-12) == pytest.approx(-curve(100e-12), rel=1e-3)
+    edge = curve(300e-12) - curve(float(error[np.argsort(error)][-2]))
+    assert curve(400e-12) - curve(300e-12) == pytest.approx(
+        edge * 100e-12 / (300e-12 - float(np.sort(error)[-2])), rel=1e-3)
+    assert curve(0.0) == pytest.approx(0.0, abs=1e-18)
+    measured.pump = {}
+    with pytest.raises(blocks.BlockError):
+        measured.charge_curve(3)

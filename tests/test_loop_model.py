@@ -170,3 +170,22 @@ def test_continuous_margin_agrees_with_python_control():
     assert 180 + np.angle(loop.open_loop(p, frequency), deg=True) == pytest.approx(margin, abs=0.05)
     # sampling costs the typical loop about 1.3 degrees
     assert margin - loop.phase_margin_deg(p) == pytest.approx(1.3, abs=0.3)
+
+
+def test_step_with_a_straight_charge_curve_is_the_linear_step():
+    p = typical()
+    linear = loop.phase_step(p, 0.5e-9, 40)
+    curve = loop.phase_step(p, 0.5e-9, 40, charge=lambda error: p.icp * error)
+    assert np.allclose(curve, linear, rtol=0, atol=1e-18)
+
+
+def test_step_with_less_charge_at_large_errors_settles_slower():
+    p = typical()
+    # the charge falls to 0.7 of icp x error at 0.5 ns, and the fitted gain on the linear model follows it
+    curve = loop.phase_step(p, 0.5e-9, 40, charge=lambda error: p.icp * error * (1 - 0.6 * abs(error) / 1e-9))
+    linear = loop.phase_step(p, 0.5e-9, 40)
+    assert curve[3] > linear[3] > 0
+    assert 0.7 < loop.fit_loop_gain(p, curve, 0.5e-9) < 0.95
+    fitted = loop.fit_loop_gain(p, curve, 0.5e-9,
+                                charge=lambda error: p.icp * error * (1 - 0.6 * abs(error) / 1e-9))
+    assert fitted == pytest.approx(1.0, rel=1e-3)
