@@ -57,11 +57,10 @@ Figures come from the clean-clone `bash .ci/run` of commit e7296ca (empty HOME, 
 | soa_excess (own) | 0 V | 0.92 V (ss_hot), 0.37 V (ff_cold), 0.085 V (tt) | soa bench | open |
 | powerdown rows (own) | 20 uA, outputs low | 12.2 uA worst (ff_cold), all low | powerdown bench | met |
 
-The jitter estimate at tt meets its limit only because the model's bandwidth there is 16 to 21 MHz, far over its
-row, which suppresses the V-to-I's noise. The model runs on the measured detector and pump, whose gain near zero
-phase error is about twice the pump current at tt, and the V-to-I's repair raised the ring's relative tuning 1.34
-times. The pump's current must come down to about 0.75 of today's before the bandwidth and jitter rows mean much.
-At ss_hot the detector has a dead zone, so the model has no gain at the lock point and prints no figure.
+The loop's bandwidth now sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector
+lost its pulse shrink (its slope near zero fell from about 2.6 to 1.36 times the pump current) and the pump runs at
+21 uA in band 3. The jitter estimate rose with it, since the loop suppresses less of the V-to-I's noise, which
+carries 62 to 79% of the variance. The attempts on each row that missed are kept in `doc/attempts.rst`.
 
 CI took 22.7 minutes (1363 s) of wall time on 8 cores. The faults window_on_rising_edge and tspc_swapped_select were caught.
 
@@ -77,12 +76,15 @@ run, with CLK_I made from the behavioural ring's phase. `make loop-full CORNER=t
 Its last run, on commit eaed955 before the pump was mended, printed 4.82 ps of phase error over the last 20
 reference cycles, -49.9 dBc and 20.97 mW at tt.
 
-The model bench measures the ring (every band at five control voltages), the detector and pump (net charge per
-reference cycle against phase error at bands 0, 3 and 7), the filter with every capacitance on VCTRL, and the
-V-to-I's lag at the corner, and feeds them to the sampled z-domain loop in `model/loop.py`. Jitter is an estimate
+The model bench measures the ring (every band at five control voltages, and at 0.30, 0.55 and 0.80 V at -40 and
+125 C), the detector and pump (net charge per reference cycle against phase error at bands 0, 3 and 7), the filter
+with every capacitance on VCTRL, and the V-to-I's lag at the corner, and feeds them to the sampled z-domain loop in
+`model/loop.py`. Bandwidth and margin take the charge curve's slope near zero, and the phase-step response that is
+compared with the settling run takes the whole curve. Jitter is an estimate
 from simulated sensitivities and device noise (`model/noise.py`): ring impulse sensitivities from charge kicks and
 the sources from .noise at bias points, each shaped by the loop. The lock time runs the sequencer's steps with the
-RTL's own constants from `rtl/blq_params.svh`.
+RTL's own constants from `rtl/blq_params.svh`, at every n_sel, both end bands, a relock after power-down, and a loop
+calibrated at each temperature end and held over a 20 us ramp to the other.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
 
