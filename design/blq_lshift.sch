@@ -45,7 +45,7 @@ N 180 140 300 140 {}
 N 300 140 560 140 {}
 C {sg13g2_pr/npn13G2.sym} 620 -250 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 T {follower, 0.6 mA} 660 -210 0 0 0.2 0.2 {}
-N 640 -280 640 -340 {}
+N 640 -280 640 -400 {}
 C {lab_pin.sym} 640 -250 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 540 -250 560 -250 {}
 N 560 -250 600 -250 {}
@@ -80,7 +80,7 @@ C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=C5 model=cparasitic C=10f spiceprefi
 N 840 -60 840 -30 {}
 C {lab_pin.sym} 840 30 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1460 -250 0 1 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
-N 1440 -280 1440 -340 {}
+N 1440 -280 1440 -400 {}
 C {lab_pin.sym} 1440 -250 0 0 {name=l17 sig_type=std_logic lab=VSS}
 N 1540 -250 1520 -250 {}
 N 1520 -250 1480 -250 {}
@@ -123,12 +123,4 @@ C {lab_pin.sym} -100 -150 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 N 300 140 300 170 {}
 C {lab_pin.sym} 300 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
-N 640 -340 1040 -340 {}
-N 1040 -340 1160 -340 {}
-N 1160 -340 1440 -340 {}
-C {sg13g2_pr/rppd.sym} 1040 -370 0 0 {name=RCF w=8u l=5u b=0 model=rppd body=VSS spiceprefix=X m=1}
-T {170 ohm, keeps follower VCE under 1.4 V at the bottom of the swing} 860 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 -310 0 0 {name=CCF model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-T {1 pF, collectors quiet at the ring frequency} 1200 -300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1160 -280 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {Emitter followers from the ring into the divider clock, AC coupled and biased at VBCK} -160 -480 0 0 0.3 0.3 {}

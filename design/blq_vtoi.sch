@@ -7,17 +7,17 @@ E {}
 C {ipin.sym} 640 -300 0 0 {name=p1 lab=VCTRL}
 C {opin.sym} 2700 -100 0 0 {name=p2 lab=VPG}
 C {ipin.sym} -200 200 0 0 {name=p3 lab=VBT}
-C {iopin.sym} -200 -640 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -200 -680 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -200 640 0 1 {name=p5 lab=VSS}
-N -200 -640 2700 -640 {}
+N -200 -680 2700 -680 {}
 N -200 640 2700 640 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RBF w=0.5u l=11.58u b=3 model=rppd body=VSS spiceprefix=X m=1}
-T {50 ns bias filter} -170 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RBF w=0.5u l=11.58u b=3 model=rppd body=VSS spiceprefix=X m=4}
+T {13 ns bias filter, low base-current drop} -170 250 0 0 0.2 0.2 {}
 N -200 200 0 200 {}
 N 0 200 0 230 {}
 N 0 290 0 360 {}
 C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CBF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-T {50 ns bias filter} -170 470 0 0 0.2 0.2 {}
+T {bias filter} -170 470 0 0 0.2 0.2 {}
 N 0 360 0 410 {}
 N 0 470 0 640 {}
 C {sg13g2_pr/cap_cpara.sym} 60 440 0 0 {name=CWVBF model=cparasitic C=2f spiceprefix=X}
@@ -37,7 +37,10 @@ N 180 470 240 470 {}
 N 240 470 240 490 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 -540 0 0 {name=MPD l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {20 uA PMOS bias} 20 -470 0 0 0.2 0.2 {}
-N 180 -570 180 -640 {}
+N 180 -570 180 -615 {}
+C {sg13g2_pr/rppd.sym} 180 -645 0 0 {name=RSPD w=1u l=58.2u b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 180 -675 180 -680 {}
+T {0.3 V, quiet mirror} -40 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -540 0 1 {name=l9 sig_type=std_logic lab=VDD}
 N 180 -510 180 -460 {}
 N 140 -540 120 -540 {}
@@ -71,7 +74,10 @@ N 460 -600 720 -600 {}
 N 720 -600 1080 -600 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -540 0 0 {name=MV l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {60 uA} 540 -470 0 0 0.2 0.2 {}
-N 520 -570 520 -640 {}
+N 520 -570 520 -615 {}
+C {sg13g2_pr/rppd.sym} 520 -645 0 0 {name=RSV w=1u l=58.2u b=0 model=rppd body=VSS spiceprefix=X m=3}
+N 520 -675 520 -680 {}
+T {RSPD / 3} 610 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -540 0 1 {name=l13 sig_type=std_logic lab=VDD}
 N 480 -540 460 -540 {}
 N 460 -540 460 -600 {}
@@ -90,15 +96,21 @@ C {sg13g2_pr/cap_cpara.sym} 580 -70 0 0 {name=CWVREF model=cparasitic C=2f spice
 C {lab_pin.sym} 580 -40 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 520 -100 580 -100 {}
 N 580 -100 580 -100 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -540 0 0 {name=MS1 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {30 uA tail} 620 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -540 0 1 {name=MS2 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {30 uA tail} 1080 -500 0 0 0.2 0.2 {}
-N 780 -570 780 -640 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -540 0 0 {name=MS1 l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {60 uA tail} 620 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -540 0 1 {name=MS2 l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {60 uA tail} 1080 -500 0 0 0.2 0.2 {}
+N 780 -570 780 -615 {}
+C {sg13g2_pr/rppd.sym} 780 -645 0 0 {name=RS1 w=1u l=58.2u b=0 model=rppd body=VSS spiceprefix=X m=3}
+N 780 -675 780 -680 {}
+T {RSPD / 3} 870 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -540 0 1 {name=l15 sig_type=std_logic lab=VDD}
 N 740 -540 720 -540 {}
 N 720 -540 720 -600 {}
-N 1020 -570 1020 -640 {}
+N 1020 -570 1020 -615 {}
+C {sg13g2_pr/rppd.sym} 1020 -645 0 0 {name=RS2 w=1u l=58.2u b=0 model=rppd body=VSS spiceprefix=X m=3}
+N 1020 -675 1020 -680 {}
+T {RSPD / 3} 1110 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -540 0 0 {name=l16 sig_type=std_logic lab=VDD}
 N 1060 -540 1080 -540 {}
 N 1080 -540 1080 -600 {}
@@ -110,8 +122,8 @@ N 1020 -510 1020 -480 {}
 N 1020 -480 1020 -380 {}
 N 1020 -380 1020 -360 {}
 N 1020 -360 1020 -330 {}
-C {sg13g2_pr/rppd.sym} 900 -410 0 0 {name=RD w=1u l=32.4u b=0 model=rppd body=VSS spiceprefix=X m=1}
-T {8.4 kohm, Kvco and drift} 840 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -410 0 0 {name=RD w=1u l=32.4u b=0 model=rppd body=VSS spiceprefix=X m=2}
+T {4.2 kohm at 60 uA, Kvco and drift} 840 -470 0 0 0.2 0.2 {}
 N 780 -440 900 -440 {}
 N 900 -380 1020 -380 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -450 0 0 {name=CWS1 model=cparasitic C=2f spiceprefix=X}
@@ -122,9 +134,9 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -450 0 0 {name=CWS2 model=cparasitic C=2f spice
 C {lab_pin.sym} 1100 -420 0 0 {name=l18 sig_type=std_logic lab=VSS}
 N 1020 -480 1100 -480 {}
 N 1100 -480 1100 -480 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -300 0 0 {name=M1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -300 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gm well above 1/RD} 600 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -300 0 1 {name=M2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -300 0 1 {name=M2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gm well above 1/RD} 1060 -250 0 0 0.2 0.2 {}
 N 780 -300 800 -300 {}
 N 800 -300 800 -360 {}
@@ -144,14 +156,14 @@ C {sg13g2_pr/cap_cpara.sym} 1080 -190 0 0 {name=CWD2 model=cparasitic C=2f spice
 C {lab_pin.sym} 1080 -160 0 0 {name=l19 sig_type=std_logic lab=VSS}
 N 1020 -220 1080 -220 {}
 N 1080 -220 1080 -220 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 160 0 0 {name=MND l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 160 0 0 {name=MND l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {L=2 for output resistance} 880 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 1020 190 1020 640 {}
 N 980 160 960 160 {}
 N 960 160 960 100 {}
 N 960 100 1020 100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 160 0 0 {name=MNO l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 160 0 0 {name=MNO l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {x4 of MND, L=2 for output resistance} 1160 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 160 0 1 {name=l21 sig_type=std_logic lab=VSS}
 N 1180 190 1180 640 {}
@@ -162,13 +174,13 @@ N 1180 130 1180 60 {}
 N 1180 60 1240 60 {}
 N 1240 60 1240 -400 {}
 N 1240 -400 1280 -400 {}
-C {sg13g2_pr/rppd.sym} 1280 -480 0 0 {name=RR w=8u l=61.59u b=0 model=rppd body=VSS spiceprefix=X m=1}
-T {ring load x2} 1140 -560 0 0 0.2 0.2 {}
-N 1280 -510 1280 -640 {}
+C {sg13g2_pr/rppd.sym} 1280 -480 0 0 {name=RR w=8u l=61.59u b=0 model=rppd body=VSS spiceprefix=X m=2}
+T {ring load, two of x2} 1140 -560 0 0 0.2 0.2 {}
+N 1280 -510 1280 -680 {}
 N 1280 -450 1280 -400 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -480 0 0 {name=MR l=0.5u w=12.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ring PMOS / 2} 1420 -440 0 0 0.2 0.2 {}
-N 1400 -510 1400 -640 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -480 0 0 {name=MR l=0.5u w=25u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ring PMOS} 1420 -440 0 0 0.2 0.2 {}
+N 1400 -510 1400 -680 {}
 C {lab_pin.sym} 1400 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N 1400 -450 1400 -400 {}
 N 1360 -480 1340 -480 {}
@@ -180,7 +192,7 @@ N 1480 -400 1480 -580 {}
 N 1480 -580 2420 -580 {}
 N 2420 -580 2420 0 {}
 N 2420 0 2360 0 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -220 0 0 {name=MXC l=0.5u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -220 0 0 {name=MXC l=0.5u w=96u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode, QX near 1 V VCE} 1140 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -220 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 -220 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -191,25 +203,25 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -290 0 0 {name=CWX model=cparasitic C=2f spicep
 C {lab_pin.sym} 1400 -260 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N 1340 -320 1400 -320 {}
 N 1400 -320 1400 -320 {}
-C {sg13g2_pr/npn13G2.sym} 1320 420 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=4}
-T {fixed share, 330 uA, x4 for lower noise} 1200 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1320 420 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=8}
+T {fixed share, 660 uA, x8 for lower noise} 1200 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 1300 360 1300 420 {}
 N 1340 450 1340 470 {}
 N 1340 470 1340 490 {}
-C {sg13g2_pr/rppd.sym} 1340 520 0 0 {name=REX w=2u l=8u b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1340 520 0 0 {name=REX w=2u l=8u b=0 model=rppd body=VSS spiceprefix=X m=2}
 N 1340 550 1340 640 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=CWEX model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 550 0 0 {name=l27 sig_type=std_logic lab=VSS}
 N 1340 470 1400 470 {}
 N 1400 470 1400 490 {}
-C {sg13g2_pr/rppd.sym} 1620 -480 0 0 {name=RRF w=2u l=76.25u b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1620 -480 0 0 {name=RRF w=2u l=76.25u b=0 model=rppd body=VSS spiceprefix=X m=8}
 T {target drop 0.48 V} 1640 -540 0 0 0.2 0.2 {}
-N 1620 -510 1620 -640 {}
+N 1620 -510 1620 -680 {}
 N 1620 -450 1620 -400 {}
 N 1620 -400 1620 -320 {}
 N 1620 -320 1620 -250 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -220 0 0 {name=MRFC l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -220 0 0 {name=MRFC l=0.5u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode, QRF near 1 V VCE} 1640 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -220 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -220 0 1 {name=l29 sig_type=std_logic lab=VSS}
@@ -218,20 +230,19 @@ C {sg13g2_pr/cap_cpara.sym} 1560 -290 0 0 {name=CWXR model=cparasitic C=2f spice
 C {lab_pin.sym} 1560 -260 0 0 {name=l30 sig_type=std_logic lab=VSS}
 N 1620 -320 1560 -320 {}
 N 1560 -320 1560 -320 {}
-C {sg13g2_pr/npn13G2.sym} 1600 420 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
-T {target drop, 49 uA} 1480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 420 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=8}
+T {target drop, 390 uA, x8 for lower noise} 1480 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
 N 1580 360 1580 420 {}
 N 1620 450 1620 470 {}
 N 1620 470 1620 490 {}
-C {sg13g2_pr/rppd.sym} 1620 520 0 0 {name=RERF w=0.5u l=14.07u b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1620 520 0 0 {name=RERF w=0.5u l=14.07u b=0 model=rppd body=VSS spiceprefix=X m=8}
 N 1620 550 1620 640 {}
 C {sg13g2_pr/cap_cpara.sym} 1680 520 0 0 {name=CWERF model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 0 {name=l32 sig_type=std_logic lab=VSS}
 N 1620 470 1680 470 {}
 N 1680 470 1680 490 {}
-C {sg13g2_pr/rppd.sym} 1720 -340 0 0 {name=RXF w=0.5u l=11.58u b=3 model=rppd body=VSS spiceprefix=X m=1}
-T {50 ns reference filter} 1740 -400 0 0 0.2 0.2 {}
+N 1720 -370 1720 -310 {}
 N 1620 -400 1720 -400 {}
 N 1720 -400 1720 -370 {}
 N 1720 -310 1720 -280 {}
@@ -241,7 +252,7 @@ N 1720 -40 2040 -40 {}
 N 2040 -40 2040 0 {}
 N 2040 0 2080 0 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -220 0 0 {name=CXF model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-T {50 ns reference filter} 1740 -100 0 0 0.2 0.2 {}
+T {damps the replica loop} 1740 -20 0 0 0.2 0.2 {}
 N 1720 -280 1800 -280 {}
 N 1800 -280 1800 -250 {}
 C {lab_pin.sym} 1800 -190 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -249,9 +260,9 @@ C {sg13g2_pr/cap_cpara.sym} 1780 -130 0 0 {name=CWXRF model=cparasitic C=2f spic
 C {lab_pin.sym} 1780 -100 0 0 {name=l34 sig_type=std_logic lab=VSS}
 N 1720 -160 1780 -160 {}
 N 1780 -160 1780 -160 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MA1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {L=0.5 keeps X fast} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 0 0 1 {name=MA2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MA1 l=0.5u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide for noise, wider peaks at ff_cold} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 0 0 1 {name=MA2 l=0.5u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 N 2120 30 2120 80 {}
@@ -260,13 +271,13 @@ N 2220 80 2320 80 {}
 N 2320 80 2320 30 {}
 N 2220 80 2220 200 {}
 N 2220 200 2220 390 {}
-C {sg13g2_pr/npn13G2.sym} 2200 420 0 0 {name=QOT model=npn13G2 spiceprefix=X Nx=1}
-T {80 uA tail from VBT, off without IREF} 1900 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2200 420 0 0 {name=QOT model=npn13G2 spiceprefix=X Nx=4}
+T {320 uA tail from VBT, off without IREF} 1900 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 420 0 1 {name=l37 sig_type=std_logic lab=VSS}
 N 2180 360 2180 420 {}
 N 2220 450 2220 470 {}
 N 2220 470 2220 490 {}
-C {sg13g2_pr/rppd.sym} 2220 520 0 0 {name=REOT w=0.5u l=9u b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 2220 520 0 0 {name=REOT w=0.5u l=9u b=0 model=rppd body=VSS spiceprefix=X m=4}
 N 2220 550 2220 640 {}
 C {sg13g2_pr/cap_cpara.sym} 2280 230 0 0 {name=CWOT model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2280 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -277,12 +288,12 @@ N 60 360 140 360 {}
 N 140 360 1300 360 {}
 N 1300 360 1580 360 {}
 N 1580 360 2180 360 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MP1 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {OTA load} 2140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -300 0 1 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2120 -330 2120 -640 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -300 0 1 {name=MP2 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2120 -330 2120 -680 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
-N 2320 -330 2320 -640 {}
+N 2320 -330 2320 -680 {}
 C {lab_pin.sym} 2320 -300 0 0 {name=l40 sig_type=std_logic lab=VDD}
 N 2120 -270 2120 -200 {}
 N 2120 -200 2120 -150 {}
@@ -305,8 +316,8 @@ C {lab_pin.sym} 2260 -90 0 0 {name=l42 sig_type=std_logic lab=VSS}
 N 2320 -150 2260 -150 {}
 N 2260 -150 2260 -150 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -300 0 1 {name=MP1O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {x2 output mirror} 1800 -330 0 0 0.2 0.2 {}
-N 1940 -330 1940 -640 {}
+T {x1/2 output mirror} 1800 -330 0 0 0.2 0.2 {}
+N 1940 -330 1940 -680 {}
 C {lab_pin.sym} 1940 -300 0 0 {name=l43 sig_type=std_logic lab=VDD}
 N 1980 -300 2000 -300 {}
 N 2000 -300 2000 -200 {}
@@ -319,15 +330,15 @@ C {lab_pin.sym} 1880 -120 0 0 {name=l44 sig_type=std_logic lab=VSS}
 N 1940 -180 1880 -180 {}
 N 1880 -180 1880 -180 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 160 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {x2 output mirror} 1780 220 0 0 0.2 0.2 {}
+T {output mirror} 1780 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 160 0 1 {name=l45 sig_type=std_logic lab=VSS}
 N 1940 190 1940 640 {}
 N 1900 160 1880 160 {}
 N 1880 160 1880 100 {}
 N 1880 100 1940 100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -300 0 0 {name=MP2O l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {x2 output mirror} 2520 -330 0 0 0.2 0.2 {}
-N 2500 -330 2500 -640 {}
+T {x1/2 output mirror} 2520 -330 0 0 0.2 0.2 {}
+N 2500 -330 2500 -680 {}
 C {lab_pin.sym} 2500 -300 0 1 {name=l46 sig_type=std_logic lab=VDD}
 N 2460 -300 2440 -300 {}
 N 2440 -300 2440 -200 {}
@@ -335,7 +346,7 @@ N 2440 -200 2380 -200 {}
 N 2500 -270 2500 -100 {}
 N 2500 -100 2500 130 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2480 160 0 0 {name=MN2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {x2 output mirror} 2520 220 0 0 0.2 0.2 {}
+T {output mirror} 2520 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 160 0 1 {name=l47 sig_type=std_logic lab=VSS}
 N 2500 190 2500 640 {}
 N 1940 100 2460 100 {}
@@ -348,4 +359,4 @@ N 2600 -560 1340 -560 {}
 C {sg13g2_pr/cap_cpara.sym} 2560 -40 0 0 {name=CWVPG model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2560 -10 0 0 {name=l48 sig_type=std_logic lab=VSS}
 N 2560 -100 2560 -70 {}
-T {V-to-I: VCTRL against VREF sets the current in a replica of one ring load, the amplifier drives VPG until the drop matches} -200 -720 0 0 0.3 0.3 {}
+T {V-to-I: VCTRL against VREF sets the current in a replica of one ring load, the amplifier drives VPG until the drop matches} -200 -780 0 0 0.3 0.3 {}
