@@ -180,9 +180,8 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
        above the 1.4 V minimum BVceo.
      - serious
      - Cascodes hold QR, QX and QRF near 1.05 V, and a collector resistor serves QH. A 200 fF capacitor from VDD
-       carries the ring bias's IB up with the supply, so the bias stays off on the VDD25 ramp, and a 171 ohm
-       collector resistor takes QF1 and QF2 of the level shifter off 1.42 V. The TSPC's floating nodes are held
-       by gate and MIM capacitors.
+       carries the ring bias's IB up with the supply, so the bias stays off on the VDD25 ramp. The TSPC's floating
+       nodes are held by gate and MIM capacitors. QF1 and QF2 of the level shifter still reach 1.42 V in run.
      - soa_excess (soa bench): within ratings at tt and ss_hot, 23 mV over at ff_cold in the TSPC, listed. The
        bench stops 29 ns after IREF and 10 ns after PD, and a longer deck of the ring and its bias shows every
        HBT driven from VBT at 1.5 to 2.6 V while its current passes 1 uA, which is listed as soa_transitions.

@@ -236,8 +236,10 @@ the sense path powered the amplifier, which charged the follower's base. QH carr
 200 fF capacitor from VDD to IB now carries IB up with the supply, and MPDN is 4 um wide so that it holds the base
 while the sense node catches up.
 
-**Level-shifter followers at 1.42 V.** QF1 and QF2 had their collectors on VDD25. A shared 171 ohm collector
-resistor with 1 pF to ground takes 0.2 V off.
+**Level-shifter followers at 1.42 V (open).** QF1 and QF2 have their collectors on VDD25. A shared 171 ohm
+collector resistor with 1 pF to ground took 0.2 V off, but it left the clock path's noise deck without an operating
+point at ss_hot at most ring levels tried (2.05 and 2.099 V failed with 100 and 171 ohm), so the jitter estimate lost
+its ss_hot figure. The resistor was taken out again.
 
 **TSPC nodes past the rails (partly open).** Charge injection and gate coupling held floating nodes up to 0.4 V
 past a rail for a whole clock phase, which put 1.69 V across thin oxide at ff_cold. Gate and MIM capacitors now sit
@@ -304,3 +306,20 @@ ss_hot, inside the 1.0 us bias step.
 0.55 V, and nothing at 0.30 V). That overstated the tuning left hot. The model bench now measures every band at
 0.30, 0.55 and 0.80 V at both temperature ends and spreads the factors along VCTRL. The ring bench's
 ring_drift_margin still reads the middle alone.
+
+**The V-to-I's reference filter let VBT noise into VPG.** The 50 ns filter on the target lagged it behind the
+replica's fixed share, so the tail bias's noise reached VPG at 1 to 4 MHz, near the loop bandwidth, at 2.3 times the
+V-to-I's 20 MHz level. The filter resistor is gone, so target and replica follow VBT together, and the reference runs
+at eight times the current to lower its own noise.
+
+**Base current through the bias filter.** The larger QX, QRF and QOT drew enough base current through RBF to lower
+their base node by about 50 mV and move VPG by 22 mV at ss_hot. RBF is now four resistors in parallel, and the shift
+is 4 mV.
+
+**Amplifier peaking.** Inputs of 320 um, or a 1:2 output mirror at twice the tail, peaked 1.7 to 2.3 times near
+160 to 220 MHz at ff_cold. The amplifier keeps 160 um inputs with its 1:2 output mirror.
+
+**The replica's load sets the V-to-I's noise gain.** A voltage error at the replica node or the target reaches
+VCTRL 3.4 to 4.5 times larger, the ratio of the replica's load conductance to the amplifier's gain times MR's gm. No
+resizing removes that ratio, so the amplifier and reference noise must fall on their own. The V-to-I now carries
+3.6 ps of the estimate at ff_cold, and the ring tails' bias 6.8 ps.

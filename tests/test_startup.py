@@ -315,28 +315,31 @@ def test_measured_scales_garbled_fail(vctrl, ratio):
         startup.measured_scales(synthetic_ring(), vctrl, ratio)
 
 
-def test_hold_takes_the_top_of_the_band_in_both_orders(params):
-    # n_sel 4 calibrates on band 4, which must then reach 3.2 GHz with its top or its bottom 20% down
-    ring = synthetic_ring()
-    for falls, holds in ((np.linspace(1.0, 0.80, 5), False), (np.linspace(0.80, 1.0, 5), True)):
-        end = np.ones((8, 5))
-        end[4] = falls
-        outcome = startup.hold_over_temperature(ring, 4, 1.0, end, params=params, ramp_us=5, steps=10)
-        assert outcome["calibrated"] and outcome["band"] == 4
-        assert outcome["held"] is holds
-        assert bool(outcome["margin_pct"] > 0) is holds
+def falling_top(falls):
+    end = np.ones((8, 5))
+    end[4] = falls
+    return end
 
-def test_hold_takes_the_calibrated_band_drift_in_both_orders(params):
-    # n_sel 4 calibrates on band 4; only that band's drift may decide the hold
-    ring = synthetic_ring()
-    small, large = 0.96, 0.70
-    for band_four, others, holds in ((small, large, True), (large, small, False)):
-        end = np.full(8, others)
-        end[4] = band_four
-        outcome = startup.hold_over_temperature(ring, 4, 1.0, end, params=params, ramp_us=5, steps=10)
-        assert outcome["calibrated"] and outcome["band"] == 4
-        assert outcome["held"] is holds
-        assert bool(outcome["margin_pct"] > 0) is holds
+
+def band_four_apart(band_four, others):
+    end = np.full(8, others)
+    end[4] = band_four
+    return end
+
+
+# n_sel 4 calibrates on band 4, which must then reach 3.2 GHz with its top or its bottom 20% down, and only band
+# 4's own drift may decide the hold
+@pytest.mark.parametrize("end, holds", [
+    (falling_top(np.linspace(1.0, 0.80, 5)), False),
+    (falling_top(np.linspace(0.80, 1.0, 5)), True),
+    (band_four_apart(0.96, 0.70), True),
+    (band_four_apart(0.70, 0.96), False),
+])
+def test_hold_takes_the_calibrated_band_and_its_top_in_both_orders(params, end, holds):
+    outcome = startup.hold_over_temperature(synthetic_ring(), 4, 1.0, end, params=params, ramp_us=5, steps=10)
+    assert outcome["calibrated"] and outcome["band"] == 4
+    assert outcome["held"] is holds
+    assert bool(outcome["margin_pct"] > 0) is holds
 
 
 def test_hold_margin_known_answer(params):
