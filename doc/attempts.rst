@@ -101,5 +101,5 @@ Jitter
        amplifier at twice the current, replica at full ring scale, bias filter resistor a quarter.
      - Model bench at ff_cold: 8.20 ps, the V-to-I 3.58 ps and the ring tails' bias 6.80 ps (69%). At ss_hot the
        clock path's noise deck found no operating point, with the level shifter's collector resistor since taken
-       out.
+       out. CI run of c1b39d9: 7.89 ps at tt, 7.28 ps at ss_hot, 8.20 ps at ff_cold.
      - yes

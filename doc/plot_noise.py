@@ -1,4 +1,4 @@
-"""Generator of doc/phase_noise_tt.png from the noise bench's noise_psd.csv (python3 doc/plot_noise.py RUN_FOLDER)."""
+"""Generator of doc/phase_noise_tt.png from the model bench's noise_psd.csv (python3 doc/plot_noise.py RUN_FOLDER)."""
 
 import subprocess
 import sys
@@ -25,7 +25,7 @@ def source_tree():
     return commit + (" + working tree" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
-def plot(run, corner="tt"):
+def plot(run, corner="tt", source=None):
     table = np.genfromtxt(Path(run) / "noise_psd.csv", delimiter=",", names=True)
     offset = table["offset_hz"]
     names = [name for name in table.dtype.names if name not in ("offset_hz", "total_dbc")]
@@ -47,8 +47,9 @@ def plot(run, corner="tt"):
     axes.set_xlabel("offset from the 1.6 GHz I/Q carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(max(np.min(table["total_dbc"]) - 40, -180), np.max(table["total_dbc"]) + 10)
-    axes.set_title(f"Estimated phase noise at the I/Q outputs by source, noise bench at {corner},\n"
-                   f"schematic, {source_tree()}; sensitivities and device noise, not a noise run", fontsize=8)
+    axes.set_title(f"Estimated phase noise at the I/Q outputs by source, model bench at {corner},\n"
+                   f"schematic, {source or source_tree()}; sensitivities and device noise, not a noise run",
+                   fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -57,5 +58,5 @@ def plot(run, corner="tt"):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        raise SystemExit("usage: python3 doc/plot_noise.py RUN_FOLDER [CORNER]")
-    plot(sys.argv[1], *sys.argv[2:3])
+        raise SystemExit("usage: python3 doc/plot_noise.py RUN_FOLDER [CORNER [RUN_NAME]]")
+    plot(sys.argv[1], *sys.argv[2:4])

@@ -36,7 +36,8 @@ def lock_transient(run):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=110)
     top.plot(data["time"] * 1e6, data["v(vctrl)"], linewidth=0.6)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Settling run at tt, N = 32, 0.5 ns step, schematic pump and filter, behavioural ring", fontsize=8)
+    top.set_title("Settling run at tt, N = 32, 0.5 ns step,\nschematic detector, pump and filter, behavioural ring",
+                  fontsize=8)
     bottom.plot(error["time"] * 1e6, error["phase_error"] * 1e12, ".-", markersize=2, linewidth=0.6)
     bottom.set_ylabel("t(FB) - t(REF) (ps)")
     bottom.set_xlabel("time (us)")
