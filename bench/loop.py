@@ -440,7 +440,7 @@ def model_agreement(values, parameters, charge=None):
     transition, kick, _ = model_loop._sampled(parameters)
     state = np.zeros(transition.shape[0])
     for cycle_error in model_loop.phase_step(parameters, first, kicks, charge):
-        state = transition @ state + kick * (cycle_error if charge is None else charge(cycle_error) / parameters.icp)
+        state = transition @ state + kick * model_loop.pump_drive(parameters, cycle_error, charge)
     measured = integrating[-1] - integrating[-kicks - 1]
     figures["model_correction_mv"] = 1e3 * state[0] * np.sign(first)
     figures["model_correction_error_pct"] = 100 * abs(state[0] - measured) / abs(measured)

@@ -174,10 +174,14 @@ def phase_step(p, step_s, cycles, charge=None):
     error = np.empty(int(cycles))
     for k in range(int(cycles)):
         error[k] = step_s - c @ state
-        # the kick is scaled for icp * t_e, so a measured charge enters as the error that would give it
-        drive = error[k] if charge is None else charge(error[k]) / p.icp
-        state = transition @ state + kick * drive
+        state = transition @ state + kick * pump_drive(p, error[k], charge)
     return error
+
+
+def pump_drive(p, error_s, charge=None):
+    """The error that drives the sampled kick: t_e itself, or, for a measured charge curve, the error that would
+    give that charge at icp, since the kick is scaled for icp * t_e."""
+    return error_s if charge is None else charge(error_s) / p.icp
 
 
 def fit_loop_gain(p, response, step_s, charge=None):
