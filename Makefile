@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-full loop-corners loop-behavioural plots signoff clean
+.PHONY: all netlists layout test loop loop-full loop-corners loop-behavioural plots signoff clean
 
 all: netlists
 
@@ -20,6 +20,22 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@
+
+# Magic layouts: layout/CELL.tcl draws build/layout/CELL.mag, its generated devices and CELL.gds. Magic exits 0
+# even when the script stops on an error, so the old outputs go first and a missing GDS fails the rule. Magic
+# writes rppd without EXTBlock, which extblock.py adds in KLayout.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.gds build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1
+	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*.gds
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -28,16 +28,9 @@ LAG_WINDOW = (0.15, 0.35)
 VECTORS = ["v(xquad.ckp)", "v(xquad.ckn)", "v(xquad.ip)", "v(xquad.in)", "v(xquad.qp)", "v(xquad.qn)"]
 
 
-def deck(fin, clocked=True):
-    period = 1 / fin
-    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
-    step = period / STEPS_PER_CYCLE
-    amplitude = RING_AMPLITUDE if clocked else 0
-    return f"""divider input range at {fin / 1e9:.4g} GHz
-{spice.includes("blq_quad")}
-{spice.kit_cells()}
-
-vdd12 vdd12 0 {{vdd}}
+def ring_source(fin, amplitude=RING_AMPLITUDE):
+    """Supplies, the ring's outputs through their source impedance into INP/INN, and the bias with its loads."""
+    return f"""vdd12 vdd12 0 {{vdd}}
 vdd25 vdd25 0 {{vdd_ring}}
 vpd pd 0 0
 
@@ -51,7 +44,19 @@ rringn sourcen inn {RING_IMPEDANCE}
 iref vdd12 iref 10u
 xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 rring vdd25 ib_ring 40k
-rpump vdd12 ib_cp 40k
+rpump vdd12 ib_cp 40k"""
+
+
+def deck(fin, clocked=True):
+    period = 1 / fin
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    amplitude = RING_AMPLITUDE if clocked else 0
+    return f"""divider input range at {fin / 1e9:.4g} GHz
+{spice.includes("blq_quad")}
+{spice.kit_cells()}
+
+{ring_source(fin, amplitude)}
 
 xquad inp inn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
 
@@ -93,7 +98,7 @@ def toggles(t, v, skip):
     """Rising edges of a clean toggle after skip, or None when v does not swing through +-MIN_SWING/2."""
     half = MIN_SWING / 2
     window = t >= skip
-    if v[window].max() < half or v[window].min() > -half:
+    if not window.any() or v[window].max() < half or v[window].min() > -half:
         return None
     counts = [measure.crossings(t[window], v[window], level).size for level in (-half, 0.0, half)]
     if max(counts) - min(counts) > 1:

@@ -4,8 +4,9 @@ import os
 
 from sim import measure, spice
 
-# Skip the first 10 ns, while the coupling capacitors of the level shifter and the converters settle.
-SETTLE = 10e-9
+# Skip the first 40 ns, while the coupling capacitors settle and each converter's duty loop pulls in from its
+# operating point.
+SETTLE = 40e-9
 
 PHASES = {"i": "v(clk_i)", "q": "v(clk_q)", "ib": "v(clk_ib)", "qb": "v(clk_qb)"}
 

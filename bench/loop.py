@@ -238,10 +238,14 @@ def write_probes(output, extra=""):
 
 
 def reference_source(rises):
-    """The reference as a PWL source with 50 ps edges, high for half a period or until just before the next rise."""
+    """The reference as a PWL source with 50 ps edges, high for half a period or half the gap to the next rise.
+
+    An early edge closer than a period to the next one must still fall well ahead of it. With a low pulse of 150 ps
+    between them, DN stayed set from the pump's enable to the next reference edge at ss_hot.
+    """
     points = ["0 0"] if rises else ["0 0 1 0"]
     for rise, following in zip(rises, list(rises[1:]) + [rises[-1] + 1 / F_REF] if rises else []):
-        fall = rise + min(0.5 / F_REF, following - rise - 2 * SOURCE_EDGE) - SOURCE_EDGE
+        fall = rise + min(0.5 / F_REF, 0.5 * (following - rise)) - SOURCE_EDGE
         points.append(f"{rise:.6e} 0 {rise + SOURCE_EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + SOURCE_EDGE:.6e} 0")
     return f"vrefsrc refsrc 0 pwl({' '.join(points)})"
 
@@ -320,10 +324,12 @@ def window_start(folder, divide, band, vctrl, vdd, early):
         if down_latched and not rises:
             # DN latched by the operating point pairs every later feedback edge with the wrong reference edge, so
             # a reference edge of its own clears it well ahead of the first aligned one.
-            clear = min(CLEAR_EDGE, aligned_reference(edge, driver) - CLEAR_GAP)
+            clear = min(CLEAR_EDGE, edge - PHASE_STEP - driver - SOURCE_EDGE / 2 - CLEAR_GAP)
             if clear < SOURCE_EDGE:
-                raise measure.MeasureError(f"DN is latched at the start and the feedback edge at {edge * 1e9:.2f} ns "
-                                           "leaves no room to clear it")
+                # The first feedback edge comes too early to clear DN ahead of it. DN is already set, so that edge
+                # changes nothing, and the clearing edge follows it instead.
+                clear = edge + CLEAR_GAP
+                after = clear
             rises.append(clear)
             continue
         if edge >= DIVIDER_START:

@@ -188,13 +188,20 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
    * - RL-7
      - tt, 30 samples: quadrature error 6.45 degrees with mismatch against 4.
      - serious
-     - The converter's redesign for quadrature, drawn with its layout.
-     - quadrature_error (iq bench), listed until the redesign.
+     - A skew budget of the path (doc/quadrature.rst) showed that half of the spread moved rising edges against
+       falling ones. Each converter now has a duty loop around its deciding stage, an OTA that compares the
+       low-passed output with its complement inside the converter and trims the deciding pair's gate bias, so an
+       offset there no longer moves the edge centre. The divider's centre spread and the output buffer remain.
+     - quadrature_error (iq bench, 30 samples at tt), listed while it misses. The drawn converter (blq_s2c.toml)
+       is not yet in the macro's benches, because its duty loop rings at ss_hot with the drawn wiring.
    * - RL-8
      - Without mismatch all four outputs give 46.4% duty at ss_hot and 51.5% at ff_cold.
      - serious
-     - Locked rows at every corner, and the converter's redesign.
-     - duty_cycle_low_corners and duty_cycle_high_corners (iq bench); the low row is listed until the redesign.
+     - The duty loop holds each converter's output, and its output inverter falls slowly by design, so that it
+       offsets the duty that the output buffer loses (1.5% at ff_cold to 2.6% at ss_hot). The output edges are
+       still set by a threshold.
+     - duty_cycle_low_corners and duty_cycle_high_corners (iq bench at every corner), and s2c_duty_error on the
+       drawn converter alone (blq_s2c.toml), which misses at ss_hot and is listed.
    * - RL-9
      - Power-down at any corner: blq_vbck and the V-to-I kept drawing, VBCK was not pulled low, and the VMID divider
        drew about 185 uA.
@@ -216,7 +223,8 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
      - A failing window between 2.2 and 2.7 GHz would pass the divider bench's ten coarse points.
      - minor
      - Steps of 100 MHz from 1.8 to 4.0 GHz.
-     - divider_low_end and divider_high_end (divider bench), and a test of the grid.
+     - divider_low_end and divider_high_end (divider bench), a test of the grid, and div2_high_end on the drawn
+       divider alone (div2 bench, every 100 MHz from 1.8 GHz).
    * - RL-12
      - ss_hot: the bands drift 7.4% from -40 to 125 C against 12.8% of overlap, so a loop calibrated at one end
        rails at the other.
@@ -238,6 +246,7 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
    * - RL-14
      - Every leaf was drawn as a grid of devices joined by labels.
      - minor
-     - blq_cp, blq_lshift, blq_ringbias, blq_vtoi, blq_vbck and blq_bias are redrawn as circuits. blq_div2 and
-       blq_s2c are redrawn with their layout.
+     - blq_cp, blq_lshift, blq_ringbias, blq_vtoi, blq_vbck and blq_bias are redrawn as circuits, and so are
+       blq_div2 and blq_s2c ahead of their layouts. The layouts follow the drawings: the divider's slave latch is
+       the mirror image of its master, and the converter's N half mirrors its P half.
      - Reading the schematics at the next review.

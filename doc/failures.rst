@@ -68,13 +68,58 @@ one bias leaf serves the four converters.
 
 **MOS gate-bias resistors rectified the swing.** Duty drifted 0.6% in a run. The gate-bias resistors are rppd.
 
-**Quadrature with mismatch (open).** The iq bench gives 1.38 to 6.52 degrees over 30 samples at tt, 12 above the
-4 degree limit. A sensitivity sweep puts 1.7 ps of a 2.0 ps spread in the comparator pair and its mirror. Longer
-devices, wider devices, a faster second stage, clamps and a cross-coupled inverter pair did not help.
+**Quadrature with mismatch (open).** The iq bench gave 1.38 to 6.52 degrees over 30 samples at tt, 12 above the 4
+degree limit (5.55 degrees and 7 above in the CI run of c1b39d9). A sensitivity sweep put 1.7 ps of a 2.0 ps spread
+in the comparator pair and its mirror, and longer devices, wider devices, a faster second stage, clamps and a cross-
+coupled inverter pair did not help. A stage-by-stage split of the same 30 samples (Quadrature and duty, section Skew
+budget) showed that half of the spread moved the rising edge against the falling one, which a duty loop removes, and
+that the output buffer carries much of the rest. The converter now has a duty loop around its deciding stage. The iq
+bench gives 4.03 degrees worst of 30 at tt, 1 above the limit (schematic, signoff sim on the working tree). In that
+sample (18) the converter outputs are 1.68 degrees from quadrature and the output buffers take the clock outputs to
+4.03.
 
-**Duty at ss_hot.** All four outputs sit at 46.4% at ss_hot without mismatch (50.2% at tt). The comparator's
-balance level and the first inverter's threshold track only in part. The duty rows are judged with mismatch at tt,
-where they pass, but the corner spread is worth a fix.
+**Duty at ss_hot.** All four outputs sat at 46.3% at ss_hot without mismatch (50.2% at tt, 51.5% at ff_cold),
+because the comparator's balance level and the first inverter's threshold track only in part and the output buffer
+loses 1.5 to 2.6% of duty over the corners. The duty loop holds OUT, and the output inverter's slow fall offsets the
+buffer, so CLK sits at 49.58 (ff_cold) to 50.35% (ss_hot) over the three corners (iq bench, schematic).
+
+**Duty loop on a quarter-size replica of the output buffer.** A loop that held a small copy of blq_obuf at 50% left
+the four converters 1.1% apart at OUT and gave 4.89 degrees in sample 6 of the iq testbench deck (tt). The copy's
+0.13 um devices spread as much as the buffer's own, and its stacked NMOS gave an exponential edge whose mean is not
+its crossing. The loop now compares OUT with DRIVE.
+
+**Duty loop rang.** The first OTA had a 16 um2 PMOS mirror at about 1.8 uA, whose slow pole (estimated near
+13 MHz) left the loop ringing with a period of about 40 ns. A 4 um2 mirror, a tail of about 2 uA and RZ in series
+with CI damp it, and the duty settles within 0.2% by 40 ns at every corner.
+
+**Duty loop drifted for 40 ns.** VCM settles slowly after start-up and GATE3N follows it, so a TRIM held against
+ground had to chase it, which read as a slow mode of the plant. CI is now returned to VCM.
+
+**Symmetric output inverter under the loop.** With OUT held at 50%, CLK came out at 47.6% (tt), 46.1% (ss_hot) and
+48.2% (ff_cold), since the loop cannot see the buffer. MNO is now a third as strong as MPO, so OUT falls late by
+about as much as the buffer loses, and the loss grows at ss_hot on both.
+
+**Steeper output edges did not help.** Doubling MPO and MNO (12 and 4 um) raised samples 3 and 20 of the iq
+testbench deck from 3.63 and 2.86 to 4.19 and 4.47 degrees (tt). The sizes stay at 6 and 2 um.
+
+**TRIM held at a threshold in power-down.** A PMOS clamp from TRIM to ground, gated by VCM, left GATE3P near 0.4 V,
+and the deciding stages drew 21.16 uA in power-down at tt against 20 (powerdown bench, schematic). A weak inverter
+on VCM now drives an NMOS clamp that grounds TRIM, and power-down draws 1.71 uA at tt.
+
+**Output buffer mismatch.** With mismatch switched off in the buffer's first stage (MPI, MNI, MNH), sample
+20 fell from 5.55 to 1.85 degrees (iq testbench deck, tt, converter before the redesign). Over 30 samples with the
+new converter the buffers still add about 1.5 degrees rms (1.84 at the converter outputs, 2.40 at the clock
+outputs). A first stage with 0.2 um channels (MPI 12 um, MNI and MNH 7 um) gave 3.84 degrees worst against 3.80, so
+longer channels there are not the fix.
+
+**The output PMOS set the buffer's spread.** A testbench that moved one device parameter at a time by one sigma (tt)
+gave the buffer 1.12 ps of rising-edge spread, 0.89 ps of it from the length draw of the 0.13 um output PMOS and
+only 0.16 ps from the stacked power-down NMOS. The lengthened first stage had loaded the input and left MPO alone.
+MPO is now 36 um at 0.2 um, the first stage is 1.5 times wider with MNH 1.4 times MNI, and MNO at 24 um keeps the
+duty loss as before. The buffer's share fell to about 0.87 ps and the worst of 30 from 3.98 to 3.57 degrees (iq
+bench, tt, schematic). Power-down gating cannot leave the rising edge: with every output forced low, the device
+that blocks the forced state sits in series on the edge that leaves it, at whichever stage the gate is placed, so
+the gate is made wide rather than moved.
 
 Feedback divider
 ----------------
@@ -137,6 +182,16 @@ decks write 15 digits.
 DN latched. Every reference edge then cleared it and the next feedback edge set it again, so the pump pumped DN
 after enable and VCTRL fell from 0.58 to 0.47 V before the ten cycles. The free run now reads DN at its start, and
 when it is latched a reference edge of its own clears it well ahead of the first aligned one.
+
+**No room to clear DN ahead of an early feedback edge.** With the drawn divider, the converter's duty loop and the
+new output buffer, the operating point at ff_cold gave the first feedback edge at 1.34 ns, too early for a clearing
+reference edge 1 ns ahead of the aligned one, and the loop bench stopped. DN is already set then, so that feedback
+edge changes nothing, and the clearing edge now follows it by 1 ns.
+
+**A 150 ps reference low pulse left DN set at ss_hot.** DN was latched by the operating point at ss_hot too, and the
+clearing edge at 1 ns stayed high until 150 ps before the first aligned edge. DN then stayed set from the pump's
+enable at 6 ns to the next reference edge, VCTRL fell by 157 mV, and lock_correction read 0.21 mV against 1. Each
+early reference edge now stays high for at most half the gap to the next one.
 
 **Settling run aborted.** The squared VPG term of the fitted ring overflowed on a solver trial value, so the source
 clamps VPG.
@@ -323,3 +378,76 @@ is 4 mV.
 VCTRL 3.4 to 4.5 times larger, the ratio of the replica's load conductance to the amplifier's gain times MR's gm. No
 resizing removes that ratio, so the amplifier and reference noise must fall on their own. The V-to-I now carries
 3.6 ps of the estimate at ff_cold, and the ring tails' bias 6.8 ps.
+
+Drawn divide-by-2
+-----------------
+
+Figures in this section are div2 bench runs of ``signoff run signoff/blq_div2.toml`` on the extracted layout unless
+marked schematic.
+
+**Too slow after extraction.** The first drawing reached 2.9 GHz at ss_hot against 4.6 GHz on the schematic. Each
+output carried about 40 fF of wiring against the 5 fF estimate, and each tail node 24 fF against 2 fF. The output
+now leaves from the middle diffusion column of each unit, vias sit only at column ends, the sample taps moved to the
+inner end so the cross-coupling bus shrank from 25 to 11 um, the straps are narrower, the dummies are tied to VSS,
+the tails share source columns, and each finger has two contacts in its middle. Total wiring fell from 185 to 86 fF
+and ss_hot rose through 3.5, 3.6 and 3.7 to 3.9 GHz.
+
+**N-well enclosure of the tap (NW.e).** The n-tap ran to 0.23 um from the well edge at the cell ends, where 0.24 um is
+required. The tap now starts 0.6 um in.
+
+**Clock track pitch (M3.b).** Tracks at 0.5 um pitch with 0.4 um via pads left gaps of 0.15 um. The pitch is 0.7 um.
+
+**Notches beside via pads (M4.b).** A 0.3 um riser between 0.4 um pads left 0.05 um notches. Risers are as wide as
+the pads, and so is every wire that joins a pad.
+
+**Gate strap against a dummy tie (M1.b).** Tightening the unit pitch brought the bottom gate strap 0.155 um from the
+dummy's tie. The tap gap is 1.8 um.
+
+**Bench without the standard cells.** blq_bias holds an sg13g2_inv_1, so the first div2 run stopped on an unknown
+subcircuit. The deck includes the kit's standard cells.
+
+**Internal net names lost.** xschem ignores ``lab=`` on a wire, so the tail nodes came out as net1 to net4. A net
+that a probe needs gets a label.
+
+**Generated cell names changed every build.** Magic names its generated devices from a random seed. The layout
+scripts set ``random seed 1``.
+
+Drawn converter
+---------------
+
+Figures in this section are runs of ``signoff run signoff/blq_s2c.toml`` (s2c bench, extracted) unless named.
+
+**Magic's GDS left the resistors unrecognised.** Magic writes rppd without EXTBlock, and an EXTBlock over the poly
+heads alone in the top cell was still refused (0 of 13 rppd recognised). layout/extblock.py adds EXTBlock in each
+resistor cell over body and heads, grown by 0.18 um, as the kit's own rppd cells draw it.
+
+**A stale layout was reloaded.** ``load -force`` read the previous build's .mag, whose old shapes gave M1.b errors.
+The Makefile rule deletes the outputs before each build.
+
+**Gate vias of the generator broke the metal2 area rule (M2.d).** Isolated metal2 pads came out too small. The gate
+vias are off in the generator, and the script draws its own metal1 rails and pad stubs.
+
+**Dropping a gate contact inside a guard ring broke pSD.j.** Both gate contacts stay, and the devices are moved
+inside the ring.
+
+**Via landings of 0.26 um** broke the end-cap rules (M2.c1, V2.c1) and the minimum areas of metal2 to metal4.
+Every landing is 0.4 um.
+
+**Load connections on metal2 ran too close to the pair's drain strips (M2.b, V2.b).** They run on metal4.
+
+**TRIM joined RZ in the middle of its serpentine.** LVS counted 17 resistors against 16. The tap takes the right end.
+
+**TRIM shorted to a coupling capacitor's plate stack.** Its metal4 track moved by 1 um.
+
+**The duty loop rings at ss_hot with the drawn wiring (open).** The converter alone gives 0.25% duty error at tt and
+0.39% at ff_cold, but 4.75% at ss_hot, and in the iq bench with the drawn converter CLK_I swings between 24% and 66%
+duty over the 60 ns run at ss_hot. The loop oscillates with a period of about 30 ns. The drawn internal nodes carry
+far more than the 2 fF that the schematic estimated (COMP 11.3 fF, MIRROR 10.5, DRIVE 9.5, TRIM 19), which slows
+the deciding stage. On a hand-edited copy of the extracted netlist the loop settles with the wiring removed or
+halved and still rings at 0.7 of it, and a larger CI, half of RZ or a third of the OTA's current did not stop it.
+The loop needs compensation for the drawn wiring, which is a change to the schematic and then the layout.
+
+**The iq bench with four drawn converters takes about 48 CPU minutes at tt.** The flattened converter holds 163
+devices (its resistors are drawn in segments) and 883 capacitors, against 45 devices in the schematic. Why the run slows down
+so far has not been found. Thirty mismatch samples would take about a day, so the macro's benches keep the
+converter's schematic for now.

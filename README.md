@@ -17,12 +17,15 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
 
 ## Results
 
-The figures below come from runs on schematics with estimated wire loads (no layout is drawn yet), so each is a
-schematic figure, or a model figure where the model bench makes it. "Worst" is over tt, ss_hot and ff_cold unless
+The figures below come from runs on schematics with estimated wire loads, so each is a schematic figure, or a model
+figure where the model bench makes it, except where the divide-by-2 takes part: blq_div2 is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only). blq_s2c is drawn and passes DRC and LVS in its own
+configuration, but the macro's benches still simulate its schematic, which no longer carries wire estimates, because
+its duty loop rings at ss_hot with the drawn wiring (see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless
 the row names fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
 Figures come from the clean-clone `bash .ci/run` of commit c1b39d9 (empty HOME, 8 cores), which ran
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold and ended SIGNOFF OPEN with 33 of 40 items passed.
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold and ended SIGNOFF OPEN with 33 of 40 items passed. The drawn cells' figures come from `signoff run` on their own configurations.
 
 | Row | Limit | Figure | Run (schematic unless marked model) | Status |
 |---|---|---|---|---|
@@ -98,6 +101,27 @@ figures, and the phase noise is the model's estimate.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
+## Drawn cells
+
+blq_div2 and blq_s2c are drawn in Magic by one short script each (`layout/`), from the kit's device generators,
+and `make layout` builds their .mag and GDS into `build/layout/`. Each has a configuration of kind analog
+(`signoff/blq_div2.toml`, `signoff/blq_s2c.toml`) with one bench on the cell alone, run on the extracted netlist.
+Matched devices are common-centroid with tied dummies, the divider's slave latch is the mirror image of its master,
+and the converter's N half mirrors its P half.
+
+| Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
+|---|---|---|---|---|---|---|
+| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.1 (tt), 4.7 (ss_hot), 5.6 GHz (ff_cold) | met |
+| blq_s2c | 9200.3 um2 (about 38 x 240 um) | 448.9 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.33 (tt), 4.40 (ss_hot), 0.45% (ff_cold) | open |
+
+The converter's duty loop settles at tt and ff_cold once drawn, but at ss_hot it rings with a period of about 30 ns,
+because the drawn internal nodes carry several times the capacitance that the schematic estimated (COMP 11.3 fF
+against 2 fF). It needs compensation in the schematic and then the drawing, and until then the macro's benches
+simulate the converter's schematic. The layout fault div2_clock_via_missing, a missing via stack on the slave
+latch's clock riser, is caught by LVS.
+
+![blq_div2 layout](doc/layout_blq_div2.png)
+
 ## Logic
 
 The start-up and register logic (`rtl/`, SystemVerilog) runs the sequence on REF_CLK: bias settle with VCTRL preset
@@ -121,7 +145,7 @@ loops around a ring and divider model built on recorded ring tables, and its cas
 
 ## Set-up
 
-The tools are the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys, Python 3.11 with
+The tools are the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog, Yosys, Python 3.11 with
 cocotb, and `signoff`, the project's sign-off command, which the project needs and does not build. Only a last line
 of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure stands on the pending list,
 `signoff/pending`.
@@ -139,6 +163,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 | `make loop` | the loop bench at tt (settling run and ten transistor cycles) |
 | `make loop-full CORNER=tt` | the whole 1 us transistor loop, about 90 CPU minutes a corner |
 | `make loop-corners` | the whole transistor loop at ss_hot and ff_cold |
+| `make layout` | the drawn cells' .mag and GDS in build/layout |
 | `make rtl` | the logic mapped onto sg13g2_stdcell |
 | `make rtl-bench` | the cocotb bench and the reset test |
 | `make crossings` | the ring, divider and TSPC benches at the crossings (doc/crossings.rst) |
@@ -152,6 +177,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 |---|---|
 | design/ | xschem schematics of the leaf cells |
 | netlist/ | hand-written SPICE levels above the leaves (ring, quadrature path, macro) |
+| layout/ | Magic scripts of the drawn cells, and the GDS fix that adds EXTBlock over rppd |
 | bench/ | ngspice decks and the command benches that signoff runs |
 | sim/ | ngspice runs and waveform measurements (edges, phase error, counts, quadrature, duty, spur, overstress) |
 | model/ | the sampled z-domain loop, the jitter estimate and the start-up model |
