@@ -24,53 +24,57 @@ configuration, but the macro's benches still simulate its schematic, which no lo
 its duty loop rings at ss_hot with the drawn wiring (see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless
 the row names fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit c1b39d9 (empty HOME, 8 cores), which ran
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold and ended SIGNOFF OPEN with 33 of 40 items passed. The drawn cells' figures come from `signoff run` on their own configurations.
+Figures come from the clean-clone `bash .ci/run` of commit 4cc3eab (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 35 of 40 spec items, every miss on the pending
+list. signoff's own table words every row "on the schematic", because most cells are still schematics; the rows
+marked "divider extracted" above ran the drawn divider's extracted netlist, as each run's cells file shows.
 
-| Row | Limit | Figure | Run (schematic unless marked model) | Status |
+| Row | Limit | Figure | Run (schematic unless marked) | Status |
 |---|---|---|---|---|
-| ring_low_end | at most 2.4 GHz | 2.114 GHz worst (ff_cold) | ring bench | met |
-| ring_high_end | at least 3.2 GHz | 3.358 GHz worst (ss_hot) | ring bench | met |
+| ring_low_end | at most 2.4 GHz | 2.113 GHz worst (ff_cold) | ring bench, divider extracted as its load | met |
+| ring_high_end | at least 3.2 GHz | 3.355 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
 | ring_band_overlap | at least 3% | 20.5% worst (ss_hot) | ring bench | met |
-| ring_drift_margin (own row) | at least 0% | +1.62% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench | met |
-| divider_high_end | at least 4.0 GHz | 4.375 GHz worst (ss_hot) | divider bench | met |
-| quadrature_error | at most 4 deg, 30 samples | 5.55 deg, 7 of 30 over | iq bench, tt | open |
-| quadrature_error_corners | at most 4 deg | 0.12 deg worst (ss_hot) | iq bench | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 5.55 deg | iq bench, tt | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.79 to 51.92% | iq bench, tt | met |
-| duty_cycle_low_corners | at least 48% | 46.28% (ss_hot) | iq bench | open |
-| duty_cycle_high_corners | at most 52% | 51.48% (ff_cold) | iq bench | met |
-| lock_typical | at most 50 ps | 7.39 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 7.39 (tt), 6.05 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
-| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles | met |
-| lock_correction | at least 1 mV | 2.53 (tt), 3.20 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles | met |
-| reference_spur | at most -35 dBc | -68.0 (tt), -71.3 (ss_hot), -68.0 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 23.5 mW (26.7 mW at ff_cold) | loop bench, tt, ten transistor cycles | met |
-| model_agreement | at most 20% | 5.7 (tt), 2.4 (ss_hot), 3.9% (ff_cold) | loop bench, model against settling run | met |
-| bandwidth_low | at least 2.5 MHz | 4.21 (tt), 3.47 (ss_hot), 4.39 MHz (ff_cold) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 5.72 (tt), 5.00 (ss_hot), 6.48 MHz (ff_cold) | model bench (model) | met |
-| phase_margin | at least 55 deg | 64.2 (tt), 64.2 (ss_hot), 62.7 deg (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.89 (tt), 7.28 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
-| lock_time | at most 10 us | 9.33 us at every corner, 30 of 30 temperature holds | model bench (model) | met |
-| logic_bench, logic_reset | 0 | 0 failures of 44 cases, 0 unknown outputs | rtl bench | met |
+| ring_drift_margin (own row) | at least 0% | +1.70% worst (ss_hot) | ring bench | met |
+| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, divider extracted | met |
+| divider_high_end | at least 4.0 GHz | 4.688 GHz worst (ss_hot) | divider bench, divider extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 3.21 deg, none over | iq bench, tt, divider extracted, converters and buffers schematic | met |
+| quadrature_error_corners | at most 4 deg | 0.26 deg worst (ss_hot) | iq bench, divider extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 3.21 deg, 12 of 30 over | iq bench, tt, divider extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 49.22 to 50.72% | iq bench, tt, divider extracted | met |
+| duty_cycle_low_corners | at least 48% | 49.52% (ff_cold) | iq bench, divider extracted | met |
+| duty_cycle_high_corners | at most 52% | 50.54% (ss_hot) | iq bench, divider extracted | met |
+| lock_typical | at most 50 ps | 7.37 ps | loop bench, tt, settling run | met |
+| lock | at most 50 ps | 7.37 (tt), 6.21 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
+| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider extracted | met |
+| lock_correction | at least 1 mV | 2.67 (tt), 3.06 (ss_hot), 2.57 mV (ff_cold) | loop bench, ten transistor cycles, divider extracted | met |
+| reference_spur | at most -35 dBc | -67.98 (tt), -71.37 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
+| power | at most 30 mW | 24.56 mW | loop bench, tt, ten transistor cycles, divider extracted | met |
+| model_agreement | at most 20% | 5.68 (tt), 2.38 (ss_hot), 3.88% (ff_cold) | loop bench, model against settling run | met |
+| bandwidth_low | at least 2.5 MHz | 3.47 MHz worst (ss_hot) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
+| phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
+| jitter | at most 8 ps rms | 7.87 (tt), 7.27 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
-| soa_excess (own) | 0 V | 0.016 V (tt), 0 (ss_hot), 0.023 V (ff_cold) | soa bench | open |
-| powerdown rows (own) | 20 uA, outputs low | 9.3 uA worst (ff_cold), all low | powerdown bench | met |
+| soa_excess (own) | 0 V | 0.014 V (tt), 0 (ss_hot), 0.049 V (ff_cold, TSPC in start-up) | soa bench | open |
+| powerdown rows (own) | 20 uA, outputs low | 9.41 uA worst (ff_cold), all low | powerdown bench | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
-and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess at
-tt and ff_cold comes from QF1 and QF2 of the level shifter in run and from the TSPC's output node on entering
-power-down.
+and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess comes
+from the TSPC's flops in start-up at ff_cold (0.049 V), from the TSPC's output node on entering power-down, and from
+QF1 and QF2 of the level shifter in run.
 
-CI took 40.0 minutes (2400 s) of wall time on 8 cores, of which the fault filter_resistor_short (the model bench at
-three corners) took about 20. The faults window_on_rising_edge, tspc_swapped_select and filter_resistor_short were
-caught. Each loop bench run took about 14 CPU minutes and each model bench run about 14 CPU minutes a corner.
+In the CI run of 4cc3eab the macro's spec items took 1942 s on 8 cores. Its faults came after them, of which
+filter_resistor_short (the model bench at three corners) takes about 20 minutes, and then the drawn cells' own
+configurations. The iq bench now runs 60 ns so that the converters' duty loops settle, about 2 CPU minutes a sample.
+The faults window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault
+div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
