@@ -302,9 +302,14 @@ resume
     return float(feedback[0]), float(copy[0] - COPY_EDGE - SOURCE_EDGE / 2), down_latched
 
 
+def reference_lead(edge, driver):
+    """Source edge that puts the driven REF_CLK edge PHASE_STEP ahead of the feedback edge, wherever it falls."""
+    return edge - PHASE_STEP - driver - SOURCE_EDGE / 2
+
+
 def aligned_reference(edge, driver):
-    """Source edge that puts the driven REF_CLK edge PHASE_STEP ahead of the feedback edge."""
-    tref = edge - PHASE_STEP - driver - SOURCE_EDGE / 2
+    """reference_lead, which must leave room for the source's first edge."""
+    tref = reference_lead(edge, driver)
     if tref < SOURCE_EDGE:
         raise measure.MeasureError(f"the feedback edge at {edge * 1e9:.2f} ns leaves no room for the reference")
     return tref
@@ -324,7 +329,7 @@ def window_start(folder, divide, band, vctrl, vdd, early):
         if down_latched and not rises:
             # DN latched by the operating point pairs every later feedback edge with the wrong reference edge, so
             # a reference edge of its own clears it well ahead of the first aligned one.
-            clear = min(CLEAR_EDGE, edge - PHASE_STEP - driver - SOURCE_EDGE / 2 - CLEAR_GAP)
+            clear = min(CLEAR_EDGE, reference_lead(edge, driver) - CLEAR_GAP)
             if clear < SOURCE_EDGE:
                 # The first feedback edge comes too early to clear DN ahead of it. DN is already set, so that edge
                 # changes nothing, and the clearing edge follows it instead.
