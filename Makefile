@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout test loop loop-full loop-corners loop-behavioural plots signoff clean
+.PHONY: all netlists layout extracted test loop loop-full loop-corners loop-behavioural plots signoff clean
 
 all: netlists
 
@@ -36,6 +36,13 @@ build/layout/%.gds build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*.gds
+
+# The converter's extraction with its parallel fingers merged, which blaquad.toml simulates
+extracted: build/extracted/blq_s2c.merged.spice
+
+build/extracted/blq_s2c.merged.spice: build/layout/blq_s2c.gds build/netlist/blq_s2c.spice layout/merge_fingers.py
+	signoff extract signoff/blq_s2c.toml blq_s2c
+	$(PYTHON) layout/merge_fingers.py build/extracted/blq_s2c.spice $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

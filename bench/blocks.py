@@ -3,8 +3,10 @@
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +24,12 @@ BANDS = tuple(range(8))
 V_LOW, V_HIGH = 0.30, 0.80
 RATIOS = tuple(range(24, 33, 2))
 HOLD = 0.55
-SIMULATORS = 2
+
+# ngspice runs side by side in one bench, each with one thread
+WORKERS = 3
+
+# order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
+URGENT, SOON, LATER = 2, 1, 0
 
 # Lowest credible ring frequency at a point, for the length of its run: band 0 at 0.30 V never runs below
 # ring.FIRST_GUESS, and each band and the tuning range add at least this much at every corner.
@@ -49,6 +56,98 @@ POLE_FIT = (1e6, 20e6)
 
 class BlockError(measure.MeasureError):
     pass
+
+
+# jobs
+
+class Jobs:
+    """Runs side by side on a fixed number of threads, each job at most one ngspice run at a time.
+
+    A job starts once every job it needs has finished, and gets their results as arguments in that order. Among the
+    ready jobs the most urgent starts first, then the one added first. A failed job fails every job that needs it,
+    with the same exception, while the others still run, so that one failed estimate leaves the other rows their
+    figures.
+    """
+
+    def __init__(self, workers=WORKERS):
+        if workers < 1:
+            raise ValueError("at least one worker is needed")
+        self.workers = workers
+        self.pending = {}
+        self.done = {}
+        self.failed = {}
+        self.seconds = {}
+        self.order = []
+        self.added = 0
+
+    def add(self, name, function, needs=(), urgency=LATER):
+        if name in self.pending or name in self.done or name in self.failed:
+            raise ValueError(f"job {name} is added twice")
+        self.pending[name] = (function, tuple(needs), urgency, self.added)
+        self.added += 1
+        return name
+
+    def _fail_dependents(self):
+        changed = True
+        while changed:
+            changed = False
+            for name, (_, needs, _, _) in list(self.pending.items()):
+                broken = [need for need in needs if need in self.failed]
+                if broken:
+                    del self.pending[name]
+                    self.failed[name] = self.failed[broken[0]]
+                    changed = True
+
+    def run(self):
+        known = set(self.pending) | set(self.done) | set(self.failed)
+        unknown = {need for _, needs, _, _ in self.pending.values() for need in needs} - known
+        if unknown:
+            raise ValueError(f"jobs need {sorted(unknown)}, which were never added")
+        running = {}
+        with ThreadPoolExecutor(self.workers) as pool:
+            while self.pending or running:
+                self._fail_dependents()
+                ready = sorted((name for name, (_, needs, _, _) in self.pending.items()
+                                if all(need in self.done for need in needs)),
+                               key=lambda name: (-self.pending[name][2], self.pending[name][3]))
+                for name in ready[:self.workers - len(running)]:
+                    function, needs, _, _ = self.pending.pop(name)
+                    self.order.append(name)
+                    running[pool.submit(self._timed, name, function, [self.done[need] for need in needs])] = name
+                if not running:
+                    if self.pending:
+                        raise ValueError(f"jobs {sorted(self.pending)} wait on each other")
+                    break
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    name = running.pop(future)
+                    try:
+                        self.done[name] = future.result()
+                    except Exception as failure:  # noqa: BLE001 (kept for result(), which raises it)
+                        self.failed[name] = failure
+        return self
+
+    def _timed(self, name, function, arguments):
+        started = time.monotonic()
+        try:
+            return function(*arguments)
+        finally:
+            self.seconds[name] = time.monotonic() - started
+
+    def result(self, name):
+        if name in self.failed:
+            raise self.failed[name]
+        return self.done[name]
+
+    def write_times(self, path):
+        """Each job's wall seconds, in the order the jobs started."""
+        with open(path, "w") as handle:
+            handle.write("job,seconds\n")
+            for name in self.order:
+                handle.write(f"{name},{self.seconds.get(name, math.nan):.2f}\n")
+
+    def slowest(self):
+        return max(self.seconds.items(), key=lambda item: item[1])
 
 
 # ring
@@ -102,18 +201,32 @@ def band_law(ring_bands, vmid):
     return {band: tuning[3] / tuning[band] for band in ring_bands}
 
 
-def measure_ring(folder, pool):
+def ring_job(band, vctrl):
+    return f"ring_b{band}_v{vctrl * 1000:.0f}"
+
+
+def ring_bands(*points):
+    """RingBand of every band from ring.point() results, band after band, each band's VCTRL points in order."""
+    count = len(ring.VCTRL)
+    if len(points) != count * len(BANDS):
+        raise BlockError(f"{len(points)} ring points for {len(BANDS)} bands of {count}")
+    bands = {}
+    for band in BANDS:
+        row = points[band * count:(band + 1) * count]
+        bands[band] = RingBand(ring.VCTRL, [p[0] for p in row], [p[2] for p in row])
+    return bands
+
+
+def add_ring_jobs(jobs, folder, urgency=URGENT):
+    """A job for each ring point, named by ring_job(), and 'ring' with every band."""
     bias = ring.bias_lines()
-    jobs = {}
+    names = []
     for band in BANDS:
         for vctrl in ring.VCTRL:
             guess = ring.FIRST_GUESS * BAND_STEP ** band * (1 + TUNING_FLOOR * (vctrl - V_LOW) / (V_HIGH - V_LOW))
-            jobs[band, vctrl] = pool.submit(ring.point, folder, band, vctrl, guess, bias)
-    bands = {}
-    for band in BANDS:
-        points = [jobs[band, vctrl].result() for vctrl in ring.VCTRL]
-        bands[band] = RingBand(ring.VCTRL, [p[0] for p in points], [p[2] for p in points])
-    return bands
+            names.append(jobs.add(ring_job(band, vctrl), partial(ring.point, Path(folder) / "ring", band, vctrl,
+                                                                 guess, bias), urgency=urgency))
+    return jobs.add("ring", ring_bands, needs=names, urgency=urgency)
 
 
 def band_drift_pct(cold, hot, at_corner):
@@ -127,35 +240,62 @@ def band_drift_pct(cold, hot, at_corner):
     return float(100 * (values[0] - values[1]) / values[2])
 
 
-def measure_drift(folder, ring_bands):
-    """The ring bench's points at both temperature ends with the corner's process and supplies, at the lowest,
-    middle and highest of its control voltages in every band.
+DRIFT_POINTS = (0, len(ring.VCTRL) // 2, len(ring.VCTRL) - 1)
 
-    Returns vctrl, cold and hot (each band's frequency at -40 C and at 125 C over that at the corner, 8 rows) and
-    drift (band_drift_pct, 8 rows). The ends are measured too, because the top of a band drifts about twice as much
-    as its middle.
-    """
-    points = (0, len(ring.VCTRL) // 2, len(ring.VCTRL) - 1)
-    vctrl = [ring.VCTRL[k] for k in points]
+
+def check_drift_points(ring_bands):
     for band in BANDS:
-        for k in points:
+        for k in DRIFT_POINTS:
             if not math.isclose(ring_bands[band].vctrl[k], ring.VCTRL[k]):
                 raise BlockError(f"band {band} holds no point at {ring.VCTRL[k]} V")
-    bias = ring.bias_lines()
+
+
+def drift_job(band, k, temp):
+    return f"drift_b{band}_v{ring.VCTRL[k] * 1000:.0f}_t{temp}"
+
+
+def drift_point(folder, band, k, temp, bias, lowest):
+    """Frequency at one temperature end, with the time step set by the band's lowest point at the corner."""
+    return ring.point(folder, band, ring.VCTRL[k], ring.GUESS_MARGIN ** 2 * lowest[0], bias, temp)[0]
+
+
+def drift_result(ring_bands, found):
+    """vctrl, cold and hot (each band's frequency at -40 C and at 125 C over that at the corner, 8 rows) and drift
+    (band_drift_pct, 8 rows), from found: (band, k, temp) -> frequency."""
+    check_drift_points(ring_bands)
     cold, hot = ring.TEMPERATURES
-    with ThreadPoolExecutor(SIMULATORS) as pool:
-        jobs = {(band, k, temp): pool.submit(ring.point, folder, band, ring.VCTRL[k],
-                                             ring.GUESS_MARGIN ** 2 * ring_bands[band].frequency[0], bias, temp)
-                for band in BANDS for k in points for temp in ring.TEMPERATURES}
-        found = {key: job.result()[0] for key, job in jobs.items()}
-    result = {"vctrl": vctrl, "cold": [], "hot": [], "drift": []}
+    result = {"vctrl": [ring.VCTRL[k] for k in DRIFT_POINTS], "cold": [], "hot": [], "drift": []}
     for band in BANDS:
-        at_corner = [ring_bands[band].frequency[k] for k in points]
-        drift = [band_drift_pct(found[band, k, cold], found[band, k, hot], f) for k, f in zip(points, at_corner)]
-        result["drift"].append(drift)
-        result["cold"].append([found[band, k, cold] / f for k, f in zip(points, at_corner)])
-        result["hot"].append([found[band, k, hot] / f for k, f in zip(points, at_corner)])
+        at_corner = [ring_bands[band].frequency[k] for k in DRIFT_POINTS]
+        result["drift"].append([band_drift_pct(found[band, k, cold], found[band, k, hot], f)
+                                for k, f in zip(DRIFT_POINTS, at_corner)])
+        result["cold"].append([found[band, k, cold] / f for k, f in zip(DRIFT_POINTS, at_corner)])
+        result["hot"].append([found[band, k, hot] / f for k, f in zip(DRIFT_POINTS, at_corner)])
     return result
+
+
+def add_drift_jobs(jobs, folder, urgency=LATER):
+    """Ring points at both temperature ends, each after its band's lowest point at the corner, and 'drift'
+    (drift_result) after 'ring'."""
+    bias = ring.bias_lines()
+    keys = [(band, k, temp) for band in BANDS for k in DRIFT_POINTS for temp in ring.TEMPERATURES]
+    names = [jobs.add(drift_job(*key), partial(drift_point, Path(folder) / "drift", *key, bias),
+                      needs=[ring_job(key[0], V_LOW)], urgency=urgency) for key in keys]
+    return jobs.add("drift", lambda bands, *found: drift_result(bands, dict(zip(keys, found))),
+                    needs=["ring", *names], urgency=urgency)
+
+
+def measure_drift(folder, ring_bands):
+    """The ring bench's points at both temperature ends with the corner's process and supplies, at the lowest,
+    middle and highest of its control voltages in every band (drift_result). The ends are measured too, because
+    the top of a band drifts about twice as much as its middle."""
+    check_drift_points(ring_bands)
+    jobs = Jobs()
+    jobs.add("ring", lambda: ring_bands)
+    for band in BANDS:
+        jobs.add(ring_job(band, V_LOW), partial(lambda frequency: (frequency,), ring_bands[band].frequency[0]))
+    add_drift_jobs(jobs, folder)
+    return jobs.run().result("drift")
 
 
 # detector and pump
@@ -603,15 +743,30 @@ def load_blocks(path):
     return Blocks(ring=ring_bands, pump=curves, icp=pump_gains(curves, fits["band_law"]), fits=fits, **record)
 
 
-def measure_blocks(folder, corner, vdd, vdd_ring):
+def add_block_jobs(jobs, folder, corner, vdd, vdd_ring):
+    """Jobs of the block measurements: 'pump_b3' first, since VMID comes from it, the ring points and 'ring', the
+    other pumps and the small signal, and 'blocks' (a Blocks) after all of them."""
     folder = Path(folder)
-    with ThreadPoolExecutor(SIMULATORS) as pool:
-        small_signal = pool.submit(measure_small_signal, folder)
-        pumps = {band: pool.submit(measure_pump, folder, band, vdd) for band in PUMP_BANDS}
-        ring_bands = measure_ring(folder, pool)
-        curves = {band: job.result() for band, job in pumps.items()}
-        small = small_signal.result()
+    bands = sorted(PUMP_BANDS, key=lambda band: band != 3)
+    pumps = [jobs.add(f"pump_b{band}", partial(measure_pump, folder / f"pump_b{band}", band, vdd),
+                      urgency=URGENT if band == 3 else SOON) for band in bands]
+    add_ring_jobs(jobs, folder)
+    jobs.add("small_signal", partial(measure_small_signal, folder / "small_signal"), urgency=SOON)
 
+    def gather(found_bands, small, *curves):
+        return blocks_from(corner, vdd, vdd_ring, found_bands, dict(zip(bands, curves)), small)
+
+    return jobs.add("blocks", gather, needs=["ring", "small_signal", *pumps], urgency=SOON)
+
+
+def measure_blocks(folder, corner, vdd, vdd_ring):
+    jobs = Jobs()
+    add_block_jobs(jobs, folder, corner, vdd, vdd_ring)
+    return jobs.run().result("blocks")
+
+
+def blocks_from(corner, vdd, vdd_ring, ring_bands, curves, small):
+    """Blocks from the ring bands, the pump curves (band -> PumpCurve) and measure_small_signal()'s result."""
     vmid = curves[3].vmid
     law = band_law(ring_bands, vmid)
     return Blocks(corner=corner, vdd=vdd, vdd_ring=vdd_ring, vmid=vmid, ring=ring_bands, pump=curves,

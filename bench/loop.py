@@ -5,7 +5,7 @@ import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -158,8 +158,8 @@ class Ring:
     def fit(self, band, vlock):
         """Quadratic fit of the ring frequency against VPG over VCTRL within 0.1 V of the lock voltage."""
         guess = GUESS_MARGIN * self.divide.f_ring
-        with ThreadPoolExecutor(2) as pool:
-            list(pool.map(lambda offset: self.point(band, vlock + offset, guess), FIT_OFFSETS))
+        for offset in FIT_OFFSETS:
+            self.point(band, vlock + offset, guess)
         near = [(v, *value) for (b, v, g), value in self.points.items()
                 if b == band and g == guess and abs(v - vlock) <= FIT_SPAN + 1e-6]
         vctrl, frequency, vpg = np.array(sorted(near)).T
@@ -479,6 +479,50 @@ def corner_values(corner_env):
     return float(corner_env["SIGNOFF_VDD"]), float(corner_env["SIGNOFF_VDD_RING"])
 
 
+def add_jobs(jobs, folder, corner_env, n_sel=N_SEL, lock_needs=("ring", "pump_b3")):
+    """The two-run form at one corner as jobs, 'loop' giving run_loop()'s values.
+
+    The lock point comes first, from the block jobs' ring bands and band 3's pump run (for VMID) where lock_needs
+    names them, and from the band search on the ring deck where it is empty. The transistor run needs only the
+    lock point and is the longest, so it starts at once, beside the fit's ring points and the settling run.
+    """
+    import blocks
+
+    folder = Path(folder)
+    divide = Divide(n_sel)
+    vdd, vdd_ring = corner_values(corner_env)
+    oscillator = Ring(folder / "lock", divide)
+
+    def lock(*found):
+        if not found:
+            band = oscillator.band()
+            return band, oscillator.lock_voltage(band)
+        ring_bands, pump = found
+        band = oscillator.band(lambda k: ring_bands[k].frequency_at(pump.vmid))
+        start = float(np.clip(ring_bands[band].lock_vctrl(divide.f_ring) or V_MID, V_LOW, V_HIGH))
+        return band, oscillator.lock_voltage(band, (start, float(ring_bands[band].frequency_at(start))))
+
+    def fit_point(offset, point):
+        band, vctrl = point
+        return oscillator.point(band, vctrl + offset, GUESS_MARGIN * divide.f_ring)
+
+    def gather(point, fit, settling, transistors):
+        band, vctrl = point
+        return {**settling, **transistors, "band": band, "vctrl_lock_v": vctrl, "kvco_ghz_v": fit["kvco"] / 1e9,
+                "ring_points": len(oscillator.points), "ring_fit_residual_pct": 100 * fit["residual"]}
+
+    jobs.add("loop_lock", lock, needs=lock_needs, urgency=blocks.URGENT)
+    jobs.add("loop_transistors", lambda point: transistor_run(folder / "macro", divide, *point, vdd, vdd_ring),
+             needs=["loop_lock"], urgency=blocks.URGENT)
+    points = [jobs.add(f"loop_fit_{k}", partial(fit_point, offset), needs=["loop_lock"], urgency=blocks.SOON)
+              for k, offset in enumerate(FIT_OFFSETS)]
+    jobs.add("loop_fit", lambda point, *_: oscillator.fit(*point), needs=["loop_lock", *points], urgency=blocks.SOON)
+    jobs.add("loop_settle", lambda point, fit: settle(folder, divide, *point, fit, vdd),
+             needs=["loop_lock", "loop_fit"], urgency=blocks.SOON)
+    return jobs.add("loop", gather, needs=["loop_lock", "loop_fit", "loop_settle", "loop_transistors"],
+                    urgency=blocks.SOON)
+
+
 def run_loop(folder, corner_env, n_sel=N_SEL, blocks=None):
     """The two-run form at one corner: figures for the loop rows, and the arrays the model comparison needs.
 
@@ -486,32 +530,18 @@ def run_loop(folder, corner_env, n_sel=N_SEL, blocks=None):
     gives the secant its first point. The lock voltage and the fit are still found on the ring deck here, with the
     time step that the fit needs.
     """
-    folder = Path(folder)
-    divide = Divide(n_sel)
-    vdd, vdd_ring = corner_values(corner_env)
+    import blocks as block_bench
+
     started = cpu_seconds()
-
-    oscillator = Ring(folder, divide)
+    jobs = block_bench.Jobs()
     if blocks is None:
-        band = oscillator.band()
-        vctrl = oscillator.lock_voltage(band)
+        add_jobs(jobs, folder, corner_env, n_sel, lock_needs=())
     else:
-        band = oscillator.band(lambda k: blocks.ring[k].frequency_at(blocks.vmid))
-        start = float(np.clip(blocks.ring[band].lock_vctrl(divide.f_ring) or V_MID, V_LOW, V_HIGH))
-        vctrl = oscillator.lock_voltage(band, (start, float(blocks.ring[band].frequency_at(start))))
-    fit = oscillator.fit(band, vctrl)
-    ring_cpu = cpu_seconds() - started
-
-    # the two runs share nothing, so they run side by side
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle, folder, divide, band, vctrl, fit, vdd)
-        transistors = pool.submit(transistor_run, folder, divide, band, vctrl, vdd, vdd_ring)
-        values = {**settling.result(), **transistors.result()}
-
-    values.update({"band": band, "vctrl_lock_v": vctrl, "kvco_ghz_v": fit["kvco"] / 1e9,
-                   "ring_points": len(oscillator.points),
-                   "ring_fit_residual_pct": 100 * fit["residual"], "ring_cpu_s": ring_cpu,
-                   "cpu_s": cpu_seconds() - started})
+        jobs.add("ring", lambda: blocks.ring)
+        jobs.add("pump_b3", lambda: blocks.pump[3])
+        add_jobs(jobs, folder, corner_env, n_sel)
+    values = jobs.run().result("loop")
+    values["cpu_s"] = cpu_seconds() - started
     return values
 
 

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -46,9 +47,49 @@ NEXT_STAGES = "\n".join(f"xcw_{name} clk_{name} 0 cparasitic c=100f\nxnext_{name
 DIVIDER_START = ".ic v(xquad.ip)=0.75 v(xquad.in)=0.65"
 
 
-def ring_lines(band, vctrl, bias):
+# the quadrature path's nodes up to the divider outputs, and the ports of its front end
+FRONT_END_NODES = {"inp", "inn", "ib_ef", "ib_div", "pd", "vdd12", "vdd25", "vss", "ckp", "ckn", "vbck", "ip", "in",
+                   "qp", "qn"}
+FRONT_END_PORTS = "inp inn ib_ef ib_div pd vdd12 vdd25 vss"
+
+
+def front_end(quad_text):
+    """blq_quad cut after the divider, as subcircuit blq_quad_front: the lines of its body that touch only the level
+    shifter's and divider's nodes, so the converters, buffers, taps and their wires drop out."""
+    body, inside = [], False
+    for line in quad_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1].lower() == "blq_quad":
+            inside = True
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside:
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if keyword.startswith("x"):
+                nodes = nodes[:-1]
+            if set(nodes) <= FRONT_END_NODES:
+                body.append(line)
+    if not any(line.split()[0].lower().startswith("xdiv") for line in body):
+        raise measure.MeasureError("blq_quad holds no divider instance xdiv on the level shifter's outputs")
+    return "\n".join([f".subckt blq_quad_front {FRONT_END_PORTS}", *body, ".ends blq_quad_front"])
+
+
+def ring_lines(band, vctrl, bias, load="quad"):
+    """The ring at a band and VCTRL into the whole quadrature path (load quad), or into the path's level shifter
+    and divider alone (load front), which are what the ring sees."""
     bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
-    return f"""{spice.includes("blq_ring", "blq_quad")}
+    if load == "quad":
+        levels = spice.includes("blq_ring", "blq_quad")
+        path = f"xquad outp outn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad\n{NEXT_STAGES}"
+    elif load == "front":
+        levels = f"{spice.includes('blq_ring')}\n{front_end((spice.ROOT / 'netlist' / 'blq_quad.spice').read_text())}"
+        path = "xquad outp outn ib_ef ib_div pd vdd12 vdd25 0 blq_quad_front"
+    else:
+        raise ValueError(f"no ring load {load!r}")
+    return f"""{levels}
 {spice.kit_cells()}
 vdd12 vdd12 0 {{vdd}}
 vdd25 vdd25 0 {{vdd_ring}}
@@ -59,8 +100,7 @@ vpd pd 0 0
 xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
 xcw_outp outp 0 cparasitic c=10f
 xcw_outn outn 0 cparasitic c=10f
-xquad outp outn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
-{NEXT_STAGES}
+{path}
 .nodeset v(xring.vpg)=1.0 v(xring.vbt)=1.1"""
 
 
@@ -104,9 +144,10 @@ def kick_schedule(period):
 RECORD = ("v(xring.p1)", "v(xring.n1)", "v(outp)", "v(outn)", "v(xring.xstage1.tail)", "v(xring.vpg)", "v(xring.vbt)",
           "v(xring.bh0)", "v(xring.bh1)", "v(xring.bh2)", "v(xquad.ckp)", "v(xquad.ckn)", "v(xquad.ip)", "v(xquad.in)",
           "v(xquad.conv_i)", "v(clk_i)", "v(fbclk)")
+KICK_RECORD = ("v(xring.p1)", "v(xring.n1)")
 
 
-def kick_deck(lock, bias, kicks, stop, extra="", record="kicks.dat"):
+def kick_deck(lock, bias, kicks, stop, extra="", record="kicks.dat", load="quad", probes=RECORD):
     period = 1 / lock["f_ring"]
     step = period / STEPS_PER_CYCLE
     sources = []
@@ -121,7 +162,7 @@ def kick_deck(lock, bias, kicks, stop, extra="", record="kicks.dat"):
         if len(points) > 1:
             sources.append(f"ikick{index} 0 {node} pwl({' '.join(points)})")
     return f"""ring ISF by charge kicks, band {lock['band']} at VCTRL {lock['vctrl']:.4f} V
-{ring_lines(lock['band'], lock['vctrl'], bias)}
+{ring_lines(lock['band'], lock['vctrl'], bias, load)}
 istart 0 xring.p2 pulse(0 0.5m 0 20p 20p 100p 1)
 {DIVIDER_START}
 {chr(10).join(sources)}
@@ -132,38 +173,47 @@ set num_threads=1
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata {record} {" ".join(RECORD)}
+wrdata {record} {" ".join(probes)}
 .endc
 .end
 """
 
 
-def ring_isf(folder, lock, bias):
+def ring_crossings(data):
+    return measure.crossings(data["time"], data["v(xring.p1)"] - data["v(xring.n1)"], 0.0)
+
+
+def kicked_ring(folder, lock, bias):
+    """Ring crossings through the kicks, with the ring into the level shifter and divider alone.
+
+    The kicks need 74 ns at 200 steps a cycle. The converters and buffers load only the divider's outputs but add
+    about half again to that run, so they are left out here, as in the ring bench. The unkicked run gives the bias
+    points and edge slopes of the whole path.
+    """
     kicks, stop = kick_schedule(1 / lock["f_ring"])
-    spice.run(kick_deck(lock, bias, kicks, stop), folder, "noise_kicks", outputs=["kicks.dat"])
-    data = spice.table(folder / "kicks.dat")
+    spice.run(kick_deck(lock, bias, kicks, stop, load="front", probes=KICK_RECORD), folder, "noise_kicks",
+              outputs=["kicks.dat"])
+    crossings = ring_crossings(spice.table(Path(folder) / "kicks.dat"))
+    return {"crossings": crossings[crossings > START / 2], "kicks": kicks}
+
+
+def unkicked_ring(folder, lock, bias):
+    """The whole path up to the first kick: its frequency, one cycle of the ring's nodes for the held points, the
+    DC levels and the edge slopes."""
+    kicks, _ = kick_schedule(1 / lock["f_ring"])
+    first = kicks[0][1]
+    spice.run(kick_deck(lock, bias, [], first, record="base.dat"), folder, "noise_base", outputs=["base.dat"])
+    data = spice.table(Path(folder) / "base.dat")
     t = data["time"]
-    crossings = measure.crossings(t, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0)
+    crossings = ring_crossings(data)
     crossings = crossings[crossings > START / 2]
     period = float(np.median(np.diff(crossings)))
-    starts = np.array([start for _, start in kicks])
-    phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
 
-    isf = {}
-    names = np.array([name for name, _ in kicks])
-    base = window_frequency(crossings, START / 2, starts[0])
-    centre = (KICK_RISE + KICK_FLAT / 2) / period
-    for node in KICKS:
-        chosen = names == node
-        _, values = noise.periodic_grid(phases[chosen] + centre, shifts[chosen] / KICK_CHARGE, HELD_POINTS * 8)
-        isf[node] = values - np.mean(values) + dc_sensitivity(folder, lock, bias, node, base, starts[0])
-
-    # one unkicked cycle just before the first kick gives the held points' node voltages
-    last = crossings[crossings < starts[0]][-1]
+    last = crossings[crossings < first][-1]
     times = last - period + np.arange(HELD_POINTS) / HELD_POINTS * period
     waveform = {name: np.interp(times, t, data[name]) for name in
                 ("v(xring.p1)", "v(xring.n1)", "v(outp)", "v(outn)", "v(xring.xstage1.tail)")}
-    window = (t > START / 2) & (t < starts[0])
+    window = (t > START / 2) & (t < first)
     dc = {name: float(np.mean(data[name][window])) for name in
           ("v(xring.vpg)", "v(xring.vbt)", "v(xring.bh0)", "v(xring.bh1)", "v(xring.bh2)", "v(outp)")}
 
@@ -172,23 +222,44 @@ def ring_isf(folder, lock, bias):
               "divider": slope(t[window], (data["v(xquad.ip)"] - data["v(xquad.in)"])[window], 0.0),
               "converter": slope(t[window], data["v(xquad.conv_i)"][window], vdd / 2),
               "output": slope(t[window], data["v(clk_i)"][window], vdd / 2)}
-    return {"isf": isf, "waveform": waveform, "dc": dc, "period": period, "slopes": slopes}
+    return {"frequency": window_frequency(crossings, START / 2, first), "waveform": waveform, "dc": dc,
+            "slopes": slopes}
 
 
-def dc_sensitivity(folder, lock, bias, node, base, stop):
-    """Mean of a node's ISF (rad/C) from the frequency shift that a small DC current into it gives.
+def ring_isf(lock, kicked, unkicked, shifted):
+    """ISF of each kicked node (rad/C on a grid over the cycle) and the ring's period under the kicks.
+
+    shifted holds each node's frequency with DC_CURRENT into it, from dc_frequency().
+    """
+    crossings, kicks = kicked["crossings"], kicked["kicks"]
+    period = float(np.median(np.diff(crossings)))
+    starts = np.array([start for _, start in kicks])
+    phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
+
+    isf = {}
+    names = np.array([name for name, _ in kicks])
+    centre = (KICK_RISE + KICK_FLAT / 2) / period
+    for node in KICKS:
+        chosen = names == node
+        _, values = noise.periodic_grid(phases[chosen] + centre, shifts[chosen] / KICK_CHARGE, HELD_POINTS * 8)
+        mean = 2 * math.pi * (shifted[node] - unkicked["frequency"]) / DC_CURRENT
+        isf[node] = values - np.mean(values) + mean
+    return {"isf": isf, "period": period}
+
+
+def dc_frequency(folder, lock, bias, node):
+    """Frequency of the whole path up to the first kick with DC_CURRENT into a node.
 
     A score of kicks leaves the ISF's mean, a few percent of its swing, to sampling error, and that mean alone
-    up-converts flicker noise and carries the tail bias, so it is measured directly. Both runs are equal up to
-    the first kick, so the bias network's start-up drops out of the difference.
+    up-converts flicker noise and carries the tail bias, so it is measured directly against unkicked_ring(). Both
+    runs are equal but for the current, so the bias network's start-up drops out of the difference.
     """
+    kicks, _ = kick_schedule(1 / lock["f_ring"])
+    stop = kicks[0][1]
     name = "dc_" + node.split(".")[-1]
     deck = kick_deck(lock, bias, [], stop, extra=f"idc 0 {node} dc {DC_CURRENT:g}", record=f"{name}.dat")
     spice.run(deck, folder, f"noise_{name}", outputs=[f"{name}.dat"])
-    data = spice.table(folder / f"{name}.dat")
-    shifted = window_frequency(measure.crossings(data["time"], data["v(xring.p1)"] - data["v(xring.n1)"], 0.0),
-                               START / 2, stop)
-    return 2 * math.pi * (shifted - base) / DC_CURRENT
+    return window_frequency(ring_crossings(spice.table(Path(folder) / f"{name}.dat")), START / 2, stop)
 
 
 def window_frequency(crossings, start, stop):
@@ -550,18 +621,55 @@ print cnode
 
 # Whole estimate
 
+def add_source_jobs(jobs, folder, lock, reset_pulse=RESET_PULSE):
+    """Every run of the estimate as a job in folder/noise, after the job named lock, and 'noise_sources' with
+    (sources, side) as sources_at() gives them. The kicked ring is the longest run, so it goes first."""
+    blocks = blocks_module()
+    runs = Path(folder) / "noise"
+    bias = ring.bias_lines()
+    jobs.add("noise_kicks", lambda point: kicked_ring(runs, point, bias), needs=[lock], urgency=blocks.URGENT)
+    jobs.add("noise_base", lambda point: unkicked_ring(runs, point, bias), needs=[lock], urgency=blocks.SOON)
+    for node in KICKS:
+        jobs.add(f"noise_dc_{node.split('.')[-1]}", partial(lambda node, point: dc_frequency(runs, point, bias, node),
+                                                            node), needs=[lock], urgency=blocks.SOON)
+    jobs.add("noise_isf", lambda point, kicked, unkicked, *shifted: ring_isf(point, kicked, unkicked,
+                                                                              dict(zip(KICKS, shifted))),
+             needs=[lock, "noise_kicks", "noise_base", *(f"noise_dc_{node.split('.')[-1]}" for node in KICKS)],
+             urgency=blocks.SOON)
+    jobs.add("noise_held", lambda point, unkicked: held_stage(runs, unkicked["waveform"], unkicked["dc"],
+                                                              point["f_ring"]),
+             needs=[lock, "noise_base"], urgency=blocks.SOON)
+    jobs.add("noise_vctrl", lambda point: vctrl_sources(runs, point, bias), needs=[lock], urgency=blocks.SOON)
+    jobs.add("noise_filter", lambda point: filter_noise(runs, point), needs=[lock], urgency=blocks.SOON)
+    jobs.add("noise_pump", lambda point: pump_noise(runs, point), needs=[lock], urgency=blocks.SOON)
+    jobs.add("noise_quad", lambda point, unkicked: quadrature_edges(runs, unkicked["dc"]["v(outp)"], unkicked["slopes"],
+                                                                    point["f_ring"]),
+             needs=[lock, "noise_base"], urgency=blocks.SOON)
+    jobs.add("noise_reference", lambda: reference_edge(runs), urgency=blocks.SOON)
+    jobs.add("noise_feedback", lambda unkicked: feedback_edge(runs, unkicked["slopes"]["output"]),
+             needs=["noise_base"], urgency=blocks.SOON)
+    jobs.add("noise_obuf", lambda unkicked: output_buffer_edge(runs, unkicked["slopes"]["converter"]),
+             needs=["noise_base"], urgency=blocks.SOON)
+    parts = ("noise_isf", "noise_base", "noise_held", "noise_vctrl", "noise_filter", "noise_pump", "noise_quad",
+             "noise_reference", "noise_feedback", "noise_obuf")
+    return jobs.add("noise_sources", lambda *found: gather_sources(folder, reset_pulse, **dict(zip(parts, found))),
+                    needs=parts, urgency=blocks.SOON)
+
+
 def sources_at(folder, lock, reset_pulse):
     """Every noise source's PSD on OFFSETS, by kind, and the side figures of the runs."""
-    bias = ring.bias_lines()
-    kicked = ring_isf(folder, lock, bias)
-    held = held_stage(folder, kicked["waveform"], kicked["dc"], lock["f_ring"])
-    vtoi, vbt = vctrl_sources(folder, lock, bias)
-    filtered = filter_noise(folder, lock)
-    pump, icp_up, icp_dn = pump_noise(folder, lock)
-    slopes = kicked["slopes"]
-    quad = quadrature_edges(folder, kicked["dc"]["v(outp)"], slopes, lock["f_ring"])
+    jobs = blocks_module().Jobs()
+    jobs.add("noise_lock", lambda: lock)
+    add_source_jobs(jobs, folder, "noise_lock", reset_pulse)
+    return jobs.run().result("noise_sources")
 
-    isf_output, isf_tail = kicked["isf"]["xring.p1"], kicked["isf"]["xring.xstage1.tail"]
+
+def gather_sources(folder, reset_pulse, noise_isf, noise_base, noise_held, noise_vctrl, noise_filter, noise_pump,
+                   noise_quad, noise_reference, noise_feedback, noise_obuf):
+    held, (vtoi, vbt), filtered, quad = noise_held, noise_vctrl, noise_filter, noise_quad
+    pump, icp_up, icp_dn = noise_pump
+
+    isf_output, isf_tail = noise_isf["isf"]["xring.p1"], noise_isf["isf"]["xring.xstage1.tail"]
     ring_own = (noise.ring_phase_psd(OFFSETS, isf_output, *held["output"], copies=6, part="low") +
                 noise.ring_phase_psd(OFFSETS, isf_tail, *held["tail"], copies=3, part="low") +
                 noise.ring_phase_psd(OFFSETS, isf_output, *held["free_output"], copies=6, part="white"))
@@ -572,7 +680,7 @@ def sources_at(folder, lock, reset_pulse):
     vbt_gain = 3 * float(np.mean(isf_tail * tail_gain))
     ring_bias = vbt_gain ** 2 * vbt / (2 * math.pi * OFFSETS) ** 2
 
-    np.savez(folder / "noise_ring.npz", offsets=OFFSETS, isf_output=isf_output, isf_tail=isf_tail,
+    np.savez(Path(folder) / "noise_ring.npz", offsets=OFFSETS, isf_output=isf_output, isf_tail=isf_tail,
              output_low=held["output"][0], output_white=held["output"][1], tail_low=held["tail"][0],
              tail_white=held["tail"][1], free_output_white=held["free_output"][1], tail_gain=held["tail_gain"],
              vbt=vbt, vtoi=vtoi)
@@ -583,12 +691,12 @@ def sources_at(folder, lock, reset_pulse):
         "vtoi": ("vctrl", vtoi),
         "filter": ("vctrl", filtered),
         "pump": ("current", noise.gated_psd(pump, reset_pulse * F_REF)),
-        "reference": ("input_timing", reference_edge(folder)),
-        "feedback": ("input_timing", feedback_edge(folder, slopes["output"])),
+        "reference": ("input_timing", noise_reference),
+        "feedback": ("input_timing", noise_feedback),
         "clock_path": ("output_timing", quad["clock"]),
         "divider": ("output_timing", quad["divider"]),
         "converter": ("output_timing", quad["converter"]),
-        "output_buffer": ("output_timing", output_buffer_edge(folder, slopes["converter"])),
+        "output_buffer": ("output_timing", noise_obuf),
     }
     side = {"ring_free_l1m_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, ring_own + ring_bias))),
             "ring_own_l1m_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, ring_own))),
@@ -601,7 +709,8 @@ def sources_at(folder, lock, reset_pulse):
             "isf_tail_mean": float(np.mean(isf_tail)),
             "divider_node_ff": 1e15 * quad["divider_capacitance"],
             "icp_up_ua": 1e6 * icp_up, "icp_dn_ua": 1e6 * icp_dn,
-            "ring_period_ps": 1e12 * kicked["period"]}
+            "ring_period_ps": 1e12 * noise_isf["period"],
+            "ring_period_unkicked_ps": 1e12 / noise_base["frequency"]}
     return sources, side
 
 
@@ -633,8 +742,31 @@ def blocks_module():
     return blocks
 
 
+def add_jobs(jobs, folder, n=N_TOTAL, reset_pulse=RESET_PULSE):
+    """The estimate as jobs after the block jobs: the lock point once 'ring' and 'pump_b3' are done, and 'jitter'
+    with the figures once 'blocks' is done too."""
+    blocks = blocks_module()
+
+    def lock_point(ring_bands, pump):
+        band = blocks.sequencer_band(ring_bands, n * F_REF, pump.vmid)
+        vctrl = ring_bands[band].lock_vctrl(n * F_REF)
+        if vctrl is None:
+            raise measure.MeasureError(f"band {band} does not reach {n * F_REF / 1e9:.1f} GHz")
+        return {"band": band, "vctrl": vctrl, "kvco": float(ring_bands[band].kvco_at(vctrl)), "f_ring": n * F_REF}
+
+    jobs.add("noise_lock", lock_point, needs=["ring", "pump_b3"], urgency=blocks.URGENT)
+    add_source_jobs(jobs, folder, "noise_lock", reset_pulse)
+    return jobs.add("jitter", lambda lock, found, measured: estimate_figures(
+        folder, lock, measured.loop_for(lock["band"], n), *found), needs=["noise_lock", "noise_sources", "blocks"],
+        urgency=blocks.SOON)
+
+
 def figures(folder, lock, parameters, reset_pulse):
-    sources, side = sources_at(folder, lock, reset_pulse)
+    return estimate_figures(folder, lock, parameters, *sources_at(folder, lock, reset_pulse))
+
+
+def estimate_figures(folder, lock, parameters, sources, side):
+    """Figures of the estimate. It is an estimate from simulated sensitivities and device noise."""
     result = noise.estimate(parameters, lock["f_ring"], OFFSETS, sources)
     write_psd(folder, OFFSETS, result)
     values = {"jitter_ps": 1e12 * result["jitter_s"], "band": lock["band"], "vctrl_v": lock["vctrl"],

@@ -27,15 +27,48 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def corner_blocks(folder):
-    corner = os.environ["SIGNOFF_CORNER"]
+def block_jobs(folder):
+    """The corner's block measurements as jobs, 'blocks' giving the Blocks."""
+    jobs = block_bench.Jobs()
     vdd, vdd_ring = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_RING"])
-    measured = block_bench.measure_blocks(folder, corner, vdd, vdd_ring)
+    block_bench.add_block_jobs(jobs, folder, os.environ["SIGNOFF_CORNER"], vdd, vdd_ring)
+    return jobs
+
+
+def run_jobs(jobs, folder):
+    """Run the bench's jobs and print how they went, with each job's seconds in jobs.csv."""
+    jobs.run()
+    jobs.write_times(folder / "jobs.csv")
+    name, seconds = jobs.slowest()
+    print(f"# slowest job: {name}, {seconds:.0f} s")
+    show("workers", jobs.workers)
+    show("slowest_job_s", seconds)
+    return jobs
+
+
+def record_blocks(measured, folder):
     block_bench.write_ring_table(measured, folder / "ring_table.csv")
     block_bench.save_blocks(measured, folder / "blocks.json")
     for name, value in block_bench.block_figures(measured):
         show(name, value)
     return measured
+
+
+def model_jobs(folder):
+    """Blocks, the jitter estimate and the drift points, all run side by side: (Blocks, jobs)."""
+    jobs = block_jobs(folder)
+    noise.add_jobs(jobs, folder)
+    block_bench.add_drift_jobs(jobs, folder)
+    run_jobs(jobs, folder)
+    return record_blocks(jobs.result("blocks"), folder), jobs
+
+
+def loop_jobs(folder):
+    """Blocks and the two-run form side by side: (Blocks, run_loop()'s values)."""
+    jobs = block_jobs(folder)
+    loop_bench.add_jobs(jobs, folder, os.environ)
+    run_jobs(jobs, folder)
+    return record_blocks(jobs.result("blocks"), folder), jobs.result("loop")
 
 
 # model
@@ -77,8 +110,7 @@ def hold_outcome(hold):
 
 def model_mode(folder):
     started = cpu_seconds()
-    measured = corner_blocks(folder)
-    show("blocks_cpu_s", cpu_seconds() - started)
+    measured, jobs = model_jobs(folder)
     table, chosen = lock_table(measured)
 
     with open(folder / "lock_points.csv", "w") as handle:
@@ -111,7 +143,7 @@ def model_mode(folder):
 
     # A row whose model is missing, fails or finds no lock prints no figure, so signoff fails that row alone.
     try:
-        result = noise.jitter(folder, measured, measured.loop_for)
+        result = jobs.result("jitter")
         show("jitter_ps", result["jitter_ps"])
         for name, value in result.items():
             if name != "jitter_ps" and isinstance(value, (int, float)) and math.isfinite(value):
@@ -120,7 +152,7 @@ def model_mode(folder):
         print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
 
     # each band at -40 and 125 C, for the loops calibrated at one end and held at the other
-    drift = block_bench.measure_drift(folder, measured.ring)
+    drift = jobs.result("drift")
     with open(folder / "ring_drift.csv", "w") as handle:
         handle.write("band,vctrl,cold_ratio,hot_ratio,drift_pct\n")
         for band in block_bench.BANDS:
@@ -158,8 +190,7 @@ def loop_mode(folder, run="two"):
             if np.ndim(value) == 0 and math.isfinite(value):
                 show(name, value)
         return
-    measured = corner_blocks(folder)
-    values = loop_bench.run_loop(folder, os.environ, blocks=measured)
+    measured, values = loop_jobs(folder)
 
     # A detector with a dead zone has no gain at the lock point, so the model is undefined there. The transistor
     # figures still stand, and model_error_pct is left out, which fails its row.

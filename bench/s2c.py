@@ -1,6 +1,8 @@
-"""Duty of one SCL-to-CMOS converter alone, driven like a divider output and loaded by its output buffer."""
+"""Duty of one SCL-to-CMOS converter alone, driven like a divider output and loaded by its output buffer, and its
+outputs with the drive stopped."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from sim import measure, spice
 
@@ -17,10 +19,16 @@ DIVIDER_OUTPUT = {
 # about the on-resistance of the divider latch's PMOS load
 SOURCE_RESISTANCE = 500
 
-# The drive starts balanced at its mean. The duty loop pulls in within about 40 ns, so we measure from 45 ns.
-SETTLE = 45e-9
-MEASURE_CYCLES = 12
+# The drive starts balanced at its mean. The couplings and VCM settle within about 20 ns (extracted, ss_hot).
+SETTLE = 25e-9
+MEASURE_CYCLES = 24
 STEP = 3.125e-12
+
+# Stopped drive: clocked until HOLD_START, then held at its mean; the outputs must not move over the last HOLD_WATCH.
+HOLD_START = 40e-9
+HOLD_STOP = 300e-9
+HOLD_WATCH = 50e-9
+HOLD_STEP = 20e-12
 
 
 def drive_levels():
@@ -30,15 +38,19 @@ def drive_levels():
     return DIVIDER_OUTPUT[process]
 
 
-def source(name, node, low, high, edge, delay):
-    """Trapezoid between low and high at FREQUENCY with 50% duty, from its mean level at time zero."""
+def source(name, node, low, high, edge, delay, until=None):
+    """Trapezoid between low and high at FREQUENCY with 50% duty, from its mean level at time zero. With until, the
+    last whole cycle ends by then and the source stays at its mean level."""
     period = 1 / FREQUENCY
     ramp = edge / 0.6
     flat = period / 2 - ramp
     middle = (low + high) / 2
     start = ramp / 2 + delay
     points = [(0.0, middle), (start, middle)]
-    cycles = int((SETTLE + (MEASURE_CYCLES + 2) * period) / period) + 1
+    if until is None:
+        cycles = int((SETTLE + (MEASURE_CYCLES + 2) * period) / period) + 1
+    else:
+        cycles = int((until - start) / period)
     for cycle in range(cycles):
         begin = start + cycle * period
         points += [(begin + ramp / 2, high), (begin + ramp / 2 + flat, high),
@@ -48,12 +60,15 @@ def source(name, node, low, high, edge, delay):
     return f"v{name} {node} 0 pwl({text})"
 
 
-def deck():
+def deck(held=False):
     low, high, edge = drive_levels()
     period = 1 / FREQUENCY
-    stop = SETTLE + MEASURE_CYCLES * period
+    if held:
+        until, stop, step, title = HOLD_START, HOLD_STOP, HOLD_STEP, "with its drive stopped"
+    else:
+        until, stop, step, title = None, SETTLE + MEASURE_CYCLES * period, STEP, "duty"
     netlists = spice.ROOT / "build" / "netlist"
-    return f"""SCL-to-CMOS converter duty at {FREQUENCY / 1e9:g} GHz
+    return f"""SCL-to-CMOS converter {title} at {FREQUENCY / 1e9:g} GHz
 {spice.includes()}
 .include "{netlists / 'blq_s2cbias.spice'}"
 .include "{netlists / 'blq_obuf.spice'}"
@@ -63,8 +78,8 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 
 * divider outputs through the latch's output resistance
-{source("p", "sourcep", low, high, edge, 0.0)}
-{source("n", "sourcen", low, high, edge, period / 2)}
+{source("p", "sourcep", low, high, edge, 0.0, until)}
+{source("n", "sourcen", low, high, edge, period / 2, until)}
 rsourcep sourcep inp {SOURCE_RESISTANCE}
 rsourcen sourcen inn {SOURCE_RESISTANCE}
 
@@ -80,34 +95,61 @@ xwire_next next 0 cparasitic c=20f
 .option method=trap
 .control
 set num_threads=1
-tran {STEP} {stop} 0 {STEP}
+tran {STEP} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata s2c.txt v(out) v(clk) v(inp) v(inn)
+wrdata s2c.txt v(out) v(clk) v(inp) v(inn) i(vdd)
 .endc
 .end
 """
 
 
 def duty_error(time, signal, level, start):
-    """Duty of signal at level after start, in percent, and its distance from 50."""
+    """Lowest and highest duty of any whole cycle of signal at level after start, in percent, and the larger
+    distance of the two from 50. A duty that still moves fails."""
     window = time >= start
     rises = measure.crossings(time[window], signal[window], level, "rise")
     falls = measure.crossings(time[window], signal[window], level, "fall")
     if rises.size < MEASURE_CYCLES - 2:
         raise measure.MeasureError(f"{rises.size} rising edges after {start:g} s, fewer than {MEASURE_CYCLES - 2}")
-    duty = measure.duty(rises, falls)
-    return duty, abs(duty - 50.0)
+    low, high, _ = measure.settled_duty(rises, falls)
+    return low, high, max(abs(low - 50.0), abs(high - 50.0))
+
+
+def held_edges(time, signal, level, start=HOLD_STOP - HOLD_WATCH):
+    """Times of every crossing of level after start, rising and falling."""
+    window = time >= start
+    edges = [measure.crossings(time[window], signal[window], level, edge) for edge in ("rise", "fall")]
+    return sorted(float(t) for t in edges[0].tolist() + edges[1].tolist())
+
+
+def run(held):
+    folder = spice.run_folder() / ("held" if held else "duty")
+    spice.run(deck(held), folder, "s2c", outputs=["s2c.txt"])
+    return spice.table(folder / "s2c.txt")
 
 
 def main():
-    folder = spice.run_folder()
-    spice.run(deck(), folder, "s2c", outputs=["s2c.txt"])
-    data = spice.table(folder / "s2c.txt")
+    with ThreadPoolExecutor(2) as pool:
+        clocked, stopped = pool.map(run, (False, True))
     level = float(os.environ["SIGNOFF_VDD"]) / 2
-    duty, error = duty_error(data["time"], data["v(out)"], level, SETTLE)
-    print(f"duty_pct = {duty:.4f}")
+
+    low, high, error = duty_error(clocked["time"], clocked["v(out)"], level, SETTLE)
+    print(f"duty_min_pct = {low:.4f}")
+    print(f"duty_max_pct = {high:.4f}")
     print(f"duty_error_pct = {error:.4f}")
+
+    time = stopped["time"]
+    watch = time >= HOLD_STOP - HOLD_WATCH
+    count = 0
+    for name in ("out", "clk"):
+        edges = held_edges(time, stopped[f"v({name})"], level)
+        count += len(edges)
+        listed = ", ".join(f"{1e9 * t:.3f}" for t in edges) or "none"
+        print(f"# {name.upper()} edges over the last {1e9 * HOLD_WATCH:g} ns of the hold (ns): {listed}")
+        print(f"held_{name}_v = {float(stopped[f'v({name})'][watch].mean()):.4f}")
+    print(f"held_edges = {count}")
+    print(f"held_supply_ua = {-1e6 * float(stopped['i(vdd)'][watch].mean()):.3f}")
 
 
 if __name__ == "__main__":

@@ -4,299 +4,432 @@ K {}
 V {}
 S {}
 E {}
-N -480 -640 220 -640 {}
-N -480 -60 -380 -60 {}
-N -480 300 -330 300 {}
-N -480 560 -440 560 {}
-N -480 700 300 700 {}
-N -440 560 -400 560 {}
-N -320 -60 100 -60 {}
-N -270 300 460 300 {}
-N 40 -50 40 460 {}
-N 40 460 190 460 {}
-N 100 -150 100 -60 {}
-N 100 -60 100 0 {}
-N 100 0 180 0 {}
-N 220 -640 380 -640 {}
-N 220 -230 220 -640 {}
-N 220 -170 220 -150 {}
-N 220 -150 220 -50 {}
-N 220 -50 40 -50 {}
-N 220 -50 220 -30 {}
+N -600 -700 220 -700 {}
+N -600 -60 -380 -60 {}
+N -600 300 -380 300 {}
+N -600 560 -520 560 {}
+N -600 700 300 700 {}
+N -320 -60 -60 -60 {}
+N -320 300 160 300 {}
+N -60 -60 60 -60 {}
+N 20 -120 20 460 {}
+N 20 460 160 460 {}
+N 60 -60 60 0 {}
+N 60 0 120 0 {}
+N 120 0 180 0 {}
+N 160 300 460 300 {}
+N 160 460 490 460 {}
+N 220 -700 380 -700 {}
+N 220 -230 220 -700 {}
+N 220 -170 220 -120 {}
+N 220 -120 20 -120 {}
+N 220 -120 220 -30 {}
 N 220 30 220 60 {}
 N 220 60 300 60 {}
-N 250 460 1220 460 {}
 N 300 60 300 120 {}
+N 300 60 340 60 {}
 N 300 180 300 700 {}
 N 300 700 1060 700 {}
-N 380 -640 980 -640 {}
-N 380 -230 380 -640 {}
-N 380 -170 380 -150 {}
-N 380 -150 380 -60 {}
+N 340 60 380 60 {}
+N 380 -700 980 -700 {}
+N 380 -230 380 -700 {}
+N 380 -170 380 -60 {}
 N 380 -60 380 -30 {}
 N 380 -60 480 -60 {}
-N 380 30 380 60 {}
-N 380 60 300 60 {}
+N 380 60 380 30 {}
 N 460 0 420 0 {}
-N 460 0 500 0 {}
 N 460 300 460 0 {}
 N 460 300 540 300 {}
-N 540 -60 860 -60 {}
+N 480 -60 580 -60 {}
 N 540 300 540 270 {}
-N 800 -50 800 300 {}
-N 800 300 950 300 {}
-N 860 -150 860 -60 {}
+N 550 460 1220 460 {}
+N 640 -60 820 -60 {}
+N 780 -120 780 200 {}
+N 780 200 780 580 {}
+N 780 580 1250 580 {}
+N 820 -60 860 -60 {}
 N 860 -60 860 0 {}
-N 860 0 940 0 {}
-N 980 -640 1140 -640 {}
-N 980 -230 980 -640 {}
-N 980 -170 980 -150 {}
-N 980 -150 980 -50 {}
-N 980 -50 800 -50 {}
-N 980 -50 980 -30 {}
+N 860 0 900 0 {}
+N 900 0 940 0 {}
+N 980 -700 1140 -700 {}
+N 980 -230 980 -700 {}
+N 980 -170 980 -120 {}
+N 980 -120 780 -120 {}
+N 980 -120 980 -30 {}
 N 980 30 980 60 {}
 N 980 60 1060 60 {}
-N 1010 300 1980 300 {}
 N 1060 60 1060 120 {}
+N 1060 60 1100 60 {}
 N 1060 180 1060 700 {}
 N 1060 700 1820 700 {}
-N 1140 -640 1740 -640 {}
-N 1140 -230 1140 -640 {}
-N 1140 -170 1140 -150 {}
-N 1140 -150 1140 -60 {}
+N 1100 60 1140 60 {}
+N 1140 -700 1740 -700 {}
+N 1140 -230 1140 -700 {}
+N 1140 -170 1140 -60 {}
 N 1140 -60 1140 -30 {}
 N 1140 -60 1240 -60 {}
-N 1140 30 1140 60 {}
-N 1140 60 1060 60 {}
+N 1140 60 1140 30 {}
 N 1220 0 1180 0 {}
-N 1220 0 1260 0 {}
-N 1220 460 1220 0 {}
+N 1220 200 1220 0 {}
+N 1220 460 1220 200 {}
 N 1220 460 1300 460 {}
-N 1300 -60 1620 -60 {}
+N 1240 -60 1290 -60 {}
+N 1290 -60 1340 -60 {}
 N 1300 460 1300 430 {}
-N 1620 -560 1620 -210 {}
-N 1620 -150 1620 -60 {}
-N 1620 -60 1620 0 {}
-N 1620 0 1700 0 {}
+N 1310 580 1460 580 {}
+N 1400 -60 1460 -60 {}
+N 1460 -60 1660 -60 {}
+N 1460 580 1980 580 {}
+N 1660 -120 2160 -120 {}
+N 1660 -60 1660 -120 {}
+N 1660 -60 1660 0 {}
+N 1660 0 1700 0 {}
 N 1700 -320 1940 -320 {}
 N 1700 -260 1700 -320 {}
 N 1700 -260 1700 -150 {}
 N 1700 -150 1740 -150 {}
-N 1740 -640 1900 -640 {}
-N 1740 -290 1740 -640 {}
+N 1740 -700 1900 -700 {}
+N 1740 -290 1740 -700 {}
 N 1740 -230 1740 -150 {}
-N 1740 -150 1740 -100 {}
-N 1740 -100 1740 -30 {}
+N 1740 -150 1740 -30 {}
 N 1740 30 1740 60 {}
 N 1740 60 1820 60 {}
 N 1820 60 1820 120 {}
+N 1820 60 1860 60 {}
 N 1820 180 1820 700 {}
-N 1820 700 2220 700 {}
-N 1900 -640 2220 -640 {}
-N 1900 -290 1900 -640 {}
-N 1900 -230 1900 -200 {}
-N 1900 -200 1900 -100 {}
+N 1820 700 2340 700 {}
+N 1860 60 1900 60 {}
+N 1900 -700 2260 -700 {}
+N 1900 -290 1900 -700 {}
+N 1900 -230 1900 -100 {}
 N 1900 -100 1900 -30 {}
-N 1900 -100 2080 -100 {}
-N 1900 30 1900 60 {}
-N 1900 60 1820 60 {}
+N 1900 -100 2040 -100 {}
+N 1900 60 1900 30 {}
 N 1940 -320 1940 -260 {}
 N 1980 0 1940 0 {}
-N 1980 0 2020 0 {}
-N 1980 300 1980 0 {}
-N 1980 300 2060 300 {}
-N 2060 300 2060 270 {}
-N 2080 -100 2080 0 {}
-N 2080 0 2140 0 {}
-N 2140 -110 2140 0 {}
-N 2140 0 2140 110 {}
-N 2140 110 2180 110 {}
-N 2180 -110 2140 -110 {}
-N 2220 -640 2580 -640 {}
-N 2220 -140 2220 -640 {}
-N 2220 -80 2220 0 {}
-N 2220 0 2220 80 {}
-N 2220 0 2260 0 {}
-N 2220 140 2220 700 {}
-N 2220 700 2320 700 {}
-N 2260 0 2320 0 {}
-N 2320 0 2320 230 {}
-N 2320 0 2500 0 {}
-N 2320 290 2320 340 {}
-N 2320 340 2320 430 {}
-N 2320 340 3120 340 {}
-N 2320 490 2320 700 {}
-N 2320 700 2580 700 {}
-N 2500 -110 2500 0 {}
-N 2500 0 2500 110 {}
-N 2500 110 2540 110 {}
-N 2540 -110 2500 -110 {}
-N 2580 -640 3220 -640 {}
-N 2580 -140 2580 -640 {}
-N 2580 -80 2580 0 {}
-N 2580 0 2580 80 {}
-N 2580 0 2700 0 {}
-N 2580 140 2580 700 {}
-N 2580 700 2700 700 {}
-N 2700 0 2700 230 {}
-N 2700 0 3020 0 {}
-N 2700 290 2700 380 {}
-N 2700 380 2700 430 {}
-N 2700 380 3480 380 {}
-N 2700 490 2700 700 {}
-N 2700 700 3300 700 {}
-N 3120 0 3180 0 {}
-N 3120 340 3120 0 {}
-N 3180 -320 3420 -320 {}
-N 3180 -260 3180 -320 {}
-N 3180 -260 3180 -150 {}
-N 3180 -150 3220 -150 {}
-N 3220 -640 3380 -640 {}
-N 3220 -290 3220 -640 {}
-N 3220 -230 3220 -150 {}
-N 3220 -150 3220 -100 {}
-N 3220 -100 3220 -30 {}
-N 3220 30 3220 60 {}
-N 3220 60 3300 60 {}
-N 3300 60 3300 110 {}
-N 3300 110 3300 160 {}
-N 3300 220 3300 700 {}
-N 3300 700 3800 700 {}
-N 3380 -640 4040 -640 {}
-N 3380 -290 3380 -640 {}
-N 3380 -230 3380 -100 {}
-N 3380 -100 3380 -30 {}
-N 3380 -100 3600 -100 {}
-N 3380 30 3380 60 {}
-N 3380 60 3300 60 {}
-N 3420 -320 3420 -260 {}
-N 3480 0 3420 0 {}
-N 3480 380 3480 0 {}
-N 3600 -560 1620 -560 {}
-N 3600 -300 3600 -560 {}
-N 3600 -220 3600 -300 {}
-N 3600 -140 3600 -220 {}
-N 3600 -140 3800 -140 {}
-N 3600 -100 3600 -140 {}
-N 3600 -100 3600 -40 {}
-N 3600 20 3600 100 {}
-N 3800 -140 3800 -120 {}
-N 3800 -60 3800 700 {}
-N 3800 700 4040 700 {}
-N 3960 -200 3960 20 {}
-N 3960 20 4000 20 {}
-N 4000 -200 3960 -200 {}
-N 4040 -640 4080 -640 {}
-N 4040 -230 4040 -640 {}
-N 4040 -170 4040 -90 {}
-N 4040 -90 3840 -90 {}
-N 4040 -90 4040 -10 {}
-N 4040 50 4040 700 {}
-N 4040 700 4080 700 {}
-C {ipin.sym} -480 -60 0 0 {name=p3 lab=INP}
-C {ipin.sym} -480 300 0 0 {name=p4 lab=INN}
-C {opin.sym} 3020 0 0 0 {name=p6 lab=OUT}
-C {iopin.sym} -480 -640 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -480 700 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -480 560 0 0 {name=p5 lab=VCM}
-C {lab_pin.sym} -400 560 0 0 {name=l1 sig_type=std_logic lab=VCM}
+N 1980 580 1980 0 {}
+N 1980 580 2540 580 {}
+N 2040 -440 2600 -440 {}
+N 2040 -100 2040 -440 {}
+N 2160 -120 2160 0 {}
+N 2160 0 2220 0 {}
+N 2220 -320 2220 -260 {}
+N 2260 -700 2420 -700 {}
+N 2260 -290 2260 -700 {}
+N 2260 -230 2260 -100 {}
+N 2260 -100 2260 -30 {}
+N 2260 -100 2600 -100 {}
+N 2260 30 2260 60 {}
+N 2260 60 2340 60 {}
+N 2340 60 2340 120 {}
+N 2340 60 2380 60 {}
+N 2340 180 2340 700 {}
+N 2340 700 2820 700 {}
+N 2380 60 2420 60 {}
+N 2420 -700 2860 -700 {}
+N 2420 -290 2420 -700 {}
+N 2420 -230 2420 -150 {}
+N 2420 -150 2420 -30 {}
+N 2420 60 2420 30 {}
+N 2460 -320 2220 -320 {}
+N 2460 -260 2460 -320 {}
+N 2460 -260 2460 -150 {}
+N 2460 -150 2420 -150 {}
+N 2500 0 2460 0 {}
+N 2540 0 2500 0 {}
+N 2540 580 2540 0 {}
+N 2600 -440 2820 -440 {}
+N 2600 -100 3020 -100 {}
+N 2740 380 2780 380 {}
+N 2740 640 2740 380 {}
+N 2820 -440 2820 -200 {}
+N 2820 -200 2820 200 {}
+N 2820 200 2820 350 {}
+N 2820 410 2820 700 {}
+N 2820 700 2860 700 {}
+N 2860 -700 3020 -700 {}
+N 2860 -230 2860 -700 {}
+N 2860 -170 2860 100 {}
+N 2860 100 2860 170 {}
+N 2860 100 3340 100 {}
+N 2860 230 2860 700 {}
+N 2860 700 3060 700 {}
+N 2960 -620 2960 -520 {}
+N 2960 -520 2980 -520 {}
+N 3020 -700 3060 -700 {}
+N 3020 -550 3020 -700 {}
+N 3020 -490 3020 -200 {}
+N 3020 -200 3020 -100 {}
+N 3020 -100 3020 200 {}
+N 3060 -700 3340 -700 {}
+N 3060 -230 3060 -700 {}
+N 3060 -170 3060 -60 {}
+N 3060 -60 3060 170 {}
+N 3060 -60 3300 -60 {}
+N 3060 230 3060 700 {}
+N 3060 700 3340 700 {}
+N 3300 -200 3300 -60 {}
+N 3300 -60 3300 200 {}
+N 3300 -60 3540 -60 {}
+N 3340 -700 3540 -700 {}
+N 3340 -230 3340 -700 {}
+N 3340 -170 3340 100 {}
+N 3340 100 3340 170 {}
+N 3340 100 3500 100 {}
+N 3340 230 3340 700 {}
+N 3340 700 3540 700 {}
+N 3500 -200 3500 100 {}
+N 3500 100 3500 200 {}
+N 3500 100 3680 100 {}
+N 3540 -700 3860 -700 {}
+N 3540 -230 3540 -700 {}
+N 3540 -170 3540 -60 {}
+N 3540 -60 3540 170 {}
+N 3540 -60 3940 -60 {}
+N 3540 230 3540 700 {}
+N 3540 700 3860 700 {}
+N 3680 100 3820 100 {}
+N 3820 -200 3820 100 {}
+N 3820 100 3820 200 {}
+N 3860 -700 4060 -700 {}
+N 3860 -230 3860 -700 {}
+N 3860 -170 3860 140 {}
+N 3860 140 3860 170 {}
+N 3860 140 4340 140 {}
+N 3860 230 3860 700 {}
+N 3860 700 4060 700 {}
+N 3940 -60 4020 -60 {}
+N 4020 -200 4020 -60 {}
+N 4020 -60 4020 200 {}
+N 4060 -700 4340 -700 {}
+N 4060 -230 4060 -700 {}
+N 4060 -170 4060 -100 {}
+N 4060 -100 4060 170 {}
+N 4060 -100 4300 -100 {}
+N 4060 230 4060 700 {}
+N 4060 700 4340 700 {}
+N 4300 -200 4300 -100 {}
+N 4300 -100 4300 200 {}
+N 4300 -100 4540 -100 {}
+N 4340 -700 4540 -700 {}
+N 4340 -230 4340 -700 {}
+N 4340 -170 4340 140 {}
+N 4340 140 4340 170 {}
+N 4340 140 4500 140 {}
+N 4340 230 4340 700 {}
+N 4340 700 4540 700 {}
+N 4500 -200 4500 140 {}
+N 4500 140 4500 200 {}
+N 4500 140 4960 140 {}
+N 4540 -700 4840 -700 {}
+N 4540 -230 4540 -700 {}
+N 4540 -170 4540 -100 {}
+N 4540 -100 4540 170 {}
+N 4540 -100 4700 -100 {}
+N 4540 230 4540 700 {}
+N 4540 700 4840 700 {}
+N 4700 -100 4800 -100 {}
+N 4780 420 4800 420 {}
+N 4800 -200 4800 -100 {}
+N 4800 -100 4800 200 {}
+N 4840 -700 5260 -700 {}
+N 4840 -230 4840 -700 {}
+N 4840 -170 4840 0 {}
+N 4840 0 4840 170 {}
+N 4840 0 4900 0 {}
+N 4840 230 4840 300 {}
+N 4840 300 4840 390 {}
+N 4840 450 4840 700 {}
+N 4840 700 5260 700 {}
+N 5180 0 5220 0 {}
+N 5220 -200 5220 0 {}
+N 5220 0 5220 200 {}
+N 5260 -700 5460 -700 {}
+N 5260 -230 5260 -700 {}
+N 5260 -170 5260 0 {}
+N 5260 0 5260 170 {}
+N 5260 0 5340 0 {}
+N 5260 230 5260 700 {}
+N 5260 700 5460 700 {}
+N 5340 0 5340 300 {}
+N 5340 0 5420 0 {}
+N 5340 300 5340 640 {}
+N 5340 640 2740 640 {}
+N 5420 -200 5420 0 {}
+N 5420 0 5420 200 {}
+N 5460 -700 5600 -700 {}
+N 5460 -230 5460 -700 {}
+N 5460 -170 5460 0 {}
+N 5460 0 5460 170 {}
+N 5460 0 5500 0 {}
+N 5460 230 5460 700 {}
+N 5460 700 5600 700 {}
+N 5500 -620 2960 -620 {}
+N 5500 -520 5500 -620 {}
+N 5500 0 5500 -520 {}
+C {ipin.sym} -600 -60 0 0 {name=p1 lab=INP}
+C {ipin.sym} -600 300 0 0 {name=p2 lab=INN}
+C {opin.sym} 4960 140 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -600 -700 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -600 700 0 1 {name=p5 lab=VSS}
+C {ipin.sym} -600 560 0 0 {name=p6 lab=VCM}
+C {lab_pin.sym} -520 560 0 0 {name=l1 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} -350 -60 3 0 {name=CIP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=RGP1 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -210 0 1 {name=l2 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/cap_cmim.sym} -300 300 3 0 {name=CIN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 540 240 0 0 {name=RGN1 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 210 0 0 {name=l4 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 1 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=RTAIL1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 -200 0 0 {name=RLN1 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 -200 0 0 {name=RLP1 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 510 -60 3 0 {name=CP2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 860 -180 0 0 {name=RGP2 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 -210 0 1 {name=l10 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/cap_cmim.sym} 220 460 3 0 {name=CN2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RGN2 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -350 300 3 0 {name=CIN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -60 -30 0 0 {name=RG1P w=0.5e-6 l=12.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 0 0 0 {name=l2 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 1 {name=M1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 220 -200 0 0 {name=RL1N w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -200 0 0 {name=RL1P w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=RT1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 540 240 0 0 {name=RG1N w=0.5e-6 l=12.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 210 0 0 {name=l5 sig_type=std_logic lab=VCM}
+C {lab_wire.sym} 120 0 0 0 {name=l6 sig_type=std_logic lab=G1P}
+C {lab_wire.sym} 160 300 0 0 {name=l7 sig_type=std_logic lab=G1N}
+C {lab_wire.sym} 340 60 0 0 {name=l8 sig_type=std_logic lab=S1}
+C {sg13g2_pr/cap_cmim.sym} 610 -60 3 0 {name=C2P model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 820 -30 0 0 {name=RG2P w=0.5e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 0 0 0 {name=l9 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M2P l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 1 {name=M2N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 520 460 3 0 {name=C2N model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1300 400 0 0 {name=RG2N w=0.5e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 370 0 0 {name=l12 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 1 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1060 150 0 0 {name=RTAIL2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 980 -200 0 0 {name=RLN2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1140 -200 0 0 {name=RLP2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1270 -60 3 0 {name=CP3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1620 -180 0 0 {name=RGP3 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 980 300 3 0 {name=CN3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 240 0 0 {name=RGN3 w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2060 210 0 0 {name=l19 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 0 0 0 {name=MP3 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 1 {name=MN3 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1820 150 0 0 {name=RTAIL3 w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -260 0 0 {name=MMD l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -260 0 1 {name=MMO l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 -260 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 -260 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 1900 -100 0 0 {name=l25 sig_type=std_logic lab=COMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -110 0 0 {name=MPS l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 110 0 0 {name=MNS l=0.2u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -110 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 110 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -110 0 0 {name=MPO l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 110 0 0 {name=MNO l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -110 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2580 110 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2320 260 0 0 {name=RFG w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2700 260 0 0 {name=RFR w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2320 460 0 0 {name=CFG model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2700 460 0 0 {name=CFR model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -260 0 0 {name=MLA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -260 0 1 {name=MLB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -260 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3380 -260 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 1 {name=MB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 190 0 0 {name=MT l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3260 190 0 1 {name=l37 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 3300 190 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 3600 -10 0 0 {name=RZ w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3600 130 0 0 {name=CI model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 160 0 0 {name=l43 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3820 -90 0 1 {name=MCL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 -90 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4020 -200 0 0 {name=MPD l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4020 20 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4040 -200 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4040 20 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3960 -200 0 0 {name=l47 sig_type=std_logic lab=VCM}
-C {lab_wire.sym} 3600 -300 0 0 {name=l48 sig_type=std_logic lab=TRIM}
-T {blocks divider level} -420 -110 0 0 0.2 0.2 {}
-T {40 kohm, linear} -50 -250 0 0 0.2 0.2 {}
-T {fast, offset blocked} 190 90 0 0 0.2 0.2 {}
-T {tail near 150 uA} 320 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 -200 0 0 {name=RL2N w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 -200 0 0 {name=RL2P w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 150 0 0 {name=RT2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 480 -60 0 0 {name=l13 sig_type=std_logic lab=D1P}
+C {lab_wire.sym} 160 460 0 0 {name=l14 sig_type=std_logic lab=D1N}
+C {lab_wire.sym} 900 0 0 0 {name=l15 sig_type=std_logic lab=G2P}
+C {lab_wire.sym} 1220 200 0 0 {name=l16 sig_type=std_logic lab=G2N}
+C {lab_wire.sym} 1100 60 0 0 {name=l17 sig_type=std_logic lab=S2}
+C {sg13g2_pr/cap_cmim.sym} 1370 -60 3 0 {name=C3P model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1460 -30 0 0 {name=RG3P w=0.5e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/cap_cmim.sym} 1280 580 3 0 {name=C3N model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1460 610 0 0 {name=RG3N w=0.5e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 640 0 0 {name=l19 sig_type=std_logic lab=VCM}
+C {lab_wire.sym} 1290 -60 0 0 {name=l20 sig_type=std_logic lab=D2P}
+C {lab_wire.sym} 780 200 0 0 {name=l21 sig_type=std_logic lab=D2N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 0 0 0 {name=M3AP l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 1 {name=M3AN l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -260 0 0 {name=MMDA l=0.2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 -260 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -260 0 1 {name=MMOA l=0.2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -260 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1820 150 0 0 {name=RT3A w=1e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M3BP l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 1 {name=M3BN l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -260 0 0 {name=MMOB l=0.2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -260 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -260 0 1 {name=MMDB l=0.2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -260 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 2340 150 0 0 {name=RT3B w=1e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 2160 0 0 0 {name=l30 sig_type=std_logic lab=G3P}
+C {lab_wire.sym} 2500 0 0 0 {name=l31 sig_type=std_logic lab=G3N}
+C {lab_wire.sym} 1860 60 0 0 {name=l32 sig_type=std_logic lab=S3A}
+C {lab_wire.sym} 2380 60 0 0 {name=l33 sig_type=std_logic lab=S3B}
+C {lab_wire.sym} 1700 -320 0 0 {name=l34 sig_type=std_logic lab=MIRA}
+C {lab_wire.sym} 2460 -320 0 0 {name=l35 sig_type=std_logic lab=MIRB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -200 0 0 {name=MPSA l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -200 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 200 0 0 {name=MNSA l=0.13u w=2.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 200 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -200 0 0 {name=MPSB l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -200 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 200 0 0 {name=MNSB l=0.13u w=2.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2600 -440 0 0 {name=l40 sig_type=std_logic lab=COMP}
+C {lab_wire.sym} 2600 -100 0 0 {name=l41 sig_type=std_logic lab=COMPB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 380 0 0 {name=MNF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 380 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -520 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -520 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -200 0 0 {name=MPXA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3340 -200 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 200 0 0 {name=MNXA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 200 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -200 0 0 {name=MPXB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 -200 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 200 0 0 {name=MNXB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 200 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -200 0 0 {name=MPO l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 -200 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MNO l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 200 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -200 0 0 {name=MPOB l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4060 -200 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 200 0 0 {name=MNOB l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4060 200 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3680 100 0 0 {name=l52 sig_type=std_logic lab=DRIVE}
+C {lab_wire.sym} 3940 -60 0 0 {name=l53 sig_type=std_logic lab=DRIVEB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 -200 0 0 {name=MPYA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4340 -200 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 200 0 0 {name=MNYA l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -200 0 0 {name=MPYB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4540 -200 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 200 0 0 {name=MNYB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4540 200 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -200 0 0 {name=MPL l=0.13u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4840 -200 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4820 200 0 0 {name=MNL l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4840 200 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4820 420 0 0 {name=MNLH l=0.13u w=14u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4840 420 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4780 420 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 4700 -100 0 0 {name=l62 sig_type=std_logic lab=OUTB}
+C {lab_wire.sym} 4900 0 0 0 {name=l63 sig_type=std_logic lab=LOADB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -200 0 0 {name=MPD l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5260 -200 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5240 200 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5260 200 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -200 0 0 {name=MPR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5460 -200 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 200 0 0 {name=MNR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5460 200 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5180 0 0 1 {name=l68 sig_type=std_logic lab=VCM}
+C {lab_wire.sym} 5340 300 0 0 {name=l69 sig_type=std_logic lab=PDI}
+C {lab_wire.sym} 5500 -520 0 0 {name=l70 sig_type=std_logic lab=RUN}
+C {lab_wire.sym} 4840 300 0 0 {name=l71 sig_type=std_logic lab=LOADS}
+T {5 x 5 um, divider load as before} -430 -130 0 0 0.2 0.2 {}
+T {rhigh, 40 kohm} -180 20 0 0 0.2 0.2 {}
+T {4 um, light on the divider} 130 90 0 0 0.2 0.2 {}
 T {load, gain near 3} 240 -290 0 0 0.2 0.2 {}
-T {drops first-stage offset} 440 -110 0 0 0.2 0.2 {}
-T {40 kohm, linear} 710 -250 0 0 0.2 0.2 {}
-T {same as first stage} 950 90 0 0 0.2 0.2 {}
-T {tail near 150 uA} 1080 200 0 0 0.2 0.2 {}
-T {load, gain near 3} 1000 -290 0 0 0.2 0.2 {}
-T {drops second-stage offset} 1200 -110 0 0 0.2 0.2 {}
-T {biased from the duty loop} 1490 -250 0 0 0.2 0.2 {}
-T {large for offset} 1710 90 0 0 0.2 0.2 {}
-T {tail near 230 uA} 1840 200 0 0 0.2 0.2 {}
-T {mirror, tracks inverter} 1710 -380 0 0 0.2 0.2 {}
-T {sets the edge} 2160 180 0 0 0.2 0.2 {}
-T {slow fall offsets the buffer} 2520 180 0 0 0.2 0.2 {}
-T {40 MHz filters} 2340 200 0 0 0.2 0.2 {}
-T {long for offset} 3230 -380 0 0 0.2 0.2 {}
-T {16 um2 each, about 1 mV} 3170 90 0 0 0.2 0.2 {}
-T {about 2 uA, off with VCM} 3310 230 0 0 0.2 0.2 {}
-T {zero for damping} 3380 -30 0 0 0.2 0.2 {}
-T {integrator} 3620 160 0 0 0.2 0.2 {}
-T {grounds TRIM in power-down} 3750 -190 0 0 0.2 0.2 {}
-T {weak PMOS, so low while VCM is up} 4050 90 0 0 0.2 0.2 {}
+T {tail near 150 uA} 320 200 0 0 0.2 0.2 {}
+T {rhigh, 40 kohm} 560 500 0 0 0.2 0.2 {}
+T {7 x 7 um, drops stage 1 offset} 530 -130 0 0 0.2 0.2 {}
+T {rhigh, 20 kohm, settles in 3 ns} 700 20 0 0 0.2 0.2 {}
+T {8 um for offset} 910 90 0 0 0.2 0.2 {}
+T {tail near 170 uA} 1080 200 0 0 0.2 0.2 {}
+T {rhigh, 20 kohm} 1320 410 0 0 0.2 0.2 {}
+T {drops stage 2 offset} 1290 -130 0 0 0.2 0.2 {}
+T {rhigh, 20 kohm} 1480 20 0 0 0.2 0.2 {}
+T {rhigh, 20 kohm} 1480 660 0 0 0.2 0.2 {}
+T {8 x 0.2 um for offset} 1700 90 0 0 0.2 0.2 {}
+T {tail near 310 uA, fast COMP} 1840 200 0 0 0.2 0.2 {}
+T {24 um, low overdrive: COMP level} 1690 -420 0 0 0.2 0.2 {}
+T {tracks the inverters over corners} 1690 -400 0 0 0.2 0.2 {}
+T {mirror image of pair A} 2210 90 0 0 0.2 0.2 {}
+T {tail near 310 uA} 2360 200 0 0 0.2 0.2 {}
+T {3 to 1, flat duty over corners} 2870 -290 0 0 0.2 0.2 {}
+T {clamp, COMP low in power-down} 2830 430 0 0 0.2 0.2 {}
+T {clamp, COMPB high in power-down} 3040 -560 0 0 0.2 0.2 {}
+T {a quarter of the first inverter} 3260 -290 0 0 0.2 0.2 {}
+T {so that it never holds} 3260 -270 0 0 0.2 0.2 {}
+T {drives the buffer, N sized so that} 3770 -290 0 0 0.2 0.2 {}
+T {OUT leads the buffer's loss} 3770 -270 0 0 0.2 0.2 {}
+T {equal dummy on DRIVEB} 4000 290 0 0 0.2 0.2 {}
+T {keeps OUT and OUTB complementary} 4270 -290 0 0 0.2 0.2 {}
+T {copy of the buffer's input stage} 4740 -290 0 0 0.2 0.2 {}
+T {weak PMOS, PDI low while VCM is up} 5200 -290 0 0 0.2 0.2 {}
+T {RUN for the COMPB clamp} 5380 290 0 0 0.2 0.2 {}

@@ -14,17 +14,17 @@ C {lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 130 0 0 {name=l3 sig_type=std_logic lab=FEED}
 C {lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {opens in power-down} 30 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RTOP w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 100 0 0 {name=RTOP w=0.5e-6 l=6.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 70 0 0 {name=l5 sig_type=std_logic lab=FEED}
 C {lab_pin.sym} 320 130 0 0 {name=l6 sig_type=std_logic lab=VCM}
-T {about 25 uA} 350 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MREF l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 100 uA, stiff under four converters} 350 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MREF l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 70 0 0 {name=l7 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 620 100 0 0 {name=l8 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 660 130 0 0 {name=l9 sig_type=std_logic lab=SOURCE}
 C {lab_pin.sym} 660 100 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {large for matching} 670 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 100 0 0 {name=RBOTTOM w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 100 0 0 {name=RBOTTOM w=0.5e-6 l=6.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 70 0 0 {name=l11 sig_type=std_logic lab=SOURCE}
 C {lab_pin.sym} 960 130 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {tracks tail resistors} 990 140 0 0 0.2 0.2 {}

@@ -250,3 +250,81 @@ and waveforms of a sign-off run. Each finding is kept below in the same form.
        blq_div2 and blq_s2c ahead of their layouts. The layouts follow the drawings: the divider's slave latch is
        the mirror image of its master, and the converter's N half mirrors its P half.
      - Reading the schematics at the next review.
+
+Review of the logic, model, corners and first drawn cells
+---------------------------------------------------------
+
+A third reader ran a clean-clone sign-off, held the converter's clock at ss_hot, tried held-out logic cases in Icarus
+and compared the model with an independent event-driven loop. RR-1 to RR-5 concern the quadrature path and CI, and
+RR-6 to RR-9 the logic and the model; the last four stand on the pending list until their cases are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - Clean clone, 8 cores: the model bench passed its 25-minute time-out at every corner in the ring's charge-kick
+       run (74 ns of the ring and the whole quadrature path), so CI ended SIGNOFF FAIL after 122 minutes.
+     - serious
+     - The model and loop benches run their decks as jobs on three workers, each job one ngspice run in its own
+       folder, started as soon as the jobs it needs are done. The charge kicks drive only the level shifter and
+       divider, the ring's real load, and a separate 12 ns run of the whole path gives the bias points and slopes.
+       At tt alone the model bench fell from 896 to 414 s and the loop bench from 649 to 549 s, with the same
+       figures (jitter 7.871 to 7.880 ps from the lighter kick deck).
+     - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
+   * - RR-2
+     - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.
+     - serious
+     - The redesigned converter carried cparasitic estimates on every internal net until its drawing passed DRC and
+       LVS, and now has its layout key in blaquad.toml, so every macro bench that holds it simulates it extracted.
+     - quadrature_error, duty_cycle_low, duty_cycle_high and their corner rows (iq bench, both cells extracted).
+   * - RR-3
+     - ss_hot, inputs held at their mean: the duty loop oscillated at about 21 MHz, so all four outputs would carry
+       an unwanted clock whenever the divide-by-2 stops.
+     - serious
+     - A converter with no servo. Two mirror-image mirror-loaded pairs and cross-coupled inverter pairs on DRIVE and
+       on OUT make each edge the mean of a fast and a slow path, so the duty sits near 50% by construction and
+       nothing can oscillate.
+     - s2c_held_edges at every corner (s2c bench, extracted): no edge at OUT or CLK over the last 50 ns of a 260 ns
+       hold.
+   * - RR-4
+     - All 120 outputs of the 30 tt samples still drifted 0.06 to 0.12% per 10 ns at 60 ns, and the duty was a
+       window mean.
+     - serious
+     - Duty is the lowest and highest of any whole cycle, and a run whose mean duty moves by more than 0.05 points
+       between the halves of its window fails (sim/measure.py settled_duty). Without a loop the outputs settle in
+       about 20 ns, so the iq bench runs 48 ns and reads from 28 ns.
+     - The iq and s2c benches, tests/test_measure.py, tests/test_iq_post.py and tests/test_s2c_bench.py.
+   * - RR-5
+     - The drawn duty-loop converter was 9200 um2, and its tall stack gave the inner nets 9.5 to 19 fF.
+     - serious
+     - No 40 kohm low-pass filters or integrator, rhigh for the coupling bias, and a drawing folded about its axis.
+     - The cell's area and its extracted net capacitances in the README (blq_s2c.toml).
+   * - RR-6
+     - tt, locked: one missing REF_CLK pulse stretches the window and drops one FB edge, so the count stays 64 and
+       LOCK stays high while the outputs lose a reference period.
+     - serious
+     - A cycle-by-cycle slip check in TRACK.
+     - Not yet built (pending key rr6_missing_reference_pulse).
+   * - RR-7
+     - A loss with relock_on_loss = 0: LOCK rises again after three exact windows without a restart.
+     - serious
+     - Only a first acquisition sets LOCK.
+     - Not yet built (pending key rr7_lock_without_restart).
+   * - RR-8
+     - ss_hot tables, N = 28, FB at twice its rate: the end-band check at 0.30 V passes and the loop locks at half
+       frequency with cal_fail clear.
+     - serious
+     - An end-band check that needs tuning margin, and a ratio check that does not pass through the TSPC.
+     - Not yet built (pending key rr8_double_rate_feedback).
+   * - RR-9
+     - The 0.5 ns step spends little time near lock, so model_agreement cannot see a detector slope 1.6 times off
+       within 30 ps of lock.
+     - serious
+     - A second, small step in the settling run, or the gain fitted over cycles near lock, held to 20%.
+     - Not yet built (pending key rr9_slope_near_lock).

@@ -121,6 +121,61 @@ bench, tt, schematic). Power-down gating cannot leave the rising edge: with ever
 that blocks the forced state sits in series on the edge that leaves it, at whichever stage the gate is placed, so
 the gate is made wide rather than moved.
 
+**Duty loop oscillated with its clock stopped.** With the divider stopped and PD low, the loop moved the deciding
+stage's threshold around a static comparator chain, which makes a relaxation oscillator: at ss_hot TRIM cycled
+between 0.74 and 0.88 V, CLK toggled at about 21 MHz and the supply peaked at 2.47 mA. The same loop slewed at about
+3 mV/ns and took about 100 ns to settle. The converter now has no servo. Two mirror-image deciding pairs and
+cross-coupled inverter pairs set each edge from the divider's own crossing, and with the drive held at its mean
+every output sits still (s2c bench, held case, 0 edges at tt, ss_hot and ff_cold).
+
+**Symmetric deciding stage alone left OUT 2.7 points high.** With one cross-coupled pair on DRIVE and DRIVEB and a
+6/3 um output inverter, DRIVE crossed DRIVEB at 50.02% but at 0.41 V, so OUT read 52.68% (tt), 51.02% (ss_hot) and
+52.80% (ff_cold) (hand runs of the s2c deck, schematic). The differential crossing was right and the single-ended
+level was not. A second cross-coupled pair on OUT and the dummy output OUTB pulls that level back.
+
+**Cross-coupled pair held its state at ss_hot.** A pair as strong as a third of the first inverter (3/1 um against
+6/1.2 um), or an OUT pair of 4/1.6 um behind a weak DRIVE, stopped switching at ss_hot, where COMP swings only 0.24
+to 0.97 V (no output edges, hand runs). Each cross-coupled pair is now a quarter of the inverter that drives it, and
+the inverters have 0.13 um channels for speed.
+
+**COMP's level did not track the first inverter over corners.** With an 8 um mirror, OUT read 50.79% (tt), 48.24%
+(ss_hot) and 51.09% (ff_cold), because COMP crosses at 0.49 of VDD at ss_hot and 0.55 at tt. A 24 um mirror at low
+overdrive gave 51.98% at all three corners (hand runs of the s2c deck), and the mirror stays at 24 um.
+
+**Slow coupling and VCM drift.** With 40 kohm and 10 x 10 um at the deciding pairs, the gates rectified the swing
+and their mean moved 11 mV over 30 ns at ss_hot, so OUT moved from 48.45 to 49.9% between 11 and 30 ns. The later
+couplings now use 20 kohm of rhigh and 7 x 7 um (about 2.5 ns). VCM itself then drifted under four converters:
+the iq bench failed its settling check at every corner (0.051 to 0.059 points between windows). blq_s2cbias now
+runs on 100 uA instead of 25 uA, which makes VCM four times stiffer, and the three corners then settled (0.014
+to 0.037 points).
+
+**0.2 um inverters were too slow.** With every inverter and cross-coupled device at 0.2 um, OUT read 53.94% at tt and
+did not settle at ss_hot (cycles 48.6 to 51.7%), and the rising edge at CLK spread 3.04 ps (sigma, 30 samples)
+against 2.42 ps with 0.13 um, since the slower edges turned the same offsets into more time.
+
+**Balanced stack in the output buffer.** A PMOS gated by PD in series with MPI (so that both edges pass two devices)
+turned the buffer's loss into a gain of 1.05 (tt), 1.5 (ss_hot) and 0.27 points (ff_cold), a spread of 1.2 points,
+while the existing buffer loses 1.0 to 1.2 points over the corners with the new OUT edges. A narrower output NMOS
+(20 or 17 um against 24 um) also spread more. The buffer is unchanged, and the converter's output inverter leaves
+OUT about 1 point high.
+
+**Quadrature with mismatch, without a duty loop (open).** The duty loop had removed the half-width errors, and
+without it every offset between the input and CLK moves the rising edge again. On one converter with its buffer
+(30 samples, tt, hand runs of the s2c deck) the rising edge at CLK spread 2.42 ps (sigma) at first. An 8 um second
+stage, more tail current in the deciding pairs and larger first inverters brought it to 2.00 ps. Pairs of 12 um gave
+2.09 ps, because their load slowed COMP. The duty-loop converter with the same buffer reached 1.70 ps at the clock
+outputs, with the divider included. The iq testbench (signoff sim, 30 samples, tt, drawn divider extracted) gives
+5.96 degrees worst, 4 of 30 above 4 and 25 above 2, where the duty loop gave 3.21. The row needs either a larger
+and faster deciding stage and buffer, at more power than the 1.6 mA that each converter draws now, or a duty
+correction that cannot oscillate when the clock stops.
+
+**Duty still moved after 15 ns with mismatch.** In the same run 8 of the 30 samples failed the iq
+testbench's settling check (0.055 to 0.070 points between the halves of the 15 to 60 ns window), while the runs
+without mismatch settled (0.014 to 0.037). VCM and the divider's outputs drift over the first tens of ns (VCM by
+7 mV after 15 ns at tt, IP and IN by 16 mV at ss_hot), with a time constant of about 10 ns, and the converter turns
+that into duty. The iq testbench now runs 48 ns and reads from 28 ns, where the worst of those 30 samples moves by
+0.030 points, and the s2c testbench reads from 25 ns.
+
 Feedback divider
 ----------------
 
@@ -415,39 +470,66 @@ scripts set ``random seed 1``.
 Drawn converter
 ---------------
 
-Figures in this section are runs of ``signoff run signoff/blq_s2c.toml`` (s2c bench, extracted) unless named.
+The first drawing of the converter (with its duty loop) taught the traps that the current script still avoids:
+Magic's GDS needs EXTBlock over every rppd and rhigh (layout/extblock.py adds it), the build deletes the old .mag
+before ``load -force``, gate vias stay off in the generator, and every via landing is 0.4 um. That drawing was
+39.4 x 233.5 um, and its internal nets carried 9.5 to 19 fF of wiring, so the duty loop rang at ss_hot and the
+circuit was redesigned without it. The redesigned converter is drawn in 48.7 x 59.9 um (2917 um2), with the
+inverters, cross-coupled pairs, dummy load and power-down chain in an NMOS and a PMOS row under the deciding stage.
 
-**Magic's GDS left the resistors unrecognised.** Magic writes rppd without EXTBlock, and an EXTBlock over the poly
-heads alone in the top cell was still refused (0 of 13 rppd recognised). layout/extblock.py adds EXTBlock in each
-resistor cell over body and heads, grown by 0.18 um, as the kit's own rppd cells draw it.
+**The repository's schematic can't pass LVS yet (open).** It carries its wire estimates as cparasitic elements
+(XCW1 to XCW25), and signoff's LVS refuses a schematic that holds ideal elements, before any matching. Without
+them the drawing matches (57 devices, 6 ports), so the estimates are moved out of the schematic now that the
+drawing exists.
 
-**A stale layout was reloaded.** ``load -force`` read the previous build's .mag, whose old shapes gave M1.b errors.
-The Makefile rule deletes the outputs before each build.
+**The iq testbench with four drawn converters was twice as slow as with their schematic.** Magic writes each
+finger of a transistor as a device of its own, so the extracted converter holds 146 PSP instances against the
+schematic's 41, and a 48 ns iq run took about 6.5 CPU minutes against about 3 (30 samples and three corners took
+213 CPU minutes, 33 minutes on 8 cores). The earlier drawn converter was slower still for the same reason, with its
+resistors in segments too. layout/merge_fingers.py merges the parallel fingers of Magic's extraction into one device
+with the summed width, junction areas and perimeters and ng set to the finger count, which is how the kit models a
+multi-finger device, and blaquad.toml simulates that netlist (make extracted). The same 9 runs took 27.9 CPU
+minutes merged. Without mismatch the two netlists agree within 0.07 points of duty at tt and ff_cold, but at ss_hot
+the merged one gives 49.00% against 48.40%. Why has not been traced. The per-finger lines model every finger as
+an isolated device, and the converter's duty is most sensitive at ss_hot, but no run has split the two.
 
-**Gate vias of the generator broke the metal2 area rule (M2.d).** Isolated metal2 pads came out too small. The gate
-vias are off in the generator, and the script draws its own metal1 rails and pad stubs.
+**The drawn nets carry more than the estimates (open).** Every internal net of the extracted cell is above the
+3 to 6 fF that the schematic puts on it, for example COMP 16.5 fF against 5, DRIVE 15.6 against 6, MIRA 19.2
+against 4 and G3P 9.6 against 6. Much of it sits inside the generated devices (strips beside VDD strips and
+gates), which no routing removes. The s2c bench on the extracted cell still meets its rows at tt, ss_hot and
+ff_cold.
 
-**Dropping a gate contact inside a guard ring broke pSD.j.** Both gate contacts stay, and the devices are moved
-inside the ring.
+**The duty did not settle at ss_hot (s2c bench).** With COMP 0.7 um from MIRA, G3P 0.7 um from G3N, and
+DRIVE beside DRIVEB and OUT beside OUTB in the inverter channel, the duty still moved by 0.077 points over the
+measured cycles. Lines that swing against each other are now 1.4 um apart or more, which brings the drift to
+0.046 points, under the 0.05 that the bench allows. Little margin is left, so any added coupling between these
+pairs should be checked with the bench.
 
-**Via landings of 0.26 um** broke the end-cap rules (M2.c1, V2.c1) and the minimum areas of metal2 to metal4.
-Every landing is 0.4 um.
+**The two mirror rows' NWells were 0.5 um apart on the axis (NW.b, 0.62 um).** The rows now abut, so their wells
+merge.
 
-**Load connections on metal2 ran too close to the pair's drain strips (M2.b, V2.b).** They run on metal4.
+**The deciding pairs shorted MIRA to COMP (LVS).** Centred under its mirror row, each pair raised its MIRA
+drains on the same x as the mirror's COMP drains coming down, and the two metal2 strips overlapped between the
+drain lines. Each pair now sits one finger pitch (0.58 um) towards the axis, so its drains rise on the mirror's
+VDD strips, which leave upwards.
 
-**TRIM joined RZ in the middle of its serpentine.** LVS counted 17 resistors against 16. The tap takes the right end.
+**The two VCM trunks were not joined (LVS).** Each half's bias chains reach their own metal5 trunk, and only the
+left one carried the label, so three rhigh ends were off VCM. The trunks are joined on metal5 in the inverter
+channel.
 
-**TRIM shorted to a coupling capacitor's plate stack.** Its metal4 track moved by 1 um.
+**MPL and MNL were drawn with 1 um fingers (LVS).** The finger width was computed as 12 / 8 in Tcl, which is an
+integer division. The script divides a double now.
 
-**The duty loop rings at ss_hot with the drawn wiring (open).** The converter alone gives 0.25% duty error at tt and
-0.39% at ff_cold, but 4.75% at ss_hot, and in the iq bench with the drawn converter CLK_I swings between 24% and 66%
-duty over the 60 ns run at ss_hot. The loop oscillates with a period of about 30 ns. The drawn internal nodes carry
-far more than the 2 fF that the schematic estimated (COMP 11.3 fF, MIRROR 10.5, DRIVE 9.5, TRIM 19), which slows
-the deciding stage. On a hand-edited copy of the extracted netlist the loop settles with the wiring removed or
-halved and still rings at 0.7 of it, and a larger CI, half of RZ or a third of the OTA's current did not stop it.
-The loop needs compensation for the drawn wiring, which is a change to the schematic and then the layout.
+**A metal2 jog from a tail strip to a resistor head left a notch (M2.b).** The jog is drawn 0.4 um wide, as wide as
+the via landing it meets. The same notch came back at the G2N exit (M2.b) and between the RG3 gate terminal and
+the G3N line (M3.b), both now 0.4 um wide.
 
-**The iq bench with four drawn converters takes about 48 CPU minutes at tt.** The flattened converter holds 163
-devices (its resistors are drawn in segments) and 883 capacitors, against 45 devices in the schematic. Why the run slows down
-so far has not been found. Thirty mismatch samples would take about a day, so the macro's benches keep the
-converter's schematic for now.
+**Stacked coupling capacitors need 1.64 um between TopMetal1 shapes (TM1.b).** The tab of the second capacitor
+reached up towards the input capacitor's top plate. It now points south, and it is shifted 2 um towards the axis,
+because straight below the plate its island would meet the metal4 drop from D2 to the third capacitor.
+
+**Unused gate pads were too small (M1.d).** The generator puts a poly contact at both ends of every finger, and
+the far one of a row device is a 0.04 um2 metal1 island. The far contacts are turned off (topc or botc 0).
+
+**MNLH came 0.23 um from the VDD trunk (M2.e).** A 0.6 um wide line needs 0.24 um, so the cell is 0.05 um wider
+on each side.

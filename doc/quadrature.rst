@@ -9,31 +9,98 @@ figure with estimated wire loads, at 1.6 GHz out.
 The converter
 -------------
 
-Two resistor-loaded CML stages amplify the divider's swing. Each is coupled through cap_cmim and biased through
-40 kohm of rppd, so any offset ahead of a coupling capacitor is dropped and the divider's own common mode never
-reaches the converter. A mirror-loaded pair (MP3, MN3) then makes a single-ended signal (COMP), the first inverter
-(MPS, MNS) squares it into DRIVE, and the output inverter (MPO, MNO) drives OUT into the output buffer.
+Two resistor-loaded CML stages amplify the divider's swing. Each is coupled through cap_cmim and biased from the
+shared VCM through rhigh (40 kohm at the input, 20 kohm at the two later couplings), so any offset ahead of a coupling
+capacitor is dropped and the divider's own common mode never reaches the converter. The input coupling is the same
+5 x 5 um as before, so the divider sees the same load.
 
-A duty loop sits around the deciding stage. DRIVE and OUT are each low-passed by 40 kohm of rppd and a 4 x 4 um
-cap_cmim (about 40 MHz), and a small OTA (MA, MB, MLA, MLB, tail MT) compares them. Its output current charges CI
-(15 x 15 um) through RZ, and that node (TRIM) biases GATE3P through RGP3, while GATE3N stays on VCM. The loop settles
-where OUT and DRIVE have the same mean, so an offset of the deciding stage or a threshold error of the inverters no
-longer moves the pulse centre and the duty is held over corners. The OTA is large where it matters for offset
-(MA and MB are 16 um2 each, about 1 mV sigma) and runs on about 2 uA from a long tail gated by VCM, so it powers down
-with the other stages. When VCM falls to ground, a weak inverter on VCM (MPD, MND) turns on MCL, which grounds
-TRIM so that the deciding stage draws nothing.
+The deciding stage is two mirror-loaded pairs that are mirror images of each other. Pair A (M3AP, M3AN) has its
+diode on the G3P side and gives COMP, in phase with INP. Pair B (M3BP, M3BN) has its diode on the G3N side and gives
+COMPB. A mirror-loaded pair is fast on the edge that its output device makes and slow on the edge that goes through
+the mirror, so COMP is slow where COMPB is fast and the other way round. The first inverters turn COMP and COMPB
+into DRIVE and DRIVEB, and a weak cross-coupled inverter pair between them makes each DRIVE edge the mean of a fast
+and a slow path. The differential crossing of DRIVE and DRIVEB then sits at 50% by construction (49.99 to 50.01% at
+1.2 and 1.6 GHz in hand runs of the s2c deck), whatever the mirror delay or the inverter thresholds.
 
-Two details are not obvious from the schematic:
+What remains is the level at which DRIVE and DRIVEB cross, because OUT is single-ended. That level follows the
+distance between COMP's crossing level and the first inverters' threshold. The mirror devices are 24 um wide so
+that they run at low overdrive, and COMP's level then tracks the inverters over corners (with 8 um mirrors OUT fell
+2.5 points at ss_hot). The output inverter drives OUT, an equal dummy drives OUTB, and a second cross-coupled pair
+on OUT and OUTB pulls their crossing to mid-supply. OUTB is loaded by a copy of the output buffer's input stage and
+5 fF for the route that OUT has outside the cell, so both halves see one load. The output inverter's NMOS leaves OUT
+about 1 point above 50%, which is what the output buffer loses.
 
-- CI is returned to VCM, not to ground. VCM takes tens of nanoseconds to settle after start-up, and GATE3N follows
-  it, so a grounded integrator had to chase it and the loop drifted for over 40 ns.
-- MNO is a third as strong as MPO (2 um against 6 um, both 0.2 um long). OUT then falls late, which puts OUT at about
-  50.6% and offsets the output buffer, whose stacked NMOS loses 1.5% (ff_cold) to 2.6% (ss_hot) of duty. The slow
-  fall grows at ss_hot as the buffer's loss does, so CLK stays within 0.5% of 50% at every corner. A late fall only
-  moves falling edges, which the quadrature figure does not use.
+There is no loop. When the divider stops, the couplings discharge to VCM within a few nanoseconds, both pairs sit
+balanced and the two cross-coupled pairs settle into one state, which mismatch picks. Nothing moves after that, but
+the first inverters then sit near their threshold and draw static current (1.13 mA at tt, 0.87 mA at ss_hot and
+1.52 mA at ff_cold for one converter). While clocked at 1.6 GHz a converter draws 1.57 mA at tt (1.33 mA at
+ss_hot, 1.92 mA at ff_cold), about twice the duty-loop converter's 0.74 mA, most of it in the two deciding pairs
+(310 uA each) and in the first inverters, whose input never reaches the rails.
 
-The loop pulls in within about 40 ns of the operating point, so the iq testbench runs 60 ns and measures from 40 ns.
-At DC the loop also holds the chain at its switching point, which gives every bench a well-defined operating point.
+In power-down blq_s2cbias grounds VCM, which turns off every stage. A weak inverter on VCM (MPD, MND) gives PDI,
+which grounds COMP through MNF, and its complement RUN lifts COMPB through MPF. DRIVE is then high and OUT low, both
+cross-coupled pairs agree with the clamps, and only leakage flows.
+
+blq_s2cbias runs on about 100 uA (it was 25 uA). The 24 bias resistors of the four converters carry the charge that
+the gates rectify while the clock starts, and VCM must not follow it for long, because the iq testbench checks that
+the duty no longer moves once it reads (from 28 ns of a 48 ns run).
+
+The converter is drawn (layout/blq_s2c.tcl, 48.7 x 59.9 um), and every macro testbench simulates its extraction
+with the parallel fingers merged (layout/merge_fingers.py). While it was being drawn, the schematic carried
+cparasitic estimates of 3 to 6 fF on every internal net. The drawn nets came out at 3.5 to 21 fF (COMP 16.5 fF,
+DRIVE 15.6 fF, MIRA 19.2 fF), much of it inside the generated devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Size
+   * - Input coupling
+     - CIP, CIN; RG1P, RG1N
+     - 5 x 5 um cap_cmim; rhigh 0.5 x 12.5 um (about 40 kohm)
+   * - CML stage 1
+     - M1P, M1N; RL1P, RL1N; RT1
+     - 4/0.13 um; rppd 1 x 15 um; rppd 1 x 5 um (about 150 uA)
+   * - Coupling 2 and 3
+     - C2P, C2N, C3P, C3N; RG2P, RG2N, RG3P, RG3N
+     - 7 x 7 um cap_cmim; rhigh 0.5 x 6 um (about 20 kohm)
+   * - CML stage 2
+     - M2P, M2N; RL2P, RL2N; RT2
+     - 8/0.13 um; rppd 1 x 15 um; rppd 1 x 5 um (about 170 uA)
+   * - Deciding pairs
+     - M3AP, M3AN, M3BP, M3BN; RT3A, RT3B
+     - 8/0.2 um; rppd 1 x 2.5 um each (about 310 uA)
+   * - Mirrors
+     - MMDA, MMOA, MMDB, MMOB
+     - 24/0.2 um
+   * - First inverters
+     - MPSA, MNSA, MPSB, MNSB
+     - 8 and 2.7 um, 0.13 um
+   * - Cross-coupled pair on DRIVE
+     - MPXA, MNXA, MPXB, MNXB
+     - 2 and 0.8 um, 0.13 um
+   * - Output inverter and dummy
+     - MPO, MNO, MPOB, MNOB
+     - 10 and 4.5 um, 0.13 um
+   * - Cross-coupled pair on OUT
+     - MPYA, MNYA, MPYB, MNYB
+     - 4 and 1.6 um, 0.13 um
+   * - Dummy buffer input
+     - MPL, MNL, MNLH
+     - 12, 10 and 14 um, 0.13 um, as in blq_obuf
+   * - Power-down
+     - MPD, MND, MPR, MNR, MNF, MPF
+     - 0.5 um (MPD 2 um long)
+
+The output buffer
+-----------------
+
+blq_obuf is unchanged. Its first stage's NMOS is stacked with the power-down NMOS (MNH), so CLK rises late. With the
+new converter's OUT edges the buffer loses 0.94 (tt), 1.07 (ss_hot) and 1.09 points (ff_cold) in the s2c testbench,
+nearly the same at every corner, and the converter leaves OUT that much high. A buffer with a PD-gated PMOS in series with
+MPI, so that both edges pass a stack, gained 0.27 to 1.5 points over the corners instead, which spreads more, and
+it was not taken (see the design failures).
 
 Skew budget
 -----------
@@ -41,11 +108,11 @@ Skew budget
 The budget below splits the timing spread of one output into its stages. The first columns give the input-referred
 offset from the kit's Pelgrom figures (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos threshold mismatch)
 over the slope that the stage sees. The last two columns come from the iq testbench with 30 mismatch samples at tt
-(seeds 1 to 30, as the sign-off run uses them) on the converter before this redesign, with every stage's nodes
-written. For each output and sample the rising and falling crossings of each stage are taken, their mean is the edge
+(seeds 1 to 30, as the sign-off run uses them) on the mirror-loaded converter that came before the duty loop, with
+every stage's nodes written. For each output and sample the rising and falling crossings of each stage are taken, their mean is the edge
 centre and half their difference the half-width, and the table lists the spread that each stage adds to the one
 before (root of the difference of squares). A centre error moves both edges and only a matched delay can remove it,
-while a half-width error moves the rising edge against the falling one, which the duty loop removes.
+while a half-width error moves the rising edge against the falling one, which only a duty loop removes.
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +173,45 @@ and it moves both drive strength and threshold. With the mismatch of the output 
 (mm_ok=0 on MPI, MNI and MNH), sample 20 fell from 5.55 to 1.85 degrees, so that stage carried most of that sample's
 error.
 
-The same split on the new converter (30 samples, tt, iq testbench deck run by hand) shows where the duty loop acts.
-The rising edge's spread at each node is below, in ps (sigma).
+The duty-loop converter that followed took the half-width at the clock output from 1.65 to 0.64 ps and left the
+centre spread (1.68 ps), so the rising edge spread 1.70 ps (iq testbench deck run by hand, 30 samples, tt).
+
+The present converter has no loop, so every offset from the deciding stage to the buffer moves the rising edge
+again. The two mirror-image halves average the deciding pairs' and the first inverters' errors, which is worth a
+factor of about 1.4 on those stages and no more. The split below comes from one converter with its buffer (the s2c
+testbench deck run by hand, 30 samples, tt, no divider), measured from the drive's own crossing. Each node's figure
+is the spread up to that node, in ps (sigma).
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Before
-     - Now
-   * - GATE3P against GATE3N
-     - 1.07
-     - 1.36
-   * - COMP
-     - 1.60
-     - 1.25
-   * - DRIVE
-     - 1.93
-     - 1.25
+     - Rising edge
+     - Centre
+     - Half-width
+   * - G3P against G3N
+     - 0.80
+     - 0.34
+     - 0.77
+   * - COMP against COMPB
+     - 1.37
+     - 0.76
+     - 1.09
+   * - DRIVE against DRIVEB
+     - 1.66
+     - 1.00
+     - 1.24
    * - OUT
-     - 1.97
-     - 1.29
-   * - Clock output
-     - 2.30
-     - 1.70
+     - 1.83
+     - 1.15
+     - 1.27
+   * - CLK
+     - 2.00
+     - 1.52
+     - 1.37
 
-The deciding stage's input now carries the loop's correction, so its spread grows while every node after it shrinks.
-At the clock output the half-width is down from 1.65 to 0.64 ps, and the centre spread (1.68 ps) is what remains.
+With the divider's 0.82 ps this is about 2.2 ps for each clock output, against 1.70 ps with the duty loop, and the
+iq testbench gives 5.96 degrees worst of 30 (table below).
 
 Results
 -------
@@ -142,53 +221,53 @@ Results
 
    * - Row
      - Limit
-     - Before
-     - Duty loop
-     - Buffer and drawn divider
+     - Duty loop, buffer and drawn divider
+     - Symmetric converter, no loop
    * - quadrature_error (30 samples, tt)
      - 4 deg
-     - 5.55 deg, 7 of 30 above
-     - 4.03 deg, 1 of 30 above
      - 3.21 deg, none above
+     - 5.96 deg, 4 of 30 above (22 samples settled)
    * - quadrature_error_stretch
      - 2 deg
-     - 5.55 deg
-     - 4.03 deg, 20 of 30 above
      - 3.21 deg, 12 of 30 above
+     - 5.96 deg, 25 of 30 above
    * - duty_cycle_low and duty_cycle_high (30 samples, tt)
      - 48 to 52%
-     - 48.79 to 51.92%
-     - 49.37 to 50.57%
      - 49.22 to 50.72%
+     - 48.06 to 51.62%
    * - duty_cycle_low_corners and duty_cycle_high_corners
      - 48 to 52%
-     - 46.28 (ss_hot) to 51.48% (ff_cold)
-     - 49.58 (ff_cold) to 50.35% (ss_hot)
      - 49.52 (ff_cold) to 50.54% (ss_hot)
+     - 49.11 (ss_hot) to 50.02% (ff_cold)
    * - quadrature_error_corners
      - 4 deg
-     - 0.12 deg
-     - 0.07 deg
      - 0.26 deg
+     - 0.33 deg (ss_hot)
+   * - s2c_duty_error (at OUT, s2c testbench)
+     - 2%
+     - 0.33 (tt), 4.40 (ss_hot), 0.45% (ff_cold), drawn
+     - 0.99 (tt), 0.27 (ss_hot), 1.19% (ff_cold)
 
-"Before" is the clean-clone CI run of c1b39d9. The other two columns are ``signoff sim`` runs of the iq bench (60 ns,
-measured from 40 ns) at tt with 30 samples and at tt, ss_hot and ff_cold without. "Duty loop" has the new converter
-on the schematic divider. The last column adds the output buffer below and the drawn divider, extracted, with the
-converter and the buffer as schematics. The drawn divider's I and Q outputs carry 10.8 to 12.0 fF of wiring, since
-its loop inversion forces one crossover in the bus. The error without mismatch rose to 0.26 degrees with the drawn
-divider and the new buffer together, and no run has yet split it between them.
+Both columns are ``signoff sim`` runs of the iq testbench with the drawn divider extracted and the converters and
+output buffers as schematics, at tt with 30 samples and at tt, ss_hot and ff_cold without. The duty-loop column read
+its figures from 40 ns of a 60 ns run. The new column reads the worst cycle after 15 ns (now 28 ns) and fails a run whose duty
+still moves by more than 0.05 points between the two halves of that window. Eight of the 30 samples failed that
+check (0.055 to 0.070 points), so the sign-off rows read not measured. The figures in the table take all 30 samples
+from their written outputs. The slow part is a start-up drift of VCM and of the divider's outputs over the first
+50 ns, not a loop. Every run without mismatch settled (0.014 to 0.037 points).
 
-With the duty loop the converter's half-width errors are gone. What is left is the divider's centre spread, the delay
-mismatch of the deciding stage and the inverters, and the output buffer. In sample 18 of the duty-loop run (4.03
-degrees) the divider's own crossings are 2.25 degrees from quadrature, the converter outputs 1.68 degrees, and the
-clock outputs 4.03 degrees. Over the 30 samples the converter outputs give 1.84 degrees rms and the clock outputs
-2.40, so the output buffers added about 1.5 degrees rms.
+With both cells drawn and extracted (``signoff sim`` of the iq testbench, the converter's fingers merged as in
+sign-off) the 30 samples give 6.94 degrees worst, 5 above 4, and duty from 47.66 to 52.28%, while the corners give
+0.36 degrees and 49.00 (ss_hot) to 49.91% (ff_cold). With Magic's per-finger extraction, where each finger draws its
+own mismatch, the same run gave 5.66 degrees, 6 above 4, and 47.81 to 51.69%. The quadrature and duty rows with
+mismatch stand on the pending list.
+
+With the drive held at its mean, the s2c testbench sees no edge at OUT or at CLK over the last 50 ns of a 260 ns hold
+at any corner. OUT rests high at tt and ss_hot and low at ff_cold, as mismatch and the tiny asymmetries of the
+schematic pick.
 
 A testbench that moved one parameter of one buffer device at a time by one sigma (tt) gave the buffer 1.12 ps of
 rising-edge spread, 0.89 ps of it from the kit's 2 nm length draw on the 0.13 um output PMOS. The buffer's output
 PMOS is now 36 um at 0.2 um and its first stage 1.5 times wider, which leaves the buffer 0.87 ps. The power-down
 gate of the buffer stays on the rising edge, because with every output held low in power-down the device that
 blocks that state is in series on the edge that leaves it, at whichever stage the gate sits. It is made wide instead.
-
-The drawn converter is not in these figures. Its duty loop rings at ss_hot with the drawn wiring, which is listed
-with the converter's own row (s2c_duty_error).

@@ -1,11 +1,26 @@
-# blq_s2c: SCL-to-CMOS converter, drawn from the kit's generators
-#
-# The P half lies left of x = 0 and the N half is its mirror image. The stages are stacked from the top down, so
-# every differential route is drawn once and mirrored.
+# blq_s2c: SCL-to-CMOS converter, folded about x = 0 (left chain on the left, its mirror image on the right)
 
 random seed 1
 load blq_s2c -force
 box 0 0 0 0
+
+# device sizes: total width, length and fingers of each schematic device
+array set size {
+    M1   {4 0.13 2}    M2   {8 0.13 4}    M3   {8 0.2 4}     MM   {24 0.2 12}
+    MPS  {8 0.13 2}    MNS  {2.7 0.13 2}  MPX  {2 0.13 1}    MNX  {0.8 0.13 1}
+    MPO  {10 0.13 5}   MNO  {4.5 0.13 2}  MPY  {4 0.13 1}    MNY  {1.6 0.13 1}
+    MPL  {12 0.13 8}   MNL  {10 0.13 7}   MNLH {14 0.13 9}
+    MPD  {0.5 2 1}     MND  {0.5 0.13 1}  MPR  {0.5 0.13 1}  MNR  {0.5 0.13 1}
+    MNF  {0.5 0.13 1}  MPF  {0.5 0.13 1}
+}
+
+# resistors (width, length) and coupling capacitors (side), as in the schematic
+array set resistor_size {RL1 {1 15} RL2 {1 15} RT1 {1 5} RT2 {1 5} RT3 {1 2.5}}
+array set rhigh_size {RG1 {0.5 12.5} RG2 {0.5 6} RG3 {0.5 6}}
+array set cap_size {CI 5 C2 7 C3 7}
+
+# rhigh segments per resistor, each segment's length on the 10 nm grid
+array set rhigh_segments {RG1 2 RG2 2 RG3 2}
 
 # drawing helpers
 
@@ -14,16 +29,21 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a wire of the given width from (x1, y1) to (x2, y2), horizontal or vertical
 proc wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1,$x2) - $half}] [expr {min($y1,$y2) - $half}] \
         [expr {max($x1,$x2) + $half}] [expr {max($y1,$y2) + $half}]
 }
 
+# an L route: horizontal at y1 first, then vertical at x2
+proc bend {layer width x1 y1 x2 y2} {
+    wire $layer $width $x1 $y1 $x2 $y1
+    wire $layer $width $x2 $y1 $x2 $y2
+}
+
 set cuts {via1 via2 via3 via4}
 
-# vias from metal `low` up to metal `high` (1 to 5) at (x, y). A 0.4 um landing meets every metal's minimum area.
+# vias from metal `low` up to `high` (1 to 5); a 0.4 um landing meets every metal's minimum area
 proc stack {x y low high {size 0.4}} {
     global cuts
     set half [expr {$size / 2.0}]
@@ -33,17 +53,6 @@ proc stack {x y low high {size 0.4}} {
     }
 }
 
-# a wire and its mirror image about x = 0
-proc pair_wire {layer width x1 y1 x2 y2} {
-    wire $layer $width $x1 $y1 $x2 $y2
-    wire $layer $width [expr {-$x1}] $y1 [expr {-$x2}] $y2
-}
-
-proc pair_stack {x y low high} {
-    stack $x $y $low $high
-    stack [expr {-$x}] $y $low $high
-}
-
 proc port_label {layer x y name} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box ${x}um ${y}um ${x}um ${y}um
@@ -51,7 +60,6 @@ proc port_label {layer x y name} {
     port make
 }
 
-# a kit device centred on (x, y)
 proc place {device name x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$device $name {*}$args
@@ -62,34 +70,132 @@ proc place {device name x y args} {
     select clear
 }
 
-# Multi-finger transistor in its guard ring, with room inside the ring for gate rails. Every finger's gate has a
-# metal1 pad above and below the channel and every source and drain strip has metal1 and metal2. Returns the x of
-# every strip and finger.
-proc transistor_row {device name xc yc width length fingers} {
+# width of one finger on the 5 nm grid
+proc finger_width {name} {
+    global size
+    lassign $size($name) width length fingers
+    return [expr {round(double($width) / $fingers * 200) / 200.0}]
+}
+
+# Transistor row in its guard ring. Every finger has its own gate: `gates` names each finger's gate net (a dash
+# for a dummy, tied to its outer strip) and `strips` each source or drain strip's net (T for the common strip).
+# The first gate net joins on a metal1 rail above the fingers and leaves on metal2 at the row's start, the second
+# on a rail below that leaves at its end; dir -1 starts the row at the right. Drain strips run on metal2 to the
+# metal3 line of their net (y in `lines`). T strips join on a metal3 line along the row (tail "line") or run on
+# metal2 to a metal1 rail at y = tail. Returns gate exits, strip x, ring centre lines and outer box.
+proc mos_block {device name xc yc width length gates strips lines tail {dir 1}} {
+    set count [llength $gates]
     set pitch [expr {$length + 0.38}]
-    place $device $name $xc $yc w $width l $length nf $fingers guard 1 viagate 0 \
+    place $device $name $xc $yc w $width l $length nf $count guard 1 viagate 0 \
         set_y_to_guard 1.2 set_x_to_guard 1.6
-    set strips {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend strips [expr {$xc + ($k - $fingers / 2.0) * $pitch}]
+    set xs {}
+    set fx {}
+    for {set k 0} {$k <= $count} {incr k} { lappend xs [expr {$xc + $dir * ($k - $count / 2.0) * $pitch}] }
+    for {set k 0} {$k < $count} {incr k} { lappend fx [expr {$xc + $dir * ($k + 0.5 - $count / 2.0) * $pitch}] }
+    set pad_top [expr {$yc + $width / 2.0 + 0.22}]
+    set pad_bottom [expr {$yc - $width / 2.0 - 0.22}]
+    set rail_offset [expr {$width / 2.0 + 0.85}]
+    set stub_reach [expr {$width / 2.0 + 0.55}]
+    set start [expr {[lindex $xs 0] - $dir * 0.95}]
+    set end [expr {[lindex $xs end] + $dir * 0.95}]
+
+    # gate nets in order of appearance
+    set nets {}
+    foreach net $gates { if {$net ne "-" && [lsearch $nets $net] < 0} { lappend nets $net } }
+    set exits {}
+    foreach net $nets side {top bottom} {
+        if {$net eq ""} { continue }
+        set picked {}
+        foreach x $fx g $gates { if {$g eq $net} { lappend picked $x } }
+        if {$side eq "top"} {
+            set y [expr {$yc + $rail_offset}]
+            set far [expr {$dir > 0 ? [tcl::mathfunc::max {*}$picked] : [tcl::mathfunc::min {*}$picked]}]
+            wire metal1 0.2 $start $y $far $y
+            stack $start $y 1 2
+            dict set exits $net [list $start $y]
+        } else {
+            set y [expr {$yc - $rail_offset}]
+            set near [expr {$dir > 0 ? [tcl::mathfunc::min {*}$picked] : [tcl::mathfunc::max {*}$picked]}]
+            wire metal1 0.2 $near $y $end $y
+            stack $end $y 1 2
+            dict set exits $net [list $end $y]
+        }
     }
-    set fingers_x {}
-    for {set k 0} {$k < $fingers} {incr k} {
-        lappend fingers_x [expr {$xc + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+    set top_net [lindex $nets 0]
+    set k 0
+    foreach x $fx net $gates {
+        set x1 [expr {$x - 0.13}]
+        set x2 [expr {$x + 0.13}]
+        if {$net eq "-"} {
+            rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $stub_reach}]
+            set strip [lindex $xs [expr {$k == 0 ? 0 : $count}]]
+            rect metal1 [expr {$strip - 0.15}] [expr {$yc + $width / 2.0 - 0.2}] [expr {$strip + 0.15}] [expr {$pad_top + 0.08}]
+            rect metal1 [expr {min($strip, $x)}] [expr {$pad_top - 0.08}] [expr {max($strip, $x)}] [expr {$pad_top + 0.08}]
+        } elseif {$net eq $top_net} {
+            rect metal1 $x1 [expr {$pad_top - 0.08}] $x2 [expr {$yc + $rail_offset}]
+            rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $stub_reach}]
+        } else {
+            rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $rail_offset}]
+            rect metal1 $x1 [expr {$pad_top - 0.08}] $x2 [expr {$yc + $stub_reach}]
+        }
+        incr k
     }
-    return [list $strips $fingers_x $pitch]
+
+    # sources and drains
+    if {$tail eq "line"} {
+        wire metal3 0.32 [expr {min([lindex $xs 0], [lindex $xs end]) - 0.2}] $yc \
+            [expr {max([lindex $xs 0], [lindex $xs end]) + 0.2}] $yc
+    }
+    foreach x $xs net $strips {
+        if {$net eq "T"} {
+            if {$tail eq "line"} {
+                rect via2 [expr {$x - 0.1}] [expr {$yc - 0.14}] [expr {$x + 0.1}] [expr {$yc + 0.14}]
+            } else {
+                set sign [expr {$tail > $yc ? 1 : -1}]
+                wire metal2 0.2 $x [expr {$yc + $sign * ($width / 2.0 - 0.03)}] $x $tail
+                rect via1 [expr {$x - 0.1}] [expr {$tail - 0.2}] [expr {$x + 0.1}] [expr {$tail + 0.2}]
+            }
+        } elseif {$net ne "-"} {
+            set y [dict get $lines $net]
+            set sign [expr {$y > $yc ? 1 : -1}]
+            wire metal2 0.2 $x [expr {$yc + $sign * ($width / 2.0 - 0.03)}] $x [expr {$y + $sign * 0.06}]
+            stack $x $y 2 3 0.2
+        }
+    }
+    set left [expr {min([lindex $xs 0], [lindex $xs end])}]
+    set right [expr {max([lindex $xs 0], [lindex $xs end])}]
+    set ring [list [expr {$left - 1.75}] [expr {$right + 1.75}] \
+        [expr {$yc + $width / 2.0 + 1.57}] [expr {$yc - $width / 2.0 - 1.57}]]
+    set outer [list [expr {$left - 2.21}] [expr {$yc - $width / 2.0 - 2.03}] \
+        [expr {$right + 2.21}] [expr {$yc + $width / 2.0 + 2.03}]]
+    return [dict create exits $exits strips $xs ring $ring box $outer]
 }
 
-# gate pads of a row: top and bottom, 0.26 x 0.16 at width/2 + 0.14 from the centre
-proc gate_pads {yc width} {
-    set top [expr {$yc + $width / 2.0 + 0.22}]
-    set bottom [expr {$yc - $width / 2.0 - 0.22}]
-    return [list $top $bottom]
+# guard ring sides down (or up) to a metal1 rail at y
+proc ring_tie {block y} {
+    lassign [dict get $block ring] left right top bottom
+    set from [expr {$y > $top ? $top : $bottom}]
+    wire metal1 0.3 $left $from $left $y
+    wire metal1 0.3 $right $from $right $y
 }
 
+# finger pattern of a common-centroid pair: a dummy, half of A, all of B, the other half of A, a dummy
+proc pair_pattern {fingers a b da db} {
+    set half [expr {$fingers / 2}]
+    set gates {}
+    set strips {T}
+    foreach {net drain count} [list - - 1 $a $da $half $b $db $fingers $a $da $half - - 1] {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend gates $net
+            lappend strips [expr {$net eq "-" || $i % 2 ? "T" : $drain}]
+        }
+    }
+    return [list $gates $strips]
+}
+
+# rppd centred on (x, y), vertical; returns the y of its top and bottom heads
 proc resistor {name x y width length} {
     place rppd $name $x $y w $width l $length bar 0 guard 0 vias 0
-    # contact heads, widened to take a via
     set offset [expr {$length / 2.0 + 0.28}]
     set half [expr {max($width, 0.5) / 2.0 - 0.02}]
     foreach head [list [expr {$y + $offset}] [expr {$y - $offset}]] {
@@ -98,499 +204,433 @@ proc resistor {name x y width length} {
     return [list [expr {$y + $offset}] [expr {$y - $offset}]]
 }
 
-# The generator puts the bottom-plate tab on the right, so a capacitor right of the axis is flipped to mirror its
-# partner.
-proc capacitor {name x y side} {
+# An rhigh of summed length `length` as `segments` equal vertical segments in one generated cell, linked on metal1
+# at alternate ends. Magic's own snake rhigh is not used because it extracts as one device shorted to itself.
+# Returns the x and y of both terminals (metal2 landings), the first one at the bottom of the first segment.
+proc rhigh_chain {name x y width length segments {flip 0}} {
+    set each [expr {$length / $segments}]
+    place rhigh $name $x $y w $width l $each nx $segments bar 0 guard 0 vias 0
+    set pitch [expr {$width + 0.48}]
+    set top [expr {$y + $each / 2.0 + 0.28}]
+    set bottom [expr {$y - $each / 2.0 - 0.28}]
+    set half [expr {max($width, 0.5) / 2.0 - 0.02}]
+    set xs {}
+    for {set k 0} {$k < $segments} {incr k} {
+        set xk [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
+        if {$flip} { set xs [linsert $xs 0 $xk] } else { lappend xs $xk }
+        foreach head [list $top $bottom] {
+            rect metal1 [expr {$xk - $half}] [expr {$head - 0.18}] [expr {$xk + $half}] [expr {$head + 0.18}]
+        }
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set head [expr {$k % 2 ? $bottom : $top}]
+        wire metal1 0.3 [lindex $xs $k] $head [lindex $xs [expr {$k + 1}]] $head
+    }
+    set last_y [expr {$segments % 2 ? $top : $bottom}]
+    stack [lindex $xs 0] $bottom 1 2
+    stack [lindex $xs end] $last_y 1 2
+    return [list [lindex $xs 0] $bottom [lindex $xs end] $last_y]
+}
+
+# A square cap_cmim centred on (x, y). The top plate goes up a TopMetal1 tab to a metal5 island north or south of
+# the plate, `shift` um towards the axis, and the bottom plate out on a 1 um metal5 strap towards the axis.
+# Returns the island's x and y and the strap end's x and y.
+proc coupling_cap {name x y side tab {shift 0}} {
     place cap_cmim $name $x $y w $side l $side
-    if {$x > 0} {
-        select cell $name
-        sideways
-        select clear
-    }
+    set sign [expr {$tab eq "n" ? 1 : -1}]
+    set edge [expr {$y + $sign * $side / 2.0}]
+    set island [expr {$edge + $sign * 2.1}]
+    set inward [expr {$x > 0 ? -1 : 1}]
+    set tab_x [expr {$x + $inward * $shift}]
+    wire metal6 1.8 $tab_x [expr {$edge - $sign * 1.0}] $tab_x [expr {$island + $sign * 0.6}]
+    rect metal5 [expr {$tab_x - 0.6}] [expr {$island - 0.6}] [expr {$tab_x + 0.6}] [expr {$island + 0.6}]
+    rect via5 [expr {$tab_x - 0.5}] [expr {$island - 0.5}] [expr {$tab_x + 0.5}] [expr {$island + 0.5}]
+    set strap [expr {$x + $inward * ($side / 2.0 + 1.2)}]
+    wire metal5 1.0 [expr {$x + $inward * $side / 2.0}] $y $strap $y
+    return [list $tab_x $island $strap $y]
 }
 
-# finger pattern of a common-centroid pair: a dummy, half of A, all of B, the other half of A, a dummy
-proc pair_pattern {fingers} {
-    set half [expr {$fingers / 2}]
-    set blocks [list X 1 A $half B $fingers A $half X 1]
-    set gates {}
-    set diffusions {T}
-    foreach {net count} $blocks {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend gates $net
-            lappend diffusions [expr {$net eq "X" || $i % 2 ? "T" : "D$net"}]
-        }
-    }
-    return [list $gates $diffusions]
+# a substrate tie on metal1 at (x, y)
+proc substrate_tie {x y {length 1.0}} {
+    set half [expr {$length / 2.0}]
+    rect psd [expr {$x - $half - 0.1}] [expr {$y - 0.3}] [expr {$x + $half + 0.1}] [expr {$y + 0.3}]
+    rect psc [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+    rect metal1 [expr {$x - $half - 0.05}] [expr {$y - 0.15}] [expr {$x + $half + 0.05}] [expr {$y + 0.15}]
 }
 
-# Differential pair with common-centroid fingers. A is the P-side device: its gates join on a rail above the row
-# that leaves the ring on the left, and B's on a rail below that leaves on the right. Drain strips run on metal2
-# to the metal3 lines at ya (A) and yb (B), above or below the row, and the tail strips join on metal3 across the
-# body. Returns the x where the rails leave and the x of the middle tail strip.
-proc diff_pair {device name yc width length fingers ya yb} {
-    lassign [pair_pattern $fingers] gates diffusions
-    lassign [transistor_row $device $name 0 $yc $width $length [llength $gates]] strips fingers_x pitch
-    lassign [gate_pads $yc $width] pad_top pad_bottom
-    set rail_offset [expr {$width / 2.0 + 0.85}]
-    set stub_reach [expr {$width / 2.0 + 0.55}]
-    set exit [expr {[lindex $strips end] + 0.95}]
+# cell outline and supply trunks
+set half_width 24.05
+set vss_x [expr {$half_width - 0.4}]
+set vdd_x [expr {$half_width - 1.4}]
+set vcm_x 10.3
 
-    # gate rails and pad stubs
-    wire metal1 0.2 [expr {-$exit}] [expr {$yc + $rail_offset}] [lindex $fingers_x end-1] [expr {$yc + $rail_offset}]
-    wire metal1 0.2 [lindex $fingers_x [expr {$fingers / 2 + 1}]] [expr {$yc - $rail_offset}] $exit [expr {$yc - $rail_offset}]
-    foreach x $fingers_x net $gates {
-        set x1 [expr {$x - 0.13}]
-        set x2 [expr {$x + 0.13}]
-        switch $net {
-            A {
-                rect metal1 $x1 [expr {$pad_top - 0.08}] $x2 [expr {$yc + $rail_offset}]
-                rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $stub_reach}]
-            }
-            B {
-                rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $rail_offset}]
-                rect metal1 $x1 [expr {$pad_top - 0.08}] $x2 [expr {$yc + $stub_reach}]
-            }
-            X {
-                rect metal1 $x1 [expr {$pad_bottom + 0.08}] $x2 [expr {$yc - $stub_reach}]
-            }
-        }
-    }
-
-    # dummies: gate to the outer tail strip
-    foreach strip [list [lindex $strips 0] [lindex $strips end]] x [list [lindex $fingers_x 0] [lindex $fingers_x end]] {
-        rect metal1 [expr {$strip - 0.15}] [expr {$yc + $width / 2.0 - 0.2}] [expr {$strip + 0.15}] [expr {$pad_top + 0.08}]
-        rect metal1 [expr {min($strip, $x)}] [expr {$pad_top - 0.08}] [expr {max($strip, $x)}] [expr {$pad_top + 0.08}]
-    }
-
-    # rail exits to metal2
-    stack [expr {-$exit}] [expr {$yc + $rail_offset}] 1 2
-    stack $exit [expr {$yc - $rail_offset}] 1 2
-
-    # sources and drains
-    set sign [expr {$ya > $yc ? 1 : -1}]
-    set strip_end [expr {$yc + $sign * ($width / 2.0 - 0.03)}]
-    wire metal3 0.32 [expr {[lindex $strips 0] - 0.2}] $yc [expr {[lindex $strips end] + 0.2}] $yc
-    foreach x $strips net $diffusions {
-        switch $net {
-            T { rect via2 [expr {$x - 0.1}] [expr {$yc - 0.14}] [expr {$x + 0.1}] [expr {$yc + 0.14}] }
-            DA { wire metal2 0.2 $x $strip_end $x [expr {$ya + $sign * 0.06}]; stack $x $ya 2 3 0.2 }
-            DB { wire metal2 0.2 $x $strip_end $x [expr {$yb + $sign * 0.06}]; stack $x $yb 2 3 0.2 }
-        }
-    }
-    return [list $exit [lindex $strips [expr {[llength $strips] / 2}]]]
-}
-
-# Gate-bias resistors, each split into equal segments that alternate P, N, P, N between two dummies. P's chain
-# runs from its gate at the bottom of segment 1 to VCM at the top of segment 2n - 1 and links on metal1; N is the
-# mirror image and links on metal2. Segment heads stay clear of the links by 0.5 (metal1) and 1.0 (metal2).
-proc bias_array {prefix yc segments length pitch} {
-    set count [expr {2 * $segments + 2}]
-    set heads {}
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        lappend heads [resistor ${prefix}_$i $x $yc 0.5 $length]
-    }
-    lassign [lindex $heads 0] top bottom
-    set xs {}
-    for {set i 0} {$i < $count} {incr i} { lappend xs [expr {($i - ($count - 1) / 2.0) * $pitch}] }
-
-    # P chain on odd segments, N on the mirrored even ones
-    for {set j 0} {$j < $segments - 1} {incr j} {
-        set first [expr {2 * $j + 1}]
-        set second [expr {$first + 2}]
-        set side [expr {$j % 2 == 0 ? "top" : "bottom"}]
-        set y [expr {$side eq "top" ? $top : $bottom}]
-        set sign [expr {$side eq "top" ? 1 : -1}]
-        set x1 [lindex $xs $first]
-        set x2 [lindex $xs $second]
-        set reach [expr {$y + $sign * 0.5}]
-        wire metal1 0.2 $x1 $y $x1 $reach
-        wire metal1 0.2 $x1 $reach $x2 $reach
-        wire metal1 0.2 $x2 $reach $x2 $y
-        set reach [expr {$y + $sign * 1.0}]
-        stack [expr {-$x1}] $y 1 2
-        stack [expr {-$x2}] $y 1 2
-        wire metal2 0.26 [expr {-$x1}] $y [expr {-$x1}] $reach
-        wire metal2 0.26 [expr {-$x1}] $reach [expr {-$x2}] $reach
-        wire metal2 0.26 [expr {-$x2}] $reach [expr {-$x2}] $y
-    }
-    return [list $xs $top $bottom]
-}
-
-# One differential stage, from its capacitors and resistor array at the top of the band down to its loads and VDD
-# rail, with the P half left of the axis. Options:
-#   caps      {coupling SIDE}: capacitors from the inputs to the gates, resistors from the gates to their far ends
-#             {filter SIDE}: resistors from the far ends to the gates, capacitors from the gates to VSS
-#   array     {SEGMENTS LENGTH} of each resistor, interleaved
-#   tail      {resistor LENGTH} or {mos WIDTH LENGTH}, the MOS gated from VCM
-#   pair      {WIDTH LENGTH FINGERS}: NMOS finger width and length, fingers per device (a multiple of 4)
-#   loads     {resistor LENGTH} or {mirror WIDTH LENGTH FINGERS}, the PMOS diode on the N output line
-#   inputs    y of the P and N lines of the stage above, brought down on metal4 outside the band to the coupling
-#             capacitors' top plates; empty where the plates carry the input ports
-#   ends      common: the resistors' far ends join VCM; separate: they are left on metal4 for the caller
-# Returns the y of the P and N output lines and of the band's bottom, and the x of the P capacitor. The far ends
-# of the resistors are left in far_ends: the x of P's (N's is at -x) and their y.
-proc stage {name ytop edge options} {
-    global supply_rails far_ends
-    lassign [dict get $options caps] cap_kind cap_side
-    lassign [dict get $options array] segments segment_length
-    set ya [expr {$ytop - 7.5}]
-
-    # resistor array and capacitors
-    lassign [bias_array r$name $ya $segments $segment_length 1.4] xs head_top head_bottom
-    set cap_x [expr {[lindex $xs 0] - 1.0 - $cap_side / 2.0 - 0.6}]
-    capacitor xcp$name $cap_x $ya $cap_side
-    capacitor xcn$name [expr {-$cap_x}] $ya $cap_side
-
-    # far ends: the free heads of segments 2 and 2n - 1
-    set end_x [lindex $xs end-2]
-    pair_stack $end_x $head_top 1 4
-    if {[dict get $options ends] eq "common"} {
-        wire metal4 0.4 [expr {-$end_x}] $head_top $end_x $head_top
-    }
-    set far_ends [list $end_x $head_top]
-
-    # gate lines below the array, to the capacitors and the pair's rail exits
-    set gate_y [expr {$head_bottom - 1.6}]
-    set plate_x [expr {$cap_x + $cap_side / 2.0 + 0.3}]
-    pair_stack [lindex $xs 1] $head_bottom 1 3
-    pair_wire metal3 0.3 [lindex $xs 1] $head_bottom [lindex $xs 1] $gate_y
-    set cap_top [expr {$ya + $cap_side / 2.0}]
-    set cap_bottom [expr {$ya - $cap_side / 2.0}]
-    set vss_y [expr {$gate_y - 1.0}]
-    if {$cap_kind eq "coupling"} {
-        # bottom plates to the gates, top plates up a TopMetal1 tab to a metal5 island
-        pair_wire metal5 1.0 $plate_x $ya $plate_x $gate_y
-        pair_stack $plate_x $gate_y 3 5
-        set island [expr {$cap_top + 2.1}]
-        pair_wire metal6 1.8 $cap_x [expr {$cap_top - 1.0}] $cap_x [expr {$island + 0.6}]
-    } else {
-        # top plates down a TopMetal1 tab to the gate line, bottom plates out to the VSS rail
-        set island [expr {$gate_y}]
-        pair_wire metal6 1.8 $cap_x [expr {$cap_bottom + 1.0}] $cap_x [expr {$island - 0.6}]
-        pair_stack $cap_x $gate_y 3 4
-        pair_wire metal3 0.3 $cap_x $gate_y $plate_x $gate_y
-        set outer [expr {$cap_x - $cap_side / 2.0 - 0.3}]
-        pair_wire metal5 1.0 $outer $ya $outer $vss_y
-        pair_stack $outer $vss_y 1 5
-    }
-    foreach x [list $cap_x [expr {-$cap_x}]] {
-        rect metal5 [expr {$x - 0.6}] [expr {$island - 0.6}] [expr {$x + 0.6}] [expr {$island + 0.6}]
-        rect via5 [expr {$x - 0.5}] [expr {$island - 0.5}] [expr {$x + 0.5}] [expr {$island + 0.5}]
-    }
-    if {$cap_kind ne "coupling"} { pair_stack $cap_x $gate_y 4 5 }
-
-    # VSS rail
-    wire metal1 0.6 [expr {-$edge}] $vss_y $edge $vss_y
-    lappend supply_rails VSS $vss_y
-
-    # dummies of the array, to VSS
-    foreach x [list [lindex $xs 0] [lindex $xs end]] {
-        set outer [expr {$x + ($x < 0 ? -0.6 : 0.6)}]
-        wire metal1 0.3 $x $head_top $outer $head_top
-        wire metal1 0.3 $outer $head_top $outer $vss_y
-        wire metal1 0.3 $x $head_bottom $x $vss_y
-    }
-
-    # tail, between the VSS rail and the pair
-    lassign [dict get $options pair] pair_width pair_length pair_fingers
-    set ring_half [expr {$pair_width / 2.0 + 0.37 + 1.2}]
-    set tail [dict get $options tail]
-    if {[lindex $tail 0] eq "resistor"} {
-        set tail_length [lindex $tail 1]
-        set tail_y [expr {$vss_y - 0.9 - $tail_length / 2.0 - 0.28}]
-        lassign [resistor xrt$name 0 $tail_y 1 $tail_length] tail_top tail_bottom
-        wire metal1 0.4 0 $tail_top 0 $vss_y
-        set pair_y [expr {$tail_bottom - 0.9 - $ring_half}]
-    } else {
-        lassign $tail kind tail_width tail_length
-        set tail_half [expr {$tail_width / 2.0 + 1.57}]
-        set tail_y [expr {$vss_y - 0.7 - $tail_half}]
-        set pair_y [expr {$tail_y - $tail_half - 0.9 - $ring_half}]
-        lassign [mos_row sg13_lv_nmos xmt$name 0 $tail_y $tail_width $tail_length 1 $pair_y $vss_y] tail_gate
-        # gate to VCM on the axis
-        set tail_pad [expr {$tail_y - $tail_width / 2.0 - 0.22}]
-        stack $tail_gate $tail_pad 2 3
-        wire metal3 0.3 $tail_gate $tail_pad 0 $tail_pad
-        stack 0 $tail_pad 3 4
-        pair_wire metal1 0.3 [expr {$tail_length / 2.0 + 0.19 + 1.75}] $tail_y [expr {$tail_length / 2.0 + 0.19 + 1.75}] $vss_y
-    }
-
-    # pair
-    set out_p [expr {$pair_y - $ring_half - 0.6}]
-    set out_n [expr {$out_p - 0.6}]
-    lassign [diff_pair sg13_lv_nmos xm$name $pair_y $pair_width $pair_length $pair_fingers $out_n $out_p] exit centre
-    if {[lindex $tail 0] eq "resistor"} {
-        wire metal2 0.2 $centre $pair_y $centre $tail_bottom
-        stack $centre $tail_bottom 1 2
-    }
-    set gate_exit [expr {$pair_y + $pair_width / 2.0 + 0.85}]
-    wire metal2 0.3 [expr {-$exit}] $gate_exit [expr {-$exit}] $gate_y
-    wire metal2 0.3 $exit [expr {2 * $pair_y - $gate_exit}] $exit $gate_y
-    pair_stack $exit $gate_y 2 3
-    pair_wire metal3 0.3 [expr {-$exit}] $gate_y [expr {$cap_kind eq "coupling" ? $plate_x : [lindex $xs 1]}] $gate_y
-
-    # guard ring to VSS
-    set ring_x [expr {$exit + 0.8}]
-    pair_wire metal1 0.3 $ring_x [expr {$pair_y + $ring_half}] $ring_x $vss_y
-
-    set loads [dict get $options loads]
-    if {[lindex $loads 0] eq "resistor"} {
-        # loads: dummy, P, N, dummy
-        set load_length [lindex $loads 1]
-        set load_y [expr {$out_n - 0.7 - $load_length / 2.0 - 0.28}]
-        foreach {part x} {d0 -2.7 p -0.9 n 0.9 d1 2.7} {
-            lassign [resistor xrl${part}$name $x $load_y 1 $load_length] load_top load_bottom
-        }
-        set vdd_y [expr {$load_bottom - 0.8}]
-        foreach x {-2.7 -0.9 0.9 2.7} { wire metal1 0.4 $x $load_bottom $x $vdd_y }
-        pair_wire metal1 0.3 -2.7 $load_top -3.6 $load_top
-        pair_wire metal1 0.3 -3.6 $load_top -3.6 $vdd_y
-        stack -0.9 $load_top 1 4
-        wire metal4 0.4 -0.9 $load_top -0.9 $out_p
-        stack -0.9 $out_p 3 4
-        stack 0.9 $load_top 1 4
-        wire metal4 0.4 0.9 $load_top 0.9 $out_n
-        stack 0.9 $out_n 3 4
-        set span [expr {$exit - 0.95}]
-    } else {
-        # PMOS mirror: A is the diode on the N output line, B drives the P output line
-        lassign $loads kind load_width load_length load_fingers
-        set load_half [expr {$load_width / 2.0 + 0.37 + 1.2}]
-        set load_y [expr {$out_n - 0.7 - $load_half}]
-        lassign [diff_pair sg13_lv_pmos xml$name $load_y $load_width $load_length $load_fingers $out_n $out_p] \
-            load_exit load_centre
-        set vdd_y [expr {$load_y - $load_half - 0.8}]
-        set load_rail [expr {$load_width / 2.0 + 0.85}]
-        wire metal2 0.3 [expr {-$load_exit}] [expr {$load_y + $load_rail}] [expr {-$load_exit}] $out_n
-        wire metal2 0.3 $load_exit [expr {$load_y - $load_rail}] $load_exit $out_n
-        pair_stack $load_exit $out_n 2 3
-        wire metal2 0.2 $load_centre $load_y $load_centre $vdd_y
-        rect via1 [expr {$load_centre - 0.1}] [expr {$vdd_y - 0.2}] [expr {$load_centre + 0.1}] [expr {$vdd_y + 0.2}]
-        pair_wire metal1 0.3 [expr {$load_exit + 0.8}] $load_y [expr {$load_exit + 0.8}] $vdd_y
-        set span [expr {max($exit, $load_exit) - 0.95}]
-        wire metal3 0.3 [expr {-$load_exit}] $out_n $load_exit $out_n
-    }
-    wire metal1 0.6 [expr {-$edge + 1.0}] $vdd_y [expr {$edge - 1.0}] $vdd_y
-    lappend supply_rails VDD $vdd_y
-
-    # output lines across the drains; the next stage takes them out to its capacitors
-    wire metal3 0.3 [expr {-$span}] $out_p $span $out_p
-    wire metal3 0.3 [expr {-$span}] $out_n $span $out_n
-
-    # inputs from above
-    set inputs [dict get $options inputs]
-    if {$inputs ne ""} {
-        lassign $inputs in_p in_n
-        pair_stack $cap_x $island 4 5
-        wire metal4 0.4 $cap_x $island $cap_x $in_p
-        wire metal4 0.4 [expr {-$cap_x}] $island [expr {-$cap_x}] $in_n
-        wire metal3 0.3 $cap_x $in_p 0 $in_p
-        wire metal3 0.3 0 $in_n [expr {-$cap_x}] $in_n
-        stack $cap_x $in_p 3 4
-        stack [expr {-$cap_x}] $in_n 3 4
-    }
-    return [list $out_p $out_n [expr {$vdd_y - 0.8}] $cap_x]
-}
-
-# One resistor split into segments side by side from x0 rightwards, linked on metal1 at alternate ends. Returns
-# the x and y of its first end (bottom of the first segment) and of its last.
-proc serpentine {prefix x0 yc segments length pitch} {
-    set xs {}
-    for {set i 0} {$i < $segments} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        lappend xs $x
-        lassign [resistor ${prefix}_$i $x $yc 0.5 $length] top bottom
-    }
-    for {set i 0} {$i < $segments - 1} {incr i} {
-        set y [expr {$i % 2 ? $bottom : $top}]
-        wire metal1 0.3 [lindex $xs $i] $y [lindex $xs [expr {$i + 1}]] $y
-    }
-    set last [expr {($segments - 2) % 2 ? $top : $bottom}]
-    return [list [lindex $xs 0] $bottom [lindex $xs end] $last]
-}
-
-# supply trunks down both edges, VSS outermost, and VCM down the axis on metal4
-proc trunks {edge top bottom vcm_bottom} {
-    global supply_rails
+# rails: metal1 across the cell, tied to the metal2 trunks at both edges
+proc rail {net y} {
+    global half_width vss_x vdd_x
+    wire metal1 0.6 -$half_width $y $half_width $y
+    set x [expr {$net eq "VSS" ? $vss_x : $vdd_x}]
     foreach side {-1 1} {
-        set vss_x [expr {$side * ($edge - 0.4)}]
-        set vdd_x [expr {$side * ($edge - 1.4)}]
-        wire metal2 0.6 $vss_x $top $vss_x $bottom
-        wire metal2 0.6 $vdd_x $top $vdd_x $bottom
-        foreach {net y} $supply_rails {
-            set x [expr {$net eq "VSS" ? $vss_x : $vdd_x}]
-            rect via1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        }
+        rect via1 [expr {$side * $x - 0.25}] [expr {$y - 0.25}] [expr {$side * $x + 0.25}] [expr {$y + 0.25}]
     }
-    wire metal4 0.6 0 $top 0 $vcm_bottom
 }
 
-# Single transistor, fingers in one row. Gate pads join on metal1 bars above and below, which leave on metal2 at
-# the left end (returned). Drain strips run on metal2 to a metal3 line at drain_y; source strips run the other
-# way to a metal1 supply rail at source_y.
-proc mos_row {device name xc yc width length fingers drain_y source_y} {
-    lassign [transistor_row $device $name $xc $yc $width $length $fingers] strips fingers_x pitch
-    lassign [gate_pads $yc $width] pad_top pad_bottom
-    set exit [expr {[lindex $strips 0] - 0.95}]
-    foreach pad [list $pad_top $pad_bottom] {
-        rect metal1 $exit [expr {$pad - 0.1}] [expr {[lindex $fingers_x end] + 0.13}] [expr {$pad + 0.1}]
-        stack $exit $pad 1 2
+# a metal2 link from a resistor head or terminal to a trunk at the cell edge
+proc to_trunk {net x y} {
+    global vss_x vdd_x
+    set edge [expr {($x < 0 ? -1 : 1) * ($net eq "VSS" ? $vss_x : $vdd_x)}]
+    stack $x $y 1 2
+    wire metal2 0.4 $x $y $edge $y
+}
+
+# VCM terminal of a bias chain, up to the metal5 trunk
+proc to_vcm {x y} {
+    global vcm_x
+    stack $x $y 2 5
+    wire metal5 0.4 $x $y [expr {($x < 0 ? -1 : 1) * $vcm_x}] $y
+}
+
+# gain stages: coupling capacitors outside, bias chains, loads, pairs on the axis
+
+foreach {side sign flip cap_in cap_two} {left -1 1 CIP C2N right 1 0 CIN C2P} {
+    set inner [expr {$side eq "left" ? "right" : "left"}]
+    lassign [coupling_cap X$cap_in [expr {$sign * 18.4}] -4.4 $cap_size(CI) n] in_x in_y strap1_x strap1_y
+    # A north tab here comes within 1.64 um of the input capacitor's TopMetal1 (TM1.b), so it points south
+    lassign [coupling_cap X$cap_two [expr {$sign * 17.4}] -15.4 $cap_size(C2) s 2.0] two_x two_y strap2_x strap2_y
+    set island1($side) [list $in_x $in_y]
+    set island2($side) [list $two_x $two_y]
+    set strap1($side) [list $strap1_x $strap1_y]
+    set strap2($side) [list $strap2_x $strap2_y]
+
+    lassign $rhigh_size(RG1) width length
+    set rg1($side) [rhigh_chain XRG1$side [expr {$sign * 11.6}] -4.4 $width $length $rhigh_segments(RG1) [expr {$sign < 0}]]
+    lassign $rhigh_size(RG2) width length
+    set rg2($side) [rhigh_chain XRG2$side [expr {$sign * 11.6}] -14.12 $width $length 3 [expr {$sign < 0}]]
+
+    lassign $resistor_size(RL1) width length
+    set rl1($side) [resistor XRL1$side [expr {$sign * 9.2}] -9.03 $width $length]
+    lassign $resistor_size(RL2) width length
+    set rl2($side) [resistor XRL2$side [expr {$sign * 7.2}] -13.87 $width $length]
+}
+
+# first pair: A (M1P) takes the left gate, fingers A B B A with the drains outside and in the middle. Two
+# fingers a side leave no room for tied dummies, because a dummy beside an outer drain strip would share it.
+lassign $size(M1) width length fingers
+set m1 [mos_block sg13_lv_nmos XM1 0 -5.2 [finger_width M1] $length {G1P G1N G1N G1P} {D1N T D1P T D1N} \
+    {D1N -0.9 D1P -1.6} line]
+lassign $size(M2) width length fingers
+lassign [pair_pattern $fingers G2N G2P D2P D2N] gates strips
+set m2 [mos_block sg13_lv_nmos XM2 0 -17.73 [finger_width M2] $length $gates $strips {D2P -21.3 D2N -22.0} line]
+
+# tails between the pairs, their VSS heads on the neighbouring guard rings
+lassign $resistor_size(RT1) width length
+lassign [resistor XRT1 -1.0 -11.46 $width $length] rt1_top rt1_bottom
+lassign [resistor XRT2 1.0 -11.46 $width $length] rt2_top rt2_bottom
+set s1_strip [lindex [dict get $m1 strips] 1]
+wire metal2 0.2 $s1_strip -5.2 $s1_strip $rt1_top
+wire metal2 0.4 $s1_strip $rt1_top -1.0 $rt1_top
+stack -1.0 $rt1_top 1 2
+set s2_strip [lindex [dict get $m2 strips] 5]
+wire metal2 0.2 $s2_strip -17.73 $s2_strip $rt2_bottom
+wire metal2 0.4 $s2_strip $rt2_bottom 1.0 $rt2_bottom
+stack 1.0 $rt2_bottom 1 2
+lassign [dict get $m1 ring] left right top bottom
+lassign [dict get $m2 ring] left2 right2 top2 bottom2
+wire metal1 0.4 -1.0 $rt1_bottom -1.0 $top2
+wire metal1 0.4 1.0 $rt2_top 1.0 $bottom
+wire metal1 0.3 $left $bottom $left $top2
+wire metal1 0.3 $right $bottom $right $top2
+
+# first gates: capacitor strap, bias chain and pair exit on one metal3 line
+foreach {side net} {left G1P right G1N} {
+    lassign [dict get $m1 exits $net] x y
+    lassign $strap1($side) sx sy
+    lassign $rg1($side) gx gy vx vy
+    wire metal2 0.3 $x $y $x $sy
+    stack $x $sy 2 3
+    stack $sx $sy 3 5
+    wire metal3 0.3 $sx $sy $x $sy
+    stack $gx $gy 2 3
+    wire metal3 0.3 $gx $gy $gx $sy
+    to_vcm $vx $vy
+}
+
+# second gates
+foreach {side net} {left G2N right G2P} {
+    lassign [dict get $m2 exits $net] x y
+    lassign $strap2($side) sx sy
+    lassign $rg2($side) gx gy vx vy
+    wire metal2 0.4 $x $y $x $sy
+    stack $x $sy 2 3
+    stack $sx $sy 3 5
+    wire metal3 0.3 $sx $sy $x $sy
+    stack $gx $gy 2 3
+    to_vcm $vx $vy
+}
+
+# first drains: load head, drain line, then down to the second capacitor's top plate
+foreach {side net line} {left D1N -0.9 right D1P -1.6} {
+    lassign $rl1($side) head vdd_head
+    set x [expr {$side eq "left" ? -9.2 : 9.2}]
+    stack $x $head 1 2
+    wire metal2 0.3 $x $head $x $line
+    stack $x $line 2 3
+    lassign $island2($side) ix iy
+    set strips [dict get $m1 strips]
+    set far [expr {$side eq "left" ? [lindex $strips end] : [lindex $strips 2]}]
+    wire metal3 0.3 $ix $line $far $line
+    stack $ix $line 3 4
+    wire metal4 0.4 $ix $line $ix $iy
+    stack $ix $iy 4 5
+    to_trunk VDD $x $vdd_head
+}
+
+# second drains: load head and drain line; the third capacitors take them below
+foreach {side net line} {left D2P -21.3 right D2N -22.0} {
+    lassign $rl2($side) vdd_head head
+    set x [expr {$side eq "left" ? -7.2 : 7.2}]
+    stack $x $head 1 2
+    wire metal2 0.3 $x $head $x $line
+    stack $x $line 2 3
+    to_trunk VDD $x $vdd_head
+}
+rail VSS -22.7
+ring_tie $m2 -22.7
+
+# deciding stage: PMOS mirrors under the VDD rail, pairs A (left) and B (right) below their drain lines
+
+set mirror_y -27.05
+set pair_y -34.73
+
+# COMP and COMPB run 1.4 um from the mirror lines, because they swing against them
+set comp_line -32.0
+
+# Each pair sits one finger pitch inwards of its mirror's centre. Its MIRA drains then rise on the mirror's VDD
+# strips, which leave upwards; centred, they met the mirror's COMP drains on metal2.
+set pair_offset 0.58
+rail VDD -23.6
+lassign $size(MM) width length fingers
+lassign $size(M3) pair_width pair_length pair_fingers
+foreach {side sign mir out pos neg} {left -1 MIRA COMP G3P G3N right 1 MIRB COMPB G3N G3P} {
+    set dir [expr {-$sign}]
+    lassign [pair_pattern $fingers $mir $mir $mir $out] gates strips
+    set mm($side) [mos_block sg13_lv_pmos XMM$side [expr {$sign * 9.75}] $mirror_y [finger_width MM] $length \
+        $gates $strips [list $mir -30.6 $out $comp_line] -23.6 $dir]
+    ring_tie $mm($side) -23.6
+    lassign [pair_pattern $pair_fingers $pos $neg $mir $out] gates strips
+    set m3($side) [mos_block sg13_lv_nmos XM3$side [expr {$sign * (9.75 - $pair_offset)}] $pair_y [finger_width M3] $pair_length \
+        $gates $strips [list $mir -30.6 $out $comp_line] line $dir]
+
+    # mirror gates down to the diode's drain line, which runs from the mirror's outer end to that exit
+    lassign [dict get $mm($side) exits $mir] x y
+    wire metal2 0.3 $x $y $x -30.6
+    stack $x -30.6 2 3
+    set strips [dict get $mm($side) strips]
+    wire metal3 0.3 [lindex $strips end] -30.6 $x -30.6
+    wire metal3 0.3 [lindex $strips end] $comp_line [lindex $strips 0] $comp_line
+}
+
+# tails of the deciding pairs, between A and B
+lassign $resistor_size(RT3) width length
+foreach {side sign} {left -1 right 1} {
+    set x [expr {$sign * 3.0}]
+    lassign [resistor XRT3$side $x [expr {$pair_y - 1.53}] $width $length] head vss_head
+    set strips [dict get $m3($side) strips]
+    wire metal3 0.32 $x $pair_y [lindex $strips 0] $pair_y
+    stack $x $head 1 3
+    lassign [dict get $m3($side) ring] left right top bottom
+    set ring_x [expr {$sign < 0 ? $right : $left}]
+    bend metal1 0.4 $x $vss_head $ring_x $bottom
+}
+
+# third capacitors and bias chains, gates on lines under the pairs
+# the two gate lines swing against each other, so they are 1.4 um apart
+set g3_y {G3P -38.0 G3N -39.4}
+foreach {side sign net cap drain} {left -1 G3P C3P D2P right 1 G3N C3N D2N} {
+    lassign [coupling_cap X$cap [expr {$sign * 17.4}] -38.0 $cap_size(C3) n] ix iy sx sy
+    set line [dict get $g3_y $net]
+    stack $sx $sy 3 5
+    wire metal3 0.3 $sx $sy $sx $line
+    lassign $rhigh_size(RG3) width length
+    lassign [rhigh_chain XRG3$side [expr {$sign * 8.0}] -40.5 $width $length 3 [expr {$sign < 0}]] vx vy gx gy
+    stack $gx $gy 2 3
+    wire metal3 0.4 $gx $gy $gx $line
+    to_vcm $vx $vy
+
+    # drain line of the second stage out to the top plate
+    set drain_line [expr {$drain eq "D2P" ? -21.3 : -22.0}]
+    set strips [dict get $m2 strips]
+    set far [expr {$drain eq "D2P" ? [lindex $strips 8] : [lindex $strips 4]}]
+    wire metal3 0.3 $ix $drain_line $far $drain_line
+    stack $ix $drain_line 3 4
+    wire metal4 0.4 $ix $drain_line $ix $iy
+    stack $ix $iy 4 5
+
+    # gate exits of both pairs down to the line
+    set reach [expr {$sign * 13.7}]
+    foreach pair {left right} {
+        lassign [dict get $m3($pair) exits $net] x y
+        wire metal2 0.3 $x $y $x $line
+        stack $x $line 2 3
+        set reach [expr {$sign < 0 ? max($reach, $x) : min($reach, $x)}]
     }
-    wire metal2 0.4 $exit $pad_bottom $exit $pad_top
-    set sign [expr {$drain_y > $yc ? 1 : -1}]
-    set strip_end [expr {$width / 2.0 - 0.03}]
+    wire metal3 0.3 $sx $line $reach $line
+}
+rail VSS -43.0
+foreach side {left right} { ring_tie $m3($side) -43.0 }
+
+
+# Inverter rows: NMOS under the VSS rail, PMOS above the VDD rail at the bottom, and a channel of metal3 lines
+# between them. Both rows share columns, so a PMOS and an NMOS of one column have their strips and gate exit at
+# the same x. Path A (COMP) is drawn at -x and path B (COMPB) is its mirror image; the power-down chain takes the
+# outer end of A and the OUTB dummy load the outer end of B.
+
+set nmos_bottom -46.3
+set pmos_top -52.5
+set vdd_bottom -57.6
+# Lines that swing against each other (DRIVE and DRIVEB, OUT and OUTB) are kept apart
+array set channel {
+    COMP -47.3 COMPB -47.3 VCM -47.3 OUTB -48.0 DRIVE -48.7 PDI -49.4 LOADB -49.4
+    DRIVEB -50.1 OUT -50.8 RUN -51.5 LOADS -51.5
+}
+set channel_points [dict create]
+
+# One device of a row with its gate on the channel side. `strips` names each source or drain strip's net from the
+# inner end out; VSS and VDD strips go to the rails, the others down or up to their channel line. The gate pads
+# join on metal1 and leave at gate_x on metal2.
+proc row_device {device name side inner width length fingers strips gate gate_x} {
+    global nmos_bottom pmos_top vdd_bottom channel channel_points vdd_x
+    set pitch [expr {$length + 0.38}]
+    set nmos [string match *nmos $device]
+    set yc [expr {$nmos ? $nmos_bottom + $width / 2.0 : $pmos_top - $width / 2.0}]
+    set toward [expr {$nmos ? -1 : 1}]
+    set centre [expr {$side * ($inner + $fingers * $pitch / 2.0)}]
+    set far [expr {$nmos ? "topc" : "botc"}]
+    place $device $name $centre $yc w $width l $length nf $fingers guard 0 viagate 0 $far 0
+
+    # gate
+    set pad [expr {$yc + $toward * ($width / 2.0 + 0.22)}]
+    set first [expr {$side * ($inner + 0.5 * $pitch)}]
+    rect metal1 [expr {$first - $side * 0.13}] [expr {$pad - 0.08}] $gate_x [expr {$pad + 0.08}]
+    stack $gate_x $pad 1 2
+    if {$gate ne "VDD"} {
+        set y $channel($gate)
+        wire metal2 0.4 $gate_x $pad $gate_x $y
+        stack $gate_x $y 2 3
+        dict lappend channel_points $gate $gate_x
+    }
+
+    # strips
+    set end [expr {$yc + $toward * ($width / 2.0 - 0.03)}]
     set k 0
-    foreach x $strips {
-        if {$k % 2} {
-            wire metal2 0.2 $x [expr {$yc + $sign * $strip_end}] $x [expr {$drain_y + $sign * 0.06}]
-            stack $x $drain_y 2 3 0.2
+    foreach net $strips {
+        set x [expr {$side * ($inner + $k * $pitch)}]
+        if {$net eq "VSS" || $net eq "VDD"} {
+            set rail [expr {$net eq "VSS" ? -43.0 : $vdd_bottom}]
+            wire metal2 0.2 $x [expr {$yc - $toward * ($width / 2.0 - 0.03)}] $x $rail
+            rect via1 [expr {$x - 0.1}] [expr {$rail - 0.2}] [expr {$x + 0.1}] [expr {$rail + 0.2}]
         } else {
-            wire metal2 0.2 $x [expr {$yc - $sign * $strip_end}] $x $source_y
-            rect via1 [expr {$x - 0.1}] [expr {$source_y - 0.2}] [expr {$x + 0.1}] [expr {$source_y + 0.2}]
+            set y $channel($net)
+            set sign [expr {$y > $end ? 1 : -1}]
+            wire metal2 0.2 $x $end $x [expr {$y + $sign * 0.06}]
+            stack $x $y 2 3 0.2
+            dict lappend channel_points $net $x
         }
         incr k
     }
-    return [list $exit [lindex $strips 0] [lindex $strips end] [expr {[lindex $strips end] + 1.75}]]
 }
 
-# inverter: PMOS above NMOS, output line between them, gates joined on the left
-proc inverter {name xc ytop nwidth nlength nfingers pwidth plength pfingers} {
-    set p_half [expr {$pwidth / 2.0 + 1.57}]
-    set n_half [expr {$nwidth / 2.0 + 1.57}]
-    set vdd_y [expr {$ytop - 0.3}]
-    set p_y [expr {$vdd_y - 0.7 - $p_half}]
-    set out_y [expr {$p_y - $p_half - 0.6}]
-    set n_y [expr {$out_y - 0.6 - $n_half}]
-    set vss_y [expr {$n_y - $n_half - 0.7}]
-    lassign [mos_row sg13_lv_pmos xmp$name $xc $p_y $pwidth $plength $pfingers $out_y $vdd_y] p_exit p_first p_last p_ring
-    lassign [mos_row sg13_lv_nmos xmn$name $xc $n_y $nwidth $nlength $nfingers $out_y $vss_y] n_exit n_first n_last n_ring
-    set gate_x [expr {min($p_exit, $n_exit)}]
-    foreach {exit y} [list $p_exit [expr {$p_y - $pwidth / 2.0 - 0.22}] $n_exit [expr {$n_y + $nwidth / 2.0 + 0.22}]] {
-        if {$exit != $gate_x} { wire metal2 0.4 $gate_x $y $exit $y }
+# alternating strips from the inner end, starting with `first`
+proc alternate {count first second} {
+    set strips {}
+    for {set k 0} {$k <= $count} {incr k} { lappend strips [expr {$k % 2 ? $second : $first}] }
+    return $strips
+}
+
+# columns: inner end of the first strip and gate exit, from the axis out
+set column_inner {F 1.0 S 2.71 X 4.93 Y 6.64 O 8.35 E1 12.1}
+set column_gate {F 2.11 S 4.33 X 6.04 Y 7.75 O 11.5}
+
+foreach {path side comp drive drive_other out out_other} {A -1 COMP DRIVE DRIVEB OUT OUTB B 1 COMPB DRIVEB DRIVE OUTB OUT} {
+    foreach {key stage gate drain} [list S S $comp $drive X X $drive_other $drive Y Y $out_other $out O O $drive $out] {
+        set gate_x [expr {$side * [dict get $column_gate $key]}]
+        set inner [dict get $column_inner $key]
+        foreach type {P N} device {sg13_lv_pmos sg13_lv_nmos} supply {VDD VSS} {
+            set name M$type$stage
+            if {$stage ne "O"} { append name $path } elseif {$path eq "B"} { append name B }
+            set size_key M$type$stage
+            lassign $size($size_key) width length fingers
+            row_device $device X$name $side $inner [finger_width $size_key] $length $fingers \
+                [alternate $fingers $supply $drain] $gate $gate_x
+        }
     }
-    wire metal2 0.4 $gate_x [expr {$p_y - $pwidth / 2.0 - 0.22}] $gate_x [expr {$n_y + $nwidth / 2.0 + 0.22}]
-    wire metal3 0.3 [expr {min($p_first, $n_first)}] $out_y [expr {max($p_last, $n_last)}] $out_y
-    foreach {ring y1 y2} [list $p_ring $p_y $vdd_y $n_ring $n_y $vss_y] {
-        wire metal1 0.3 [expr {$xc - $ring + $xc}] $y1 [expr {$xc - $ring + $xc}] $y2
-    }
-    set gate_y [expr {$p_y - $pwidth / 2.0 - 0.22}]
-    return [list $gate_x $gate_y $out_y $vdd_y $vss_y [expr {max($p_last, $n_last)}] $n_y]
 }
 
-# converter
+# COMP and COMPB pull-ups and pull-downs of the power-down, one finger each, at the same distance from the axis
+row_device sg13_lv_nmos XMNF -1 1.0 0.5 0.13 1 {VSS COMP} PDI -2.11
+row_device sg13_lv_pmos XMPF 1 1.0 0.5 0.13 1 {VDD COMPB} RUN 2.11
 
-set edge 19.0
-set supply_rails {}
-proc rails {vdd_y vss_y} {
-    global supply_rails edge
-    wire metal1 0.6 [expr {-$edge + 1.0}] $vdd_y [expr {$edge - 1.0}] $vdd_y
-    wire metal1 0.6 [expr {-$edge}] $vss_y $edge $vss_y
-    lappend supply_rails VDD $vdd_y VSS $vss_y
+# power-down chain
+set outer [dict get $column_inner E1]
+row_device sg13_lv_pmos XMPD -1 $outer 0.5 2 1 {VDD PDI} VCM -15.08
+row_device sg13_lv_nmos XMND -1 $outer 0.5 0.13 1 {VSS PDI} VCM -15.08
+row_device sg13_lv_pmos XMPR -1 15.68 0.5 0.13 1 {VDD RUN} PDI -16.79
+row_device sg13_lv_nmos XMNR -1 15.68 0.5 0.13 1 {VSS RUN} PDI -16.79
+
+# OUTB dummy load; the held-on foot takes its gate straight from the VDD trunk. Its fingers are 1.56 um (14.04 um
+# in all), because 1.555 um puts the device's centre off the 5 nm grid.
+row_device sg13_lv_pmos XMPL 1 $outer [finger_width MPL] 0.13 8 [alternate 8 VDD LOADB] OUTB 16.78
+row_device sg13_lv_nmos XMNL 1 $outer [finger_width MNL] 0.13 7 [alternate 7 LOADS LOADB] OUTB 16.78
+row_device sg13_lv_nmos XMNLH 1 17.38 1.56 0.13 9 [alternate 9 LOADS VSS] VDD $vdd_x
+
+# COMP and COMPB come down on metal4 from the mirror outputs
+foreach {net sign} {COMP -1 COMPB 1} {
+    set x [expr {$sign * 2.3}]
+    stack $x $comp_line 3 4
+    wire metal4 0.4 $x $comp_line $x $channel($net)
+    stack $x $channel($net) 3 4
+    dict lappend channel_points $net $x
 }
 
-# gain stages and the deciding stage, whose P gate bias comes from the duty loop's TRIM
-set gain {caps {coupling 7} array {7 11} tail {resistor 5} pair {1 0.13 4} loads {resistor 15} ends common}
-lassign [stage 1 0 $edge [dict merge $gain {caps {coupling 5} inputs {}}]] out1_p out1_n bottom1 cap1_x
-lassign [stage 2 $bottom1 $edge [dict merge $gain [list inputs [list $out1_p $out1_n]]]] out2_p out2_n bottom2
-lassign [stage 3 $bottom2 $edge [dict merge $gain [list tail {resistor 4} pair {2 0.2 4} loads {mirror 2 0.2 4} \
-    inputs [list $out2_p $out2_n] ends separate]]] comp mirror bottom3
-lassign $far_ends trim_x trim_top
+# VCM from its metal5 trunk to the chain's gates
+stack -15.08 $channel(VCM) 3 5
+wire metal5 0.4 $vcm_x $channel(VCM) -15.08 $channel(VCM)
+dict unset channel_points VCM
 
-# RGN3's far end to VCM
-wire metal4 0.4 [expr {-$trim_x}] $trim_top 0 $trim_top
+# channel lines
+dict for {net xs} $channel_points {
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.05}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.05}]
+    wire metal3 0.3 $low $channel($net) $high $channel($net)
+}
 
-# comparator output to the first inverter
-lassign [inverter s 0 $bottom3 1.2 0.2 2 3 0.2 2] drive_gate drive_gate_y drive_y vdd_s vss_s drive_end
-rails $vdd_s $vss_s
-set comp_x -5.4
-wire metal3 0.3 $comp_x $comp 0 $comp
-stack $comp_x $comp 3 4
-wire metal4 0.4 $comp_x $comp $comp_x $drive_gate_y
-stack $comp_x $drive_gate_y 3 4
-wire metal3 0.3 $comp_x $drive_gate_y $drive_gate $drive_gate_y
-stack $drive_gate $drive_gate_y 2 3
+# substrate ties under the VSS rail, clear of the third bias chains
+foreach {from to} {-17.0 -10.5 -5.5 5.5 10.5 22.0} {
+    substrate_tie [expr {($from + $to) / 2.0}] -43.0 [expr {$to - $from}]
+}
 
-# output inverter, its NMOS weak so that OUT falls late
-lassign [inverter o 0 [expr {$vss_s - 0.6}] 2 0.2 1 2 0.2 3] out_gate out_gate_y out_y vdd_o vss_o out_end
-rails $vdd_o $vss_o
-set drive_x [expr {$drive_gate - 1.2}]
-wire metal3 0.3 $drive_x $drive_y 0 $drive_y
-stack $drive_x $drive_y 3 4
-wire metal4 0.4 $drive_x $drive_y $drive_x $out_gate_y
-stack $drive_x $out_gate_y 3 4
-wire metal3 0.3 $drive_x $out_gate_y $out_gate $out_gate_y
-stack $out_gate $out_gate_y 2 3
+# one NWell over the PMOS row and its tap under the VDD rail
+rect nwell -17.3 [expr {$vdd_bottom - 0.6}] 17.3 [expr {$pmos_top + 0.4}]
+rect nsd -16.9 [expr {$vdd_bottom - 0.3}] 16.9 [expr {$vdd_bottom + 0.3}]
+rect nsc -16.8 [expr {$vdd_bottom - 0.1}] 16.8 [expr {$vdd_bottom + 0.1}]
+rail VDD $vdd_bottom
 
-# duty loop: DRIVE and OUT low-passed into the OTA, whose output is TRIM
-set loop {caps {filter 4} array {7 11} tail {mos 0.5 16} pair {2 2 4} loads {mirror 1 1 4} inputs {} ends separate}
-lassign [stage f [expr {$vss_o - 0.6}] $edge $loop] trim loop_mirror bottom_f
-lassign $far_ends filter_x filter_top
-wire metal3 0.3 0 $drive_y $filter_x $drive_y
-stack $filter_x $drive_y 3 4
-wire metal4 0.4 $filter_x $drive_y $filter_x $filter_top
-wire metal3 0.3 [expr {-$filter_x}] $out_y 0 $out_y
-stack [expr {-$filter_x}] $out_y 3 4
-wire metal4 0.4 [expr {-$filter_x}] $out_y [expr {-$filter_x}] $filter_top
-
-# TRIM up to the deciding stage's P bias resistor and down to the loop filter and clamp
-set trim_line 13.0
-wire metal3 0.3 0 $trim $trim_line $trim
-stack $trim_line $trim 3 4
-wire metal4 0.4 $trim_line $trim_top $trim_x $trim_top
-wire metal4 0.4 $trim_line $trim_top $trim_line $trim
-
-# integrator capacitor, its bottom plate on VCM
-set ci_side 15
-set ci_y [expr {$bottom_f - 1.0 - $ci_side / 2.0 - 0.6}]
-capacitor xci 0 $ci_y $ci_side
-set ci_bottom [expr {$ci_y - $ci_side / 2.0 - 0.3}]
-stack 0 $ci_bottom 4 5
-set zero_x 5.6
-set island [expr {$ci_bottom - 1.8}]
-wire metal6 1.8 $zero_x [expr {$ci_y - $ci_side / 2.0 + 1.0}] $zero_x [expr {$island - 0.6}]
-rect metal5 [expr {$zero_x - 0.6}] [expr {$island - 0.6}] [expr {$zero_x + 0.6}] [expr {$island + 0.6}]
-rect via5 [expr {$zero_x - 0.5}] [expr {$island - 0.5}] [expr {$zero_x + 0.5}] [expr {$island + 0.5}]
-stack $zero_x $island 2 5
-
-# RZ from the capacitor to TRIM
-set rz_y [expr {$island - 1.5 - 5.78}]
-lassign [serpentine rz $zero_x $rz_y 7 11 1.4] first_x first_y last_x last_y
-wire metal2 0.4 $zero_x $island $zero_x $first_y
-stack $first_x $first_y 1 2
-stack $last_x $last_y 1 4
-wire metal4 0.4 $trim_line $last_y $last_x $last_y
-wire metal4 0.4 $trim_line $trim $trim_line $last_y
-
-# TRIM clamp, gated by the inverse of VCM
-lassign [inverter d -6.0 [expr {$rz_y - 5.78 - 0.8}] 0.5 0.13 1 0.5 2 1] clamp_in clamp_in_y clamp_gate vdd_d vss_d clamp_end n_y
-rails $vdd_d $vss_d
-stack $clamp_in $clamp_in_y 2 3
-wire metal3 0.3 $clamp_in $clamp_in_y 0 $clamp_in_y
-stack 0 $clamp_in_y 3 4
-set clamp_drain [expr {$n_y + 0.9 + 0.6}]
-lassign [mos_row sg13_lv_nmos xmcl 6.0 $n_y 0.5 0.13 1 $clamp_drain $vss_d] clamp_exit
-set clamp_pad [expr {$n_y + 0.5 / 2.0 + 0.22}]
-wire metal2 0.4 $clamp_exit $clamp_pad $clamp_exit $clamp_gate
-stack $clamp_exit $clamp_gate 2 3
-wire metal3 0.3 $clamp_end $clamp_gate $clamp_exit $clamp_gate
-wire metal3 0.3 6.0 $clamp_drain $trim_line $clamp_drain
-stack $trim_line $clamp_drain 3 4
-wire metal4 0.4 $trim_line $last_y $trim_line $clamp_drain
-pair_wire metal1 0.3 7.95 $n_y 7.95 $vss_d
-
-trunks $edge -1.0 [expr {$vss_d - 0.5}] $clamp_in_y
+# supply trunks down both edges and the VCM trunk on metal5
+foreach side {-1 1} {
+    wire metal2 0.6 [expr {$side * $vss_x}] 0.8 [expr {$side * $vss_x}] [expr {$vdd_bottom - 0.3}]
+    wire metal2 0.6 [expr {$side * $vdd_x}] 0.8 [expr {$side * $vdd_x}] [expr {$vdd_bottom - 0.3}]
+}
+wire metal5 0.4 -$vcm_x -7.8 -$vcm_x $channel(VCM)
+wire metal5 0.4 $vcm_x -7.8 $vcm_x $channel(VCM)
 
 # ports
-port_label metal6 $cap1_x -1.5 INP
-port_label metal6 [expr {-$cap1_x}] -1.5 INN
-set out_x [expr {-$edge + 2.2}]
-wire metal3 0.3 $out_x $out_y [expr {-$filter_x}] $out_y
-port_label metal3 [expr {$out_x + 0.2}] $out_y OUT
-port_label metal2 [expr {-$edge + 0.4}] -1.2 VSS
-port_label metal2 [expr {-$edge + 1.4}] -1.2 VDD
-port_label metal4 0 -1.2 VCM
+lassign $island1(left) x y
+port_label metal5 $x $y INP
+lassign $island1(right) x y
+port_label metal5 $x $y INN
+port_label metal2 [expr {-$vss_x}] -43.0 VSS
+port_label metal2 [expr {-$vdd_x}] -23.6 VDD
+port_label metal5 -$vcm_x -43.0 VCM
+port_label metal3 -10.9 $channel(OUT) OUT
 
 save blq_s2c
 gds write blq_s2c

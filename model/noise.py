@@ -285,16 +285,26 @@ def estimate(p, f_ring, offset, sources, divide=2):
 
 # Runs
 
-def jitter(folder, blocks, loop_for=None, n=32):
-    """Run the noise decks at the lock point for n of a model bench's block measurements (bench/noise.py).
-
-    Returns the figures as a dict, jitter_ps first. It is an estimate from simulated sensitivities and device noise,
-    never a noise transient.
-    """
+def _bench():
     path = Path(__file__).resolve().parent.parent / "bench" / "noise.py"
     spec = importlib.util.spec_from_file_location("noise_bench", path)
     if spec is None or not path.is_file():
         raise NoiseError(f"no noise bench at {path}")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    return bench.jitter(folder, blocks, loop_for=loop_for, n=n)
+    return bench
+
+
+def jitter(folder, blocks, loop_for=None, n=32):
+    """Run the noise decks at the lock point for n of a model bench's block measurements (bench/noise.py).
+
+    Returns the figures as a dict, jitter_ps first. It is an estimate from simulated sensitivities and device noise,
+    never a noise transient.
+    """
+    return _bench().jitter(folder, blocks, loop_for=loop_for, n=n)
+
+
+def add_jobs(jobs, folder, n=32):
+    """The same runs as jobs beside the block jobs of a model bench (bench/noise.py add_jobs), 'jitter' giving
+    the figures."""
+    return _bench().add_jobs(jobs, folder, n=n)

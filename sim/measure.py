@@ -114,6 +114,40 @@ def duty(rises, falls):
     return 100.0 * float(np.mean(high)) / period
 
 
+# A settled clock's duty moves by less than this between the first and last window, in percentage points. The
+# duty loop of an earlier converter drifted 0.06 to 0.12 points per 10 ns.
+DUTY_DRIFT = 0.05
+
+
+def cycle_duties(rises, falls):
+    """Share of each whole cycle, rising edge to the next, for which the output is high, in percent."""
+    rises = _edge_array(rises, "rising edges")
+    falls = _edge_array(falls, "falling edges")
+    periods = np.diff(rises)
+    after = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(after >= falls.size):
+        raise MeasureError("a cycle has no falling edge")
+    high = falls[after] - rises[:-1]
+    if np.any(high >= periods):
+        raise MeasureError("falling edges do not interleave with the rising edges")
+    return 100.0 * high / periods
+
+
+def settled_duty(rises, falls, windows=2, tolerance=DUTY_DRIFT):
+    """Lowest and highest duty of any whole cycle, in percent, and the change of the mean duty from the first to the
+    last of `windows` equal windows. A clock whose duty still moves by more than tolerance is not settled, and fails.
+    """
+    duties = cycle_duties(rises, falls)
+    if windows < 2 or duties.size < 2 * windows:
+        raise MeasureError(f"{duties.size} cycles for {windows} windows of at least two")
+    parts = np.array_split(duties, windows)
+    drift = float(np.mean(parts[-1]) - np.mean(parts[0]))
+    if abs(drift) > tolerance:
+        raise MeasureError(f"duty moves {drift:+.3f} points over the measured cycles, more than {tolerance}: "
+                           "not settled")
+    return float(np.min(duties)), float(np.max(duties)), drift
+
+
 def spur_dbc(t, v, carrier, offset, start, stop):
     """Largest sideband at carrier +- offset relative to the carrier, over [start, stop], with a Hann window."""
     t, v = _checked(t, v)

@@ -311,12 +311,7 @@ def test_blocks_survive_a_round_trip(tmp_path):
 
 
 def run_loop_mode(monkeypatch, tmp_path, capsys, measured, response):
-    def fake_run_loop(folder, environment, blocks):
-        assert blocks is measured
-        return loop_values(response)
-
-    monkeypatch.setattr(pll.loop_bench, "run_loop", fake_run_loop)
-    monkeypatch.setattr(pll, "corner_blocks", lambda folder: measured)
+    monkeypatch.setattr(pll, "loop_jobs", lambda folder: (measured, loop_values(response)))
     pll.loop_mode(tmp_path)
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
@@ -354,3 +349,89 @@ def test_charge_curve_scales_to_the_band_and_runs_straight_beyond_its_ends():
     measured.pump = {}
     with pytest.raises(blocks.BlockError):
         measured.charge_curve(3)
+
+
+# jobs
+
+def test_jobs_pass_results_in_order_and_start_the_most_urgent_first():
+    jobs = blocks.Jobs(workers=1)
+    jobs.add("late", lambda: "l")
+    jobs.add("first", lambda: 2, urgency=blocks.URGENT)
+    jobs.add("second", lambda: 3, urgency=blocks.URGENT)
+    jobs.add("sum", lambda a, b, c: (a, b, c), needs=("second", "first", "late"), urgency=blocks.URGENT)
+    jobs.run()
+    assert jobs.result("sum") == (3, 2, "l")
+    assert jobs.order == ["first", "second", "late", "sum"]
+    assert set(jobs.seconds) == {"late", "first", "second", "sum"}
+
+
+def test_failed_job_fails_its_dependents_only():
+    def broken():
+        raise blocks.BlockError("no ring")
+
+    jobs = blocks.Jobs(workers=2)
+    jobs.add("ring", broken)
+    jobs.add("lock", lambda ring: ring, needs=["ring"])
+    jobs.add("estimate", lambda lock: lock, needs=["lock"])
+    jobs.add("drift", lambda: 4.0)
+    jobs.run()
+    assert jobs.result("drift") == 4.0
+    for name in ("ring", "lock", "estimate"):
+        with pytest.raises(blocks.BlockError, match="no ring"):
+            jobs.result(name)
+    assert "lock" not in jobs.order and "estimate" not in jobs.order
+
+
+def test_jobs_never_run_more_than_the_workers():
+    import threading
+
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def job():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        threading.Event().wait(0.02)
+        with lock:
+            running[0] -= 1
+
+    jobs = blocks.Jobs(workers=3)
+    for k in range(12):
+        jobs.add(f"run{k}", job)
+    jobs.run()
+    assert len(jobs.done) == 12 and 1 <= most[0] <= 3
+
+
+def test_jobs_refuse_unknown_needs_and_twice_added_names():
+    jobs = blocks.Jobs()
+    jobs.add("a", lambda: 1)
+    with pytest.raises(ValueError):
+        jobs.add("a", lambda: 2)
+    jobs.add("b", lambda x: x, needs=["missing"])
+    with pytest.raises(ValueError, match="missing"):
+        jobs.run()
+    with pytest.raises(ValueError):
+        blocks.Jobs(workers=0)
+
+
+def test_block_jobs_take_vmid_first_and_gather_the_blocks(monkeypatch, tmp_path):
+    ring_module = blocks.ring
+    monkeypatch.setattr(ring_module, "bias_lines", lambda: "")
+    monkeypatch.setattr(ring_module, "point", lambda folder, band, vctrl, guess, bias, temp=None:
+                        (2.0e9 * (1 + 0.1 * band) * (1 + 0.3 * (vctrl - 0.3)), 0.5, 1.0 + vctrl))
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    monkeypatch.setattr(blocks, "measure_pump", lambda folder, band, vdd: blocks.PumpCurve(band, error, 36e-6 * error,
+                                                                                          0.55))
+    monkeypatch.setattr(blocks, "measure_small_signal", lambda folder: {
+        "r1": 20e3, "c1": 40e-12, "c2": 2e-12, "filter_residual": 0.001, "vtoi_pole_hz": 70e6, "vtoi_residual": 0.1,
+        "vtoi_gain": 1.0})
+    jobs = blocks.Jobs(workers=1)
+    blocks.add_block_jobs(jobs, tmp_path, "tt", 1.2, 2.5)
+    blocks.add_drift_jobs(jobs, tmp_path)
+    jobs.run()
+    assert jobs.order[0] == "pump_b3" and jobs.order.index("ring") < jobs.order.index("drift_b0_v300_t-40")
+    measured = jobs.result("blocks")
+    assert measured.vmid == 0.55 and sorted(measured.pump) == [0, 3, 7] and measured.r1 == 20e3
+    assert measured.ring[7].frequency[0] == pytest.approx(2.0e9 * 1.7)
+    assert np.array(jobs.result("drift")["drift"]) == pytest.approx(np.zeros((8, 3)))

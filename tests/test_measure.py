@@ -144,6 +144,57 @@ def test_duty_garbled_fails():
         measure.duty([1e-9, 2e-9], [1.5e-9, 2.5e-9])
 
 
+# duty of each cycle, and its settling
+
+def clock_edges(highs, period=625e-12, start=100e-12):
+    """Rising edges one period apart and a falling edge after each, high for the given shares of each cycle."""
+    rises = start + period * np.arange(len(highs) + 1)
+    falls = rises[:-1] + period * np.asarray(highs)
+    return rises, falls
+
+
+def test_cycle_duties_are_exact():
+    highs = [0.5, 0.47, 0.53, 0.5]
+    duties = measure.cycle_duties(*clock_edges(highs))
+    assert duties == pytest.approx([100 * share for share in highs], abs=1e-9)
+
+
+@pytest.mark.parametrize("odd, expected", [(0.46, (46.0, 50.0)), (0.54, (50.0, 54.0))])
+def test_settled_duty_reports_the_worst_cycle(odd, expected):
+    highs = [0.5] * 24
+    highs[7] = odd
+    highs[17] = odd
+    low, high, drift = measure.settled_duty(*clock_edges(highs))
+    assert (low, high) == pytest.approx(expected, abs=1e-9)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_drifting_duty_fails(direction):
+    # 0.1 point per 12 cycles, as a slewing duty loop moved
+    highs = 0.5 + direction * 1e-3 * np.arange(24) / 12
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_duty(*clock_edges(highs))
+
+
+def test_settled_duty_swapped_edges_read_the_complement():
+    rises, falls = clock_edges([0.45] * 24)
+    shifted = np.append(falls, falls[-1] + 625e-12)
+    low, high, _ = measure.settled_duty(shifted, rises[1:])
+    assert low == pytest.approx(55.0, abs=1e-6) and high == pytest.approx(55.0, abs=1e-6)
+
+
+def test_missing_falling_edge_fails():
+    rises, falls = clock_edges([0.5] * 24)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_duties(rises, np.delete(falls, 10))
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_duty(*clock_edges([0.5] * 3))
+
+
 # reference spur
 
 def modulated(lower_dbc, upper_dbc, carrier=1.6e9, offset=100e6, stop=400e-9):

@@ -257,3 +257,37 @@ def test_jitter_takes_the_sequencer_band_and_the_callers_loop(monkeypatch):
     assert seen["lock"]["band"] == 1 and asked == [(1, 32)] and not blocks.asked
     assert seen["lock"]["vctrl"] == pytest.approx(0.3 + 0.1e9 / 1.2e9)
     assert seen["lock"]["f_ring"] == pytest.approx(3.2e9)
+
+
+def test_front_end_keeps_the_level_shifter_and_divider():
+    from sim import spice
+
+    bench = noise_bench()
+    text = bench.front_end((spice.ROOT / "netlist" / "blq_quad.spice").read_text())
+    lines = text.splitlines()
+    instances = {line.split()[0].lower() for line in lines[1:-1]}
+    assert lines[0].split()[:2] == [".subckt", "blq_quad_front"] and lines[-1].startswith(".ends")
+    assert {"xshift", "xvbck", "xdiv", "xcw_ip", "xcw_ckp"} <= instances
+    assert not any(name.startswith(("xconv", "xbuf", "xtap", "xvcm", "xcw_clk", "xcw_conv")) for name in instances)
+
+
+def test_front_end_without_a_divider_fails():
+    bench = noise_bench()
+    with pytest.raises(Exception, match="divider"):
+        bench.front_end(".subckt blq_quad INP INN IB_EF IB_DIV PD VDD12 VDD25 VSS\n"
+                        "xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift\n.ends blq_quad\n")
+
+
+def test_source_jobs_all_exist_and_end_in_the_sources(tmp_path, monkeypatch):
+    bench = noise_bench()
+    blocks = bench.blocks_module()
+    monkeypatch.setattr(bench.ring, "bias_lines", lambda: "")
+    jobs = blocks.Jobs()
+    jobs.add("ring", lambda: None)
+    jobs.add("pump_b3", lambda: None)
+    jobs.add("blocks", lambda: None)
+    bench.add_jobs(jobs, tmp_path)
+    needed = {need for _, needs, _, _ in jobs.pending.values() for need in needs}
+    assert needed <= set(jobs.pending) and "jitter" in jobs.pending
+    assert jobs.pending["noise_kicks"][2] == blocks.URGENT
+    assert set(jobs.pending["jitter"][1]) == {"noise_lock", "noise_sources", "blocks"}
