@@ -18,16 +18,15 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
 ## Results
 
 The figures below come from runs on schematics with estimated wire loads, so each is a schematic figure, or a model
-figure where the model bench makes it, except where the divide-by-2 takes part: blq_div2 is drawn, and every bench
-that holds it simulates its extracted netlist (capacitance only). blq_s2c is drawn and passes DRC and LVS in its own
-configuration, but the macro's benches still simulate its schematic, which no longer carries wire estimates, because
-its duty loop rings at ss_hot with the drawn wiring (see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless
-the row names fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
+figure where the model bench makes it, except where the quadrature path's drawn cells take part: blq_div2 and blq_s2c
+are drawn, and every bench that holds them simulates their extracted netlists (capacitance only; the converter's
+with its parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
+fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 4cc3eab (empty HOME, 8 cores), whose
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 35 of 40 spec items, every miss on the pending
-list. signoff's own table words every row "on the schematic", because most cells are still schematics; the rows
-marked "divider extracted" above ran the drawn divider's extracted netlist, as each run's cells file shows.
+Figures come from the clean-clone `bash .ci/run` of commit f3a1f89 (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 32 of 40 spec items, every miss on the
+pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
+rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
 | Row | Limit | Figure | Run (schematic unless marked) | Status |
 |---|---|---|---|---|
@@ -35,20 +34,20 @@ marked "divider extracted" above ran the drawn divider's extracted netlist, as e
 | ring_high_end | at least 3.2 GHz | 3.355 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
 | ring_band_overlap | at least 3% | 20.5% worst (ss_hot) | ring bench | met |
 | ring_drift_margin (own row) | at least 0% | +1.70% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, divider extracted | met |
-| divider_high_end | at least 4.0 GHz | 4.688 GHz worst (ss_hot) | divider bench, divider extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 3.21 deg, none over | iq bench, tt, divider extracted, converters and buffers schematic | met |
-| quadrature_error_corners | at most 4 deg | 0.26 deg worst (ss_hot) | iq bench, divider extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 3.21 deg, 12 of 30 over | iq bench, tt, divider extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 49.22 to 50.72% | iq bench, tt, divider extracted | met |
-| duty_cycle_low_corners | at least 48% | 49.52% (ff_cold) | iq bench, divider extracted | met |
-| duty_cycle_high_corners | at most 52% | 50.54% (ss_hot) | iq bench, divider extracted | met |
+| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, divider and converters extracted | met |
+| divider_high_end | at least 4.0 GHz | 4.625 GHz worst (ss_hot) | divider bench, divider and converters extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 6.94 deg, 5 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.36 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 6.94 deg, 20 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.66 to 52.28%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
+| duty_cycle_low_corners | at least 48% | 49.00% (ss_hot) | iq bench, divider and converters extracted | met |
+| duty_cycle_high_corners | at most 52% | 49.91% (ff_cold) | iq bench, divider and converters extracted | met |
 | lock_typical | at most 50 ps | 7.37 ps | loop bench, tt, settling run | met |
 | lock | at most 50 ps | 7.37 (tt), 6.21 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
-| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider extracted | met |
-| lock_correction | at least 1 mV | 2.67 (tt), 3.06 (ss_hot), 2.57 mV (ff_cold) | loop bench, ten transistor cycles, divider extracted | met |
+| lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
+| lock_correction | at least 1 mV | 2.57 (tt), 3.03 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
 | reference_spur | at most -35 dBc | -67.98 (tt), -71.37 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 24.56 mW | loop bench, tt, ten transistor cycles, divider extracted | met |
+| power | at most 30 mW | 28.91 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
 | model_agreement | at most 20% | 5.68 (tt), 2.38 (ss_hot), 3.88% (ff_cold) | loop bench, model against settling run | met |
 | bandwidth_low | at least 2.5 MHz | 3.47 MHz worst (ss_hot) | model bench (model) | met |
 | bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
@@ -59,22 +58,32 @@ marked "divider extracted" above ran the drawn divider's extracted netlist, as e
 | logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
-| soa_excess (own) | 0 V | 0.014 V (tt), 0 (ss_hot), 0.049 V (ff_cold, TSPC in start-up) | soa bench | open |
-| powerdown rows (own) | 20 uA, outputs low | 9.41 uA worst (ff_cold), all low | powerdown bench | met |
+| soa_excess (own) | 0 V | 0.066 V (tt), 0 (ss_hot), 0.138 V (ff_cold), output buffers' MNI on entering power-down | soa bench, drawn cells extracted | open |
+| powerdown rows (own) | 20 uA, outputs low | 12.9 uA worst (ss_hot), all low | powerdown bench, drawn cells extracted | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
 and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess comes
-from the TSPC's flops in start-up at ff_cold (0.049 V), from the TSPC's output node on entering power-down, and from
-QF1 and QF2 of the level shifter in run.
+from the output buffers' stacked NMOS (MNI) of IB and QB on entering power-down (0.138 V at ff_cold, new with the
+present converter and not yet traced), from the TSPC's flops at ff_cold (0.051 V) and from QF1 and QF2 of the level
+shifter in run.
 
-In the CI run of 4cc3eab the macro's spec items took 1942 s on 8 cores. Its faults came after them, of which
-filter_resistor_short (the model bench at three corners) takes about 20 minutes, and then the drawn cells' own
-configurations. The iq bench now runs 60 ns so that the converters' duty loops settle, about 2 CPU minutes a sample.
-The faults window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault
-div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
+The quadrature and duty rows with mismatch are missed since the converter lost its duty loop. That loop removed the
+half-width errors of the deciding stage, inverters and buffer from the rising edges, but it oscillated whenever the
+divider stopped, and its drawn version rang at ss_hot. Without it each converter and buffer spreads its rising edge
+by about 2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split
+by stage.
+
+The clean-clone CI run of f3a1f89 took 83 minutes (5007 s, exit 0) on 8 cores, over the 60 minutes that it should take, and ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The
+macro's spec items took 3740 s, then its faults (filter_resistor_short reruns the model bench at three corners),
+while the drawn cells' own configurations ran beside the macro's. The iq bench runs 48 ns and reads from 28 ns; its
+33 runs on the extracted cells cost about 103 CPU minutes. With every bench running beside the others, the model
+bench took 1392 to 1451 s and the loop bench 1543 to 1621 s, over half of their 40-minute time-outs, although each
+takes about 7 and 9 minutes alone at tt on its three workers. Both stand on the pending list (ci_time). The faults
+window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault div2_clock_via_missing
+(signoff/blq_div2.toml) are run by CI.
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
@@ -108,7 +117,8 @@ figures, and the phase noise is the model's estimate.
 ## Drawn cells
 
 blq_div2 and blq_s2c are drawn in Magic by one short script each (`layout/`), from the kit's device generators,
-and `make layout` builds their .mag and GDS into `build/layout/`. Each has a configuration of kind analog
+and `make layout` builds their .mag and GDS into `build/layout/`. Magic's GDS gets EXTBlock over every rppd and rhigh
+and nSD over every rhigh from `layout/extblock.py`. Each has a configuration of kind analog
 (`signoff/blq_div2.toml`, `signoff/blq_s2c.toml`) with one bench on the cell alone, run on the extracted netlist.
 Matched devices are common-centroid with tied dummies, the divider's slave latch is the mirror image of its master,
 and the converter's N half mirrors its P half.
@@ -116,13 +126,20 @@ and the converter's N half mirrors its P half.
 | Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
 |---|---|---|---|---|---|---|
 | blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.1 (tt), 4.7 (ss_hot), 5.6 GHz (ff_cold) | met |
-| blq_s2c | 9200.3 um2 (about 38 x 240 um) | 448.9 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.33 (tt), 4.40 (ss_hot), 0.45% (ff_cold) | open |
+| blq_s2c | 2917.1 um2 (48.7 x 59.9 um) | 281.2 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.59 (tt), 0.84 (ss_hot), 0.99% (ff_cold) | met |
+| blq_s2c | | | | s2c_held_edges, 0 edges with the drive stopped | 0 at every corner | met |
 
-The converter's duty loop settles at tt and ff_cold once drawn, but at ss_hot it rings with a period of about 30 ns,
-because the drawn internal nodes carry several times the capacitance that the schematic estimated (COMP 11.3 fF
-against 2 fF). It needs compensation in the schematic and then the drawing, and until then the macro's benches
-simulate the converter's schematic. The layout fault div2_clock_via_missing, a missing via stack on the slave
-latch's clock riser, is caught by LVS.
+The converter has no servo. Two mirror-image mirror-loaded pairs and two cross-coupled inverter pairs (on DRIVE and
+on OUT) make each output edge the mean of a fast and a slow path, so the duty sits near 50% by construction, and
+with the divider stopped the converter settles into one state and stays there (doc/quadrature.rst). Its coupling
+bias is rhigh, which with the loop's filters and integrator gone took the cell from 9200 to 2917 um2. The drawn
+nets still carry 3.5 to 21 fF against the 3 to 6 fF that the schematic estimated, much of it inside the generated
+devices. Magic writes each finger as a device of its own, which made the iq bench twice as slow as with the
+schematic, so `make extracted` merges the parallel fingers of its extraction into one device each (summed width,
+areas and perimeters, ng set to the count), and blaquad.toml simulates that netlist. The layout fault
+div2_clock_via_missing, a missing via stack on the slave latch's clock riser, is caught by LVS.
+
+![blq_s2c layout](doc/layout_blq_s2c.png)
 
 ![blq_div2 layout](doc/layout_blq_div2.png)
 
@@ -168,6 +185,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 | `make loop-full CORNER=tt` | the whole 1 us transistor loop, about 90 CPU minutes a corner |
 | `make loop-corners` | the whole transistor loop at ss_hot and ff_cold |
 | `make layout` | the drawn cells' .mag and GDS in build/layout |
+| `make extracted` | the converter's extraction with its fingers merged, which the macro's benches simulate |
 | `make rtl` | the logic mapped onto sg13g2_stdcell |
 | `make rtl-bench` | the cocotb bench and the reset test |
 | `make crossings` | the ring, divider and TSPC benches at the crossings (doc/crossings.rst) |
@@ -181,7 +199,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 |---|---|
 | design/ | xschem schematics of the leaf cells |
 | netlist/ | hand-written SPICE levels above the leaves (ring, quadrature path, macro) |
-| layout/ | Magic scripts of the drawn cells, and the GDS fix that adds EXTBlock over rppd |
+| layout/ | Magic scripts of the drawn cells, the GDS fix that adds EXTBlock and nSD over the resistors, and the finger merge of the converter's extraction |
 | bench/ | ngspice decks and the command benches that signoff runs |
 | sim/ | ngspice runs and waveform measurements (edges, phase error, counts, quadrature, duty, spur, overstress) |
 | model/ | the sampled z-domain loop, the jitter estimate and the start-up model |
