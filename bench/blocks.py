@@ -621,7 +621,7 @@ def measure_small_signal(folder):
 
 @dataclass
 class Blocks:
-    """What measure_blocks() found at one corner, as the loop, noise and start-up models read it.
+    """What the block jobs (add_block_jobs) found at one corner, as the loop, noise and start-up models read it.
 
     | Field | Contents |
     |---|---|
@@ -757,12 +757,6 @@ def add_block_jobs(jobs, folder, corner, vdd, vdd_ring):
         return blocks_from(corner, vdd, vdd_ring, found_bands, dict(zip(bands, curves)), small)
 
     return jobs.add("blocks", gather, needs=["ring", "small_signal", *pumps], urgency=SOON)
-
-
-def measure_blocks(folder, corner, vdd, vdd_ring):
-    jobs = Jobs()
-    add_block_jobs(jobs, folder, corner, vdd, vdd_ring)
-    return jobs.run().result("blocks")
 
 
 def blocks_from(corner, vdd, vdd_ring, ring_bands, curves, small):
