@@ -3,8 +3,6 @@
 import json
 import math
 import sys
-import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
@@ -17,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
 from sim import measure, spice  # noqa: E402
+from sim.jobs import LATER, SOON, URGENT, WORKERS, Jobs  # noqa: E402,F401
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -25,16 +24,7 @@ V_LOW, V_HIGH = 0.30, 0.80
 RATIOS = tuple(range(24, 33, 2))
 HOLD = 0.55
 
-# ngspice runs side by side in one bench, each with one thread
-WORKERS = 3
 
-# order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
-URGENT, SOON, LATER = 2, 1, 0
-
-# Lowest credible ring frequency at a point, for the length of its run: band 0 at 0.30 V never runs below
-# ring.FIRST_GUESS, and each band and the tuning range add at least this much at every corner.
-BAND_STEP = 1.08
-TUNING_FLOOR = 0.15
 
 # detector and pump: phase errors (t_fb - t_ref) of the measured cycles, the first one repeated at the end
 PUMP_BANDS = (0, 3, 7)
@@ -56,98 +46,6 @@ POLE_FIT = (1e6, 20e6)
 
 class BlockError(measure.MeasureError):
     pass
-
-
-# jobs
-
-class Jobs:
-    """Runs side by side on a fixed number of threads, each job at most one ngspice run at a time.
-
-    A job starts once every job it needs has finished, and gets their results as arguments in that order. Among the
-    ready jobs the most urgent starts first, then the one added first. A failed job fails every job that needs it,
-    with the same exception, while the others still run, so that one failed estimate leaves the other rows their
-    figures.
-    """
-
-    def __init__(self, workers=WORKERS):
-        if workers < 1:
-            raise ValueError("at least one worker is needed")
-        self.workers = workers
-        self.pending = {}
-        self.done = {}
-        self.failed = {}
-        self.seconds = {}
-        self.order = []
-        self.added = 0
-
-    def add(self, name, function, needs=(), urgency=LATER):
-        if name in self.pending or name in self.done or name in self.failed:
-            raise ValueError(f"job {name} is added twice")
-        self.pending[name] = (function, tuple(needs), urgency, self.added)
-        self.added += 1
-        return name
-
-    def _fail_dependents(self):
-        changed = True
-        while changed:
-            changed = False
-            for name, (_, needs, _, _) in list(self.pending.items()):
-                broken = [need for need in needs if need in self.failed]
-                if broken:
-                    del self.pending[name]
-                    self.failed[name] = self.failed[broken[0]]
-                    changed = True
-
-    def run(self):
-        known = set(self.pending) | set(self.done) | set(self.failed)
-        unknown = {need for _, needs, _, _ in self.pending.values() for need in needs} - known
-        if unknown:
-            raise ValueError(f"jobs need {sorted(unknown)}, which were never added")
-        running = {}
-        with ThreadPoolExecutor(self.workers) as pool:
-            while self.pending or running:
-                self._fail_dependents()
-                ready = sorted((name for name, (_, needs, _, _) in self.pending.items()
-                                if all(need in self.done for need in needs)),
-                               key=lambda name: (-self.pending[name][2], self.pending[name][3]))
-                for name in ready[:self.workers - len(running)]:
-                    function, needs, _, _ = self.pending.pop(name)
-                    self.order.append(name)
-                    running[pool.submit(self._timed, name, function, [self.done[need] for need in needs])] = name
-                if not running:
-                    if self.pending:
-                        raise ValueError(f"jobs {sorted(self.pending)} wait on each other")
-                    break
-                finished, _ = wait(running, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    name = running.pop(future)
-                    try:
-                        self.done[name] = future.result()
-                    except Exception as failure:  # noqa: BLE001 (kept for result(), which raises it)
-                        self.failed[name] = failure
-        return self
-
-    def _timed(self, name, function, arguments):
-        started = time.monotonic()
-        try:
-            return function(*arguments)
-        finally:
-            self.seconds[name] = time.monotonic() - started
-
-    def result(self, name):
-        if name in self.failed:
-            raise self.failed[name]
-        return self.done[name]
-
-    def write_times(self, path):
-        """Each job's wall seconds, in the order the jobs started."""
-        with open(path, "w") as handle:
-            handle.write("job,seconds\n")
-            for name in self.order:
-                handle.write(f"{name},{self.seconds.get(name, math.nan):.2f}\n")
-
-    def slowest(self):
-        return max(self.seconds.items(), key=lambda item: item[1])
 
 
 # ring
@@ -202,7 +100,7 @@ def band_law(ring_bands, vmid):
 
 
 def ring_job(band, vctrl):
-    return f"ring_b{band}_v{vctrl * 1000:.0f}"
+    return ring.point_name(band, vctrl)
 
 
 def ring_bands(*points):
@@ -223,9 +121,8 @@ def add_ring_jobs(jobs, folder, urgency=URGENT):
     names = []
     for band in BANDS:
         for vctrl in ring.VCTRL:
-            guess = ring.FIRST_GUESS * BAND_STEP ** band * (1 + TUNING_FLOOR * (vctrl - V_LOW) / (V_HIGH - V_LOW))
             names.append(jobs.add(ring_job(band, vctrl), partial(ring.point, Path(folder) / "ring", band, vctrl,
-                                                                 guess, bias), urgency=urgency))
+                                                                 ring.guess(band, vctrl), bias), urgency=urgency))
     return jobs.add("ring", ring_bands, needs=names, urgency=urgency)
 
 
@@ -672,27 +569,36 @@ class Blocks:
         if not self.pump:
             raise BlockError("no pump curve was measured")
         nearest = min(self.pump, key=lambda measured: abs(measured - band))
-        curve = self.pump[nearest]
-        order = np.argsort(curve.phase_error)
-        error = curve.phase_error[order]
-        charge = curve.charge[order] * self.icp[band] / curve.gain
-        low_slope = (charge[1] - charge[0]) / (error[1] - error[0])
-        high_slope = (charge[-1] - charge[-2]) / (error[-1] - error[-2])
-
-        def at(phase_error):
-            if phase_error < error[0]:
-                return float(charge[0] + (phase_error - error[0]) * low_slope)
-            if phase_error > error[-1]:
-                return float(charge[-1] + (phase_error - error[-1]) * high_slope)
-            return float(np.interp(phase_error, error, charge))
-
-        return at
+        return scaled_charge_curve(self.pump[nearest], self.icp[band])
 
     def lock_points(self):
         """Every (band, N) that locks within 0.30 to 0.80 V, and the band that the sequencer picks for each N."""
         reachable = [(band, n) for n in RATIOS for band in BANDS if self.lock_point(band, n) is not None]
         chosen = {n: sequencer_band(self.ring, n * F_REF, self.vmid) for n in RATIOS}
         return reachable, chosen
+
+
+def scaled_charge_curve(curve, gain):
+    """A PumpCurve's net charge per cycle against phase error, scaled from its own gain to gain, and straight beyond
+    its ends."""
+    order = np.argsort(curve.phase_error)
+    error = curve.phase_error[order]
+    charge = curve.charge[order] * gain / curve.gain
+    low_slope = (charge[1] - charge[0]) / (error[1] - error[0])
+    high_slope = (charge[-1] - charge[-2]) / (error[-1] - error[-2])
+
+    def at(phase_error):
+        if phase_error < error[0]:
+            return float(charge[0] + (phase_error - error[0]) * low_slope)
+        if phase_error > error[-1]:
+            return float(charge[-1] + (phase_error - error[-1]) * high_slope)
+        return float(np.interp(phase_error, error, charge))
+
+    return at
+
+
+def measured_charge_curve(curve):
+    return scaled_charge_curve(curve, curve.gain)
 
 
 def write_ring_table(blocks, path):
@@ -770,6 +676,20 @@ def blocks_from(corner, vdd, vdd_ring, ring_bands, curves, small):
                         "band_law": law})
 
 
+def pump_curve_figures(curve):
+    """Printed figures of one pump curve (name, value)."""
+    figures = curve.figures
+    return [("gain_ua", 1e6 * figures["gain"]),
+            ("current_ua", 1e6 * figures["current"]),
+            ("up_gain_ua", 1e6 * figures["up_gain"]),
+            ("down_gain_ua", 1e6 * figures["down_gain"]),
+            ("offset_ps", 1e12 * figures["offset"]),
+            ("charge_at_zero_fc", 1e15 * figures["charge_at_zero"]),
+            ("dead_zone_ps", 1e12 * figures["dead_zone"]),
+            ("mismatch_pct", figures["mismatch_pct"]),
+            ("first_cycle_pct", figures["first_cycle_pct"])]
+
+
 def block_figures(blocks):
     """Printed figures of the block measurements (name, value)."""
     lines = [("vmid_v", blocks.vmid), ("r1_kohm", blocks.r1 / 1e3), ("c1_pf", blocks.c1 * 1e12),
@@ -779,16 +699,7 @@ def block_figures(blocks):
              ("vtoi_gain_ring", float(np.polyfit(blocks.ring[AC_BAND].vctrl, blocks.ring[AC_BAND].vpg, 1)[0])),
              ("ring_mhz_per_vpg", float(np.polyfit(blocks.ring[AC_BAND].vpg, blocks.ring[AC_BAND].frequency, 1)[0]) / 1e6)]
     for band, curve in sorted(blocks.pump.items()):
-        figures = curve.figures
-        lines += [(f"cp_b{band}_gain_ua", 1e6 * figures["gain"]),
-                  (f"cp_b{band}_current_ua", 1e6 * figures["current"]),
-                  (f"cp_b{band}_up_gain_ua", 1e6 * figures["up_gain"]),
-                  (f"cp_b{band}_down_gain_ua", 1e6 * figures["down_gain"]),
-                  (f"cp_b{band}_offset_ps", 1e12 * figures["offset"]),
-                  (f"cp_b{band}_charge_at_zero_fc", 1e15 * figures["charge_at_zero"]),
-                  (f"cp_b{band}_dead_zone_ps", 1e12 * figures["dead_zone"]),
-                  (f"cp_b{band}_mismatch_pct", figures["mismatch_pct"]),
-                  (f"cp_b{band}_first_cycle_pct", figures["first_cycle_pct"])]
+        lines += [(f"cp_b{band}_{name}", value) for name, value in pump_curve_figures(curve)]
     lines.append(("cp_dead_zone_max_ps", 1e12 * max(c.figures["dead_zone"] for c in blocks.pump.values())))
     lines.append(("cp_mismatch_max_pct", max(abs(c.figures["mismatch_pct"]) for c in blocks.pump.values())))
     for band in BANDS:

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice
+from sim.jobs import Jobs
 
 # every 100 MHz across the rows' span, coarse outside it, bisection at the ends of the working run
 SPAN_GHZ = (1.8, 4.0)
@@ -17,7 +18,7 @@ RING_DROP = 0.2
 RING_AMPLITUDE = 0.175
 RING_IMPEDANCE = 300
 
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 10
 MEASURE_CYCLES = 12
 STEPS_PER_CYCLE = 60
 
@@ -47,7 +48,7 @@ rring vdd25 ib_ring 40k
 rpump vdd12 ib_cp 40k"""
 
 
-def deck(fin, clocked=True):
+def deck(fin, clocked=True, output="divider.txt"):
     period = 1 / fin
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
@@ -72,7 +73,7 @@ ikick 0 xquad.ip pwl(0 0 {0.2 * period} 0 {0.3 * period} 20u {0.5 * period} 20u 
 tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata divider.txt {' '.join(VECTORS)}
+wrdata {output} {' '.join(VECTORS)}
 .endc
 .end
 """
@@ -88,10 +89,9 @@ def next_stages():
 
 def simulate(folder, fin, clocked=True):
     name = f"divider_{fin / 1e9:.4f}ghz" if clocked else "divider_free"
-    spice.run(deck(fin, clocked), folder, name, outputs=["divider.txt"])
-    data = spice.table(folder / "divider.txt")
-    (folder / "divider.txt").rename(folder / f"{name}.txt")
-    return data
+    # each run writes its own data file, so that runs can go side by side in one folder
+    spice.run(deck(fin, clocked, f"{name}.txt"), folder, name, outputs=[f"{name}.txt"])
+    return spice.table(folder / f"{name}.txt")
 
 
 def toggles(t, v, skip):
@@ -152,19 +152,21 @@ def sweep_points():
 
 
 def main():
+    """The sweep and the free-running run side by side, then each edge of the working run bisected, both edges at
+    once."""
     folder = spice.run_folder()
-    results = {}
 
     def point(ghz):
-        if ghz not in results:
-            data = simulate(folder, ghz * 1e9)
-            results[ghz] = (divides(data, ghz * 1e9), clock_swing(data, ghz * 1e9))
-        return results[ghz][0]
+        data = simulate(folder, ghz * 1e9)
+        return divides(data, ghz * 1e9), clock_swing(data, ghz * 1e9)
 
+    jobs = Jobs()
     for ghz in sweep_points():
-        point(ghz)
-
-    fosc = free_running(folder)
+        jobs.add(f"{ghz:.4f}", lambda ghz=ghz: point(ghz))
+    jobs.add("free", lambda: free_running(folder))
+    jobs.run()
+    results = {ghz: jobs.result(f"{ghz:.4f}") for ghz in sweep_points()}
+    fosc = jobs.result("free")
 
     # contiguous run around self-oscillation, or the widest run
     grid = sorted(results)
@@ -185,22 +187,32 @@ def main():
     chosen = around[0] if around else max(runs, key=lambda run: run[-1] - run[0])
     low, high = chosen[0], chosen[-1]
 
-    # bisect each edge that lies inside the sweep
+    # bisect each edge that lies inside the sweep: (working, failing, {ghz: point()})
     def bisect(working, failing):
+        found = {}
         for _ in range(EDGE_STEPS):
             middle = round((failing + working) / 2, 4)
-            if point(middle):
+            found[middle] = point(middle)
+            if found[middle][0]:
                 working = middle
             else:
                 failing = middle
-        return working
+        return working, found
 
+    edges = Jobs()
     below = [ghz for ghz in grid if ghz < low]
     if below:
-        low = bisect(low, below[-1])
+        edges.add("low", lambda: bisect(low, below[-1]))
     above = [ghz for ghz in grid if ghz > high]
     if above:
-        high = bisect(high, above[0])
+        edges.add("high", lambda: bisect(high, above[0]))
+    edges.run()
+    if below:
+        low, found = edges.result("low")
+        results.update(found)
+    if above:
+        high, found = edges.result("high")
+        results.update(found)
 
     working = [ghz for ghz in results if results[ghz][0] and low <= ghz <= high]
     print(f"fin_low_ghz = {low:.4g}")

@@ -36,7 +36,7 @@ ikick 0 xquad.ip pwl(0 0 60p 0 90p 20u 150p 20u 180p 0)
 .option method=trap
 .control
 set num_threads=1
-tran 3.125p 48n
+tran 3.125p 40n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)

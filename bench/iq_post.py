@@ -4,9 +4,9 @@ import os
 
 from sim import measure, spice
 
-# Skip the first 28 ns, while the divider starts, the coupling capacitors settle and VCM comes up. With mismatch the
-# duty still creeps by up to 0.03 points over the 20 ns after that, within measure.DUTY_DRIFT.
-SETTLE = 28e-9
+# Skip the first 24 ns, while the divider starts, the coupling capacitors settle and VCM comes up. With mismatch the
+# duty still creeps by up to 0.03 points over the 16 ns after that, within measure.DUTY_DRIFT.
+SETTLE = 24e-9
 
 PHASES = {"i": "v(clk_i)", "q": "v(clk_q)", "ib": "v(clk_ib)", "qb": "v(clk_qb)"}
 

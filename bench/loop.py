@@ -497,6 +497,18 @@ def add_jobs(jobs, folder, corner_env, n_sel=N_SEL, lock_needs=("ring", "pump_b3
         if not found:
             band = oscillator.band()
             return band, oscillator.lock_voltage(band)
+        if len(found) == 1:
+            # the sequencer's search at the measured VMID, each band on the ring deck
+            vmid = found[0].vmid
+            at_vmid = {}
+
+            def frequency(k):
+                if k not in at_vmid:
+                    at_vmid[k] = oscillator.point(k, vmid, ring.guess(k, vmid))[0]
+                return at_vmid[k]
+
+            band = oscillator.band(frequency)
+            return band, oscillator.lock_voltage(band, (vmid, frequency(band)))
         ring_bands, pump = found
         band = oscillator.band(lambda k: ring_bands[k].frequency_at(pump.vmid))
         start = float(np.clip(ring_bands[band].lock_vctrl(divide.f_ring) or V_MID, V_LOW, V_HIGH))

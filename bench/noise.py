@@ -132,9 +132,11 @@ def find_lock(folder, bias):
 
 # Ring ISF
 
-def kick_schedule(period):
+def kick_schedule(period, nodes=KICKS):
+    """(node, start) of every kick into the given nodes, one node after the other from START, and the stop time."""
     kicks, time = [], START
-    for node, count in KICKS.items():
+    for node in nodes:
+        count = KICKS[node]
         for k in range(count):
             kicks.append((node, time + (k / count) * period))
             time += KICK_SPACING * period
@@ -183,17 +185,23 @@ def ring_crossings(data):
     return measure.crossings(data["time"], data["v(xring.p1)"] - data["v(xring.n1)"], 0.0)
 
 
-def kicked_ring(folder, lock, bias):
-    """Ring crossings through the kicks, with the ring into the level shifter and divider alone.
+def kick_name(node):
+    return node.split(".")[-1]
 
-    The kicks need 74 ns at 200 steps a cycle. The converters and buffers load only the divider's outputs but add
-    about half again to that run, so they are left out here, as in the ring bench. The unkicked run gives the bias
-    points and edge slopes of the whole path.
+
+def kicked_ring(folder, lock, bias, node):
+    """Ring crossings through the kicks into one node, with the ring into the level shifter and divider alone.
+
+    Each node's kicks run on their own after the same START, so the two runs go side by side (51 and 36 ns at 200
+    steps a cycle, against 74 ns for both in one run). The converters and buffers load only the divider's outputs
+    but add about half again to a run, so they are left out here, as in the ring bench. The unkicked run gives the
+    bias points and edge slopes of the whole path.
     """
-    kicks, stop = kick_schedule(1 / lock["f_ring"])
-    spice.run(kick_deck(lock, bias, kicks, stop, load="front", probes=KICK_RECORD), folder, "noise_kicks",
-              outputs=["kicks.dat"])
-    crossings = ring_crossings(spice.table(Path(folder) / "kicks.dat"))
+    kicks, stop = kick_schedule(1 / lock["f_ring"], [node])
+    record = f"kicks_{kick_name(node)}.dat"
+    spice.run(kick_deck(lock, bias, kicks, stop, record=record, load="front", probes=KICK_RECORD), folder,
+              f"noise_kicks_{kick_name(node)}", outputs=[record])
+    crossings = ring_crossings(spice.table(Path(folder) / record))
     return {"crossings": crossings[crossings > START / 2], "kicks": kicks}
 
 
@@ -229,22 +237,21 @@ def unkicked_ring(folder, lock, bias):
 def ring_isf(lock, kicked, unkicked, shifted):
     """ISF of each kicked node (rad/C on a grid over the cycle) and the ring's period under the kicks.
 
-    shifted holds each node's frequency with DC_CURRENT into it, from dc_frequency().
+    kicked holds each node's kicked_ring() run, and shifted each node's frequency with DC_CURRENT into it, from
+    dc_frequency().
     """
-    crossings, kicks = kicked["crossings"], kicked["kicks"]
-    period = float(np.median(np.diff(crossings)))
-    starts = np.array([start for _, start in kicks])
-    phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
-
-    isf = {}
-    names = np.array([name for name, _ in kicks])
-    centre = (KICK_RISE + KICK_FLAT / 2) / period
+    isf, periods = {}, []
+    centre = KICK_RISE + KICK_FLAT / 2
     for node in KICKS:
-        chosen = names == node
-        _, values = noise.periodic_grid(phases[chosen] + centre, shifts[chosen] / KICK_CHARGE, HELD_POINTS * 8)
+        crossings, kicks = kicked[node]["crossings"], kicked[node]["kicks"]
+        period = float(np.median(np.diff(crossings)))
+        periods.append(period)
+        starts = np.array([start for _, start in kicks])
+        phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
+        _, values = noise.periodic_grid(phases + centre / period, shifts / KICK_CHARGE, HELD_POINTS * 8)
         mean = 2 * math.pi * (shifted[node] - unkicked["frequency"]) / DC_CURRENT
         isf[node] = values - np.mean(values) + mean
-    return {"isf": isf, "period": period}
+    return {"isf": isf, "period": float(np.mean(periods))}
 
 
 def dc_frequency(folder, lock, bias, node):
@@ -627,14 +634,18 @@ def add_source_jobs(jobs, folder, lock, reset_pulse=RESET_PULSE):
     blocks = blocks_module()
     runs = Path(folder) / "noise"
     bias = ring.bias_lines()
-    jobs.add("noise_kicks", lambda point: kicked_ring(runs, point, bias), needs=[lock], urgency=blocks.URGENT)
+    for node in KICKS:
+        jobs.add(f"noise_kicks_{kick_name(node)}", partial(lambda node, point: kicked_ring(runs, point, bias, node),
+                                                           node), needs=[lock], urgency=blocks.URGENT)
     jobs.add("noise_base", lambda point: unkicked_ring(runs, point, bias), needs=[lock], urgency=blocks.SOON)
     for node in KICKS:
-        jobs.add(f"noise_dc_{node.split('.')[-1]}", partial(lambda node, point: dc_frequency(runs, point, bias, node),
-                                                            node), needs=[lock], urgency=blocks.SOON)
-    jobs.add("noise_isf", lambda point, kicked, unkicked, *shifted: ring_isf(point, kicked, unkicked,
-                                                                              dict(zip(KICKS, shifted))),
-             needs=[lock, "noise_kicks", "noise_base", *(f"noise_dc_{node.split('.')[-1]}" for node in KICKS)],
+        jobs.add(f"noise_dc_{kick_name(node)}", partial(lambda node, point: dc_frequency(runs, point, bias, node),
+                                                        node), needs=[lock], urgency=blocks.SOON)
+    count = len(KICKS)
+    jobs.add("noise_isf", lambda point, unkicked, *found: ring_isf(point, dict(zip(KICKS, found[:count])), unkicked,
+                                                                    dict(zip(KICKS, found[count:]))),
+             needs=[lock, "noise_base", *(f"noise_kicks_{kick_name(node)}" for node in KICKS),
+                    *(f"noise_dc_{kick_name(node)}" for node in KICKS)],
              urgency=blocks.SOON)
     jobs.add("noise_held", lambda point, unkicked: held_stage(runs, unkicked["waveform"], unkicked["dc"],
                                                               point["f_ring"]),

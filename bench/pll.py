@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -27,9 +28,13 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def block_jobs(folder):
+# A fault's rerun of the model bench runs two corners at once on 8 cores, then the third alone.
+MODEL_WORKERS = 6
+
+
+def block_jobs(folder, workers=block_bench.WORKERS):
     """The corner's block measurements as jobs, 'blocks' giving the Blocks."""
-    jobs = block_bench.Jobs()
+    jobs = block_bench.Jobs(workers)
     vdd, vdd_ring = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_RING"])
     block_bench.add_block_jobs(jobs, folder, os.environ["SIGNOFF_CORNER"], vdd, vdd_ring)
     return jobs
@@ -56,7 +61,7 @@ def record_blocks(measured, folder):
 
 def model_jobs(folder):
     """Blocks, the jitter estimate and the drift points, all run side by side: (Blocks, jobs)."""
-    jobs = block_jobs(folder)
+    jobs = block_jobs(folder, MODEL_WORKERS)
     noise.add_jobs(jobs, folder)
     block_bench.add_drift_jobs(jobs, folder)
     run_jobs(jobs, folder)
@@ -64,11 +69,20 @@ def model_jobs(folder):
 
 
 def loop_jobs(folder):
-    """Blocks and the two-run form side by side: (Blocks, run_loop()'s values)."""
-    jobs = block_jobs(folder)
-    loop_bench.add_jobs(jobs, folder, os.environ)
+    """The two-run form beside the blocks that its model needs at the lock band: band 3's pump run for VMID, the
+    lock band's own pump run, and the filter and V-to-I small signal. Returns (run_loop()'s values, the lock band's
+    PumpCurve, the small signal)."""
+    jobs = block_bench.Jobs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    jobs.add("pump_b3", partial(block_bench.measure_pump, folder / "pump_b3", 3, vdd), urgency=block_bench.URGENT)
+    loop_bench.add_jobs(jobs, folder, os.environ, lock_needs=("pump_b3",))
+    jobs.add("pump_lock", lambda point, pump: pump if point[0] == 3 else
+             block_bench.measure_pump(folder / f"pump_b{point[0]}", point[0], vdd),
+             needs=["loop_lock", "pump_b3"], urgency=block_bench.SOON)
+    jobs.add("small_signal", partial(block_bench.measure_small_signal, folder / "small_signal"),
+             urgency=block_bench.SOON)
     run_jobs(jobs, folder)
-    return record_blocks(jobs.result("blocks"), folder), jobs.result("loop")
+    return jobs.result("loop"), jobs.result("pump_lock"), jobs.result("small_signal")
 
 
 # model
@@ -190,16 +204,23 @@ def loop_mode(folder, run="two"):
             if np.ndim(value) == 0 and math.isfinite(value):
                 show(name, value)
         return
-    measured, values = loop_jobs(folder)
+    values, pump, small = loop_jobs(folder)
 
     # A detector with a dead zone has no gain at the lock point, so the model is undefined there. The transistor
     # figures still stand, and model_error_pct is left out, which fails its row.
     try:
-        parameters = measured.loop_for(int(values["band"]), loop_bench.Divide(loop_bench.N_SEL).ratio)
+        parameters = loop.LoopParameters(icp=pump.gain, r1=small["r1"], c1=small["c1"], c2=small["c2"],
+                                         kvco=1e9 * values["kvco_ghz_v"], n=loop_bench.Divide(loop_bench.N_SEL).ratio,
+                                         f_ref=block_bench.F_REF, vtoi_pole_hz=small["vtoi_pole_hz"])
     except ValueError as failure:
         print(f"model comparison not made: {failure}", file=sys.stderr)
     else:
-        values.update(loop_bench.model_agreement(values, parameters, measured.charge_curve(int(values["band"]))))
+        values.update(loop_bench.model_agreement(values, parameters, block_bench.measured_charge_curve(pump)))
+        values["model_icp_ua"] = 1e6 * parameters.icp
+    for name, value in block_bench.pump_curve_figures(pump):
+        values[f"lock_band_{name}"] = value
+    values.update({"r1_kohm": small["r1"] / 1e3, "c1_pf": small["c1"] * 1e12, "c2_pf": small["c2"] * 1e12,
+                   "vtoi_pole_mhz": small["vtoi_pole_hz"] / 1e6})
 
     for name, value in values.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value):

@@ -3,6 +3,7 @@
 import numpy as np
 
 from sim import measure, spice
+from sim.jobs import Jobs
 
 BANDS = range(8)
 VCTRL_RANGE = (0.30, 0.80)
@@ -63,7 +64,7 @@ wrdata pump_dc.txt i(vup) i(vdn)
 """
 
 
-def enable_deck(lag):
+def enable_deck(lag, output="pump_enable.txt"):
     stop = ENABLE + (CYCLES + 0.5) * PERIOD
     bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(ENABLE_BAND >> k) & 1}}}" for k in range(3))
     return f"""pump enable, feedback {lag * 1e12:+.0f} ps after the reference
@@ -99,7 +100,7 @@ set num_threads=1
 tran {TRAN_STEP} {stop} 0 {TRAN_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata pump_enable.txt i(vmeter)
+wrdata {output} i(vmeter)
 .endc
 .end
 """
@@ -181,11 +182,19 @@ def main():
     worst = 0.0
     settled = {}
     starts = [ENABLE + (k + 0.5) * PERIOD for k in range(CYCLES)]
-    for lag in LAGS + (0.0,):
+
+    def enable_run(lag):
         name = f"pump_enable_{lag * 1e12:+.0f}ps"
-        spice.run(enable_deck(lag), folder, name, outputs=["pump_enable.txt"])
-        data = spice.table(folder / "pump_enable.txt")
-        (folder / "pump_enable.txt").rename(folder / f"{name}.txt")
+        spice.run(enable_deck(lag, f"{name}.txt"), folder, name, outputs=[f"{name}.txt"])
+        return name, spice.table(folder / f"{name}.txt")
+
+    # the enable runs side by side, each writing its own data file
+    jobs = Jobs()
+    for lag in LAGS + (0.0,):
+        jobs.add(lag, lambda lag=lag: enable_run(lag))
+    jobs.run()
+    for lag in LAGS + (0.0,):
+        name, data = jobs.result(lag)
         charges = cycle_charges(data["time"], data["i(vmeter)"], starts, PERIOD)
         settled[lag] = charges[-1]
         if lag == 0.0:

@@ -6,6 +6,7 @@ import os
 import numpy as np
 
 from sim import measure, spice
+from sim.jobs import URGENT, Jobs
 
 BANDS = range(8)
 VCTRL = (0.30, 0.425, 0.55, 0.675, 0.80)
@@ -20,8 +21,13 @@ STEPS_PER_CYCLE = 60
 TEMPERATURES = (-40, 125)
 COUNT_PCT = 1.6
 
-# Band 0 at 0.30 V never runs below this at any corner, so its first window holds enough cycles.
+# Lowest credible frequency at a point, for the length of its run: band 0 at 0.30 V never runs below FIRST_GUESS at
+# any corner, and each band and the tuning range add at least BAND_STEP and TUNING_FLOOR, so every window holds its
+# cycles. Where a point has run, the next one takes GUESS_MARGIN of its frequency, and a drift point that margin
+# twice.
 FIRST_GUESS = 1.2e9
+BAND_STEP = 1.08
+TUNING_FLOOR = 0.15
 GUESS_MARGIN = 0.85
 
 # bias currents that blq_bias sinks, or ideal sinks until it is in the netlist
@@ -37,6 +43,11 @@ def bias_lines():
     with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
         has_bias = any(line.lower().startswith(".subckt blq_bias ") for line in netlist)
     return CELL_BIAS if has_bias else IDEAL_BIAS
+
+
+def guess(band, vctrl):
+    """Lowest credible frequency of a band at vctrl, before any point of it has run."""
+    return FIRST_GUESS * BAND_STEP ** band * (1 + TUNING_FLOOR * (vctrl - VCTRL[0]) / (VCTRL[-1] - VCTRL[0]))
 
 
 def deck(band, vctrl, f_guess, bias, temp=None, output="ring.dat"):
@@ -85,15 +96,15 @@ wrdata {output} v(outp) v(outn) v(xring.vpg)
 
 
 def point(folder, band, vctrl, f_guess, bias, temp=None):
-    name = f"ring_b{band}_v{vctrl * 1000:.0f}" + (f"_t{temp}" if temp is not None else "")
+    label = point_name(band, vctrl, temp)
     # each point writes its own data file, so that points can run side by side in one folder
-    spice.run(deck(band, vctrl, f_guess, bias, temp, f"{name}.dat"), folder, name, outputs=[f"{name}.dat"])
-    data = spice.table(folder / f"{name}.dat")
+    spice.run(deck(band, vctrl, f_guess, bias, temp, f"{label}.dat"), folder, label, outputs=[f"{label}.dat"])
+    data = spice.table(folder / f"{label}.dat")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
     rises = measure.crossings(t, v, 0.0)
     rises = rises[rises >= START]
     if rises.size < CYCLES + 1:
-        raise measure.MeasureError(f"{name}: {rises.size - 1} cycles after start-up, fewer than {CYCLES}")
+        raise measure.MeasureError(f"{label}: {rises.size - 1} cycles after start-up, fewer than {CYCLES}")
     window = t >= rises[0]
     vpg = float(np.trapezoid(data["v(xring.vpg)"][window], t[window]) / (t[-1] - t[window][0]))
     return measure.frequency(t, v, 0.0, skip=START), v[window].max() - v[window].min(), vpg
@@ -117,21 +128,38 @@ def figures(table):
     return lines
 
 
+def point_name(band, vctrl, temp=None):
+    return f"ring_b{band}_v{vctrl * 1000:.0f}" + (f"_t{temp}" if temp is not None else "")
+
+
 def main():
+    """Every point at the corner, and the middle of each band at both temperature ends, side by side in one folder.
+    Each run's time step follows the point before it, as a chain from band 0 at 0.30 V, so a point runs once the
+    one it follows has."""
     folder = spice.run_folder()
     bias = bias_lines()
+    middle = VCTRL.index(0.55)
+
+    def run(band, vctrl, temp=None, margin=GUESS_MARGIN):
+        return lambda before=None: point(folder, band, vctrl, margin * before[0] if before else FIRST_GUESS, bias, temp)
+
+    jobs = Jobs()
+    for band in BANDS:
+        first = point_name(band, VCTRL[0])
+        jobs.add(first, run(band, VCTRL[0]), needs=[point_name(band - 1, VCTRL[0])] if band else [], urgency=URGENT)
+        for before, vctrl in zip(VCTRL, VCTRL[1:]):
+            jobs.add(point_name(band, vctrl), run(band, vctrl), needs=[point_name(band, before)])
+        for temp in TEMPERATURES:
+            jobs.add(point_name(band, VCTRL[middle], temp), run(band, VCTRL[middle], temp, GUESS_MARGIN ** 2),
+                     needs=[first])
+    jobs.run()
+    jobs.write_times(folder / "jobs.csv")
 
     table, swings = {}, []
-    guess = FIRST_GUESS
     for band in BANDS:
-        row = []
-        for vctrl in VCTRL:
-            frequency, swing, _ = point(folder, band, vctrl, guess, bias)
-            row.append(frequency)
-            swings.append(swing)
-            guess = GUESS_MARGIN * frequency
-        table[band] = row
-        guess = GUESS_MARGIN * row[0]
+        found = [jobs.result(point_name(band, vctrl)) for vctrl in VCTRL]
+        table[band] = [frequency for frequency, _, _ in found]
+        swings += [swing for _, swing, _ in found]
 
     with open(folder / "ring_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -140,12 +168,10 @@ def main():
             for vctrl, frequency in zip(VCTRL, table[band]):
                 writer.writerow([band, f"{vctrl:.3f}", f"{frequency:.6e}"])
 
-    middle = VCTRL.index(0.55)
     drifts = []
     for band in BANDS:
-        hot_and_cold = [point(folder, band, VCTRL[middle], GUESS_MARGIN ** 2 * table[band][0], bias, temp)[0]
-                        for temp in TEMPERATURES]
-        drifts.append(100 * abs(hot_and_cold[1] - hot_and_cold[0]) / table[band][middle])
+        cold, hot = (jobs.result(point_name(band, VCTRL[middle], temp))[0] for temp in TEMPERATURES)
+        drifts.append(100 * abs(hot - cold) / table[band][middle])
 
     print("\n".join(figures(table)))
     print(f"swing_min_vppd = {min(swings):.4f}")

@@ -3,6 +3,7 @@
 import os
 
 from sim import overstress, spice
+from sim.jobs import Jobs
 
 # Each mode: band, held VCTRL (None: none), stop time (None: an operating point), and the supply, IREF and PD
 # waveforms as (time, share of full scale) points.
@@ -86,11 +87,20 @@ def main():
     saved = [f"v({node})" for node in overstress.nodes_of(devices)]
     saved += [device.current for device in devices if device.model in overstress.HBT_RATING]
 
+    def stresses(mode, settings):
+        spice.run(deck(mode, settings, vdd, vdd_ring, saved), folder, mode, outputs=[f"{mode}.raw"])
+        return overstress.stresses(devices, overstress.read_raw(folder / f"{mode}.raw"))
+
+    # the start-up ramp is the longest run
+    jobs = Jobs()
+    for mode in sorted(MODES, key=lambda mode: mode != "startup"):
+        jobs.add(mode, lambda mode=mode: stresses(mode, MODES[mode]))
+    jobs.run()
+
     worst_all = []
     report = []
-    for mode, settings in MODES.items():
-        spice.run(deck(mode, settings, vdd, vdd_ring, saved), folder, mode, outputs=[f"{mode}.raw"])
-        rows = overstress.stresses(devices, overstress.read_raw(folder / f"{mode}.raw"))
+    for mode in MODES:
+        rows = jobs.result(mode)
         worst_all.append(rows[0][0])
         print(f"excess_{mode}_v = {max(0.0, rows[0][0]):.4f}")
         report += [f"{mode} {path} {quantity} {value:.3f} V rating {rating} V excess {excess:+.3f} V"

@@ -5,6 +5,7 @@ import os
 import numpy as np
 
 from sim import measure, spice
+from sim.jobs import Jobs
 
 N_SEL = range(5)
 BASE_RATIO = 12
@@ -28,7 +29,7 @@ SWEEP_LIMIT_GHZ = 6.0
 BISECT_STEPS = 2
 
 
-def deck(fin, n_sel):
+def deck(fin, n_sel, name="tspc"):
     period = 1 / fin
     ratio = BASE_RATIO + n_sel
     # one period more than measured, since the settling cut-off can fall just after an output edge
@@ -61,7 +62,7 @@ set num_threads=1
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata tspc.txt v(fbclk) v(fb)
+wrdata {name}.txt v(fbclk) v(fb)
 .endc
 .end
 """
@@ -84,17 +85,21 @@ def period_errors(t, clock, output, ratio, vdd, settle_periods=SETTLE_PERIODS, p
 
 def check(folder, fin, n_sel, vdd):
     name = f"tspc_n{n_sel}_{fin / 1e9:.4f}ghz"
-    spice.run(deck(fin, n_sel), folder, name, outputs=["tspc.txt"])
-    data = spice.table(folder / "tspc.txt")
-    (folder / "tspc.txt").rename(folder / f"{name}.txt")
+    # each run writes its own data file, so that the settings can run side by side in one folder
+    spice.run(deck(fin, n_sel, name), folder, name, outputs=[f"{name}.txt"])
+    data = spice.table(folder / f"{name}.txt")
     errors, lengths = period_errors(data["time"], data["v(fbclk)"], data["v(fb)"], BASE_RATIO + n_sel, vdd)
     return errors, lengths
 
 
 def all_counts(folder, fin, vdd, report=False, settings=N_SEL):
+    jobs = Jobs()
+    for n_sel in settings:
+        jobs.add(n_sel, lambda n_sel=n_sel: check(folder, fin, n_sel, vdd))
+    jobs.run()
     total = 0
     for n_sel in settings:
-        errors, lengths = check(folder, fin, n_sel, vdd)
+        errors, lengths = jobs.result(n_sel)
         total += errors
         if report:
             shown = " ".join(f"{length:.2f}" for length in lengths)

@@ -271,11 +271,16 @@ RR-6 to RR-9 the logic and the model; the last four stand on the pending list un
      - Clean clone, 8 cores: the model bench passed its 25-minute time-out at every corner in the ring's charge-kick
        run (74 ns of the ring and the whole quadrature path), so CI ended SIGNOFF FAIL after 122 minutes.
      - serious
-     - The model and loop benches run their decks as jobs on three workers, each job one ngspice run in its own
-       folder, started as soon as the jobs it needs are done. The charge kicks drive only the level shifter and
-       divider, the ring's real load, and a separate 12 ns run of the whole path gives the bias points and slopes.
-       At tt alone the model bench fell from 896 to 414 s and the loop bench from 649 to 549 s, with the same
-       figures (jitter 7.871 to 7.880 ps from the lighter kick deck).
+     - The model and loop benches run their decks as jobs, each job one ngspice run in its own folder, started as
+       soon as the jobs it needs are done. The charge kicks drive only the level shifter and divider, the ring's
+       real load, and a separate 12 ns run of the whole path gives the bias points and slopes. At tt alone the
+       model bench fell from 896 to 414 s and the loop bench from 649 to 549 s, with the same figures (jitter
+       7.871 to 7.880 ps from the lighter kick deck). The loop bench then dropped the model bench's full set of
+       block runs and measures only the lock band's own pump, beside band 3's for VMID and the small signal (26 to
+       15 CPU minutes at tt). The kicks into the ring output and into the tail run as two decks side by side on
+       six workers (jitter 7.87966 to 7.87908 ps at tt). The ring, divider, soa, pump and TSPC benches run their
+       points side by side, the iq bench runs 40 ns instead of 48, the divider's points settle for 10 input cycles
+       instead of 16, and the model and loop time-outs are 60 minutes.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.
@@ -298,7 +303,7 @@ RR-6 to RR-9 the logic and the model; the last four stand on the pending list un
      - serious
      - Duty is the lowest and highest of any whole cycle, and a run whose mean duty moves by more than 0.05 points
        between the halves of its window fails (sim/measure.py settled_duty). Without a loop the outputs settle in
-       about 20 ns, so the iq bench runs 48 ns and reads from 28 ns.
+       about 20 ns, so the iq bench runs 40 ns and reads from 24 ns.
      - The iq and s2c benches, tests/test_measure.py, tests/test_iq_post.py and tests/test_s2c_bench.py.
    * - RR-5
      - The drawn duty-loop converter was 9200 um2, and its tall stack gave the inner nets 9.5 to 19 fF.

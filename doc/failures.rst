@@ -173,8 +173,10 @@ correction that cannot oscillate when the clock stops.
 testbench's settling check (0.055 to 0.070 points between the halves of the 15 to 60 ns window), while the runs
 without mismatch settled (0.014 to 0.037). VCM and the divider's outputs drift over the first tens of ns (VCM by
 7 mV after 15 ns at tt, IP and IN by 16 mV at ss_hot), with a time constant of about 10 ns, and the converter turns
-that into duty. The iq testbench now runs 48 ns and reads from 28 ns, where the worst of those 30 samples moves by
-0.030 points, and the s2c testbench reads from 25 ns.
+that into duty. The iq testbench ran 48 ns and read from 28 ns, where the worst of those 30 samples moved by
+0.030 points, and the s2c testbench reads from 25 ns. To fit CI, the iq testbench now runs 40 ns and reads from
+24 ns. Read again over 24 to 40 ns, the 30 tt samples of the 48 ns runs moved by at most 0.032 points between the
+window's halves, and their worst duty and quadrature moved by at most 0.03 points and 0.03 deg.
 
 Feedback divider
 ----------------

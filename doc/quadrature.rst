@@ -43,7 +43,7 @@ cross-coupled pairs agree with the clamps, and only leakage flows.
 
 blq_s2cbias runs on about 100 uA (it was 25 uA). The 24 bias resistors of the four converters carry the charge that
 the gates rectify while the clock starts, and VCM must not follow it for long, because the iq testbench checks that
-the duty no longer moves once it reads (from 28 ns of a 48 ns run).
+the duty no longer moves once it reads (from 24 ns of a 40 ns run).
 
 The converter is drawn (layout/blq_s2c.tcl, 48.7 x 59.9 um), and every macro testbench simulates its extraction
 with the parallel fingers merged (layout/merge_fingers.py). While it was being drawn, the schematic carried
@@ -250,7 +250,7 @@ Results
 
 Both columns are ``signoff sim`` runs of the iq testbench with the drawn divider extracted and the converters and
 output buffers as schematics, at tt with 30 samples and at tt, ss_hot and ff_cold without. The duty-loop column read
-its figures from 40 ns of a 60 ns run. The new column reads the worst cycle after 15 ns (now 28 ns) and fails a run whose duty
+its figures from 40 ns of a 60 ns run. The new column reads the worst cycle after 15 ns (now 24 ns) and fails a run whose duty
 still moves by more than 0.05 points between the two halves of that window. Eight of the 30 samples failed that
 check (0.055 to 0.070 points), so the sign-off rows read not measured. The figures in the table take all 30 samples
 from their written outputs. The slow part is a start-up drift of VCM and of the divider's outputs over the first

@@ -310,24 +310,31 @@ def test_blocks_survive_a_round_trip(tmp_path):
     assert again.icp[3] == pytest.approx(36e-6)
 
 
-def run_loop_mode(monkeypatch, tmp_path, capsys, measured, response):
-    monkeypatch.setattr(pll, "loop_jobs", lambda folder: (measured, loop_values(response)))
+def run_loop_mode(monkeypatch, tmp_path, capsys, parameters, gain, response):
+    """The loop bench's printout, with the lock band's pump a straight line of slope gain."""
+    values = loop_values(response) | {"kvco_ghz_v": parameters.kvco / 1e9}
+    small = {"r1": parameters.r1, "c1": parameters.c1, "c2": parameters.c2, "vtoi_pole_hz": parameters.vtoi_pole_hz}
+    error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
+    pump = blocks.PumpCurve(5, error, abs(gain) * error, 0.55)
+    pump.figures["gain"] = gain
+    monkeypatch.setattr(pll, "loop_jobs", lambda folder: (values, pump, small))
     pll.loop_mode(tmp_path)
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
-    measured = synthetic_blocks()
-    response = loop.phase_step(measured.loop_for(5, 32), 0.5e-9, 300)
-    printed = run_loop_mode(monkeypatch, tmp_path, capsys, measured, response)
+    parameters = synthetic_blocks().loop_for(5, 32)
+    response = loop.phase_step(parameters, 0.5e-9, 300)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, parameters.icp, response)
     assert float(printed["model_error_pct"]) < 0.1
+    assert float(printed["model_icp_ua"]) == pytest.approx(1e6 * parameters.icp)
     assert float(printed["phase_error_max_ps"]) == 3.0
 
 
 def test_loop_mode_without_pump_gain_keeps_the_transistor_figures(monkeypatch, tmp_path, capsys):
-    measured = synthetic_blocks(icp3=-1e-6)
-    response = loop.phase_step(synthetic_blocks().loop_for(5, 32), 0.5e-9, 300)
-    printed = run_loop_mode(monkeypatch, tmp_path, capsys, measured, response)
+    parameters = synthetic_blocks().loop_for(5, 32)
+    response = loop.phase_step(parameters, 0.5e-9, 300)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, -1e-6, response)
     assert "model_error_pct" not in printed
     assert float(printed["phase_error_max_ps"]) == 3.0
 

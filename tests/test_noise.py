@@ -289,5 +289,5 @@ def test_source_jobs_all_exist_and_end_in_the_sources(tmp_path, monkeypatch):
     bench.add_jobs(jobs, tmp_path)
     needed = {need for _, needs, _, _ in jobs.pending.values() for need in needs}
     assert needed <= set(jobs.pending) and "jitter" in jobs.pending
-    assert jobs.pending["noise_kicks"][2] == blocks.URGENT
+    assert all(jobs.pending[f"noise_kicks_{bench.kick_name(node)}"][2] == blocks.URGENT for node in bench.KICKS)
     assert set(jobs.pending["jitter"][1]) == {"noise_lock", "noise_sources", "blocks"}
