@@ -3,15 +3,25 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["blq_sync.sv", "blq_window.sv", "blq_sequencer.sv", "blq_regs.sv", "blq_logic.sv"]
 TOP = "blq_logic"
+
+# The cases run as groups side by side, each its own simulator in its own folder. A filter is searched in a case's
+# full name (module.case/parameters); the reference range's 15 cases take half the time, so they split by f_ref.
+OUT_OF_RANGE = r"^[^.]*\.reference_out_of_range/"
+GROUPS = {"range_20m": OUT_OF_RANGE + r"f_ref=2", "range_50m": OUT_OF_RANGE + r"f_ref=5",
+          "range_150m": OUT_OF_RANGE + r"f_ref=1", "others_a_m": r"^[^.]*\.(?!reference_out_of_range/)[a-m]",
+          "others_n_z": r"^[^.]*\.(?!reference_out_of_range/)[^a-m]"}
+WORKERS = 3
 
 # A hung simulator is stopped here; the cases themselves run far shorter.
 WALL_LIMIT_S = 3600
@@ -71,6 +81,12 @@ def cases(results):
     return found
 
 
+def defined_cases():
+    """Names of the test functions in the cases module, each of which must run in some group."""
+    text = (ROOT / "tests" / "cocotb" / "cases.py").read_text()
+    return set(re.findall(r"^@cocotb\.test\(\)\n(?:@.*\n)*async def (\w+)", text, re.M))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", help="run only the cases whose name matches this regular expression")
@@ -81,12 +97,27 @@ def main():
     work = folder()
     work.mkdir(parents=True, exist_ok=True)
 
-    outcome = cases(run_module(work, "cases", args.case))
+    groups = {"cases": args.case} if args.case else GROUPS
+    runs = [(f"cases_{name}" if not args.case else "cases", "cases", pattern) for name, pattern in groups.items()]
+    runs.append(("reset", "reset", None))
+    for name, _, _ in runs:
+        (work / name).mkdir(exist_ok=True)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda run: run_module(work / run[0], run[1], run[2]), runs))
+
+    outcome = [case for found in results[:-1] for case in cases(found)]
+    names = [name for name, _, _ in outcome]
+    if len(set(names)) != len(names):
+        raise BenchError("a case ran in two groups")
+    if not args.case:
+        missing = defined_cases() - {name.split("/")[0] for name in names}
+        if missing:
+            raise BenchError(f"no group ran {sorted(missing)}")
     for name, passed, message in outcome:
         print(f"case {name}: {'pass' if passed else 'FAIL ' + message}")
 
-    reset_outcome = cases(run_module(work, "reset"))
-    report = work / "reset.json"
+    reset_outcome = cases(results[-1])
+    report = work / "reset" / "reset.json"
     if not report.is_file():
         raise BenchError("the reset test wrote no report")
     unknown = json.loads(report.read_text())
