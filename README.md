@@ -23,7 +23,7 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 with its parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit f3a1f89 (empty HOME, 8 cores), whose
+Figures come from the clean-clone `bash .ci/run` of commit 120f5c2 (empty HOME, 8 cores), whose
 `signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 32 of 40 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
@@ -36,23 +36,23 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | ring_drift_margin (own row) | at least 0% | +1.70% worst (ss_hot) | ring bench | met |
 | divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, divider and converters extracted | met |
 | divider_high_end | at least 4.0 GHz | 4.625 GHz worst (ss_hot) | divider bench, divider and converters extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 6.94 deg, 5 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
-| quadrature_error_corners | at most 4 deg | 0.36 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 6.94 deg, 20 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.66 to 52.28%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
-| duty_cycle_low_corners | at least 48% | 49.00% (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 6.97 deg, 5 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.37 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 6.97 deg, 19 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.64 to 52.29%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
+| duty_cycle_low_corners | at least 48% | 48.98% (ss_hot) | iq bench, divider and converters extracted | met |
 | duty_cycle_high_corners | at most 52% | 49.91% (ff_cold) | iq bench, divider and converters extracted | met |
 | lock_typical | at most 50 ps | 7.37 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 7.37 (tt), 6.21 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
+| lock | at most 50 ps | 7.37 (tt), 6.28 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
-| lock_correction | at least 1 mV | 2.57 (tt), 3.03 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
-| reference_spur | at most -35 dBc | -67.98 (tt), -71.37 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
+| lock_correction | at least 1 mV | 2.57 (tt), 3.14 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
+| reference_spur | at most -35 dBc | -67.98 (tt), -71.42 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
 | power | at most 30 mW | 28.91 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
-| model_agreement | at most 20% | 5.68 (tt), 2.38 (ss_hot), 3.88% (ff_cold) | loop bench, model against settling run | met |
+| model_agreement | at most 20% | 2.51 (tt), 4.79 (ss_hot), 3.18% (ff_cold) | loop bench, model at the lock band against settling run | met |
 | bandwidth_low | at least 2.5 MHz | 3.47 MHz worst (ss_hot) | model bench (model) | met |
 | bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
 | phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.87 (tt), 7.27 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| jitter | at most 8 ps rms | 7.88 (tt), 7.28 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
@@ -76,12 +76,26 @@ divider stopped, and its drawn version rang at ss_hot. Without it each converter
 by about 2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split
 by stage.
 
-The clean-clone CI run of f3a1f89 took 83 minutes (5007 s, exit 0) on 8 cores, over the 60 minutes that it should take, and ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The
-macro's spec items took 3740 s, then its faults (filter_resistor_short reruns the model bench at three corners),
-while the drawn cells' own configurations ran beside the macro's. The iq bench runs 48 ns and reads from 28 ns; its
-33 runs on the extracted cells cost about 103 CPU minutes. With every bench running beside the others, the model
-bench took 1392 to 1451 s and the loop bench 1543 to 1621 s, over half of their 40-minute time-outs, although each
-takes about 7 and 9 minutes alone at tt on its three workers. Both stand on the pending list (ci_time). The faults
+The clean-clone CI run of 120f5c2 took 57.6 minutes (3457 s, exit 0) on 8 cores, within the 60 that it may take but
+with little to spare, and ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for
+blq_div2.toml and blq_s2c.toml. The build and tests took 83 s, the macro's spec items 2636 s and its faults 738 s,
+while the drawn cells' own configurations ran beside the macro's. signoff runs up to eight benches at once, and the
+model, loop, ring, divider, soa, pump, TSPC and logic benches each run their own independent runs side by side (one
+folder and one thread each), so every bench stayed under half of its time-out:
+
+| Bench | Runs | Wall time in CI | Time-out |
+|---|---|---|---|
+| ring | 40 points and 16 drift points a corner | 420 to 509 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner | 580 to 607 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns each | 126 to 451 s a run | 30 min |
+| model | block runs, noise decks and drift points on six workers | 829 to 874 s | 60 min |
+| loop | lock, fit, settling and transistor runs, and the lock band's pump | 1336 to 1380 s | 60 min |
+| soa | six modes | 299 to 616 s | 30 min |
+| rtl | five groups of cocotb cases and the reset test | 232 s | 30 min |
+| pump, tspc, preset, powerdown | | 26 to 169 s | 30 min |
+
+The fault filter_resistor_short reruns the model bench at three corners on two of signoff's lanes, which took 7.0
+minutes for tt and ss_hot side by side and 5.2 for ff_cold. The iq bench runs 40 ns and reads from 24 ns. The faults
 window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault div2_clock_via_missing
 (signoff/blq_div2.toml) are run by CI.
 
@@ -91,7 +105,9 @@ bias around a behavioural ring whose frequency is fitted to VPG from ring points
 feedback divider. It starts from the lock voltage with a 0.5 ns step at the driven REF_CLK node and runs 1 us. The
 transistor run holds the whole macro for ten reference cycles, started in lock with the same step, and gives the
 feedback count, the correction of the filter's integrating node and the power. The spur comes from the settling
-run, with CLK_I made from the behavioural ring's phase. `make loop-full CORNER=tt` runs the whole transistor loop.
+run, with CLK_I made from the behavioural ring's phase. model_agreement compares the settling run with the model at
+the lock band, built from that band's own pump run, the Kvco of the ring points around the lock voltage, and the
+filter and V-to-I small signal at the corner. `make loop-full CORNER=tt` runs the whole transistor loop.
 Its last run, on commit eaed955 before the pump was mended, printed 4.82 ps of phase error over the last 20
 reference cycles, -49.9 dBc and 20.97 mW at tt.
 
