@@ -76,23 +76,26 @@ divider stopped, and its drawn version rang at ss_hot. Without it each converter
 by about 2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split
 by stage.
 
-The clean-clone CI run of 120f5c2 took 57.6 minutes (3457 s, exit 0) on 8 cores, within the 60 that it may take but
-with little to spare, and ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for
-blq_div2.toml and blq_s2c.toml. The build and tests took 83 s, the macro's spec items 2636 s and its faults 738 s,
-while the drawn cells' own configurations ran beside the macro's. signoff runs up to eight benches at once, and the
-model, loop, ring, divider, soa, pump, TSPC and logic benches each run their own independent runs side by side (one
-folder and one thread each), so every bench stayed under half of its time-out:
+The clean-clone CI run of 120f5c2 took 57.6 minutes (3457 s, exit 0) on 8 cores, and a second clean-clone run of
+2500098, which changes only this README and the pending list, took 65.0 minutes (3902 s, exit 0) on the same
+machine with the same figures. CI therefore sits at its 60-minute limit, and the host's load decides which side of
+it a run falls; ci_time stays on the pending list. Both ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught)
+and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. In the first run the build and tests took 83 s, the macro's
+spec items 2636 s and its faults 738 s (3079 s and 714 s in the second), while the drawn cells' own configurations
+ran beside the macro's. signoff runs up to eight benches at once, and the model, loop, ring, divider, soa, pump, TSPC
+and logic benches each run their own independent runs side by side (one folder and one thread each), so every bench
+stayed under half of its time-out in both runs (first run, with the second's worst in parentheses):
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 420 to 509 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner | 580 to 607 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns each | 126 to 451 s a run | 30 min |
-| model | block runs, noise decks and drift points on six workers | 829 to 874 s | 60 min |
-| loop | lock, fit, settling and transistor runs, and the lock band's pump | 1336 to 1380 s | 60 min |
-| soa | six modes | 299 to 616 s | 30 min |
-| rtl | five groups of cocotb cases and the reset test | 232 s | 30 min |
-| pump, tspc, preset, powerdown | | 26 to 169 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 420 to 509 s (661 s) | 30 min |
+| divider | 28 inputs and the edges' bisection a corner | 580 to 607 s (803 s) | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns each | 126 to 451 s a run (616 s) | 30 min |
+| model | block runs, noise decks and drift points on six workers | 829 to 874 s (1084 s) | 60 min |
+| loop | lock, fit, settling and transistor runs, and the lock band's pump | 1336 to 1380 s (1527 s) | 60 min |
+| soa | six modes | 299 to 616 s (793 s) | 30 min |
+| rtl | five groups of cocotb cases and the reset test | 232 s (268 s) | 30 min |
+| pump, tspc, preset, powerdown | | 26 to 169 s (146 s) | 30 min |
 
 The fault filter_resistor_short reruns the model bench at three corners on two of signoff's lanes, which took 7.0
 minutes for tt and ss_hot side by side and 5.2 for ff_cold. The iq bench runs 40 ns and reads from 24 ns. The faults
