@@ -24,8 +24,6 @@ V_LOW, V_HIGH = 0.30, 0.80
 RATIOS = tuple(range(24, 33, 2))
 HOLD = 0.55
 
-
-
 # detector and pump: phase errors (t_fb - t_ref) of the measured cycles, the first one repeated at the end
 PUMP_BANDS = (0, 3, 7)
 PUMP_ERRORS_PS = (200, 0, 5, -5, 10, -10, 20, -20, 30, -30, 50, -50, 100, -100, 200, -200, 300, -300)

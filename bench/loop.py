@@ -498,14 +498,11 @@ def add_jobs(jobs, folder, corner_env, n_sel=N_SEL, lock_needs=("ring", "pump_b3
             band = oscillator.band()
             return band, oscillator.lock_voltage(band)
         if len(found) == 1:
-            # the sequencer's search at the measured VMID, each band on the ring deck
+            # the sequencer's search at the measured VMID, each band on the ring deck (Ring.point keeps each run)
             vmid = found[0].vmid
-            at_vmid = {}
 
             def frequency(k):
-                if k not in at_vmid:
-                    at_vmid[k] = oscillator.point(k, vmid, ring.guess(k, vmid))[0]
-                return at_vmid[k]
+                return oscillator.point(k, vmid, ring.guess(k, vmid))[0]
 
             band = oscillator.band(frequency)
             return band, oscillator.lock_voltage(band, (vmid, frequency(band)))

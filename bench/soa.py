@@ -3,7 +3,7 @@
 import os
 
 from sim import overstress, spice
-from sim.jobs import Jobs
+from sim.jobs import LATER, URGENT, Jobs
 
 # Each mode: band, held VCTRL (None: none), stop time (None: an operating point), and the supply, IREF and PD
 # waveforms as (time, share of full scale) points.
@@ -93,8 +93,8 @@ def main():
 
     # the start-up ramp is the longest run
     jobs = Jobs()
-    for mode in sorted(MODES, key=lambda mode: mode != "startup"):
-        jobs.add(mode, lambda mode=mode: stresses(mode, MODES[mode]))
+    for mode in MODES:
+        jobs.add(mode, lambda mode=mode: stresses(mode, MODES[mode]), urgency=URGENT if mode == "startup" else LATER)
     jobs.run()
 
     worst_all = []
