@@ -20,7 +20,8 @@ RING_IMPEDANCE = 300
 
 SETTLE_CYCLES = 10
 MEASURE_CYCLES = 12
-STEPS_PER_CYCLE = 60
+# 30 steps a cycle gave the same ends as 60 at ss_hot (4.625 GHz) and a swing 0.5% smaller
+STEPS_PER_CYCLE = 30
 
 MIN_SWING = 0.2
 PERIOD_TOLERANCE = 0.05

@@ -33,10 +33,12 @@ xcfb fbclk 0 cparasitic c=20f
 * Tip the divider off its balanced start, as a mismatch would, so that runs without mismatch divide at once.
 ikick 0 xquad.ip pwl(0 0 60p 0 90p 20u 150p 20u 180p 0)
 
+* 8 ps steps, 39 an input cycle: against 3.125 ps the two worst samples at tt moved by at most 0.004 deg and
+* 0.012 points of duty
 .option method=trap
 .control
 set num_threads=1
-tran 3.125p 40n
+tran 8p 40n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)

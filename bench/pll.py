@@ -28,8 +28,8 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-# A fault's rerun of the model bench runs two corners at once on 8 cores, then the third alone.
-MODEL_WORKERS = 6
+# A fault's rerun of the model bench runs two corners at once on 8 cores, then the third alone on all of them.
+MODEL_WORKERS = 8
 
 
 def block_jobs(folder, workers=block_bench.WORKERS):
