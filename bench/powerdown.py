@@ -5,10 +5,13 @@ import os
 import numpy as np
 
 from sim import spice
+from sim.jobs import Jobs
 
 OUTPUTS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 HIGH_SHARE = 0.1
-STOP = 20e-9
+# Started with DN set, the detector clears on the first REF_CLK edge and UP sets on the first or the second,
+# depending on a race that the solver decides, so the window opens after the second edge.
+STOP = 30e-9
 WINDOW = 10e-9
 
 # The reference keeps running in power-down. The driver and the next stages sit on a supply of their own, so that
@@ -41,6 +44,7 @@ xtop vdd25 vdd12 0 iref ref_clk clk_i clk_q clk_ib clk_qb n0 n1 n2 b0 b1 b2 cp_e
 + blaquad
 xloads clk_i clk_q clk_ib clk_qb vout 0 clock_loads
 
+{detector}
 * The dynamic nodes of the divider and converters have no DC path, so every node gets 10 Gohm to ground.
 .option method=trap rshunt=1e10
 .control
@@ -50,15 +54,23 @@ print i(vring) i(vcore)
 tran 20p {stop:.3e} 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.dat i(vring) i(vcore) {outputs}
+wrdata {output} i(vring) i(vcore) {outputs}
 .endc
 .end
 """
 
 
-def deck():
+# With FB still, the detector's DN flop holds either state at the operating point, and the solver picks one. Set,
+# every REF_CLK edge sets UP and the reset clears both, which draws about 50 fC a cycle from VDD12 at tt; clear, UP
+# sets once and stays. Both states run, and the worse counts; each is set by the flop's DN_N node, as a share of VDD12.
+DETECTOR_STATES = {"down_clear": 1, "down_set": 0}
+
+
+def deck(vdd, state="down_clear", output="powerdown.dat"):
     return DECK.format(includes=spice.includes("blq_ring", "blq_quad", "blaquad"), cells=spice.kit_cells(),
-                       loads=spice.ROOT / "bench" / "macro_loads.sp", stop=STOP,
+                       loads=spice.ROOT / "bench" / "macro_loads.sp", stop=STOP, output=output,
+                       detector=f"* the detector's DN flop {state.replace('_', ' ')} at the start\n"
+                                f".ic v(xtop.xpfd.dn_n)={DETECTOR_STATES[state] * vdd:.4g}",
                        outputs=" ".join(f"v({name})" for name in OUTPUTS))
 
 
@@ -80,14 +92,29 @@ def figures(data, vdd):
 
 
 def main():
+    """Both states of the detector side by side, each in its own data file; the worse current and outputs count."""
     folder = spice.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    spice.run(deck(), folder, "powerdown", outputs=["powerdown.dat"])
-    currents, high = figures(spice.table(folder / "powerdown.dat"), vdd)
+
+    def state_figures(state):
+        output = f"powerdown_{state}.dat"
+        spice.run(deck(vdd, state, output), folder, f"powerdown_{state}", outputs=[output])
+        return figures(spice.table(folder / output), vdd)
+
+    jobs = Jobs(len(DETECTOR_STATES))
+    for state in DETECTOR_STATES:
+        jobs.add(state, lambda state=state: state_figures(state))
+    jobs.run()
+    found = {state: jobs.result(state) for state in DETECTOR_STATES}
+    for state, (currents, high) in found.items():
+        print(f"current_{state}_ua = {1e6 * (currents['vring'] + currents['vcore']):.4g}")
+    worst = max(DETECTOR_STATES, key=lambda state: sum(found[state][0].values()))
+    currents = found[worst][0]
+    print(f"# worse state: {worst.replace('_', ' ')}")
     print(f"current_vdd25_ua = {1e6 * currents['vring']:.4g}")
     print(f"current_vdd12_ua = {1e6 * currents['vcore']:.4g}")
     print(f"current_ua = {1e6 * (currents['vring'] + currents['vcore']):.4g}")
-    print(f"outputs_high = {high}")
+    print(f"outputs_high = {max(high for _, high in found.values())}")
     return 0
 
 
