@@ -77,7 +77,7 @@ plots: netlists
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
 
 # Control logic mapped onto sg13g2_stdcell; fails on a latch or a cell that is not the library's
-.PHONY: rtl rtl-bench ring-tables crossings
+.PHONY: rtl rtl-bench flow flow-bench ring-tables crossings
 rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -c rtl/map.tcl
@@ -85,6 +85,13 @@ rtl:
 
 rtl-bench:
 	signoff sim signoff/blaquad.toml rtl --corner tt
+
+# Stock OpenROAD flow in build/flow, with its figures at the slow and fast libraries
+flow:
+	$(PYTHON) flow/run.py
+
+flow-bench:
+	signoff sim signoff/blaquad.toml flow --corner tt
 
 # Ring tables of the logic bench, remade from the ring bench. The bench exits non-zero while ring_drift_margin is
 # missed, so only a missing table stops the copy.

@@ -1,0 +1,41 @@
+HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = blq_logic
+export DESIGN_NICKNAME = blq_logic
+export PLATFORM = ihp-sg13g2
+
+# Sources
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(HERE)/rtl/,blq_sync.sv blq_window.sv blq_sequencer.sv blq_regs.sv blq_logic.sv)
+export VERILOG_INCLUDE_DIRS = $(HERE)/rtl
+export SDC_FILE = $(HERE)/blq_logic.sdc
+export BLQ_SDC = $(HERE)/blq_logic.sdc
+
+# Corners
+# The stock flow repairs the single library that it reads, so it gets both ends and a hold margin.
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# The platform's tracks miss the cells' grid. Tracks on the cells' pitches cut routing time by about a third.
+export MAKE_TRACKS = $(HERE)/make_tracks.tcl
+export FASTROUTE_TCL = $(HERE)/fastroute.tcl
+
+# Clock tree
+# Liberty's fanout limit of 8 binds the tree too, so leaves take at most 8 sinks and the root gets buffers.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# The port budgets count from the built tree, so timing is repaired only once the SDC has been read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HERE)/post_cts.tcl
+
+# write_sdc leaves the derates out, so the repair after global routing gets them again.
+export PRE_GLOBAL_ROUTE_TCL = $(HERE)/derate.tcl
+
+# Decap cells in the fill broke the kit's rules, so only plain fillers go in.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
