@@ -12,7 +12,7 @@ export SDC_FILE = $(HERE)/blq_logic.sdc
 export BLQ_SDC = $(HERE)/blq_logic.sdc
 
 # Corners
-# The stock flow repairs the single library that it reads, so it gets both ends and a hold margin.
+# The stock flow repairs one library unless it is given both ends. The margins leave room for routing.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
@@ -21,7 +21,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# The platform's tracks miss the cells' grid. Tracks on the cells' pitches cut routing time by about a third.
+# The platform's tracks miss the cells' grid, so Metal1 to Metal5 get the cells' pitches and global routing a
+# lighter layer adjustment.
 export MAKE_TRACKS = $(HERE)/make_tracks.tcl
 export FASTROUTE_TCL = $(HERE)/fastroute.tcl
 
@@ -34,8 +35,10 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HERE)/post_cts.tcl
 
-# write_sdc leaves the derates out, so the repair after global routing gets them again.
+# write_sdc leaves the derates out, so each stage that repairs or places by timing gets them again.
+export PRE_FLOORPLAN_TCL = $(HERE)/derate.tcl
+export PRE_GLOBAL_PLACE_TCL = $(HERE)/derate.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(HERE)/derate.tcl
 
-# Decap cells in the fill broke the kit's rules, so only plain fillers go in.
+# Plain fillers only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,4 +1,4 @@
-# Sign-off timing of the routed block at one corner
+# Timing of the routed block at one corner, with that corner's library alone
 
 read_liberty $::env(BLQ_LIB)
 read_db $::env(BLQ_RESULTS)/6_final.odb
