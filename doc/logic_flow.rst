@@ -1,0 +1,113 @@
+Logic flow
+==========
+
+``make flow`` takes blq_logic through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from the
+SystemVerilog in ``rtl/`` to a routed and filled block in ``build/flow``. It then times the routed block at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries, one library to a session, with the flow's
+extracted parasitics and 5% early and late derates on cells and nets. The flow bench runs the same script in its
+signoff folder and gives its figures to the rows logic_route, logic_setup_slack and logic_hold_slack.
+
+Clocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Why
+   * - REF_CLK
+     - 10 ns
+     - the 100 MHz reference
+   * - PCLK
+     - 10 ns
+     - APB clock, twice the 50 MHz of the logic bench
+   * - FB
+     - 4 ns
+     - TSPC output, 100 MHz in lock, with room for a ring far above its bands during the search
+
+The three clocks are unrelated. Every crossing between them goes through a two-flop synchroniser, a toggle
+handshake or a counter that is read after it has stopped, so each pair of clocks keeps a bound of the shorter
+period and has no hold check. The band, divider, pump and preset outputs drive analog inputs that settle over many
+reference cycles, and are bounded to 10 ns. The APB inputs and outputs have 2 ns budgets, counted from the mean
+arrival of PCLK at its registers once the tree is built.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - CORNERS
+     - slow fast
+     - the flow repairs setup and hold at both ends, not at the typical library alone
+   * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - room for routing after the last repair
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the library's fanout limit of 8 binds the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - the port budgets need the built tree, so the SDC is read again before the repair
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - ``flow/make_tracks.tcl``, ``flow/fastroute.tcl``
+     - tracks on the cells' 0.48 by 0.42 um grid on Metal1 to Metal5, and a layer adjustment of 0.3
+   * - PRE_FLOORPLAN_TCL and the placement and global routing hooks
+     - ``flow/derate.tcl``
+     - the SDC that each stage writes for the next leaves the derates out
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells in the fill
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/blaquad.toml flow --corner tt`` on commit 3e390e7, with the flow on
+three threads. The flow took 154 s of wall time and 241 s of CPU, and the whole bench 156 s. Area and cell count
+cover the standard cells, the clock tree and the buffers that the flow added, without fillers. The core sits at 45%
+utilisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Route violations
+     - 0
+     - 0
+   * - Setup slack
+     - 2.100 ns
+     - 3.103 ns
+   * - Hold slack
+     - 0.320 ns
+     - 0.111 ns
+   * - fmax of REF_CLK
+     - 161.9 MHz
+     - 375.6 MHz
+   * - fmax of PCLK
+     - 179.5 MHz
+     - 209.7 MHz
+   * - fmax of FB
+     - 526.3 MHz
+     - 1115.2 MHz
+   * - Area
+     - 19599 um2
+     - 19599 um2
+   * - Cells
+     - 1187
+     - 1187
+
+Setup binds on the FB counters at both libraries, and hold on the same counters at the fast library. The fmax
+figures take each clock's own paths and its ports, without the crossings.
+
+What the flow does not cover
+----------------------------
+
+Both libraries are timed with the flow's one extraction at nominal RC, not with maximum RC at the slow end and
+minimum RC at the fast end. The block's GDS has been through no DRC or LVS, and the flow's own ``make lvs`` is not
+run because it fails as installed.
