@@ -17,7 +17,6 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 source [file join [file dirname $::env(BLQ_SDC)] derate.tcl]
 
 # Drivers and loads
-set clock_ports [get_ports {PCLK REF_CLK FB}]
 set apb_inputs [get_ports {PRESETN PSEL PENABLE PWRITE PADDR[*] PWDATA[*]}]
 set apb_outputs [get_ports {PRDATA[*] LOCK}]
 set analog_controls [get_ports {N0 N1 N2 B0 B1 B2 CP_EN PRE PREB PRE_LOW PRE_HIGH PD}]
@@ -43,6 +42,8 @@ foreach {from to bound} {PCLK REF_CLK 10.0 REF_CLK PCLK 10.0 REF_CLK FB 4.0 FB R
 }
 
 # The band, divider, pump and preset controls drive analog inputs that settle over many reference cycles, so
-# they are bounded to one reference period and have no hold check.
+# they are bounded to one reference period and have no hold check. Their output delay only marks them as
+# constrained, since the bound replaces its check.
+set_output_delay -clock REF_CLK 0.0 $analog_controls
 set_max_delay 10.0 -to $analog_controls
 set_false_path -hold -to $analog_controls

@@ -8,7 +8,9 @@ read_sdc $::env(BLQ_SDC)
 # The SPEF goes last, because a load set after it is timed wrongly until it is read again.
 read_spef $::env(BLQ_RESULTS)/6_final.spef
 
-set corner $::env(BLQ_CORNER)
+# Unconstrained endpoints, unclocked registers and loops, which run.py refuses
+check_setup -verbose > $::env(BLQ_CHECK)
+
 set report [open $::env(BLQ_REPORT) w]
 puts $report "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts $report "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"

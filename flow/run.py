@@ -83,13 +83,19 @@ def route_violations(run):
 def corner(run, name):
     """Slack, fmax, area and cells at one corner, with that corner's library alone loaded."""
     report = run / f"corner_{name}.txt"
-    report.unlink(missing_ok=True)
-    environment = dict(os.environ, BLQ_LIB=str(LIBRARIES[name]), BLQ_CORNER=name, BLQ_REPORT=str(report),
-                       BLQ_SDC=str(run / "blq_logic.sdc"), BLQ_RESULTS=str(stage_file(run, "results", "6_final.spef").parent))
+    check = run / f"corner_{name}_check.txt"
+    for path in [report, check]:
+        path.unlink(missing_ok=True)
+    results = stage_file(run, "results", "6_final.spef").parent
+    environment = dict(os.environ, BLQ_LIB=str(LIBRARIES[name]), BLQ_REPORT=str(report), BLQ_CHECK=str(check),
+                       BLQ_SDC=str(run / "blq_logic.sdc"), BLQ_RESULTS=str(results))
+    log = run / f"corner_{name}.log"
     command(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(run / "report.tcl")],
-            run / f"corner_{name}.log", environment)
-    if not report.is_file():
-        raise FlowError(f"the {name} corner left no report; see {run / f'corner_{name}.log'}")
+            log, environment)
+    if not report.is_file() or not check.is_file():
+        raise FlowError(f"the {name} corner left no report; see {log}")
+    if check.read_text().strip():
+        raise FlowError(f"check_setup at the {name} corner is not clean; see {check}")
     figures = {}
     for line in report.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (-?[0-9.]+)", line.strip())
