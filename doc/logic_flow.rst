@@ -66,8 +66,9 @@ Flow settings
 Results
 -------
 
-The figures below come from ``signoff sim signoff/blaquad.toml flow --corner tt`` on commit 3e390e7, with the flow on
-three threads. The flow took 154 s of wall time and 241 s of CPU, and the whole bench 156 s. Area and cell count
+The figures below come from ``signoff sim signoff/blaquad.toml flow --corner tt`` on commit c8df9c2, with the flow on
+three threads. The flow took 185 s of wall time and 277 s of CPU, and the whole bench 187 s. ``check_setup`` was
+clean at both libraries, and no pin broke a slew, capacitance or fanout limit. Area and cell count
 cover the standard cells, the clock tree and the buffers that the flow added, without fillers. The core sits at 45%
 utilisation.
 
