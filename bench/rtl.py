@@ -12,15 +12,23 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["blq_sync.sv", "blq_window.sv", "blq_sequencer.sv", "blq_regs.sv", "blq_logic.sv"]
+SOURCES = ["blq_sync.sv", "blq_window.sv", "blq_slip.sv", "blq_sequencer.sv", "blq_regs.sv", "blq_logic.sv"]
 TOP = "blq_logic"
 
 # The cases run as groups side by side, each its own simulator in its own folder. A filter is searched in a case's
-# full name (module.case/parameters); the reference range's 15 cases take half the time, so they split by f_ref.
+# full name (module.case/parameters). A simulator slows down with every case that it has run, so the parametrised
+# sets of five or more split by their first parameter.
 OUT_OF_RANGE = r"^[^.]*\.reference_out_of_range/"
+MISSING_PULSE = r"^[^.]*\.missing_reference_pulse/"
+DOUBLE_RATE = r"^[^.]*\.double_rate_feedback/"
+OTHERS = r"^[^.]*\.(?!reference_out_of_range/|missing_reference_pulse/|double_rate_feedback/)"
 GROUPS = {"range_20m": OUT_OF_RANGE + r"f_ref=2", "range_50m": OUT_OF_RANGE + r"f_ref=5",
-          "range_150m": OUT_OF_RANGE + r"f_ref=1", "others_a_m": r"^[^.]*\.(?!reference_out_of_range/)[a-m]",
-          "others_n_z": r"^[^.]*\.(?!reference_out_of_range/)[^a-m]"}
+          "range_150m": OUT_OF_RANGE + r"f_ref=1",
+          "pulse_tt": MISSING_PULSE + r"point=tt", "pulse_ss_hot": MISSING_PULSE + r"point=ss",
+          "pulse_ff_cold": MISSING_PULSE + r"point=ff",
+          "double_tt": DOUBLE_RATE + r"corner=tt", "double_ss_hot": DOUBLE_RATE + r"corner=ss",
+          "double_ff_cold": DOUBLE_RATE + r"corner=ff",
+          "others_a_m": OTHERS + r"[a-m]", "others_n_z": OTHERS + r"[^a-m]"}
 WORKERS = 3
 
 # A hung simulator is stopped here; the cases themselves run far shorter.

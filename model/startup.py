@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "rtl" / "blq_params.svh"
 
 REQUIRED = ("BIAS_CYCLES", "SETTLE_CYCLES", "END_SETTLE_CYCLES", "WINDOW_CYCLES", "READ_CYCLES", "CLOSE_CYCLES",
-            "LOCK_WINDOWS", "LOCK_TIMEOUT_WINDOWS", "COUNT_FLOOR", "COUNT_MAX", "REF_TOGGLE_BIT", "WATCHDOG_CYCLES",
+            "LOCK_WINDOWS", "LOCK_TIMEOUT_WINDOWS", "COUNT_FLOOR", "COUNT_MAX", "END_MARGIN", "REF_TOGGLE_BIT",
+            "WATCHDOG_CYCLES",
             *(f"BAND_{end}_{n_sel}" for n_sel in range(5) for end in ("MIN", "MAX")))
 
 N_SELS = range(5)
@@ -183,8 +184,9 @@ class Plant:
     """Ring, divide-by-2, TSPC, detector, pump and filter, driven by the logic's outputs.
 
     Times are in seconds. The detector is a tri-state one with an instant reset. Above divider_max_hz the
-    divide-by-2 either stops ("stop") or divides by 3 ("erratic"). drift scales the ring's frequency, by one factor,
-    one for each band, or one for each band at each of the table's control voltages.
+    divide-by-2 either stops ("stop") or divides by 3 ("erratic"). feedback_rate scales the FB edges of a working
+    divider chain, so 2 stands for a TSPC that skips to half its ratio. drift scales the ring's frequency, by one
+    factor, one for each band, or one for each band at each of the table's control voltages.
     """
 
     ring: RingTable
@@ -192,6 +194,7 @@ class Plant:
     n_sel: int = 4
     divider_max_hz: float = 4.5e9
     divider_above: str = "stop"
+    feedback_rate: float = 1.0
     jitter_s: float = 2e-12
     seed: int = 1
     max_step_s: float = 1e-9
@@ -199,6 +202,8 @@ class Plant:
     def __post_init__(self):
         if self.divider_above not in ("stop", "erratic"):
             raise StartupError(f"divider_above = {self.divider_above!r}")
+        if not isinstance(self.feedback_rate, (int, float)) or not 0 < self.feedback_rate < math.inf:
+            raise StartupError(f"feedback_rate = {self.feedback_rate!r}")
         self.random = np.random.default_rng(self.seed)
         self.filter = Filter(self.loop)
         self._pump = [pump_current(self.loop, self.ring, band) for band in BANDS]
@@ -239,8 +244,8 @@ class Plant:
         if self.fb_dead or frequency <= 0:
             return 0.0
         if frequency > self.divider_max_hz:
-            return 0.0 if self.divider_above == "stop" else frequency * 2 / 3
-        return frequency
+            return 0.0 if self.divider_above == "stop" else frequency * 2 / 3 * self.feedback_rate
+        return frequency * self.feedback_rate
 
     def set_controls(self, band=None, n_sel=None, pump_enable=None, preset=None, preset_level=None, powered=None):
         for name, value in (("band", band), ("n_sel", n_sel), ("pump_enable", pump_enable), ("preset", preset),
@@ -315,10 +320,11 @@ def choose_band(lower, counted, count_below, count_above, params):
 
 
 def end_out_of_reach(band, count, count_at_vmid, params):
-    target, floor = params["WINDOW_CYCLES"], params["COUNT_FLOOR"]
+    """An end band fails unless it counts END_MARGIN past the target at the end of its control range."""
+    target, floor, margin = params["WINDOW_CYCLES"], params["COUNT_FLOOR"], params["END_MARGIN"]
     if band == 0:
-        return count < floor or count > target
-    return floor <= count and count > count_at_vmid and count < target
+        return count < floor or count > target - margin
+    return floor <= count and count > count_at_vmid and count < target + margin
 
 
 def band_window(params, n_sel):
@@ -359,11 +365,14 @@ class Sequence:
         self.window_count = 0
         self.last_ref_rise = None
         self.errors = []         # (time, t_fb - t_ref) at each FB rising edge
+        self.fb_rises = 0        # FB rising edges since the last falling REF_CLK edge
+        self.slips = 0           # falling REF_CLK edges that followed no FB rising edge or more than one
 
     def _fb_edge(self, t):
         plant = self.plant
         plant.advance(t)
         if plant.toggle():
+            self.fb_rises += 1
             if self.window_open:
                 self.window_count += 1
             if self.last_ref_rise is not None:
@@ -385,7 +394,11 @@ class Sequence:
                 if action == "rise":
                     plant.ref_rise()
                     self.last_ref_rise = moment
-                elif at_fall is not None:
+                    continue
+                if self.fb_rises != 1:
+                    self.slips += 1
+                self.fb_rises = 0
+                if at_fall is not None:
                     at_fall(k)
             self.edge += 1
 
@@ -468,15 +481,17 @@ class Sequence:
         self.pump(True)
         self.cycles(params["CLOSE_CYCLES"])
 
-        # lock detect over contiguous windows
+        # lock detect over contiguous windows, each exact and free of slips
         exact = 0
         for window in range(params["LOCK_TIMEOUT_WINDOWS"]):
             start = self.now()
+            slips = self.slips
             self.window_count = 0
             self.window_open = True
             self.cycles(params["WINDOW_CYCLES"])
             count = min(self.window_count, params["COUNT_MAX"])
-            exact = exact + 1 if count == params["WINDOW_CYCLES"] else 0
+            clean = count == params["WINDOW_CYCLES"] and self.slips == slips
+            exact = exact + 1 if clean else 0
             if exact >= params["LOCK_WINDOWS"]:
                 flag = start + (params["WINDOW_CYCLES"] + params["READ_CYCLES"] + 1) * self.period
                 result.lock_us = (flag + self.LOCK_CROSSING_S) * 1e6
@@ -575,7 +590,7 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
     """Calibrate with the ring scaled by start_scale (one temperature end), then move it to end_scale while locked.
 
     A scale is one factor, one for each band, or one for each band and table point (Plant.drift). Every window after
-    lock is counted, and any count other than exact is a loss of lock. margin_pct is how far N x f_ref lies inside
+    lock is counted, and any count other than exact, or any slip, is a loss of lock. margin_pct is how far N x f_ref lies inside
     the calibrated band's reach at end_scale, as a share of N x f_ref, so a negative margin means that VCTRL rails
     at the far end.
     """
@@ -603,12 +618,14 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
     for step in range(1, steps + 1 + DWELL_STEPS):
         plant.drift = start_scale + (end_scale - start_scale) * min(step, steps) / steps
         for _ in range(windows):
+            slips = sequence.slips
             sequence.window_count = 0
             sequence.window_open = True
             sequence.cycles(window)
             sequence.window_open = False
             lowest, highest = min(lowest, plant.vctrl), max(highest, plant.vctrl)
-            if sequence.window_count != window and lost_at is None:
+            slipped = sequence.slips != slips
+            if (sequence.window_count != window or slipped) and lost_at is None:
                 lost_at = min(step, steps) / steps
     return {"calibrated": True, "band": band, "lock_time_us": result.lock_time_us, "vctrl_start": start_vctrl,
             "vctrl_end": plant.vctrl, "vctrl_low": lowest, "vctrl_high": highest, "margin_pct": margin_pct,

@@ -1,4 +1,4 @@
-// Blaquad control logic: sequencer, feedback count windows and registers
+// Blaquad control logic: sequencer, feedback count windows, slip check and registers
 module blq_logic (
   // APB
   input  logic       PCLK,
@@ -32,7 +32,7 @@ module blq_logic (
   logic [2:0] n_sel, override_band, band;
   logic       locked, cal_fail, loss_toggle, count_toggle, ref_toggle, restart_ack;
   logic [7:0] last_count, window_count;
-  logic       window_start, window_continuous, window_abort, window_done;
+  logic       window_start, window_continuous, window_abort, window_done, slip;
   logic       pump_enable, preset, preset_low, preset_high;
 
   // REF_CLK reset: asserted at once, released on REF_CLK
@@ -60,7 +60,7 @@ module blq_logic (
     .run(run), .restart_toggle(restart_toggle), .relock_on_loss(relock_on_loss), .n_sel(n_sel),
     .override_en(override_en), .override_band(override_band),
     .window_start(window_start), .window_continuous(window_continuous), .window_abort(window_abort),
-    .window_done(window_done), .window_count(window_count),
+    .window_done(window_done), .window_count(window_count), .slip(slip),
     .band(band), .pump_enable(pump_enable), .preset(preset), .preset_low(preset_low), .preset_high(preset_high),
     .locked(locked), .cal_fail(cal_fail), .loss_toggle(loss_toggle), .count_toggle(count_toggle),
     .last_count(last_count), .ref_toggle(ref_toggle), .restart_ack(restart_ack)
@@ -71,6 +71,8 @@ module blq_logic (
     .start(window_start), .continuous(window_continuous), .abort(window_abort),
     .done(window_done), .count(window_count)
   );
+
+  blq_slip slips (.ref_clk(REF_CLK), .ref_reset_n(ref_reset_n), .fb(FB), .slip(slip));
 
   // Analog controls. A lost reference or power-down opens the loop and presets VCTRL to VMID.
   wire hold = ref_lost | ~run;

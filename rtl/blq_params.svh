@@ -16,6 +16,9 @@ localparam int LOCK_TIMEOUT_WINDOWS = 16;
 localparam int COUNT_FLOOR = 16;
 localparam int COUNT_MAX = 255;
 
+// An end band must count at least this far from the target at the end of its control range, so that it has tuning left.
+localparam int END_MARGIN = 1;
+
 // reference watchdog: REF_CLK is divided by 2**(REF_TOGGLE_BIT + 1) before it crosses into PCLK
 localparam int REF_TOGGLE_BIT = 3;
 localparam int WATCHDOG_CYCLES = 64;

@@ -1,8 +1,9 @@
 // Start-up sequencer on REF_CLK.
 // After bias settle it searches the eight bands with VCTRL held at a preset, counting FB over a 64-cycle window for
 // each probe: three binary steps, then the better of the two bands around the target. A search that ends on band 0
-// or 7 counts again at the end of that band's control range, and only then may it give up. The loop is then closed
-// and lock is declared after two exact windows in a row; any other count after lock is a loss of lock.
+// or 7 counts again at the end of that band's control range and needs a count of tuning margin there. The loop is
+// then closed, and lock is declared after three exact windows in a row without a slip. After lock, any other count
+// or a single slip is a loss, and only a new acquisition from bias settle can raise lock again.
 module blq_sequencer (
   input  logic       ref_clk,
   input  logic       ref_reset_n,
@@ -21,6 +22,7 @@ module blq_sequencer (
   output logic       window_abort,
   input  logic       window_done,
   input  logic [7:0] window_count,
+  input  logic       slip,
 
   // analog controls
   output logic [2:0] band,
@@ -46,6 +48,8 @@ module blq_sequencer (
   localparam logic [7:0] TARGET = 8'(WINDOW_CYCLES);
   localparam logic [7:0] FLOOR = 8'(COUNT_FLOOR);
   localparam logic [7:0] SATURATED = 8'(COUNT_MAX);
+  localparam logic [7:0] END_LOW_LIMIT = 8'(WINDOW_CYCLES - END_MARGIN);
+  localparam logic [7:0] END_HIGH_LIMIT = 8'(WINDOW_CYCLES + END_MARGIN);
 
   state_t     state;
   logic [7:0] timer;
@@ -58,6 +62,7 @@ module blq_sequencer (
   logic [4:0] windows;
   logic [1:0] exact_run;
   logic       acquiring;
+  logic       slip_seen;
   logic [2:0] n_sel_held;
   logic       override_held;
   logic [2:0] override_band_held;
@@ -119,18 +124,22 @@ module blq_sequencer (
     chosen_inside = chosen >= band_min && chosen <= band_max;
   end
 
-  // end-band verdict: band 0 still too fast at 0.30 V, or band 7 still too slow at 0.80 V
+  // End-band verdict. Band 0 at 0.30 V must count at least END_MARGIN under the target and band 7 at 0.80 V at least
+  // END_MARGIN over it, because a band that only just reaches leaves VCTRL railed (FB at twice its rate at ss_hot,
+  // n_sel 2, counts exactly 64 on band 0).
   logic end_out_of_reach;
 
   always_comb
     if (band == 3'd0)
-      end_out_of_reach = window_count < FLOOR || window_count > TARGET;
+      end_out_of_reach = window_count < FLOOR || window_count > END_LOW_LIMIT;
     else
-      end_out_of_reach = window_count >= FLOOR && window_count > lower_count && window_count < TARGET;
+      end_out_of_reach = window_count >= FLOOR && window_count > lower_count && window_count < END_HIGH_LIMIT;
 
   // lock detect
   wire window_exact = window_count == TARGET;
-  wire lock_reached = window_exact && 32'(exact_run) + 1 >= LOCK_WINDOWS;
+  wire window_clean = window_exact && !slip_seen && !slip;
+  wire lock_reached = window_clean && 32'(exact_run) + 1 >= LOCK_WINDOWS;
+  wire lock_lost = locked && (slip || (window_done && !window_exact));
 
   // band search and end-band check: settle, then open one count window
   task automatic settle_then_count();
@@ -156,6 +165,7 @@ module blq_sequencer (
       windows            <= 5'd0;
       exact_run          <= 2'd0;
       acquiring          <= 1'b0;
+      slip_seen          <= 1'b0;
       n_sel_held         <= 3'd4;
       override_held      <= 1'b0;
       override_band_held <= 3'd0;
@@ -293,43 +303,53 @@ module blq_sequencer (
               windows      <= 5'd0;
               exact_run    <= 2'd0;
               acquiring    <= 1'b1;
+              slip_seen    <= 1'b0;
               preset_low   <= 1'b0;
               preset_high  <= 1'b0;
             end
 
-          TRACK:
-            if (window_done) begin
-              if (window_exact)
+          TRACK: begin
+            if (slip)
+              slip_seen <= 1'b1;
+
+            if (lock_lost) begin
+              locked      <= 1'b0;
+              loss_toggle <= ~loss_toggle;
+              // Relock through a short bias step, which presets VMID and then searches or takes the override.
+              if (relock_synced) begin
+                state          <= BIAS;
+                window_abort   <= 1'b1;
+                timer          <= 8'(SETTLE_CYCLES - 1);
+                band           <= override_held ? override_band_held : 3'd4;
+                pump_request   <= 1'b0;
+                preset_request <= 1'b1;
+              end
+            end else if (window_done) begin
+              slip_seen <= 1'b0;
+              if (window_clean)
                 exact_run <= exact_run == 2'd3 ? exact_run : exact_run + 1'b1;
               else
                 exact_run <= 2'd0;
 
-              if (lock_reached) begin
-                locked    <= 1'b1;
-                acquiring <= 1'b0;
-              end else if (!window_exact && locked) begin
-                locked      <= 1'b0;
-                loss_toggle <= ~loss_toggle;
-                // Relock through a short bias step, which presets VMID and then searches or takes the override.
-                if (relock_synced) begin
-                  state          <= BIAS;
-                  window_abort   <= 1'b1;
-                  timer          <= 8'(SETTLE_CYCLES - 1);
-                  band           <= override_held ? override_band_held : 3'd4;
-                  pump_request   <= 1'b0;
-                  preset_request <= 1'b1;
-                end
-              end else if (acquiring) begin
-                windows <= windows + 1'b1;
-                if (32'(windows) + 1 >= LOCK_TIMEOUT_WINDOWS) begin
-                  state          <= FAIL;
-                  window_abort   <= 1'b1;
-                  cal_fail       <= 1'b1;
-                  pump_request   <= 1'b0;
-                  preset_request <= 1'b1;
+              // Only the acquisition that follows bias settle may raise lock. After a loss without relock the
+              // windows keep counting for COUNT, and lock waits for a restart.
+              if (acquiring) begin
+                if (lock_reached) begin
+                  locked    <= 1'b1;
+                  acquiring <= 1'b0;
+                end else begin
+                  windows <= windows + 1'b1;
+                  if (32'(windows) + 1 >= LOCK_TIMEOUT_WINDOWS) begin
+                    state          <= FAIL;
+                    window_abort   <= 1'b1;
+                    cal_fail       <= 1'b1;
+                    pump_request   <= 1'b0;
+                    preset_request <= 1'b1;
+                  end
                 end
               end
             end
+          end
 
           FAIL: begin
             window_abort   <= 1'b1;

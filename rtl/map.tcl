@@ -5,8 +5,8 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set out build/rtl
 file mkdir $out
 
-read_slang -I rtl rtl/blq_sync.sv rtl/blq_window.sv rtl/blq_sequencer.sv rtl/blq_regs.sv rtl/blq_logic.sv \
-  --top blq_logic
+read_slang -I rtl rtl/blq_sync.sv rtl/blq_window.sv rtl/blq_slip.sv rtl/blq_sequencer.sv rtl/blq_regs.sv \
+  rtl/blq_logic.sv --top blq_logic
 hierarchy -check -top blq_logic
 synth -flatten -top blq_logic
 

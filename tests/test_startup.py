@@ -44,6 +44,7 @@ def params():
 def test_parameters_read(params):
     assert params["WINDOW_CYCLES"] == 64
     assert params["COUNT_MAX"] == 255
+    assert params["END_MARGIN"] == 1
     assert all(f"BAND_MIN_{n}" in params for n in range(5))
 
 
@@ -130,6 +131,14 @@ def test_end_check(params):
     assert not startup.end_out_of_reach(7, 40, 58, params)   # erratic, taken as too fast
 
 
+def test_end_check_needs_a_count_of_margin(params):
+    # a band that only just reaches the target leaves VCTRL on the rail
+    assert startup.end_out_of_reach(0, 64, 0, params)
+    assert not startup.end_out_of_reach(0, 63, 0, params)
+    assert startup.end_out_of_reach(7, 64, 58, params)
+    assert not startup.end_out_of_reach(7, 65, 58, params)
+
+
 # start-up runs
 
 def sequence_us(params, end_check=False, probes=3):
@@ -178,6 +187,50 @@ def test_relock_is_timed_from_leaving_power_down(params):
     short = startup.relock_after_power_down(ring, 4, params=params, off_us=1.0)
     long = startup.relock_after_power_down(ring, 4, params=params, off_us=8.0)
     assert short.lock_us == pytest.approx(long.lock_us, abs=0.05)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("n_sel", range(5))
+def test_double_rate_feedback_fails(params, corner, n_sel):
+    # FB at twice its rate: at ss_hot, n_sel 2, band 0 counts exactly 64 at 0.30 V
+    ring = RingTable.from_csv(startup.ROOT / "tests" / "cases" / "ring" / f"{corner}.csv")
+    result = startup.start_up(ring, n_sel, params=params, feedback_rate=2.0)
+    assert result.cal_fail and math.isnan(result.lock_us), result.probes
+
+
+def test_double_rate_feedback_counts_twice(params):
+    ring = synthetic_ring()
+    single = startup.start_up(ring, 4, params=params)
+    double = startup.start_up(ring, 4, params=params, feedback_rate=2.0)
+    assert double.probes[0][0] == single.probes[0][0] == 4
+    assert abs(double.probes[0][1] - 2 * single.probes[0][1]) <= 2
+
+
+@pytest.mark.parametrize("rate", [0.0, -2.0, math.nan, "2"])
+def test_feedback_rate_garbled_fails(rate):
+    with pytest.raises(StartupError):
+        startup.Plant(synthetic_ring(), feedback_rate=rate)
+
+
+def held_open(offset, cycles=400):
+    """Slips over cycles with the loop open and the ring offset from N x f_ref by the given share."""
+    params = startup.read_parameters()
+    ring = synthetic_ring()
+    plant = startup.Plant(ring, n_sel=4, jitter_s=0.0)
+    plant.drift = 3.2e9 * (1 + offset) / ring.f(4, 0.55)
+    sequence = startup.Sequence(plant, params)
+    sequence.cycles(2)
+    before = sequence.slips
+    sequence.cycles(cycles)
+    return sequence.slips - before
+
+
+def test_slips_known_answer_in_both_directions():
+    assert held_open(0.0) == 0
+    # 1% over 400 cycles is four FB periods gained or lost
+    assert held_open(0.01) in (4, 5)
+    assert held_open(-0.01) in (4, 5)
+    assert held_open(0.0025) in (1, 2)
 
 
 def test_reference_far_off_fails(params):

@@ -1,7 +1,7 @@
 """Cases of the control logic closing its loops around the behavioural ring and loop."""
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer
 
 from harness import BAND, COUNT, CTRL, DIV, STATUS, Bench, now_s, ring_table
 from model.startup import n_total, read_parameters, start_up
@@ -10,6 +10,8 @@ PARAMS = read_parameters()
 LIMIT_US = 10.0
 RUN = 0b101           # CTRL: run and relock_on_loss
 RESTART = 0b111
+RUN_ONLY = 0b001      # CTRL: run, relock_on_loss cleared
+RESTART_ONLY = 0b011
 
 # ring frequency at lock against N x f_ref
 LOCK_ERROR = 1e-3
@@ -345,3 +347,114 @@ async def power_down_while_locked(dut):
     lock_us = await lock_from(bench, written)
     assert lock_us <= LIMIT_US
     await check_locked(bench)
+
+
+# missing reference pulse while locked (RR-6)
+
+async def at_window_cycle(dut, cycle):
+    """Return on the falling REF_CLK edge after which the running window is at the given cycle."""
+    while True:
+        await FallingEdge(dut.REF_CLK)
+        if int(dut.windows.phase.value) == cycle:
+            return
+
+
+async def loss_reported(bench, limit_us):
+    fell = await bench.until(lambda: not bench.lock(), limit_us, step_ns=10)
+    assert fell is not None, f"LOCK still high {limit_us} us after the loss"
+    status = await bench.status()
+    assert status["loss_sticky"] == 1, status
+    return fell
+
+
+@cocotb.test()
+@cocotb.parametrize(point=["tt_n4", "ss_hot_n0", "ff_cold_n2"], cycle=[0, 1, 33, 62])
+async def missing_reference_pulse(dut, point, cycle):
+    """One REF_CLK pulse missing while locked, at a given cycle of the lock window: LOCK falls within 0.5 us and
+    loss_sticky is set, then the loop searches again and relocks."""
+    corner, n_sel = corner_point(point)
+    bench, began = await start(dut, corner, n_sel)
+    await lock_from(bench, began)
+    assert await bench.lock_holds(1.0), "LOCK fell before the pulse went missing"
+    await at_window_cycle(dut, cycle)
+    bench.drop_reference_pulses(1)
+    dropped = now_s()
+    fell = await loss_reported(bench, 0.5)
+    dut._log.info(f"LOCK fell {fell * 1e3:.0f} ns after the pulse went missing")
+
+    await lock_from(bench, dropped)
+    await bench.write(STATUS, 0b10)
+    await check_locked(bench)
+
+
+# no lock again without a restart (RR-7)
+
+async def lose_lock(bench, cause):
+    """Disturb a locked loop in one of three ways, each of which the loop recovers from by itself: a missing REF_CLK
+    pulse, an extra one, or FB still for 300 ns."""
+    if cause == "no_pulse":
+        bench.drop_reference_pulses(1)
+    elif cause == "glitch":
+        bench.add_reference_pulse()
+    elif cause == "fb_gap":
+        bench.plant.fb_dead = True
+        await Timer(300, unit="ns")
+        bench.plant.fb_dead = False
+    else:
+        raise ValueError(cause)
+
+
+@cocotb.test()
+@cocotb.parametrize(cause=["no_pulse", "glitch", "fb_gap"], point=["tt_n4", "ss_hot_n2"])
+async def no_relock_without_restart(dut, cause, point):
+    """relock_on_loss cleared from power-up: the first acquisition raises LOCK. After a loss LOCK stays low for
+    10 us with the loop closed, although the windows count exactly 64 again, and only CTRL.restart raises it."""
+    corner, n_sel = corner_point(point)
+    bench, _ = await start(dut, corner, n_sel)
+    await bench.write(CTRL, RUN_ONLY)
+    began = now_s()
+    await lock_from(bench, began)
+    assert await bench.lock_holds(1.0), "LOCK fell before the loss"
+
+    await lose_lock(bench, cause)
+    await loss_reported(bench, 2.0)
+    for _ in range(100):
+        assert not bench.lock(), f"LOCK rose again at {bench.since_release_us():.2f} us without a restart"
+        assert str(dut.CP_EN.value) == "1" and str(dut.PRE.value) == "0", "the loop was opened"
+        await Timer(100, unit="ns")
+    assert await bench.read(COUNT) == PARAMS["WINDOW_CYCLES"], "the loop had not settled again"
+    assert abs(bench.ring_error()) < LOCK_ERROR
+
+    await bench.write(CTRL, RESTART_ONLY)
+    written = now_s()
+    await lock_from(bench, written)
+    await bench.write(STATUS, 0b10)
+    await check_locked(bench)
+    assert await bench.read(CTRL) == RUN_ONLY
+
+
+# feedback at twice its rate (RR-8)
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"], n_sel=[0, 1, 2, 3, 4])
+async def double_rate_feedback(dut, corner, n_sel):
+    """FB at twice its rate from power-up, as from a TSPC that skips: cal_fail and LOCK never rises. At n_sel 0 to 2
+    the search ends on band 0 and the end-band check at 0.30 V fails it, and at n_sel 3 and 4 band 0 lies outside
+    the band window."""
+    watch = Watch(dut)
+    bench, _ = await start(dut, corner, n_sel, feedback_rate=2.0)
+    status, _ = await expect_cal_fail(bench, 15)
+    assert status["band"] == 0, status
+    assert ("PRE_LOW" in watch.seen) is (n_sel <= 2), f"end-band check {'PRE_LOW' in watch.seen}"
+
+
+@cocotb.test()
+@cocotb.parametrize(point=["tt_n4", "ss_hot_n2"])
+async def feedback_doubles_while_locked(dut, point):
+    """Locked, then FB runs at twice its rate: LOCK falls, loss_sticky is set, and the new search raises cal_fail."""
+    corner, n_sel = corner_point(point)
+    bench, began = await start(dut, corner, n_sel)
+    await lock_from(bench, began)
+    bench.plant.feedback_rate = 2.0
+    await loss_reported(bench, 2.0)
+    await expect_cal_fail(bench, 15)

@@ -37,6 +37,8 @@ class Bench:
         self.reference = Event()
         if reference:
             self.reference.set()
+        self.missing_pulses = 0
+        self.extra_pulses = 0
         self.released_at = None
 
     # set-up
@@ -65,6 +67,14 @@ class Bench:
             self.f_ref = f_ref
         self.reference.set()
 
+    def drop_reference_pulses(self, count=1):
+        """The next count REF_CLK pulses stay away, and the edges after them keep their places."""
+        self.missing_pulses += count
+
+    def add_reference_pulse(self):
+        """One extra REF_CLK pulse of half a period, centred in the next low phase."""
+        self.extra_pulses += 1
+
     async def _reference(self):
         dut, plant = self.dut, self.plant
         while True:
@@ -72,11 +82,25 @@ class Bench:
                 dut.REF_CLK.value = 0
                 await self.reference.wait()
             half = max(1, round(0.5e12 / self.f_ref))
+            if self.missing_pulses:
+                self.missing_pulses -= 1
+                await Timer(2 * half, unit="ps")
+                continue
             plant.advance(now_s())
             plant.ref_rise()
             dut.REF_CLK.value = 1
             await Timer(half, unit="ps")
             dut.REF_CLK.value = 0
+            if self.extra_pulses:
+                self.extra_pulses -= 1
+                await Timer(half // 4, unit="ps")
+                plant.advance(now_s())
+                plant.ref_rise()
+                dut.REF_CLK.value = 1
+                await Timer(half // 2, unit="ps")
+                dut.REF_CLK.value = 0
+                await Timer(half - half // 4 - half // 2, unit="ps")
+                continue
             await Timer(half, unit="ps")
 
     def _controls(self):
