@@ -256,7 +256,8 @@ Review of the logic, model, corners and first drawn cells
 
 A third reader ran a clean-clone sign-off, held the converter's clock at ss_hot, tried held-out logic cases in Icarus
 and compared the model with an independent event-driven loop. RR-1 to RR-5 concern the quadrature path and CI, and
-RR-6 to RR-9 the logic and the model; the last four stand on the pending list until their cases are built.
+RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list, and RR-9 stands there until its case
+is built.
 
 .. list-table::
    :header-rows: 1
@@ -314,19 +315,33 @@ RR-6 to RR-9 the logic and the model; the last four stand on the pending list un
      - tt, locked: one missing REF_CLK pulse stretches the window and drops one FB edge, so the count stays 64 and
        LOCK stays high while the outputs lose a reference period.
      - serious
-     - A cycle-by-cycle slip check in TRACK.
-     - Not yet built (pending key rr6_missing_reference_pulse).
+     - A cycle-by-cycle slip check in TRACK. A toggle on FB is taken on every falling REF_CLK edge through two
+       flops, and two equal samples in a row while locked are a loss. During acquisition a window with a slip is
+       not exact.
+     - cocotb cases missing_reference_pulse at window cycles 0, 1, 33 and 62 at tt (n_sel 4), ss_hot (n_sel 0) and
+       ff_cold (n_sel 2), and no_relock_without_restart with a missing and with an extra pulse (rtl bench). LOCK
+       falls within 0.5 us and loss_sticky is set. Run against the logic without the check, the tt cases at
+       cycles 0, 1 and 33 failed, and the one at cycle 62 passed on its short count.
    * - RR-7
      - A loss with relock_on_loss = 0: LOCK rises again after three exact windows without a restart.
      - serious
-     - Only a first acquisition sets LOCK.
-     - Not yet built (pending key rr7_lock_without_restart).
+     - Only the acquisition that follows bias settle sets LOCK. After a loss without relock the windows keep
+       counting for COUNT, and LOCK waits for a restart.
+     - cocotb cases no_relock_without_restart with a missing REF_CLK pulse, an extra one and FB still for 300 ns,
+       at tt (n_sel 4) and ss_hot (n_sel 2) (rtl bench). LOCK stays low for 10 us with the loop closed while the
+       windows count 64 again, and CTRL.restart raises it.
    * - RR-8
      - ss_hot tables, N = 28, FB at twice its rate: the end-band check at 0.30 V passes and the loop locks at half
        frequency with cal_fail clear.
      - serious
-     - An end-band check that needs tuning margin, and a ratio check that does not pass through the TSPC.
-     - Not yet built (pending key rr8_double_rate_feedback).
+     - The end-band check needs band 0 to count at least END_MARGIN (one count) under 64 at 0.30 V, and band 7
+       one count over it at 0.80 V. No ratio check outside the TSPC is built, because the logic sees the ring only
+       through FB. With the recorded tables the search ends on band 0 at every n_sel, the margin fails it at n_sel 0
+       to 2, and the band window at n_sel 3 and 4.
+     - cocotb cases double_rate_feedback at every n_sel on the tt, ss_hot and ff_cold tables, and
+       feedback_doubles_while_locked at tt (n_sel 4) and ss_hot (n_sel 2) (rtl bench), and
+       test_double_rate_feedback_fails for the start-up model. The ratio check stays pending
+       (rr8_double_rate_feedback).
    * - RR-9
      - The 0.5 ns step spends little time near lock, so model_agreement cannot see a detector slope 1.6 times off
        within 30 ps of lock.

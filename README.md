@@ -166,10 +166,14 @@ div2_clock_via_missing, a missing via stack on the slave latch's clock riser, is
 
 The start-up and register logic (`rtl/`, SystemVerilog) runs the sequence on REF_CLK: bias settle with VCTRL preset
 to VMID, a binary band search that counts FB over 64-cycle windows opened and closed on falling REF_CLK edges, the
-end-band check at 0.30 or 0.80 V where the search ends on band 0 or 7, and loop close. Lock needs three exact
-windows in a row, because two let a loop 0.7% slow report lock. A watchdog on PCLK sets ref_lost when REF_CLK
-stops, and LOCK is locked and not ref_lost. `make rtl` maps it onto sg13g2_stdcell with Yosys and fails on a latch or
-a cell outside the library (942 cells, 16176 um2 at the typical library).
+end-band check at 0.30 or 0.80 V where the search ends on band 0 or 7, and loop close. At the end-band check band 0
+must count 63 or less at 0.30 V, and band 7 65 or more at 0.80 V, so that a band that only just reaches is not
+taken. Lock needs three exact windows in a row, because two let a loop 0.7% slow report lock. A slip check takes a
+toggle on FB at every falling REF_CLK edge, so a single missing or extra reference pulse while locked is a loss of
+lock, and a window with a slip does not count towards lock. After a loss with relock_on_loss cleared, LOCK stays low
+until a restart. A watchdog on PCLK sets ref_lost when REF_CLK stops, and LOCK is locked and not ref_lost.
+`make rtl` maps the logic onto sg13g2_stdcell with Yosys and fails on a latch or a cell outside the library (969
+cells, 16588 um2 at the typical library).
 
 | Address | Register | Bits |
 |---|---|---|
@@ -181,7 +185,7 @@ a cell outside the library (942 cells, 16176 um2 at the typical library).
 
 Writing DIV or BAND while running restarts the sequence. The cocotb bench (`tests/cocotb/`) closes the logic's
 loops around a ring and divider model built on recorded ring tables, and its cases are named in
-`doc/design_review.rst`.
+`doc/design_review.rst`. Its 79 cases run in eleven groups on three workers, which took 147 s outside CI.
 
 ## Set-up
 
