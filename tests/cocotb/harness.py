@@ -72,7 +72,7 @@ class Bench:
         self.missing_pulses += count
 
     def add_reference_pulse(self):
-        """One extra REF_CLK pulse of half a period, centred in the next low phase."""
+        """One extra REF_CLK pulse, a quarter period wide, in the middle of the next low phase."""
         self.extra_pulses += 1
 
     async def _reference(self):
