@@ -185,7 +185,7 @@ cells, 16588 um2 at the typical library).
 
 Writing DIV or BAND while running restarts the sequence. The cocotb bench (`tests/cocotb/`) closes the logic's
 loops around a ring and divider model built on recorded ring tables, and its cases are named in
-`doc/design_review.rst`. Its 79 cases run in eleven groups on three workers, which took 147 s outside CI.
+`doc/design_review.rst`. Its 79 cases run in eleven groups on three workers, which took 133 to 147 s outside CI.
 
 ## Set-up
 
