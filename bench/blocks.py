@@ -28,6 +28,9 @@ HOLD = 0.55
 PUMP_BANDS = (0, 3, 7)
 PUMP_ERRORS_PS = (200, 0, 5, -5, 10, -10, 20, -20, 30, -30, 50, -50, 100, -100, 200, -200, 300, -300)
 PUMP_IDLE_CYCLES = 1
+# A zero-error cycle after the first one, left out of the curve. The first cycle's 200 ps pulse leaves about 0.1 fC
+# that the pump delivers in the next cycle, which at zero error read as a step of the curve (a false dead zone).
+PUMP_RECOVERY_CYCLES = 1
 PUMP_STEP = 10e-12
 EDGE = 50e-12
 GAIN_SPAN = 30e-12
@@ -301,14 +304,18 @@ def cycle_charge(t, current, centres, period=PERIOD):
 
 
 def pump_schedule(errors_ps=PUMP_ERRORS_PS):
-    """Feedback edges and reference edges of the pump run: idle cycles, then one measured cycle per error."""
-    first = 2 * PERIOD
-    cycles = PUMP_IDLE_CYCLES + len(errors_ps)
-    feedback = first + PERIOD * np.arange(cycles)
-    errors = np.r_[np.zeros(PUMP_IDLE_CYCLES), 1e-12 * np.asarray(errors_ps, dtype=float)]
+    """Feedback edges, reference edges and the enable time of the pump run, and which cycles are measured: idle
+    cycles, the first error, recovery cycles at zero error, then one cycle per remaining error."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    recovery = min(PUMP_RECOVERY_CYCLES, errors_ps.size - 1)
+    errors = 1e-12 * np.r_[np.zeros(PUMP_IDLE_CYCLES), errors_ps[:1], np.zeros(recovery), errors_ps[1:]]
+    feedback = 2 * PERIOD + PERIOD * np.arange(errors.size)
     reference = feedback - errors
     enable = feedback[PUMP_IDLE_CYCLES] - PERIOD / 2
-    return feedback, reference, enable
+    measured = np.ones(errors.size, dtype=bool)
+    measured[:PUMP_IDLE_CYCLES] = False
+    measured[PUMP_IDLE_CYCLES + 1:PUMP_IDLE_CYCLES + 1 + recovery] = False
+    return feedback, reference, enable, measured
 
 
 def clock_pwl(rises, high=0.5 * PERIOD, edge=EDGE):
@@ -330,7 +337,7 @@ def bias_lines(band, loaded):
 
 
 def pump_deck(band):
-    feedback, reference, enable = pump_schedule()
+    feedback, reference, enable, _ = pump_schedule()
     stop = feedback[-1] + PERIOD / 2 + 1e-9
     return f"""* detector and pump, band {band}: net charge per reference cycle against phase error
 {spice.includes()}
@@ -385,11 +392,10 @@ def measure_pump(folder, band, vdd):
     t = data["time"]
     reference = measure.crossings(t, data["v(ref)"], vdd / 2)
     feedback = measure.crossings(t, data["v(fb)"], vdd / 2)
-    scheduled, _, enable = pump_schedule()
+    scheduled, _, enable, measured = pump_schedule()
     if reference.size != scheduled.size or feedback.size != scheduled.size:
         raise measure.MeasureError(f"{name}: {reference.size} reference and {feedback.size} feedback edges, "
                                    f"{scheduled.size} driven")
-    measured = feedback > enable
     # ngspice's i(vhold) is positive into the source, which is the pump's current into VCTRL
     charge = cycle_charge(t, data["i(vhold)"], feedback[measured])
     error = (feedback - reference)[measured]
@@ -597,6 +603,14 @@ def scaled_charge_curve(curve, gain):
 
 def measured_charge_curve(curve):
     return scaled_charge_curve(curve, curve.gain)
+
+
+def centred_charge_curve(curve):
+    """The measured curve against the error from its own lock point, where the net charge is zero, as the settled
+    error of a loop run is."""
+    measured = measured_charge_curve(curve)
+    offset = curve.figures["offset"]
+    return lambda phase_error: measured(phase_error + offset)
 
 
 def write_ring_table(blocks, path):

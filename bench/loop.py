@@ -1,6 +1,7 @@
 """Closed-loop bench: a settling run around a behavioural ring, and ten reference cycles of the whole macro."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -28,10 +29,14 @@ FIT_OFFSETS = (-0.08, -0.04, 0.04, 0.08)
 FIT_SPAN = 0.1
 GUESS_MARGIN = 0.85
 
-# settling run
+# settling run, then a small step that keeps the loop within 30 ps of lock, where the 0.5 ns step spends few cycles
 SETTLE_STOP = 1.0e-6
 SETTLE_STEP = 10e-12
 SETTLE_REFERENCE = 2e-9
+SMALL_STEP = 20e-12
+SMALL_RUN = 0.4e-6
+# The ring's phase moves by SMALL_STEP over 1 ns in the middle of a reference period, clear of every edge.
+SMALL_START = SETTLE_STOP + SETTLE_REFERENCE + 0.4 / F_REF
 FEEDBACK_SHARPNESS = 30
 
 # whole macro
@@ -189,6 +194,7 @@ def settle_deck(divide, band, vctrl, fit, tstop):
         f".param {bits('band', band)} ncount={divide.ratio} fring={divide.f_ring:.6e} sharp={FEEDBACK_SHARPNESS}",
         f".param f0={fit['f0']:.9e} k1={fit['k1']:.9e} k2={fit['k2']:.9e} vpg0={fit['vpg0']:.6f}",
         f".param tref={tref:.6e} ten={tref + 0.5 / F_REF:.6e} tstop={tstop:.6e} tstep={SETTLE_STEP:.3e}",
+        f".param tsmall={SMALL_START:.6e} small={SMALL_STEP * divide.f_ring:.6e}",
         f".ic v(vctrl)={vctrl:.5f} v(xlpf.nint)={vctrl:.5f} v(excess)={-divide.f_ring * tfb:.6f}",
         f'.include "{spice.ROOT}/bench/settle.sp"',
         ".end",
@@ -196,10 +202,13 @@ def settle_deck(divide, band, vctrl, fit, tstop):
     return "\n".join(lines)
 
 
-def settle(folder, divide, band, vctrl, fit, vdd, tstop=SETTLE_STOP):
+def settle(folder, divide, band, vctrl, fit, vdd, tstop=SETTLE_STOP + SMALL_RUN):
+    """Lock, spur and the 0.5 ns step's response up to SETTLE_STOP, and the small step's response after it."""
     spice.run(settle_deck(divide, band, vctrl, fit, tstop), folder, "settle", outputs=["settle.dat"])
     data = spice.table(folder / "settle.dat")
     t = data["time"]
+    if t[-1] < SMALL_START + 20 / F_REF:
+        raise measure.MeasureError(f"the settling run ends at {t[-1] * 1e9:.0f} ns, before the small step settles")
     reference = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
     feedback = measure.crossings(t, data["v(fb)"], vdd / 2)
     times, error = measure.phase_errors(reference, feedback)
@@ -207,14 +216,16 @@ def settle(folder, divide, band, vctrl, fit, vdd, tstop=SETTLE_STOP):
     # the pump starts half a reference period after the first edge, so the response starts at the second
     enable = SETTLE_REFERENCE + 0.5 / F_REF
     times, error = times[times > enable], error[times > enable]
-    last = error[times >= t[-1] - SETTLE_WINDOW]
-    if last.size < 19:
-        raise measure.MeasureError(f"only {last.size} reference cycles in the last {SETTLE_WINDOW * 1e9:.0f} ns")
     np.savetxt(folder / "phase_error.csv", np.column_stack([times, error]), delimiter=",",
                header="time,phase_error", comments="")
+    small = times > SMALL_START
+    times, error, small_error = times[times < SETTLE_STOP], error[times < SETTLE_STOP], error[small]
+    last = error[times >= SETTLE_STOP - SETTLE_WINDOW]
+    if last.size < 19:
+        raise measure.MeasureError(f"only {last.size} reference cycles in the last {SETTLE_WINDOW * 1e9:.0f} ns")
 
     # The reference spur comes from this run: CLK_I is the ring's phase halved, on a grid fine enough for the spectrum.
-    start, stop = t[-1] - SETTLE_WINDOW, t[-1]
+    start, stop = SETTLE_STOP - SETTLE_WINDOW, SETTLE_STOP
     grid = np.linspace(start, stop, int(64 * divide.f_ring / 2 * SETTLE_WINDOW) + 1)
     cycles = divide.f_ring * grid + np.interp(grid, t, data["v(excess)"])
     spur = measure.spur_dbc(grid, np.cos(np.pi * cycles), divide.f_ring / 2, F_REF, start, stop)
@@ -223,9 +234,11 @@ def settle(folder, divide, band, vctrl, fit, vdd, tstop=SETTLE_STOP):
             "spur_dbc": spur,
             "settle_cpu_s": analysis_seconds(folder, "settle"),
             "settle_first_error_ps": 1e12 * error[0],
-            "settle_vctrl_final_v": float(data["v(vctrl)"][-1]),
+            "settle_vctrl_final_v": float(np.interp(SETTLE_STOP, t, data["v(vctrl)"])),
             "settle_times": times,
-            "settle_error": error}
+            "settle_error": error,
+            "small_error": small_error,
+            "small_first_error_ps": 1e12 * small_error[0] if small_error.size else math.nan}
 
 
 # whole macro
@@ -418,30 +431,38 @@ def transistor_run(folder, divide, band, vctrl, vdd, vdd_ring):
 # model comparison
 
 def settled_response(values):
-    """The settling run's phase error after the pump starts, and its step, both less the settled offset."""
+    """The settling run's phase error after the pump starts, and its step, both less the settled offset; and the
+    same for the small step, which starts from that settled state."""
     error = np.asarray(values["settle_error"], dtype=float)
     offset = float(np.mean(error[-int(SETTLE_WINDOW * F_REF):]))
-    return error - offset, error[0] - offset
+    small = np.asarray(values["small_error"], dtype=float) - offset
+    if small.size < 20:
+        raise measure.MeasureError(f"{small.size} reference cycles after the small step, fewer than 20")
+    return error - offset, error[0] - offset, small, small[0]
 
 
 def model_agreement(values, parameters, charge=None):
     """The model against the settling run and the ten transistor cycles, for one LoopParameters at this lock point,
     with the measured charge curve of the detector and pump where it is given.
 
-    model_error_pct is the larger of the loop gain fitted to the settling response against the model's own (1) and
-    the largest difference of the two step responses, both relative to the step. model_correction_error_pct
-    compares the integrating node's change over the ten transistor cycles with the model's C1 voltage.
+    model_error_pct is the largest of four, each relative: the loop gain fitted to the settling response against the
+    model's own (1), the largest difference of the two step responses, and the same two for the small step.
+    model_correction_error_pct compares the integrating node's change over the ten transistor cycles with the
+    model's C1 voltage.
     """
     from model import loop as model_loop
 
-    response, step = settled_response(values)
-    predicted = model_loop.phase_step(parameters, step, response.size, charge)
-    gain = model_loop.fit_loop_gain(parameters, response, step, charge)
-    shape = float(np.max(np.abs(response - predicted)) / abs(step))
-    figures = {"model_gain_scale": gain,
-               "model_gain_error_pct": 100 * abs(gain - 1),
-               "model_response_error_pct": 100 * shape,
-               "model_error_pct": 100 * max(abs(gain - 1), shape)}
+    response, step, small, small_step = settled_response(values)
+    errors = {}
+    for name, measured, size in (("", response, step), ("small_", small, small_step)):
+        predicted = model_loop.phase_step(parameters, size, measured.size, charge)
+        gain = model_loop.fit_loop_gain(parameters, measured, size, charge)
+        errors[f"model_{name}gain_scale"] = gain
+        errors[f"model_{name}gain_error_pct"] = 100 * abs(gain - 1)
+        errors[f"model_{name}response_error_pct"] = 100 * float(np.max(np.abs(measured - predicted)) / abs(size))
+    figures = dict(errors)
+    figures["model_error_pct"] = max(value for name, value in errors.items() if name.endswith("_pct"))
+    figures["model_small_step_ps"] = 1e12 * small_step
 
     # The model kicks at each of the transistor run's reference edges but the last, and its C1 voltage is read one
     # period after its last kick, as the transistor run samples the node before the last edge.

@@ -215,7 +215,7 @@ def loop_mode(folder, run="two"):
     except ValueError as failure:
         print(f"model comparison not made: {failure}", file=sys.stderr)
     else:
-        values.update(loop_bench.model_agreement(values, parameters, block_bench.measured_charge_curve(pump)))
+        values.update(loop_bench.model_agreement(values, parameters, block_bench.centred_charge_curve(pump)))
         values["model_icp_ua"] = 1e6 * parameters.icp
     for name, value in block_bench.pump_curve_figures(pump):
         values[f"lock_band_{name}"] = value

@@ -71,6 +71,9 @@ xtail_r3 tail_e3 0 0 rppd w=4u l=3.46u b=0
 bring 0 excess i=f0 + k1*max(-0.5, min(0.5, v(vpg) - vpg0)) + k2*max(-0.5, min(0.5, v(vpg) - vpg0))*max(-0.5, min(0.5, v(vpg) - vpg0)) - fring
 cexcess excess 0 1
 
+* the small step: the ring falls behind by small cycles over 1 ns
+ismall excess 0 pulse(0 {small * 1e9} {tsmall} 10p 10p {1n - 10p} 1)
+
 * divide-by-2 and the TSPC as one divider by ncount, through a real driver into the detector
 bfb fbsrc 0 v=vdd/2*(1 + tanh(sharp*sin(2*pi*(fring*time + v(excess))/ncount)))
 rfbsrc fbsrc fbin 100

@@ -256,8 +256,7 @@ Review of the logic, model, corners and first drawn cells
 
 A third reader ran a clean-clone sign-off, held the converter's clock at ss_hot, tried held-out logic cases in Icarus
 and compared the model with an independent event-driven loop. RR-1 to RR-5 concern the quadrature path and CI, and
-RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list, and RR-9 stands there until its case
-is built.
+RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -350,5 +349,10 @@ is built.
      - The 0.5 ns step spends little time near lock, so model_agreement cannot see a detector slope 1.6 times off
        within 30 ps of lock.
      - serious
-     - A second, small step in the settling run, or the gain fitted over cycles near lock, held to 20%.
-     - Not yet built (pending key rr9_slope_near_lock).
+     - The kink was the pump run's: its zero-error cycle came right after the 200 ps cycle and collected about
+       0.1 fC of that cycle's charge. A recovery cycle now follows the 200 ps cycle, and the curve runs straight
+       through zero at about 27 uA (dead zone 5.0 to 0 ps at every band, tt). The settling run then steps the ring's
+       phase by 20 ps at 1 us and runs 0.4 us more, and model_agreement takes the worst of the gain and shape
+       errors of both steps, with the model's charge curve centred on its own lock point. At tt the small step
+       gives a gain scale of 1.015 and a shape error of 3.3% (loop bench, schematic, working tree of this change).
+     - model_agreement at every corner (loop bench), tests/test_blocks.py.

@@ -330,6 +330,12 @@ while the bias rose or fell. The follower tails are MOS devices now.
 **VMID divider drew 185 uA in power-down.** Its top resistor stayed on VDD12 while VMID was grounded. A switch opens
 the top of the divider.
 
+**Power-down current caught a detector edge.** With FB still, the detector's DN flop can start in either state.
+Started with DN set, it clears on the first REF_CLK edge, and UP sets on that edge or the next one by a race that
+the solver decides. In the CI run of 120f5c2 the second edge fell inside the 10 to 20 ns window and the bench read
+6.87 uA at tt against 1.66 uA once the detector is still. The bench now runs both start states to 30 ns and reads
+the last 10 ns; both give 1.66 uA at tt.
+
 **Safe-area bench flagged the kit's own cells.** Their floating internal nodes sit about 0.2 V outside the rails at
 nominal supply, so standard cells are held to the 1.65 V peak rating only.
 
@@ -387,9 +393,13 @@ and the offset is within 7 ps at every corner. A NOR drive for DN was tried and 
 (2.6 times with the shrink). The model takes the measured slope. The pump's output devices went from seven units to
 four (21 uA at band 3), which puts the loop at 3.45 to 6.49 MHz over every band, N and corner.
 
-**A 5 ps step in the charge curve that is not a gap.** About 0.15 fC of the charge of the preceding 200 ps cycle
-reaches the filter in the next cycle, so the curve's point at 0 ps sits high at tt and ss_hot and the model bench
-prints a 5 ps dead zone. The settled charge at zero phase error is 0.0006 fC at tt.
+**A 5 ps step in the charge curve that is not a gap.** About 0.1 fC of the charge of the preceding 200 ps cycle
+reaches the filter in the next cycle, so the curve's point at 0 ps sat high at tt and ss_hot and the model bench
+printed a 5 ps dead zone. The loop's model took that step as a slope of 47 uA from -5 to 0 ps against 8.5 uA from
+0 to 5 ps. A run with 1 ps steps from -5 to 5 ps (band 3, tt, schematic) put every point but the one after the
+200 ps cycle on a line of about 27 uA. The pump runs now give the 200 ps cycle a recovery cycle at zero error, which
+is left out of the curve. At band 3, tt, the charge at 0 ps went from 0.148 to 0.049 fC, the dead zone from 5.0
+to 0 ps, the lock point from -3.1 to -1.8 ps and the gain from 27.6 to 27.4 uA.
 
 **Excess gain near zero.** With the shrink, the UP-DN width difference grew 1.43 ps per ps of phase error within
 35 ps at tt, so the charge slope near lock was about twice the pump current and the model's bandwidth at tt was

@@ -73,6 +73,15 @@ def test_pump_mismatch_in_both_orders(up, down, sign):
     assert figures["mismatch_pct"] == pytest.approx(sign * 22.2, abs=0.1)
 
 
+@pytest.mark.parametrize("offset", [12e-12, -12e-12])
+def test_centred_curve_is_zero_at_the_lock_point(offset):
+    curve = blocks.PumpCurve(3, *pump_curve(offset=offset))
+    centred = blocks.centred_charge_curve(curve)
+    assert centred(0.0) == pytest.approx(0.0, abs=1e-18)
+    assert centred(10e-12) == pytest.approx(36e-6 * 10e-12, rel=0.01)
+    assert centred(-10e-12) == pytest.approx(-36e-6 * 10e-12, rel=0.01)
+
+
 def test_gain_is_the_slope_at_the_lock_point():
     # a detector whose charge rises twice as steeply within 40 ps of its lock point
     error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
@@ -127,10 +136,12 @@ def test_garbled_pump_curve_fails(error, charge):
 
 
 def test_pump_schedule_steps_the_reference():
-    feedback, reference, enable = blocks.pump_schedule((200, -50))
-    idle = blocks.PUMP_IDLE_CYCLES
-    assert np.allclose(feedback - reference, [0] * idle + [200e-12, -50e-12])
+    feedback, reference, enable, measured = blocks.pump_schedule((200, -50))
+    idle, recovery = blocks.PUMP_IDLE_CYCLES, blocks.PUMP_RECOVERY_CYCLES
+    assert np.allclose(feedback - reference, [0] * idle + [200e-12] + [0] * recovery + [-50e-12])
     assert feedback[idle - 1] < enable < feedback[idle]
+    assert np.allclose((feedback - reference)[measured], [200e-12, -50e-12])
+    assert not np.any(measured[:idle])
 
 
 # filter and V-to-I
@@ -244,42 +255,66 @@ def test_no_lock_point_fails():
         pll.worst([])
 
 
-def loop_values(response, kicks=9, correction=0.01):
-    """Loop bench values around a settling response, with ten transistor cycles whose integrating node moves by
-    `correction` volts over the kicks."""
-    return {"band": 5, "settle_error": np.asarray(response), "phase_error_max_ps": 3.0,
-            "macro_error": np.full(kicks + 1, 0.5e-9), "macro_kicks": kicks,
+def loop_values(response, small, kicks=9, correction=0.01):
+    """Loop bench values around a settling response and the small step's response after it, with ten transistor
+    cycles whose integrating node moves by `correction` volts over the kicks."""
+    return {"band": 5, "settle_error": np.asarray(response), "small_error": np.asarray(small),
+            "phase_error_max_ps": 3.0, "macro_error": np.full(kicks + 1, 0.5e-9), "macro_kicks": kicks,
             "macro_integrating": np.linspace(0.55, 0.55 + correction, kicks + 1)}
+
+
+def step_responses(parameters, charge=None):
+    return loop.phase_step(parameters, 0.5e-9, 300, charge), loop.phase_step(parameters, 20e-12, 40, charge)
 
 
 def test_model_agreement_of_a_scaled_loop():
     parameters = synthetic_blocks().loop_for(4, 28)
     faster = loop.LoopParameters(parameters.icp * 1.15, parameters.r1, parameters.c1, parameters.c2,
                                  parameters.kvco, parameters.n, parameters.f_ref, parameters.vtoi_pole_hz)
-    same = loop_bench.model_agreement(loop_values(loop.phase_step(parameters, 0.5e-9, 300)), parameters)
+    same = loop_bench.model_agreement(loop_values(*step_responses(parameters)), parameters)
     assert same["model_error_pct"] < 0.1
-    scaled = loop_bench.model_agreement(loop_values(loop.phase_step(faster, 0.5e-9, 300)), parameters)
+    scaled = loop_bench.model_agreement(loop_values(*step_responses(faster)), parameters)
     assert scaled["model_gain_scale"] == pytest.approx(1.15, rel=1e-3)
+    assert scaled["model_small_gain_scale"] == pytest.approx(1.15, rel=1e-3)
     assert scaled["model_error_pct"] == pytest.approx(15, abs=0.5)
     assert math.isfinite(scaled["model_response_error_pct"])
 
 
+@pytest.mark.parametrize("near", [0.5, 2.0])
+def test_model_agreement_sees_the_slope_near_lock(near):
+    # a detector whose charge slope within 30 ps of lock is `near` times the rest
+    parameters = synthetic_blocks().loop_for(4, 28)
+    icp = parameters.icp
+    measured = step_responses(parameters, lambda error: icp * error * (near if abs(error) <= 30e-12 else 1.0))
+    figures = loop_bench.model_agreement(loop_values(*measured), parameters)
+    assert figures["model_small_gain_scale"] == pytest.approx(near, rel=0.02)
+    assert figures["model_error_pct"] == pytest.approx(100 * abs(near - 1), rel=0.05)
+    assert figures["model_gain_error_pct"] < 100 * abs(near - 1) / 3
+
+
 def test_model_agreement_takes_out_the_settled_offset():
     parameters = synthetic_blocks().loop_for(4, 28)
-    response = loop.phase_step(parameters, 0.5e-9, 300)
-    plain = loop_bench.model_agreement(loop_values(response), parameters)
-    shifted = loop_bench.model_agreement(loop_values(response + 30e-12), parameters)
+    response, small = step_responses(parameters)
+    plain = loop_bench.model_agreement(loop_values(response, small), parameters)
+    shifted = loop_bench.model_agreement(loop_values(response + 30e-12, small + 30e-12), parameters)
     assert shifted["model_error_pct"] == pytest.approx(plain["model_error_pct"], abs=0.01)
+
+
+def test_model_agreement_needs_the_small_step():
+    parameters = synthetic_blocks().loop_for(4, 28)
+    response, small = step_responses(parameters)
+    with pytest.raises(Exception):
+        loop_bench.model_agreement(loop_values(response, small[:5]), parameters)
 
 
 def test_model_correction_against_the_transistor_cycles():
     parameters = synthetic_blocks().loop_for(4, 28)
-    response = loop.phase_step(parameters, 0.5e-9, 300)
-    model_volts = 1e-3 * loop_bench.model_agreement(loop_values(response), parameters)["model_correction_mv"]
+    response, small = step_responses(parameters)
+    model_volts = 1e-3 * loop_bench.model_agreement(loop_values(response, small), parameters)["model_correction_mv"]
     assert model_volts > 0
-    matched = loop_bench.model_agreement(loop_values(response, correction=model_volts), parameters)
+    matched = loop_bench.model_agreement(loop_values(response, small, correction=model_volts), parameters)
     assert matched["model_correction_error_pct"] < 0.1
-    doubled = loop_bench.model_agreement(loop_values(response, correction=2 * model_volts), parameters)
+    doubled = loop_bench.model_agreement(loop_values(response, small, correction=2 * model_volts), parameters)
     assert doubled["model_correction_error_pct"] == pytest.approx(50, abs=0.1)
 
 
@@ -310,9 +345,9 @@ def test_blocks_survive_a_round_trip(tmp_path):
     assert again.icp[3] == pytest.approx(36e-6)
 
 
-def run_loop_mode(monkeypatch, tmp_path, capsys, parameters, gain, response):
+def run_loop_mode(monkeypatch, tmp_path, capsys, parameters, gain, responses):
     """The loop bench's printout, with the lock band's pump a straight line of slope gain."""
-    values = loop_values(response) | {"kvco_ghz_v": parameters.kvco / 1e9}
+    values = loop_values(*responses) | {"kvco_ghz_v": parameters.kvco / 1e9}
     small = {"r1": parameters.r1, "c1": parameters.c1, "c2": parameters.c2, "vtoi_pole_hz": parameters.vtoi_pole_hz}
     error = 1e-12 * np.array(blocks.PUMP_ERRORS_PS, dtype=float)
     pump = blocks.PumpCurve(5, error, abs(gain) * error, 0.55)
@@ -324,8 +359,7 @@ def run_loop_mode(monkeypatch, tmp_path, capsys, parameters, gain, response):
 
 def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
     parameters = synthetic_blocks().loop_for(5, 32)
-    response = loop.phase_step(parameters, 0.5e-9, 300)
-    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, parameters.icp, response)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, parameters.icp, step_responses(parameters))
     assert float(printed["model_error_pct"]) < 0.1
     assert float(printed["model_icp_ua"]) == pytest.approx(1e6 * parameters.icp)
     assert float(printed["phase_error_max_ps"]) == 3.0
@@ -333,8 +367,7 @@ def test_loop_mode_adds_the_model_comparison(monkeypatch, tmp_path, capsys):
 
 def test_loop_mode_without_pump_gain_keeps_the_transistor_figures(monkeypatch, tmp_path, capsys):
     parameters = synthetic_blocks().loop_for(5, 32)
-    response = loop.phase_step(parameters, 0.5e-9, 300)
-    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, -1e-6, response)
+    printed = run_loop_mode(monkeypatch, tmp_path, capsys, parameters, -1e-6, step_responses(parameters))
     assert "model_error_pct" not in printed
     assert float(printed["phase_error_max_ps"]) == 3.0
 
