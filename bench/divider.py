@@ -20,7 +20,7 @@ RING_IMPEDANCE = 300
 
 SETTLE_CYCLES = 10
 MEASURE_CYCLES = 12
-# 30 steps a cycle gave the same ends as 60 at ss_hot (4.625 GHz) and a swing 0.5% smaller
+# 30 steps a cycle with KLU gave the same ends as 60 with the Sparse solver at tt and ss_hot, in half the time
 STEPS_PER_CYCLE = 30
 
 MIN_SWING = 0.2
@@ -69,7 +69,7 @@ xcfb fbclk 0 cparasitic c=20f
 * mismatch stand-in that tips the latches off their balanced start
 ikick 0 xquad.ip pwl(0 0 {0.2 * period} 0 {0.3 * period} 20u {0.5 * period} 20u {0.6 * period} 0)
 
-.option method=trap
+.option method=trap klu
 .control
 tran {step} {stop} 0 {step}
 set wr_singlescale

@@ -304,10 +304,8 @@ def noise_runs(folder, name, title, body, runs):
         plot = f"noise{2 * index + 1}"
         control += [f"noise {output} {source} {NOISE_SWEEP}",
                     f"wrdata {name}_{index}.dat {plot}.onoise_spectrum {plot}.inoise_spectrum"]
-    # ngspice runs .noise only with its Sparse solver, not with the KLU that the configuration sets for every deck.
     deck = f"""{title}
 {body}
-.option sparse
 .control
 {chr(10).join(control)}
 .endc

@@ -281,10 +281,11 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        six workers (jitter 7.87966 to 7.87908 ps at tt). The ring, divider, soa, pump and TSPC benches run their
        points side by side, the logic bench runs its cases as five groups side by side, the iq bench runs 40 ns
        instead of 48, the divider's points settle for 10 input cycles instead of 16, and the model and loop
-       time-outs are 60 minutes. Every deck then went to ngspice's KLU solver (the .noise runs excepted, which
-       ngspice runs only with its Sparse solver): at tt every figure of the ring, model and soa benches stayed within
-       0.1%, and an iq sample took 40% less time. The iq bench takes 8 ps steps (39 an input cycle) and the divider
-       bench 30 a cycle, which moved no figure by more than 0.012 points of duty, 0.004 deg or 0.7% of swing.
+       time-outs are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of
+       the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
+       for the small-signal deck at ss_hot and for a ring point at ff_cold. The iq bench takes 8 ps steps (39 an
+       input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg, and the divider bench 30
+       a cycle.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.

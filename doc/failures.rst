@@ -405,6 +405,15 @@ to 0 ps, the lock point from -3.1 to -1.8 ps and the gain from 27.6 to 27.4 uA.
 35 ps at tt, so the charge slope near lock was about twice the pump current and the model's bandwidth at tt was
 twice the plan's.
 
+Solver
+------
+
+**KLU lost operating points.** With KLU set for every deck, a clean-clone CI run found no operating point for the
+small-signal deck at ss_hot (singular matrix at an internal noise node of an sg13_hv_nmos in the V-to-I, then
+"timestep too small" at the ring bias's QR) or for one ring point of the loop bench's band search at ff_cold, while
+the Sparse solver finds both. KLU now serves only the iq and divider decks, which ran clean at every corner, and
+.noise needs the Sparse solver in any case.
+
 Ring drift and noise
 --------------------
 
