@@ -237,6 +237,7 @@ def main():
     folder = spice.run_folder()
     wall = time.time()
     if arguments.mode == "model":
+        spice.background()
         model_mode(folder)
     else:
         loop_mode(folder, arguments.run)
@@ -244,4 +245,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "pll bench")
+    spice.bench_main(main, "pll bench", background_run=False)

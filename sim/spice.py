@@ -95,8 +95,20 @@ def measures(log):
     return found
 
 
-def bench_main(main, name):
+# The loop bench's lock search, settling run and transistor cycles form the longest chain of a sign-off run, and
+# signoff starts it late, after the ring, divider, iq and model runs. Every other bench runs at this niceness, so
+# that the loop's runs get the cores first and the run ends sooner.
+BACKGROUND_NICENESS = 5
+
+
+def background():
+    os.nice(BACKGROUND_NICENESS)
+
+
+def bench_main(main, name, background_run=True):
     """Run a command bench, and exit non-zero with the reason on stderr when a simulation or measurement fails."""
+    if background_run:
+        background()
     try:
         sys.exit(main() or 0)
     except (SimulationError, MeasureError) as failure:
