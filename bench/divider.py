@@ -20,8 +20,8 @@ RING_IMPEDANCE = 300
 
 SETTLE_CYCLES = 10
 MEASURE_CYCLES = 12
-# 30 steps a cycle with KLU gave the same ends as 60 with the Sparse solver at tt and ss_hot, in half the time
-STEPS_PER_CYCLE = 30
+# 30 steps a cycle lowered the highest input at ff_cold from 5.5 to 5.375 GHz
+STEPS_PER_CYCLE = 60
 
 MIN_SWING = 0.2
 PERIOD_TOLERANCE = 0.05

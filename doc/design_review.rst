@@ -284,8 +284,8 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        time-outs are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of
        the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
        for the small-signal deck at ss_hot and for a ring point at ff_cold. The iq bench takes 8 ps steps (39 an
-       input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg, and the divider bench 30
-       a cycle.
+       input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg. The divider bench keeps 60
+       steps a cycle, since 30 lowered its highest input at ff_cold by one bisection step.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.

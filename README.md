@@ -105,12 +105,14 @@ window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
 bias around a behavioural ring whose frequency is fitted to VPG from ring points at that corner, and a behavioural
-feedback divider. It starts from the lock voltage with a 0.5 ns step at the driven REF_CLK node and runs 1 us. The
+feedback divider. It starts from the lock voltage with a 0.5 ns step at the driven REF_CLK node and runs 1 us, and
+then the ring's phase steps by 20 ps and the run goes on for 0.4 us, which keeps the loop within 30 ps of lock. The
 transistor run holds the whole macro for ten reference cycles, started in lock with the same step, and gives the
 feedback count, the correction of the filter's integrating node and the power. The spur comes from the settling
-run, with CLK_I made from the behavioural ring's phase. model_agreement compares the settling run with the model at
-the lock band, built from that band's own pump run, the Kvco of the ring points around the lock voltage, and the
-filter and V-to-I small signal at the corner. `make loop-full CORNER=tt` runs the whole transistor loop.
+run, with CLK_I made from the behavioural ring's phase. model_agreement compares both steps of the settling run with
+the model at the lock band, built from that band's own pump run (its charge curve centred on its lock point), the
+Kvco of the ring points around the lock voltage, and the filter and V-to-I small signal at the corner, and takes the
+worst of the fitted gain and the shape of either response. `make loop-full CORNER=tt` runs the whole transistor loop.
 Its last run, on commit eaed955 before the pump was mended, printed 4.82 ps of phase error over the last 20
 reference cycles, -49.9 dBc and 20.97 mW at tt.
 
@@ -211,6 +213,8 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 | `make extracted` | the converter's extraction with its fingers merged, which the macro's benches simulate |
 | `make rtl` | the logic mapped onto sg13g2_stdcell |
 | `make rtl-bench` | the cocotb bench and the reset test |
+| `make flow` | the logic through the stock OpenROAD flow in build/flow, timed at the slow and fast libraries |
+| `make flow-bench` | the same as signoff's flow bench |
 | `make crossings` | the ring, divider and TSPC benches at the crossings (doc/crossings.rst) |
 | `make ring-tables` | the ring tables of the logic bench, remade from the ring bench |
 | `make plots` | the plots in `doc/` from the typical ring and loop runs |
@@ -227,6 +231,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 | sim/ | ngspice runs and waveform measurements (edges, phase error, counts, quadrature, duty, spur, overstress) |
 | model/ | the sampled z-domain loop, the jitter estimate and the start-up model |
 | rtl/ | SystemVerilog start-up and register logic, and its Yosys script |
+| flow/ | the stock OpenROAD flow's configuration for the logic, its SDC and the script that runs and reads it |
 | tests/ | pytest tests, the cocotb bench, test cases and planted faults |
 | signoff/ | the configuration, the locked limits copies and the pending list |
 | doc/ | design review, failure notes, crossings and plots |
