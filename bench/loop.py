@@ -658,4 +658,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "loop bench", background_run=False)
+    spice.bench_main(main, "loop bench")

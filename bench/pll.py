@@ -245,4 +245,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "pll bench", background_run=False)
+    spice.bench_main(main, "pll bench")

@@ -96,8 +96,6 @@ def defined_cases():
 
 
 def main():
-    # below the loop bench, at the niceness that sim.spice.BACKGROUND_NICENESS gives the SPICE benches
-    os.nice(5)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", help="run only the cases whose name matches this regular expression")
     args = parser.parse_args()

@@ -110,8 +110,6 @@ def corner(run, name):
 
 
 def main():
-    # below the loop bench, at the niceness that sim.spice.BACKGROUND_NICENESS gives the SPICE benches
-    os.nice(5)
     run = folder()
     run.mkdir(parents=True, exist_ok=True)
     prepare(run)

@@ -96,8 +96,8 @@ def measures(log):
 
 
 # The loop bench's lock search, settling run and transistor cycles form the longest chain of a sign-off run, and
-# signoff starts it late, after the ring, divider, iq and model runs. Every other bench runs at this niceness, so
-# that the loop's runs get the cores first and the run ends sooner.
+# signoff starts it late, beside the model bench's 24 runs. The model bench runs at this niceness, so that the
+# loop's runs get the cores first; it still ends before the loop, and the other benches keep their slots short.
 BACKGROUND_NICENESS = 5
 
 
@@ -105,10 +105,8 @@ def background():
     os.nice(BACKGROUND_NICENESS)
 
 
-def bench_main(main, name, background_run=True):
+def bench_main(main, name):
     """Run a command bench, and exit non-zero with the reason on stderr when a simulation or measurement fails."""
-    if background_run:
-        background()
     try:
         sys.exit(main() or 0)
     except (SimulationError, MeasureError) as failure:
