@@ -237,7 +237,6 @@ def main():
     folder = spice.run_folder()
     wall = time.time()
     if arguments.mode == "model":
-        spice.background()
         model_mode(folder)
     else:
         loop_mode(folder, arguments.run)

@@ -285,7 +285,11 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
        for the small-signal deck at ss_hot and for a ring point at ff_cold. The iq bench takes 8 ps steps (39 an
        input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg. The divider bench keeps 60
-       steps a cycle, since 30 lowered its highest input at ff_cold by one bisection step.
+       steps a cycle, since 30 lowered its highest input at ff_cold by one bisection step. The loop bench's chain of
+       lock search, free runs and transistor cycles ends the spec items, and signoff starts it only after the ring,
+       divider, iq and model runs, about 1060 s into them. Running the other benches niced, and then the model
+       bench alone, did not shorten that chain and took the model bench past half its time-out, so every bench
+       runs at the normal priority.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.

@@ -95,16 +95,6 @@ def measures(log):
     return found
 
 
-# The loop bench's lock search, settling run and transistor cycles form the longest chain of a sign-off run, and
-# signoff starts it late, beside the model bench's 24 runs. The model bench runs at this niceness, so that the
-# loop's runs get the cores first; it still ends before the loop, and the other benches keep their slots short.
-BACKGROUND_NICENESS = 5
-
-
-def background():
-    os.nice(BACKGROUND_NICENESS)
-
-
 def bench_main(main, name):
     """Run a command bench, and exit non-zero with the reason on stderr when a simulation or measurement fails."""
     try:
