@@ -66,11 +66,10 @@ Flow settings
 Results
 -------
 
-The figures below come from ``signoff sim signoff/blaquad.toml flow --corner tt`` on commit c8df9c2, with the flow on
-three threads. The flow took 185 s of wall time and 277 s of CPU, and the whole bench 187 s. ``check_setup`` was
-clean at both libraries, and no pin broke a slew, capacitance or fanout limit. Area and cell count
-cover the standard cells, the clock tree and the buffers that the flow added, without fillers. The core sits at 45%
-utilisation.
+The figures below come from the flow bench in the clean-clone CI run of b931f04, with the flow on three threads
+beside the other benches, where it took 622 s. ``check_setup`` was clean at both libraries, and no pin broke a slew,
+capacitance or fanout limit. Area and cell count cover the standard cells, the clock tree and the buffers that the
+flow added, without fillers. The slip check added 27 cells and 534 um2 to the figures of the first run on c8df9c2.
 
 .. list-table::
    :header-rows: 1
@@ -82,26 +81,26 @@ utilisation.
      - 0
      - 0
    * - Setup slack
-     - 2.100 ns
-     - 3.103 ns
+     - 1.964 ns
+     - 3.091 ns
    * - Hold slack
-     - 0.320 ns
-     - 0.111 ns
+     - 0.308 ns
+     - 0.100 ns
    * - fmax of REF_CLK
-     - 161.9 MHz
-     - 375.6 MHz
+     - 186.3 MHz
+     - 430.6 MHz
    * - fmax of PCLK
-     - 179.5 MHz
-     - 209.7 MHz
+     - 175.4 MHz
+     - 207.1 MHz
    * - fmax of FB
-     - 526.3 MHz
-     - 1115.2 MHz
+     - 519.4 MHz
+     - 1100.0 MHz
    * - Area
-     - 19599 um2
-     - 19599 um2
+     - 20133 um2
+     - 20133 um2
    * - Cells
-     - 1187
-     - 1187
+     - 1214
+     - 1214
 
 Setup binds on the FB counters at both libraries, and hold on the same counters at the fast library. The fmax
 figures take each clock's own paths and its ports, without the crossings.

@@ -23,8 +23,8 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 with its parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 120f5c2 (empty HOME, 8 cores), whose
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 32 of 40 spec items, every miss on the
+Figures come from the clean-clone `bash .ci/run` of commit b931f04 (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 35 of 40 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
@@ -39,8 +39,8 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | quadrature_error | at most 4 deg, 30 samples | 6.97 deg, 5 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
 | quadrature_error_corners | at most 4 deg | 0.37 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
 | quadrature_error_stretch | at most 2 deg, 30 samples | 6.97 deg, 19 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.64 to 52.29%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
-| duty_cycle_low_corners | at least 48% | 48.98% (ss_hot) | iq bench, divider and converters extracted | met |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.63 to 52.28%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
+| duty_cycle_low_corners | at least 48% | 48.97% (ss_hot) | iq bench, divider and converters extracted | met |
 | duty_cycle_high_corners | at most 52% | 49.91% (ff_cold) | iq bench, divider and converters extracted | met |
 | lock_typical | at most 50 ps | 7.37 ps | loop bench, tt, settling run | met |
 | lock | at most 50 ps | 7.37 (tt), 6.28 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
@@ -48,18 +48,19 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | lock_correction | at least 1 mV | 2.57 (tt), 3.14 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
 | reference_spur | at most -35 dBc | -67.98 (tt), -71.42 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
 | power | at most 30 mW | 28.91 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
-| model_agreement | at most 20% | 2.51 (tt), 4.79 (ss_hot), 3.18% (ff_cold) | loop bench, model at the lock band against settling run | met |
-| bandwidth_low | at least 2.5 MHz | 3.47 MHz worst (ss_hot) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
-| phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.88 (tt), 7.28 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.35% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
+| bandwidth_low | at least 2.5 MHz | 3.44 MHz worst (ss_hot) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.42 MHz worst (ff_cold) | model bench (model) | met |
+| phase_margin | at least 55 deg | 62.6 deg worst (ff_cold) | model bench (model) | met |
+| jitter | at most 8 ps rms | 7.92 (tt), 7.32 (ss_hot), 8.27 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
-| logic_route, logic_setup_slack, logic_hold_slack | | none | the flow is not built | open |
+| logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 1.964 ns (slow), 0.100 ns (fast), with a 5% derate | flow bench, slow and fast libraries | met |
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
 | soa_excess (own) | 0 V | 0.066 V (tt), 0 (ss_hot), 0.138 V (ff_cold), output buffers' MNI on entering power-down | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 12.9 uA worst (ss_hot), all low | powerdown bench, drawn cells extracted | met |
+| powerdown rows (own) | 20 uA, outputs low | 7.73 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
@@ -76,29 +77,35 @@ divider stopped, and its drawn version rang at ss_hot. Without it each converter
 by about 2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split
 by stage.
 
-The clean-clone CI run of 120f5c2 took 57.6 minutes (3457 s, exit 0) on 8 cores, and a second clean-clone run of
-2500098, which changes only this README and the pending list, took 65.0 minutes (3902 s, exit 0) on the same
-machine with the same figures. CI therefore sits at its 60-minute limit, and the host's load decides which side of
-it a run falls; ci_time stays on the pending list. Both ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught)
-and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. In the first run the build and tests took 83 s, the macro's
-spec items 2636 s and its faults 738 s (3079 s and 714 s in the second), while the drawn cells' own configurations
-ran beside the macro's. signoff runs up to eight benches at once, and the model, loop, ring, divider, soa, pump, TSPC
-and logic benches each run their own independent runs side by side (one folder and one thread each), so every bench
-stayed under half of its time-out in both runs (first run, with the second's worst in parentheses):
+The clean-clone CI run of b931f04 took 66.2 minutes (3974 s, exit 0) on 8 cores, over the 60-minute limit, so
+ci_time stays on the pending list. It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS
+for blq_div2.toml and blq_s2c.toml. The build and tests took about 83 s, the macro's spec items 2914 s and its faults
+932 s, while the drawn cells' own configurations ran beside the macro's. signoff runs up to eight benches at once in
+the order of the specification's rows, and the model, loop, ring, divider, soa, pump, TSPC and logic benches each
+run their own independent runs side by side (one folder and one thread each):
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 420 to 509 s (661 s) | 30 min |
-| divider | 28 inputs and the edges' bisection a corner | 580 to 607 s (803 s) | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns each | 126 to 451 s a run (616 s) | 30 min |
-| model | block runs, noise decks and drift points on six workers | 829 to 874 s (1084 s) | 60 min |
-| loop | lock, fit, settling and transistor runs, and the lock band's pump | 1336 to 1380 s (1527 s) | 60 min |
-| soa | six modes | 299 to 616 s (793 s) | 30 min |
-| rtl | five groups of cocotb cases and the reset test | 232 s (268 s) | 30 min |
-| pump, tspc, preset, powerdown | | 26 to 169 s (146 s) | 30 min |
+| ring | 40 points and 16 drift points a corner | 702 to 799 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 737 to 770 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 66 to 248 s a run | 30 min |
+| model | block runs, noise decks and drift points on eight workers, niced | 1876 to 1891 s | 60 min |
+| loop | lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1643 to 1807 s | 60 min |
+| soa | six modes | 438 to 695 s | 30 min |
+| rtl | eleven groups of cocotb cases and the reset test | 433 s | 30 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 621 s | 30 min |
+| pump, tspc, preset, powerdown | | 45 to 108 s | 30 min |
 
-The fault filter_resistor_short reruns the model bench at three corners on two of signoff's lanes, which took 7.0
-minutes for tt and ss_hot side by side and 5.2 for ff_cold. The iq bench runs 40 ns and reads from 24 ns. The faults
+In that run the model bench ran at niceness 5 beside the loop, to let the loop's chain of runs end sooner. It did
+not: the loop took 1643 to 1807 s against about 1500 s in the run before, and the model bench took past half of its
+time-out, and the loop bench at ff_cold passed half of its own by 7 s. The niceness was taken out after the run
+(0c1f7b0), which has not been through a clean-clone CI. Two earlier clean-clone runs were stopped. The run of
+e03b661, with KLU on every deck, ended its spec items in error after 2524 s with the model bench at 818 to 951 s,
+because KLU found no operating point for two decks (doc/failures.rst, Solver). The run of a032569, with every bench
+but the loop niced, was stopped after 34 minutes, because the niced benches held signoff's slots and the ring bench
+took 970 s at ff_cold. The loop bench is the longest chain, and signoff starts it only about
+1060 s into the spec items, after the ring, divider and 33 iq runs: those are the next cut. The fault
+filter_resistor_short reruns the model bench at three corners on two of signoff's lanes. The faults
 window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault div2_clock_via_missing
 (signoff/blq_div2.toml) are run by CI.
 
@@ -188,6 +195,16 @@ cells, 16588 um2 at the typical library).
 Writing DIV or BAND while running restarts the sequence. The cocotb bench (`tests/cocotb/`) closes the logic's
 loops around a ring and divider model built on recorded ring tables, and its cases are named in
 `doc/design_review.rst`. Its 79 cases run in eleven groups on three workers, which took 133 to 147 s outside CI.
+
+`make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow (`flow/`, doc/logic_flow.rst) and
+times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. In the CI
+run of b931f04 it routed with no violation, 1214 cells and 20133 um2 without fillers:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | 1.964 ns | 3.091 ns |
+| Hold slack | 0.308 ns | 0.100 ns |
+| fmax of REF_CLK, PCLK, FB | 186.3, 175.4, 519.4 MHz | 430.6, 207.1, 1100.0 MHz |
 
 ## Set-up
 
