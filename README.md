@@ -97,14 +97,14 @@ run their own independent runs side by side (one folder and one thread each):
 | pump, tspc, preset, powerdown | | 45 to 108 s | 30 min |
 
 In that run the model bench ran at niceness 5 beside the loop, to let the loop's chain of runs end sooner. It did
-not: the loop took 1643 to 1807 s against about 1500 s in the run before, and the model bench took past half of its
-time-out, and the loop bench at ff_cold passed half of its own by 7 s. The niceness was taken out after the run
-(0c1f7b0), which has not been through a clean-clone CI. Two earlier clean-clone runs were stopped. The run of
-e03b661, with KLU on every deck, ended its spec items in error after 2524 s with the model bench at 818 to 951 s,
-because KLU found no operating point for two decks (doc/failures.rst, Solver). The run of a032569, with every bench
-but the loop niced, was stopped after 34 minutes, because the niced benches held signoff's slots and the ring bench
-took 970 s at ff_cold. The loop bench is the longest chain, and signoff starts it only about
-1060 s into the spec items, after the ring, divider and 33 iq runs: those are the next cut. The fault
+not: the loop took 1643 to 1807 s, against 1500 s at tt in the run of e03b661, and the model bench ran past half of
+its time-out, as did the loop bench at ff_cold by 7 s. The niceness was taken out after the run (0c1f7b0), and that
+commit has not been through a clean-clone CI. Two earlier clean-clone runs were stopped. The run of e03b661, with
+KLU on every deck, ended its spec items in error after 2524 s with the model bench at 818 to 951 s, because KLU
+found no operating point for two decks (doc/failures.rst, Solver). The run of a032569, with every bench but the loop
+niced, was stopped after 34 minutes, because the niced benches held signoff's slots and the ring bench took 970 s at
+ff_cold. The loop bench is the longest chain, and signoff starts it only about 1060 s into the spec items, after the
+ring, divider and 33 iq runs, so that work and the loop's own chain are the next cuts. The fault
 filter_resistor_short reruns the model bench at three corners on two of signoff's lanes. The faults
 window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault div2_clock_via_missing
 (signoff/blq_div2.toml) are run by CI.
