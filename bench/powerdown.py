@@ -61,8 +61,9 @@ wrdata {output} i(vring) i(vcore) {outputs}
 
 
 # With FB still, the detector's DN flop holds either state at the operating point, and the solver picks one. Set,
-# every REF_CLK edge sets UP and the reset clears both, which draws about 50 fC a cycle from VDD12 at tt; clear, UP
-# sets once and stays. Both states run, and the worse counts; each is set by the flop's DN_N node, as a share of VDD12.
+# the first REF_CLK edge sets UP, the reset clears both, and UP sets again on that edge or the next (STOP); clear,
+# UP sets on the first edge and stays. Both states run, and the worse counts; each is set by the flop's DN_N node,
+# as a share of VDD12.
 DETECTOR_STATES = {"down_clear": 1, "down_set": 0}
 
 

@@ -6,7 +6,8 @@ export PLATFORM = ihp-sg13g2
 
 # Sources
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(HERE)/rtl/,blq_sync.sv blq_window.sv blq_slip.sv blq_sequencer.sv blq_regs.sv blq_logic.sv)
+# every module that run.py copies from rtl/, so that a new one cannot be left out
+export VERILOG_FILES = $(sort $(wildcard $(HERE)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(HERE)/rtl
 export SDC_FILE = $(HERE)/blq_logic.sdc
 export BLQ_SDC = $(HERE)/blq_logic.sdc

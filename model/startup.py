@@ -590,9 +590,9 @@ def hold_over_temperature(ring, n_sel, start_scale, end_scale, loop=None, params
     """Calibrate with the ring scaled by start_scale (one temperature end), then move it to end_scale while locked.
 
     A scale is one factor, one for each band, or one for each band and table point (Plant.drift). Every window after
-    lock is counted, and any count other than exact, or any slip, is a loss of lock. margin_pct is how far N x f_ref lies inside
-    the calibrated band's reach at end_scale, as a share of N x f_ref, so a negative margin means that VCTRL rails
-    at the far end.
+    lock is counted, and any count other than exact, or any slip, is a loss of lock. margin_pct is how far N x f_ref
+    lies inside the calibrated band's reach at end_scale, as a share of N x f_ref, so a negative margin means that
+    VCTRL rails at the far end.
     """
     params = params or read_parameters()
     plant = Plant(ring, loop or LoopValues(), n_sel=n_sel)
