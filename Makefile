@@ -37,12 +37,12 @@ build/layout/%.gds build/layout/%.mag: layout/%.tcl
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*.gds
 
-# The converter's extraction with its parallel fingers merged, which blaquad.toml simulates
-extracted: build/extracted/blq_s2c.merged.spice
+# The drawn cells' extractions with their parallel fingers merged, which blaquad.toml simulates
+extracted: build/extracted/blq_s2c.merged.spice build/extracted/blq_div2.merged.spice
 
-build/extracted/blq_s2c.merged.spice: build/layout/blq_s2c.gds build/netlist/blq_s2c.spice layout/merge_fingers.py
-	signoff extract signoff/blq_s2c.toml blq_s2c
-	$(PYTHON) layout/merge_fingers.py build/extracted/blq_s2c.spice $@
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

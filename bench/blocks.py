@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from model.loop import LoopParameters  # noqa: E402
 from sim import measure, spice  # noqa: E402
-from sim.jobs import LATER, SOON, URGENT, WORKERS, Jobs  # noqa: E402,F401
+from sim.jobs import CORES, LATER, SOON, URGENT, WORKERS, Jobs  # noqa: E402,F401
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -140,6 +140,12 @@ def band_drift_pct(cold, hot, at_corner):
 
 DRIFT_POINTS = (0, len(ring.VCTRL) // 2, len(ring.VCTRL) - 1)
 
+# The temperature ratios move smoothly with the band's switched capacitance, so four bands are run and a quadratic
+# in band gives the other four. On the tt points of all eight bands that fit stays within 0.15% of every ratio,
+# about the scatter of the points themselves.
+DRIFT_BANDS = (0, 2, 5, 7)
+DRIFT_FIT_DEGREE = 2
+
 
 def check_drift_points(ring_bands):
     for band in BANDS:
@@ -157,18 +163,40 @@ def drift_point(folder, band, k, temp, bias, lowest):
     return ring.point(folder, band, ring.VCTRL[k], ring.GUESS_MARGIN ** 2 * lowest[0], bias, temp)[0]
 
 
+def band_fit(measured):
+    """Values at every band from a quadratic in band through {band: value} at DRIFT_BANDS, and the largest
+    residual at those bands."""
+    bands = np.array(sorted(measured), dtype=float)
+    values = np.array([measured[band] for band in sorted(measured)], dtype=float)
+    if bands.size <= DRIFT_FIT_DEGREE or not np.all(np.isfinite(values)):
+        raise BlockError(f"a band fit needs {DRIFT_FIT_DEGREE + 1} finite values, not {values.tolist()}")
+    curve = np.polyfit(bands, values, DRIFT_FIT_DEGREE)
+    return np.polyval(curve, np.array(BANDS, dtype=float)), float(np.max(np.abs(np.polyval(curve, bands) - values)))
+
+
 def drift_result(ring_bands, found):
-    """vctrl, cold and hot (each band's frequency at -40 C and at 125 C over that at the corner, 8 rows) and drift
-    (band_drift_pct, 8 rows), from found: (band, k, temp) -> frequency."""
+    """vctrl, cold and hot (each band's frequency at -40 C and at 125 C over that at the corner, 8 rows, fitted over
+    band from DRIFT_BANDS), drift (band_drift_pct of those, 8 rows) and fit_residual (largest ratio residual), from
+    found: (band, k, temp) -> frequency."""
     check_drift_points(ring_bands)
     cold, hot = ring.TEMPERATURES
     result = {"vctrl": [ring.VCTRL[k] for k in DRIFT_POINTS], "cold": [], "hot": [], "drift": []}
+    ratios, residual = {}, 0.0
+    for end, temp in (("cold", cold), ("hot", hot)):
+        columns = []
+        for k in DRIFT_POINTS:
+            fitted, worst = band_fit({band: found[band, k, temp] / ring_bands[band].frequency[k]
+                                      for band in DRIFT_BANDS})
+            columns.append(fitted)
+            residual = max(residual, worst)
+        ratios[end] = np.column_stack(columns)
     for band in BANDS:
         at_corner = [ring_bands[band].frequency[k] for k in DRIFT_POINTS]
-        result["drift"].append([band_drift_pct(found[band, k, cold], found[band, k, hot], f)
-                                for k, f in zip(DRIFT_POINTS, at_corner)])
-        result["cold"].append([found[band, k, cold] / f for k, f in zip(DRIFT_POINTS, at_corner)])
-        result["hot"].append([found[band, k, hot] / f for k, f in zip(DRIFT_POINTS, at_corner)])
+        result["cold"].append([float(x) for x in ratios["cold"][band]])
+        result["hot"].append([float(x) for x in ratios["hot"][band]])
+        result["drift"].append([band_drift_pct(c * f, h * f, f) for c, h, f in
+                                zip(ratios["cold"][band], ratios["hot"][band], at_corner)])
+    result["fit_residual"] = residual
     return result
 
 
@@ -176,7 +204,7 @@ def add_drift_jobs(jobs, folder, urgency=LATER):
     """Ring points at both temperature ends, each after its band's lowest point at the corner, and 'drift'
     (drift_result) after 'ring'."""
     bias = ring.bias_lines()
-    keys = [(band, k, temp) for band in BANDS for k in DRIFT_POINTS for temp in ring.TEMPERATURES]
+    keys = [(band, k, temp) for band in DRIFT_BANDS for k in DRIFT_POINTS for temp in ring.TEMPERATURES]
     names = [jobs.add(drift_job(*key), partial(drift_point, Path(folder) / "drift", *key, bias),
                       needs=[ring_job(key[0], V_LOW)], urgency=urgency) for key in keys]
     return jobs.add("drift", lambda bands, *found: drift_result(bands, dict(zip(keys, found))),
@@ -185,12 +213,12 @@ def add_drift_jobs(jobs, folder, urgency=LATER):
 
 def measure_drift(folder, ring_bands):
     """The ring bench's points at both temperature ends with the corner's process and supplies, at the lowest,
-    middle and highest of its control voltages in every band (drift_result). The ends are measured too, because
-    the top of a band drifts about twice as much as its middle."""
+    middle and highest of its control voltages in DRIFT_BANDS, fitted over the others (drift_result). The ends are
+    measured too, because the top of a band drifts about twice as much as its middle."""
     check_drift_points(ring_bands)
     jobs = Jobs()
     jobs.add("ring", lambda: ring_bands)
-    for band in BANDS:
+    for band in DRIFT_BANDS:
         jobs.add(ring_job(band, V_LOW), partial(lambda frequency: (frequency,), ring_bands[band].frequency[0]))
     add_drift_jobs(jobs, folder)
     return jobs.run().result("drift")
@@ -336,9 +364,9 @@ def bias_lines(band, loaded):
     return "\n".join(lines)
 
 
-def pump_deck(band):
+def pump_deck(band, stop=None, output=None):
     feedback, reference, enable, _ = pump_schedule()
-    stop = feedback[-1] + PERIOD / 2 + 1e-9
+    stop = feedback[-1] + PERIOD / 2 + 1e-9 if stop is None else stop
     return f"""* detector and pump, band {band}: net charge per reference cycle against phase error
 {spice.includes()}
 {spice.kit_cells()}
@@ -376,7 +404,7 @@ set num_threads=1
 tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata pump_b{band}.dat v(ref) v(fb) i(vhold) v(vmid)
+wrdata {output or f"pump_b{band}.dat"} v(ref) v(fb) i(vhold) v(vmid)
 .endc
 .end
 """
@@ -401,6 +429,18 @@ def measure_pump(folder, band, vdd):
     error = (feedback - reference)[measured]
     vmid = float(np.interp(enable, t, data["v(vmid)"]))
     return PumpCurve(band, error, charge, vmid)
+
+
+def measure_vmid(folder, band, vdd):
+    """VMID as measure_pump() reads it, from the same deck stopped just after the pump's enable. The run is
+    identical up to there, so the value is the same at a tenth of the run."""
+    name = f"vmid_b{band}"
+    _, _, enable, _ = pump_schedule()
+    spice.run(pump_deck(band, enable + 2 * EDGE, f"{name}.dat"), folder, name, outputs=[f"{name}.dat"])
+    data = spice.table(folder / f"{name}.dat")
+    if data["time"][-1] < enable:
+        raise BlockError(f"{name}: the run ends before the pump's enable")
+    return float(np.interp(enable, data["time"], data["v(vmid)"]))
 
 
 # filter and V-to-I

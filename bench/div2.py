@@ -1,4 +1,4 @@
-"""Highest clock of the drawn divide-by-2 alone, stepped up from 1.8 GHz until a step fails."""
+"""Highest clock of the drawn divide-by-2 alone, on 100 MHz steps up from 1.8 GHz until a step fails."""
 
 import sys
 from pathlib import Path
@@ -10,10 +10,14 @@ from divider import (LAG_WINDOW, MEASURE_CYCLES, PERIOD_TOLERANCE, SETTLE_CYCLES
                      ring_source, toggles)
 
 from sim import spice  # noqa: E402
+from sim.jobs import Jobs  # noqa: E402
 
 START_GHZ = 1.8
 STEP_GHZ = 0.1
 LAST_GHZ = 6.0
+# Every fourth step runs side by side, and the 100 MHz steps between the last passing and the first failing one
+# are bisected. A latch has one upper limit, so this gives the figure of a plain step-up at a third of the runs.
+COARSE_EVERY = 4
 
 VECTORS = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
 LEAVES = ["blq_bias", "blq_lshift", "blq_vbck", "blq_s2c", "blq_s2cbias"]
@@ -32,7 +36,7 @@ def leaf_includes():
 
 # The divider is clocked through blq_lshift itself (followers, cap_cmim coupling and rppd to VBCK), because that is
 # its source in the macro and sets its swing and edges at each corner.
-def deck(fin):
+def deck(fin, output="div2.txt"):
     period = 1 / fin
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
@@ -76,7 +80,7 @@ set num_threads=1
 tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata div2.txt {' '.join(VECTORS)}
+wrdata {output} {' '.join(VECTORS)}
 .endc
 .end
 """
@@ -115,27 +119,48 @@ def steps():
     return [round(START_GHZ + k * STEP_GHZ, 4) for k in range(count + 1)]
 
 
+def coarse_steps():
+    grid = steps()
+    return sorted(set(grid[::COARSE_EVERY]) | {grid[-1]})
+
+
+def run_step(folder, ghz):
+    name = f"div2_{ghz:.1f}ghz"
+    # each step writes its own data file, so that steps can run side by side in one folder
+    spice.run(deck(ghz * 1e9, f"{name}.txt"), folder, name, outputs=[f"{name}.txt"])
+    data = spice.table(folder / f"{name}.txt")
+    missing = [vector for vector in VECTORS if vector not in data]
+    if missing:
+        raise spice.SimulationError(f"{name}: no {missing[0]} in the data")
+    passed = divides(data["time"], data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"], ghz * 1e9)
+    print(f"{ghz:.1f} GHz {'divides' if passed else 'fails'}", file=sys.stderr)
+    return passed
+
+
 def main():
     folder = spice.run_folder()
-    results = {}
-    for ghz in steps():
-        name = f"div2_{ghz:.1f}ghz"
-        spice.run(deck(ghz * 1e9), folder, name, outputs=["div2.txt"])
-        data = spice.table(folder / "div2.txt")
-        (folder / "div2.txt").rename(folder / f"{name}.txt")
-        missing = [vector for vector in VECTORS if vector not in data]
-        if missing:
-            raise spice.SimulationError(f"{name}: no {missing[0]} in the data")
-        results[ghz] = divides(data["time"], data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"], ghz * 1e9)
-        print(f"{ghz:.1f} GHz {'divides' if results[ghz] else 'fails'}", file=sys.stderr)
-        if not results[ghz]:
-            break
+    jobs = Jobs()
+    for ghz in coarse_steps():
+        jobs.add(ghz, lambda ghz=ghz: run_step(folder, ghz))
+    jobs.run()
+    results = {ghz: jobs.result(ghz) for ghz in coarse_steps()}
 
+    # bisect the 100 MHz steps between the last passing coarse step and the first failing one
+    grid = steps()
     best = highest(results)
+    failing = [ghz for ghz in sorted(results) if not results[ghz]]
+    if best is not None and failing:
+        low, high = grid.index(best), grid.index(failing[0])
+        while high - low > 1:
+            middle = (low + high) // 2
+            results[grid[middle]] = run_step(folder, grid[middle])
+            low, high = (middle, high) if results[grid[middle]] else (low, middle)
+        best = highest(results)
+
     if best is None:
         print(f"the divider fails at {START_GHZ} GHz", file=sys.stderr)
         best = 0.0
-    elif results[best] and best == steps()[-1]:
+    elif best == grid[-1]:
         print(f"the divider still divides at the last step, {LAST_GHZ} GHz", file=sys.stderr)
     print(f"fin_high_ghz = {best:.4g}")
     return 0

@@ -503,8 +503,9 @@ def corner_values(corner_env):
 def add_jobs(jobs, folder, corner_env, n_sel=N_SEL, lock_needs=("ring", "pump_b3")):
     """The two-run form at one corner as jobs, 'loop' giving run_loop()'s values.
 
-    The lock point comes first, from the block jobs' ring bands and band 3's pump run (for VMID) where lock_needs
-    names them, and from the band search on the ring deck where it is empty. The transistor run needs only the
+    The lock point comes first: from the block jobs' ring bands and band 3's pump run where lock_needs names both,
+    from the band search on the ring deck at a measured VMID where it names one job giving VMID, and from that search
+    at the nominal VMID where it is empty. The transistor run needs only the
     lock point and is the longest, so it starts at once, beside the fit's ring points and the settling run.
     """
     import blocks
@@ -520,7 +521,7 @@ def add_jobs(jobs, folder, corner_env, n_sel=N_SEL, lock_needs=("ring", "pump_b3
             return band, oscillator.lock_voltage(band)
         if len(found) == 1:
             # the sequencer's search at the measured VMID, each band on the ring deck (Ring.point keeps each run)
-            vmid = found[0].vmid
+            vmid = found[0]
 
             def frequency(k):
                 return oscillator.point(k, vmid, ring.guess(k, vmid))[0]

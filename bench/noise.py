@@ -28,12 +28,15 @@ OFFSETS = np.logspace(3, 8, 51)
 KICK_SETTLE_CYCLES = 1.5
 STEPS_PER_CYCLE = 200
 
-# ISF kicks: each pulse puts KICK_CHARGE into one node, KICK_SPACING cycles apart, after START of settling
-START = 12e-9
+# ISF kicks: each pulse puts KICK_CHARGE into one node, KICK_SPACING cycles apart, after START of settling. The
+# ring's period settles within 0.02% by 5 ns at tt (VPG's start-up), and frequencies are read from START / 2.
+START = 8e-9
 KICK_SPACING = 6
 KICK_CHARGE = 1e-15
 KICK_RISE, KICK_FLAT = 2e-12, 2e-12
 KICKS = {"xring.p1": 20, "xring.xstage1.tail": 12}
+# The output node's kicks run as two interleaved halves side by side, which keeps the longest run of the bench short.
+KICK_RUNS = {"xring.p1": 2, "xring.xstage1.tail": 1}
 DC_CURRENT = 10e-6
 
 # phase points of the cycle at which one stage is held for .noise
@@ -132,12 +135,13 @@ def find_lock(folder, bias):
 
 # Ring ISF
 
-def kick_schedule(period, nodes=KICKS):
-    """(node, start) of every kick into the given nodes, one node after the other from START, and the stop time."""
+def kick_schedule(period, nodes=KICKS, part=0, parts=1):
+    """(node, start) of every kick into the given nodes, one node after the other from START, and the stop time.
+    With parts > 1 a run takes every parts-th kick of each node from its part on, so the runs share the phases."""
     kicks, time = [], START
     for node in nodes:
         count = KICKS[node]
-        for k in range(count):
+        for k in range(part, count, parts):
             kicks.append((node, time + (k / count) * period))
             time += KICK_SPACING * period
     return kicks, time + KICK_SPACING * period
@@ -189,20 +193,25 @@ def kick_name(node):
     return node.split(".")[-1]
 
 
-def kicked_ring(folder, lock, bias, node):
+def kick_run_name(node, part):
+    return f"kicks_{kick_name(node)}" + (f"_{part}" if KICK_RUNS[node] > 1 else "")
+
+
+def kicked_ring(folder, lock, bias, node, part=0):
     """Ring crossings through the kicks into one node, with the ring into the level shifter and divider alone.
 
-    Each node's kicks run on their own after the same START, so the two runs go side by side (51 and 36 ns at 200
-    steps a cycle, against 74 ns for both in one run). The converters and buffers load only the divider's outputs
+    Each node's kicks run on their own after the same START, so the runs go side by side (the output node's in two
+    runs of 29 ns and the tail's in one of 32 ns at 200 steps a cycle, against 70 ns for all in one run). The converters and buffers load only the divider's outputs
     but add about half again to a run, so they are left out here, as in the ring bench. The unkicked run gives the
     bias points and edge slopes of the whole path.
     """
-    kicks, stop = kick_schedule(1 / lock["f_ring"], [node])
-    record = f"kicks_{kick_name(node)}.dat"
+    kicks, stop = kick_schedule(1 / lock["f_ring"], [node], part, KICK_RUNS[node])
+    record = f"{kick_run_name(node, part)}.dat"
     spice.run(kick_deck(lock, bias, kicks, stop, record=record, load="front", probes=KICK_RECORD), folder,
-              f"noise_kicks_{kick_name(node)}", outputs=[record])
+              f"noise_{kick_run_name(node, part)}", outputs=[record])
     crossings = ring_crossings(spice.table(Path(folder) / record))
-    return {"crossings": crossings[crossings > START / 2], "kicks": kicks}
+    return {"crossings": crossings[crossings > START / 2], "kicks": kicks,
+            "frequency": window_frequency(crossings, START / 2, kicks[0][1])}
 
 
 def unkicked_ring(folder, lock, bias):
@@ -237,34 +246,40 @@ def unkicked_ring(folder, lock, bias):
 def ring_isf(lock, kicked, unkicked, shifted):
     """ISF of each kicked node (rad/C on a grid over the cycle) and the ring's period under the kicks.
 
-    kicked holds each node's kicked_ring() run, and shifted each node's frequency with DC_CURRENT into it, from
-    dc_frequency().
+    kicked holds each node's kicked_ring() runs, part 0 first, and shifted each node's frequency with DC_CURRENT
+    into it, from dc_frequency(), which compares with part 0's frequency before its first kick.
     """
     isf, periods = {}, []
     centre = KICK_RISE + KICK_FLAT / 2
     for node in KICKS:
-        crossings, kicks = kicked[node]["crossings"], kicked[node]["kicks"]
-        period = float(np.median(np.diff(crossings)))
-        periods.append(period)
-        starts = np.array([start for _, start in kicks])
-        phases, shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
-        _, values = noise.periodic_grid(phases + centre / period, shifts / KICK_CHARGE, HELD_POINTS * 8)
-        mean = 2 * math.pi * (shifted[node] - unkicked["frequency"]) / DC_CURRENT
+        phases, shifts = [], []
+        for run in kicked[node]:
+            crossings, kicks = run["crossings"], run["kicks"]
+            period = float(np.median(np.diff(crossings)))
+            periods.append(period)
+            starts = np.array([start for _, start in kicks])
+            found_phases, found_shifts, _ = noise.phase_shifts(crossings, starts, KICK_SETTLE_CYCLES * period)
+            phases.append(found_phases + centre / period)
+            shifts.append(found_shifts)
+        _, values = noise.periodic_grid(np.concatenate(phases), np.concatenate(shifts) / KICK_CHARGE, HELD_POINTS * 8)
+        mean = 2 * math.pi * (shifted[node] - kicked[node][0]["frequency"]) / DC_CURRENT
         isf[node] = values - np.mean(values) + mean
     return {"isf": isf, "period": float(np.mean(periods))}
 
 
 def dc_frequency(folder, lock, bias, node):
-    """Frequency of the whole path up to the first kick with DC_CURRENT into a node.
+    """Frequency of the ring into the level shifter and divider up to the first kick, with DC_CURRENT into a node.
 
     A score of kicks leaves the ISF's mean, a few percent of its swing, to sampling error, and that mean alone
-    up-converts flicker noise and carries the tail bias, so it is measured directly against unkicked_ring(). Both
-    runs are equal but for the current, so the bias network's start-up drops out of the difference.
+    up-converts flicker noise and carries the tail bias, so it is measured directly against the kicked run of the
+    same node before its first kick. Up to there both runs are equal but for the current, so the bias network's
+    start-up drops out of the difference.
     """
     kicks, _ = kick_schedule(1 / lock["f_ring"])
     stop = kicks[0][1]
     name = "dc_" + node.split(".")[-1]
-    deck = kick_deck(lock, bias, [], stop, extra=f"idc 0 {node} dc {DC_CURRENT:g}", record=f"{name}.dat")
+    deck = kick_deck(lock, bias, [], stop, extra=f"idc 0 {node} dc {DC_CURRENT:g}", record=f"{name}.dat",
+                     load="front", probes=KICK_RECORD)
     spice.run(deck, folder, f"noise_{name}", outputs=[f"{name}.dat"])
     return window_frequency(ring_crossings(spice.table(Path(folder) / f"{name}.dat")), START / 2, stop)
 
@@ -634,17 +649,24 @@ def add_source_jobs(jobs, folder, lock, reset_pulse=RESET_PULSE):
     blocks = blocks_module()
     runs = Path(folder) / "noise"
     bias = ring.bias_lines()
+    kick_jobs = {node: [f"noise_{kick_run_name(node, part)}" for part in range(KICK_RUNS[node])] for node in KICKS}
     for node in KICKS:
-        jobs.add(f"noise_kicks_{kick_name(node)}", partial(lambda node, point: kicked_ring(runs, point, bias, node),
-                                                           node), needs=[lock], urgency=blocks.URGENT)
+        for part, name in enumerate(kick_jobs[node]):
+            jobs.add(name, partial(lambda node, part, point: kicked_ring(runs, point, bias, node, part), node, part),
+                     needs=[lock], urgency=blocks.URGENT)
     jobs.add("noise_base", lambda point: unkicked_ring(runs, point, bias), needs=[lock], urgency=blocks.SOON)
     for node in KICKS:
         jobs.add(f"noise_dc_{kick_name(node)}", partial(lambda node, point: dc_frequency(runs, point, bias, node),
                                                         node), needs=[lock], urgency=blocks.SOON)
-    count = len(KICKS)
-    jobs.add("noise_isf", lambda point, unkicked, *found: ring_isf(point, dict(zip(KICKS, found[:count])), unkicked,
-                                                                    dict(zip(KICKS, found[count:]))),
-             needs=[lock, "noise_base", *(f"noise_kicks_{kick_name(node)}" for node in KICKS),
+    def isf(point, unkicked, *found):
+        kicked, at = {}, 0
+        for node in KICKS:
+            kicked[node] = list(found[at:at + KICK_RUNS[node]])
+            at += KICK_RUNS[node]
+        return ring_isf(point, kicked, unkicked, dict(zip(KICKS, found[at:])))
+
+    jobs.add("noise_isf", isf,
+             needs=[lock, "noise_base", *(name for node in KICKS for name in kick_jobs[node]),
                     *(f"noise_dc_{kick_name(node)}" for node in KICKS)],
              urgency=blocks.SOON)
     jobs.add("noise_held", lambda point, unkicked: held_stage(runs, unkicked["waveform"], unkicked["dc"],

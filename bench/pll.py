@@ -29,7 +29,7 @@ def show(name, value):
 
 
 # A fault's rerun of the model bench runs two corners at once on 8 cores, then the third alone on all of them.
-MODEL_WORKERS = 8
+MODEL_WORKERS = min(8, block_bench.CORES)
 
 
 def block_jobs(folder, workers=block_bench.WORKERS):
@@ -59,26 +59,37 @@ def record_blocks(measured, folder):
     return measured
 
 
+def lock_time(folder, measured, drift):
+    """The start-up model's lock time and temperature holds (startup.lock_time_us) on the corner's blocks."""
+    block_bench.write_ring_table(measured, folder / "ring_table.csv")
+    ring_table = startup.RingTable.from_csv(folder / "ring_table.csv")
+    scales = [startup.measured_scales(ring_table, drift["vctrl"], drift[end]) for end in ("cold", "hot")]
+    return startup.lock_time_us(ring_table, loop_for=measured.loop_for, scales=scales)
+
+
 def model_jobs(folder):
-    """Blocks, the jitter estimate and the drift points, all run side by side: (Blocks, jobs)."""
+    """Blocks, the jitter estimate, the drift points and the lock time, all run side by side: (Blocks, jobs).
+
+    The lock time is about two minutes of Python, so it runs beside the noise decks rather than after them.
+    """
     jobs = block_jobs(folder, MODEL_WORKERS)
     noise.add_jobs(jobs, folder)
-    block_bench.add_drift_jobs(jobs, folder)
+    block_bench.add_drift_jobs(jobs, folder, urgency=block_bench.SOON)
+    jobs.add("lock_time", partial(lock_time, folder), needs=["blocks", "drift"], urgency=block_bench.SOON)
     run_jobs(jobs, folder)
     return record_blocks(jobs.result("blocks"), folder), jobs
 
 
 def loop_jobs(folder):
-    """The two-run form beside the blocks that its model needs at the lock band: band 3's pump run for VMID, the
-    lock band's own pump run, and the filter and V-to-I small signal. Returns (run_loop()'s values, the lock band's
+    """The two-run form beside the blocks that its model needs at the lock band: VMID from band 3's pump deck up to
+    the pump's enable, the lock band's own pump run, and the filter and V-to-I small signal. Returns (run_loop()'s values, the lock band's
     PumpCurve, the small signal)."""
     jobs = block_bench.Jobs()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    jobs.add("pump_b3", partial(block_bench.measure_pump, folder / "pump_b3", 3, vdd), urgency=block_bench.URGENT)
-    loop_bench.add_jobs(jobs, folder, os.environ, lock_needs=("pump_b3",))
-    jobs.add("pump_lock", lambda point, pump: pump if point[0] == 3 else
-             block_bench.measure_pump(folder / f"pump_b{point[0]}", point[0], vdd),
-             needs=["loop_lock", "pump_b3"], urgency=block_bench.SOON)
+    jobs.add("vmid", partial(block_bench.measure_vmid, folder / "vmid", 3, vdd), urgency=block_bench.URGENT)
+    loop_bench.add_jobs(jobs, folder, os.environ, lock_needs=("vmid",))
+    jobs.add("pump_lock", lambda point: block_bench.measure_pump(folder / f"pump_b{point[0]}", point[0], vdd),
+             needs=["loop_lock"], urgency=block_bench.SOON)
     jobs.add("small_signal", partial(block_bench.measure_small_signal, folder / "small_signal"),
              urgency=block_bench.SOON)
     run_jobs(jobs, folder)
@@ -165,8 +176,9 @@ def model_mode(folder):
     except Exception as failure:  # noqa: BLE001 (reported, and the row gets no figure)
         print(f"jitter: {type(failure).__name__}: {failure}", file=sys.stderr)
 
-    # each band at -40 and 125 C, for the loops calibrated at one end and held at the other
+    # each band at -40 and 125 C, for the loops calibrated at one end and held at the other (ratios fitted over band)
     drift = jobs.result("drift")
+    show("drift_fit_residual_pct", 100 * drift["fit_residual"])
     with open(folder / "ring_drift.csv", "w") as handle:
         handle.write("band,vctrl,cold_ratio,hot_ratio,drift_pct\n")
         for band in block_bench.BANDS:
@@ -176,9 +188,7 @@ def model_mode(folder):
                 show(f"drift_b{band}_v{vctrl * 1000:.0f}_pct", drift["drift"][band][k])
 
     try:
-        ring_table = startup.RingTable.from_csv(folder / "ring_table.csv")
-        scales = [startup.measured_scales(ring_table, drift["vctrl"], drift[end]) for end in ("cold", "hot")]
-        result = startup.lock_time_us(ring_table, loop_for=measured.loop_for, scales=scales)
+        result = jobs.result("lock_time")
         holds = result["temperature_hold"]
         show("temperature_hold_lost", sum(1 for hold in holds if not hold["held"]))
         for hold in holds:

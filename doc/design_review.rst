@@ -361,3 +361,78 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        errors of both steps, with the model's charge curve centred on its own lock point. At tt the small step
        gives a gain scale of 1.015 and a shape error of 3.3% (loop bench, schematic, working tree of this change).
      - model_agreement at every corner (loop bench), tests/test_blocks.py.
+
+Review of the extracted quadrature path and the logic flow
+----------------------------------------------------------
+
+A fourth reader ran three clean-clone sign-offs of the extracted quadrature path and the logic flow, timed one as a
+whole, moved single devices of the extracted converter by their mismatch, and tried more logic cases in Icarus.
+Most findings are still open and stand on the pending list under their own keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-10
+     - 30 samples at tt on the extracted cells: 6.97 deg worst and duty 47.63 to 52.28%. Each converter and buffer
+       spreads its rising edge by about 2.9 ps (sigma), set by 0.13 um PMOS length draws and a slow deciding stage.
+     - serious
+     - Not yet built (rr10_edge_budget).
+     - quadrature_error, duty_cycle_low and duty_cycle_high (iq bench), which stay pending.
+   * - RR-11
+     - ff_cold, PD rising while the divider runs: the converter gives four or five more edges after the buffer's foot
+       opens, and MNI holds up to 1.46 V from drain to source.
+     - serious
+     - Not yet built (rr11_powerdown_order).
+     - soa_excess (soa bench), which stays pending.
+   * - RR-12
+     - The converter's extraction was simulated with its fingers merged and the divider's finger by finger, so the
+       two cells took their mismatch under different conventions.
+     - serious
+     - Both extractions are merged (one device, and one mismatch draw, for each group of parallel fingers), which is
+       how the kit models a multi-finger device. The per-finger figures and the cause of their difference are not
+       yet given (rr12_per_finger_sensitivity).
+     - Every macro bench that holds the drawn cells (blaquad.toml's cell entries).
+   * - RR-13
+     - Four converters take 7.5 mW at tt, the loop's power is 28.91 mW against 30, and with the divider stopped the
+       first inverters sit at threshold.
+     - serious
+     - Not yet built (rr13_converter_power).
+     - power (loop bench) and the s2c bench's held case.
+   * - RR-14
+     - FB at twice its rate with the ring 1 to 3% slow passes the end-band check and locks at half frequency.
+     - serious
+     - Not yet built, as RR-8 (rr8_double_rate_feedback).
+     - cocotb double_rate_feedback on slowed tables.
+   * - RR-15
+     - The divider's own bench stepped up from 1.8 GHz one 100 MHz run at a time, about 35 runs in a row, and reached
+       its time-out at ff_cold on a busier machine.
+     - serious
+     - Every fourth 100 MHz step runs side by side, then the steps between the last passing and the first failing
+       one are bisected. The same 5.2 GHz came from 14 runs in 140 s at tt (divider alone, extracted) and the steps
+       at 5.1 and 5.2 GHz were checked one by one.
+     - div2_high_end (blq_div2.toml), tests/test_div2_check.py, and the bench's time in the clean-clone run.
+   * - RR-16
+     - A run pulse of two PCLK cycles gives a false LOCK pulse, and a commanded power-down can set loss_sticky.
+     - serious
+     - Not yet built (rr16_short_powerdown).
+     - cocotb cases to come.
+   * - RR-17
+     - With PCLK at 10 MHz, LOCK stays high for microseconds after the reference stops.
+     - serious
+     - Not yet built (rr17_reference_loss_delay).
+     - cocotb cases to come.
+   * - RR-18
+     - A clean-clone CI used 386 CPU minutes, which a 2-core machine cannot give within CI's 120 minutes.
+     - serious
+     - Bench workers are sized from the run's cores. The model bench runs the drift points in four bands and fits the
+       other four, reads the ISF's mean against the kicked run's own frequency before its first kick, settles for
+       8 ns instead of 12 before the kicks, runs the ring output's kicks as two halves, and runs its lock-time model
+       beside the noise decks. The loop bench reads VMID from a pump deck stopped at the pump's enable instead of a
+       whole pump run. Both drawn cells simulate with merged fingers (RR-12). Still over the limit (ci_cpu).
+     - CI's CPU time, recorded in the README.

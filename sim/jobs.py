@@ -1,11 +1,13 @@
 """Runs of one bench side by side: jobs with needs and urgency, on a fixed number of worker threads."""
 
 import math
+import os
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
-# ngspice runs side by side in one bench, each with one thread
-WORKERS = 3
+# ngspice runs side by side in one bench, each with one thread, and never more than the run's cores
+CORES = len(os.sched_getaffinity(0))
+WORKERS = min(3, CORES)
 
 # order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
 URGENT, SOON, LATER = 2, 1, 0

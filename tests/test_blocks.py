@@ -475,3 +475,74 @@ def test_block_jobs_take_vmid_first_and_gather_the_blocks(monkeypatch, tmp_path)
     assert measured.vmid == 0.55 and sorted(measured.pump) == [0, 3, 7] and measured.r1 == 20e3
     assert measured.ring[7].frequency[0] == pytest.approx(2.0e9 * 1.7)
     assert np.array(jobs.result("drift")["drift"]) == pytest.approx(np.zeros((8, 3)))
+
+
+def test_band_fit_gives_every_band_of_a_quadratic():
+    law = lambda band: 0.99 + 0.002 * band + 0.0004 * band ** 2  # noqa: E731
+    fitted, residual = blocks.band_fit({band: law(band) for band in blocks.DRIFT_BANDS})
+    assert fitted == pytest.approx([law(band) for band in blocks.BANDS], abs=1e-12)
+    assert residual == pytest.approx(0.0, abs=1e-12)
+
+
+def test_band_fit_reports_its_residual():
+    values = {0: 1.0, 2: 1.0, 5: 1.0, 7: 1.0}
+    values[5] = 1.01
+    _, residual = blocks.band_fit(values)
+    assert 0.001 < residual < 0.01
+
+
+def test_band_fit_refuses_too_few_or_garbled_values():
+    with pytest.raises(blocks.BlockError):
+        blocks.band_fit({0: 1.0, 7: 1.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.band_fit({0: 1.0, 2: float("nan"), 5: 1.0, 7: 1.0})
+
+
+def test_drift_from_four_bands_known_answer():
+    bands = {band: blocks.RingBand(blocks.ring.VCTRL, [2e9 * (1 + 0.1 * band) * (1 + 0.2 * k) for k in range(5)],
+                                   [1.0] * 5)
+             for band in blocks.BANDS}
+    cold = {0: 1.02, 2: 1.03, 5: 1.045, 7: 1.055}
+    hot = {band: 2 - value for band, value in cold.items()}
+    found = {}
+    for band in blocks.DRIFT_BANDS:
+        for k in blocks.DRIFT_POINTS:
+            at = bands[band].frequency[k]
+            found[band, k, -40], found[band, k, 125] = cold[band] * at, hot[band] * at
+    result = blocks.drift_result(bands, found)
+    assert result["cold"][0][0] == pytest.approx(1.02, abs=2e-3)
+    assert result["cold"][7][2] == pytest.approx(1.055, abs=2e-3)
+    assert result["hot"][3][1] < result["hot"][2][1]
+    assert result["drift"][7][0] == pytest.approx(100 * (1.055 - 0.945), abs=0.5)
+    assert len(result["drift"]) == 8 and result["fit_residual"] < 2e-3
+
+
+def test_vmid_is_read_at_the_pump_enable(tmp_path, monkeypatch):
+    _, _, enable, _ = blocks.pump_schedule()
+
+    def run(deck, folder, name, outputs=()):
+        assert f"wrdata {name}.dat" in deck
+        t = np.linspace(0, enable + 2 * blocks.EDGE, 400)
+        table = np.column_stack([t, 0 * t, 0 * t, 0 * t, 0.5 + 0.1 * t / t[-1]])
+        np.savetxt(Path(folder) / outputs[0], table, header="time v(ref) v(fb) i(vhold) v(vmid)", comments="")
+        return ""
+
+    monkeypatch.setattr(blocks, "pump_deck", lambda band, stop=None, output=None: f"wrdata {output}")
+    monkeypatch.setattr(blocks.spice, "run", run)
+    expected = 0.5 + 0.1 * enable / (enable + 2 * blocks.EDGE)
+    assert blocks.measure_vmid(tmp_path, 3, 1.2) == pytest.approx(expected, rel=1e-4)
+
+
+def test_vmid_of_a_run_that_stops_early_fails(tmp_path, monkeypatch):
+    _, _, enable, _ = blocks.pump_schedule()
+
+    def run(deck, folder, name, outputs=()):
+        t = np.linspace(0, 0.5 * enable, 100)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, t, t, t, t]),
+                   header="time v(ref) v(fb) i(vhold) v(vmid)", comments="")
+        return ""
+
+    monkeypatch.setattr(blocks, "pump_deck", lambda band, stop=None, output=None: "")
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_vmid(tmp_path, 3, 1.2)

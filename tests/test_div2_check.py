@@ -73,3 +73,28 @@ def test_garbled_data_file_fails(tmp_path):
     (tmp_path / "div2.txt").write_text("time v(ip) v(in)\n0 0.6\n1e-12 0.61\n")
     with pytest.raises(spice.SimulationError):
         spice.table(tmp_path / "div2.txt")
+
+
+def test_coarse_steps_hold_both_ends_on_the_grid():
+    coarse = div2.coarse_steps()
+    assert coarse[0] == div2.START_GHZ and coarse[-1] == div2.LAST_GHZ
+    assert set(coarse) <= set(div2.steps())
+    assert max(np.diff(coarse)) <= div2.COARSE_EVERY * div2.STEP_GHZ + 1e-9
+
+
+@pytest.mark.parametrize("limit", [1.75, 1.85, 2.2, 3.95, 4.05, 5.55, 6.05])
+def test_search_finds_the_step_up_figure(tmp_path, monkeypatch, limit):
+    tried = []
+
+    def step(folder, ghz):
+        tried.append(ghz)
+        return ghz <= limit
+
+    monkeypatch.setattr(div2, "run_step", step)
+    monkeypatch.setattr(div2.spice, "run_folder", lambda: tmp_path)
+    expected = div2.highest({ghz: ghz <= limit for ghz in div2.steps()})
+    printed = []
+    monkeypatch.setattr("builtins.print", lambda *words, **options: printed.append(" ".join(map(str, words))))
+    div2.main()
+    assert f"fin_high_ghz = {(expected or 0.0):.4g}" in printed
+    assert len(tried) <= len(div2.coarse_steps()) + 2

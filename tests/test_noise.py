@@ -208,6 +208,10 @@ def test_window_frequency_and_kick_phases():
         bench.window_frequency(crossings, 1e-9, 2e-9)
     kicks, stop = bench.kick_schedule(312.5e-12)
     assert len(kicks) == sum(bench.KICKS.values()) and stop > kicks[-1][1]
+    halves = [bench.kick_schedule(312.5e-12, ["xring.p1"], part, 2)[0] for part in (0, 1)]
+    assert [len(half) for half in halves] == [10, 10] and halves[0][0][1] == bench.START
+    phases = sorted((start - bench.START) % (bench.KICK_SPACING * 312.5e-12) for half in halves for _, start in half)
+    assert np.allclose(np.diff(phases), 312.5e-12 / 20)
     spacing = np.diff([start for _, start in kicks])
     assert np.all(spacing > (bench.KICK_SPACING - 1) * 312.5e-12)
 
@@ -289,5 +293,7 @@ def test_source_jobs_all_exist_and_end_in_the_sources(tmp_path, monkeypatch):
     bench.add_jobs(jobs, tmp_path)
     needed = {need for _, needs, _, _ in jobs.pending.values() for need in needs}
     assert needed <= set(jobs.pending) and "jitter" in jobs.pending
-    assert all(jobs.pending[f"noise_kicks_{bench.kick_name(node)}"][2] == blocks.URGENT for node in bench.KICKS)
+    assert all(jobs.pending[f"noise_{bench.kick_run_name(node, part)}"][2] == blocks.URGENT
+               for node in bench.KICKS for part in range(bench.KICK_RUNS[node]))
+    assert "noise_kicks_p1_1" in jobs.pending["noise_isf"][1] and "noise_kicks_tail" in jobs.pending["noise_isf"][1]
     assert set(jobs.pending["jitter"][1]) == {"noise_lock", "noise_sources", "blocks"}

@@ -19,8 +19,8 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
 
 The figures below come from runs on schematics with estimated wire loads, so each is a schematic figure, or a model
 figure where the model bench makes it, except where the quadrature path's drawn cells take part: blq_div2 and blq_s2c
-are drawn, and every bench that holds them simulates their extracted netlists (capacitance only; the converter's
-with its parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
+are drawn, and every bench that holds them simulates their extracted netlists (capacitance only, with their
+parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
 Figures come from the clean-clone `bash .ci/run` of commit b931f04 (empty HOME, 8 cores), whose
@@ -163,9 +163,14 @@ with the divider stopped the converter settles into one state and stays there (d
 bias is rhigh, which with the loop's filters and integrator gone took the cell from 9200 to 2917 um2. The drawn
 nets still carry 3.5 to 21 fF against the 3 to 6 fF that the schematic estimated, much of it inside the generated
 devices. Magic writes each finger as a device of its own, which made the iq bench twice as slow as with the
-schematic, so `make extracted` merges the parallel fingers of its extraction into one device each (summed width,
-areas and perimeters, ng set to the count), and blaquad.toml simulates that netlist. The layout fault
-div2_clock_via_missing, a missing via stack on the slave latch's clock riser, is caught by LVS.
+schematic and put 140 instances of the divider's 16 devices into every ring point. `make extracted` merges the
+parallel fingers of both extractions into one device each (summed width, areas and perimeters, ng set to the
+count), and blaquad.toml simulates those netlists, so each designed device takes one mismatch draw, which is the
+kit's convention. The two forms do not give the same figures: at tt the divider bench's highest input is 5.625 GHz
+merged against 5.0 GHz finger by finger, and band 4 at 0.55 V runs 0.07% faster merged. That difference is not yet
+traced (rr12_per_finger_sensitivity on the pending list). The cells' own configurations still simulate Magic's
+extraction finger by finger. The layout fault div2_clock_via_missing, a missing via stack on the slave latch's
+clock riser, is caught by LVS.
 
 ![blq_s2c layout](doc/layout_blq_s2c.png)
 
@@ -227,7 +232,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 | `make loop-full CORNER=tt` | the whole 1 us transistor loop, about 90 CPU minutes a corner |
 | `make loop-corners` | the whole transistor loop at ss_hot and ff_cold |
 | `make layout` | the drawn cells' .mag and GDS in build/layout |
-| `make extracted` | the converter's extraction with its fingers merged, which the macro's benches simulate |
+| `make extracted` | the drawn cells' extractions with their fingers merged, which the macro's benches simulate |
 | `make rtl` | the logic mapped onto sg13g2_stdcell |
 | `make rtl-bench` | the cocotb bench and the reset test |
 | `make flow` | the logic through the stock OpenROAD flow in build/flow, timed at the slow and fast libraries |
@@ -243,7 +248,7 @@ Pass the tests (the command that `.ci/run` calls before it signs off every confi
 |---|---|
 | design/ | xschem schematics of the leaf cells |
 | netlist/ | hand-written SPICE levels above the leaves (ring, quadrature path, macro) |
-| layout/ | Magic scripts of the drawn cells, the GDS fix that adds EXTBlock and nSD over the resistors, and the finger merge of the converter's extraction |
+| layout/ | Magic scripts of the drawn cells, the GDS fix that adds EXTBlock and nSD over the resistors, and the finger merge of the drawn cells' extractions |
 | bench/ | ngspice decks and the command benches that signoff runs |
 | sim/ | ngspice runs and waveform measurements (edges, phase error, counts, quadrature, duty, spur, overstress) |
 | model/ | the sampled z-domain loop, the jitter estimate and the start-up model |
