@@ -289,7 +289,9 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        lock search, free runs and transistor cycles ends the spec items, and signoff starts it only after the ring,
        divider, iq and model runs, about 1060 s into them. Running the other benches niced, and then the model
        bench alone, did not shorten that chain and took the model bench past half its time-out, so every bench
-       runs at the normal priority.
+       runs at the normal priority. The cuts of RR-18 took the model bench to 1625 to 1753 CPU s a corner, but in
+       the clean-clone run of 53e489d the loop bench still took 2085 to 2146 s, past half its time-out, because it
+       shares the machine with the model, rtl, flow and soa benches for most of its run (ci_time).
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.
@@ -395,8 +397,10 @@ Most findings are still open and stand on the pending list under their own keys.
        two cells took their mismatch under different conventions.
      - serious
      - Both extractions are merged (one device, and one mismatch draw, for each group of parallel fingers), which is
-       how the kit models a multi-finger device. The per-finger figures and the cause of their difference are not
-       yet given (rr12_per_finger_sensitivity).
+       how the kit models a multi-finger device. In the CI run of 53e489d the divider's highest input rose from 5.0 to
+       5.625 GHz at tt and from 4.625 to 5.625 GHz at ss_hot, and the 30 samples at tt went from 6.97 to 4.57 deg and
+       from 47.63 to 52.28% to 48.42 to 51.13% of duty. The cause of that difference is not yet traced
+       (rr12_per_finger_sensitivity).
      - Every macro bench that holds the drawn cells (blaquad.toml's cell entries).
    * - RR-13
      - Four converters take 7.5 mW at tt, the loop's power is 28.91 mW against 30, and with the divider stopped the
@@ -414,8 +418,9 @@ Most findings are still open and stand on the pending list under their own keys.
        its time-out at ff_cold on a busier machine.
      - serious
      - Every fourth 100 MHz step runs side by side, then the steps between the last passing and the first failing
-       one are bisected. The same 5.2 GHz came from 14 runs in 140 s at tt (divider alone, extracted) and the steps
-       at 5.1 and 5.2 GHz were checked one by one.
+       one are bisected. At tt this gave 5.2 GHz from 14 runs in 140 s (divider alone, extracted), and the steps at
+       5.1 and 5.2 GHz, run one by one, both divide. The CI run of 53e489d gave 5.2, 4.9 and 5.7 GHz against 5.1,
+       4.7 and 5.6 GHz from the step-up in the CI run of b931f04, which is not yet explained (div2_search_figures).
      - div2_high_end (blq_div2.toml), tests/test_div2_check.py, and the bench's time in the clean-clone run.
    * - RR-16
      - A run pulse of two PCLK cycles gives a false LOCK pulse, and a commanded power-down can set loss_sticky.

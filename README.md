@@ -23,91 +23,95 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit b931f04 (empty HOME, 8 cores), whose
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 35 of 40 spec items, every miss on the
+Figures come from the clean-clone `bash .ci/run` of commit 53e489d (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 37 of 40 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
 | Row | Limit | Figure | Run (schematic unless marked) | Status |
 |---|---|---|---|---|
 | ring_low_end | at most 2.4 GHz | 2.113 GHz worst (ff_cold) | ring bench, divider extracted as its load | met |
-| ring_high_end | at least 3.2 GHz | 3.355 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
+| ring_high_end | at least 3.2 GHz | 3.358 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
 | ring_band_overlap | at least 3% | 20.5% worst (ss_hot) | ring bench | met |
-| ring_drift_margin (own row) | at least 0% | +1.70% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.0 GHz (sweep limit) | divider bench, divider and converters extracted | met |
-| divider_high_end | at least 4.0 GHz | 4.625 GHz worst (ss_hot) | divider bench, divider and converters extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 6.97 deg, 5 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
-| quadrature_error_corners | at most 4 deg | 0.37 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 6.97 deg, 19 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 47.63 to 52.28%, 3 of 30 outside | iq bench, tt, divider and converters extracted | open |
-| duty_cycle_low_corners | at least 48% | 48.97% (ss_hot) | iq bench, divider and converters extracted | met |
+| ring_drift_margin (own row) | at least 0% | +1.66% worst (ss_hot) | ring bench | met |
+| divider_low_end | at most 1.8 GHz | 1.25 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
+| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (tt and ss_hot) | divider bench, divider and converters extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 4.57 deg, 3 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.33 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 4.57 deg, 21 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.42 to 51.13% | iq bench, tt, divider and converters extracted | met |
+| duty_cycle_low_corners | at least 48% | 49.07% (ss_hot) | iq bench, divider and converters extracted | met |
 | duty_cycle_high_corners | at most 52% | 49.91% (ff_cold) | iq bench, divider and converters extracted | met |
-| lock_typical | at most 50 ps | 7.37 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 7.37 (tt), 6.28 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
+| lock_typical | at most 50 ps | 7.40 ps | loop bench, tt, settling run | met |
+| lock | at most 50 ps | 7.40 (tt), 6.10 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
-| lock_correction | at least 1 mV | 2.57 (tt), 3.14 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
-| reference_spur | at most -35 dBc | -67.98 (tt), -71.42 (ss_hot), -67.97 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 28.91 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
-| model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.35% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
+| lock_correction | at least 1 mV | 2.54 (tt), 3.21 (ss_hot), 2.48 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
+| reference_spur | at most -35 dBc | -67.98 (tt), -71.39 (ss_hot), -67.96 dBc (ff_cold) | loop bench, settling run | met |
+| power | at most 30 mW | 29.02 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
+| model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.34% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
 | bandwidth_low | at least 2.5 MHz | 3.44 MHz worst (ss_hot) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 6.42 MHz worst (ff_cold) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.44 MHz worst (ff_cold) | model bench (model) | met |
 | phase_margin | at least 55 deg | 62.6 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.92 (tt), 7.32 (ss_hot), 8.27 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| jitter | at most 8 ps rms | 7.95 (tt), 7.32 (ss_hot), 8.24 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 1.964 ns (slow), 0.100 ns (fast), with a 5% derate | flow bench, slow and fast libraries | met |
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
-| soa_excess (own) | 0 V | 0.066 V (tt), 0 (ss_hot), 0.138 V (ff_cold), output buffers' MNI on entering power-down | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 7.73 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
+| soa_excess (own) | 0 V | 0.054 V (tt), 0 (ss_hot), 0.040 V (ff_cold) | soa bench, drawn cells extracted | open |
+| powerdown rows (own) | 20 uA, outputs low | 7.72 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
 and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess comes
-from the output buffers' stacked NMOS (MNI) of IB and QB on entering power-down (0.138 V at ff_cold, new with the
-present converter and not yet traced), from the TSPC's flops at ff_cold (0.051 V) and from QF1 and QF2 of the level
-shifter in run.
+from the output buffer's stacked NMOS (MNI) of IB on entering power-down (1.374 V held at tt, 0.054 V over), from
+QF1 and QF2 of the level shifter in run (0.015 V at tt, 0.022 V at ff_cold) and from the TSPC's flops during
+start-up at ff_cold (0.020 V). With the divider's fingers merged the ff_cold excess fell from 0.138 to 0.040 V, which
+has not been traced.
 
-The quadrature and duty rows with mismatch are missed since the converter lost its duty loop. That loop removed the
-half-width errors of the deciding stage, inverters and buffer from the rising edges, but it oscillated whenever the
-divider stopped, and its drawn version rang at ss_hot. Without it each converter and buffer spreads its rising edge
-by about 2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split
-by stage.
+The quadrature row with mismatch is missed since the converter lost its duty loop. That loop removed the half-width
+errors of the deciding stage, inverters and buffer from the rising edges, but it oscillated whenever the divider
+stopped, and its drawn version rang at ss_hot. Without it each converter and buffer spreads its rising edge by about
+2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split by stage.
+The duty rows are met since the divider's extraction is simulated with its fingers merged, as the converter's was:
+the same 30 samples gave 47.63 to 52.28% and 6.97 deg with the divider finger by finger (CI run of b931f04). Both
+forms are the same drawn cell, and why they differ this much is not yet traced (rr12_per_finger_sensitivity).
 
-The clean-clone CI run of b931f04 took 66.2 minutes (3974 s, exit 0) on 8 cores, over the 60-minute limit, so
-ci_time stays on the pending list. It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS
-for blq_div2.toml and blq_s2c.toml. The build and tests took about 83 s, the macro's spec items 2914 s and its faults
-932 s, while the drawn cells' own configurations ran beside the macro's. signoff runs up to eight benches at once in
-the order of the specification's rows, and the model, loop, ring, divider, soa, pump, TSPC and logic benches each
-run their own independent runs side by side (one folder and one thread each):
+The clean-clone CI run of 53e489d took 70.8 minutes (4250 s, exit 0) on 8 cores and used 504 CPU minutes (30080 s
+user and 172 s system, `/usr/bin/time -v`), so ci_time and ci_cpu stay on the pending list. It ended SIGNOFF OPEN
+for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The macro's spec items
+took 3162 s and its faults 864 s, while the drawn cells' own configurations ran beside them (spec items 437 and 352
+s). The tests alone took 199 s in this run against the 83 s of build and tests in the run of b931f04, which
+suggests that the machine ran slower than in that run. signoff runs up to eight benches at once in the order of the
+specification's rows, and most benches run their own independent runs side by side (one folder and one thread each):
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 702 to 799 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 737 to 770 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 66 to 248 s a run | 30 min |
-| model | block runs, noise decks and drift points on eight workers, niced | 1876 to 1891 s | 60 min |
-| loop | lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1643 to 1807 s | 60 min |
-| soa | six modes | 438 to 695 s | 30 min |
-| rtl | eleven groups of cocotb cases and the reset test | 433 s | 30 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 621 s | 30 min |
-| pump, tspc, preset, powerdown | | 45 to 108 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 612 to 659 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 653 to 693 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 63 to 306 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 990 to 1044 s (1625 to 1753 CPU s) | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 2085 to 2146 s (1936 to 2097 CPU s) | 60 min |
+| soa | six modes | 615 to 907 s | 30 min |
+| rtl | eleven groups of cocotb cases and the reset test | 1139 s | 30 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 1142 s | 30 min |
+| pump, tspc, preset, powerdown | | 63 to 311 s | 30 min |
+| div2 (blq_div2.toml) | every fourth 100 MHz step, then bisection | 437 s of spec items for three corners | 30 min |
 
-In that run the model bench ran at niceness 5 beside the loop, to let the loop's chain of runs end sooner. It did
-not: the loop took 1643 to 1807 s, against 1500 s at tt in the run of e03b661, and the model bench ran past half of
-its time-out, as did the loop bench at ff_cold by 7 s. The niceness was taken out after the run (0c1f7b0), and that
-commit has not been through a clean-clone CI. Two earlier clean-clone runs were stopped. The run of e03b661, with
-KLU on every deck, ended its spec items in error after 2524 s with the model bench at 818 to 951 s, because KLU
-found no operating point for two decks (doc/failures.rst, Solver). The run of a032569, with every bench but the loop
-niced, was stopped after 34 minutes, because the niced benches held signoff's slots and the ring bench took 970 s at
-ff_cold. The loop bench is the longest chain, and signoff starts it only about 1060 s into the spec items, after the
-ring, divider and 33 iq runs, so that work and the loop's own chain are the next cuts. The fault
-filter_resistor_short reruns the model bench at three corners on two of signoff's lanes. The faults
-window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault div2_clock_via_missing
-(signoff/blq_div2.toml) are run by CI.
+Four benches passed half their time-out in this run: the loop (by up to 346 s), rtl, flow and soa at ff_cold (by 7
+s). At tt outside CI, with at most two other benches beside it, the work of this commit cut the model bench from 2753
+to 2093 CPU seconds, the loop bench from 2056 to 1809, the ring bench from 829 to 565 and the drawn divider's own
+bench from about 35 runs in a row to 14 (signoff sim). In CI the machine was oversubscribed from about 900 to 2200 s into the
+spec items, while the three model benches (eight workers each), the three loop benches, rtl, flow and soa ran
+together, and the loop's chain of runs (its transistor run and its settling run, 849 and 741 s at tt outside CI) stretched to
+about 2100 s. The next cuts are the number of threads that run beside the loop (the model bench's eight workers a
+corner) and the total CPU, for which the ring-type runs of the ring and model benches, the iq samples and the
+fault's rerun of the model bench are the largest items. The fault filter_resistor_short reruns the model bench at three corners on
+two of signoff's lanes. The faults window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout
+fault div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
@@ -153,7 +157,7 @@ and the converter's N half mirrors its P half.
 
 | Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
 |---|---|---|---|---|---|---|
-| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.1 (tt), 4.7 (ss_hot), 5.6 GHz (ff_cold) | met |
+| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.2 (tt), 4.9 (ss_hot), 5.7 GHz (ff_cold) | met |
 | blq_s2c | 2917.1 um2 (48.7 x 59.9 um) | 281.2 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.59 (tt), 0.84 (ss_hot), 0.99% (ff_cold) | met |
 | blq_s2c | | | | s2c_held_edges, 0 edges with the drive stopped | 0 at every corner | met |
 
@@ -166,8 +170,8 @@ devices. Magic writes each finger as a device of its own, which made the iq benc
 schematic and put 140 instances of the divider's 16 devices into every ring point. `make extracted` merges the
 parallel fingers of both extractions into one device each (summed width, areas and perimeters, ng set to the
 count), and blaquad.toml simulates those netlists, so each designed device takes one mismatch draw, which is the
-kit's convention. The two forms do not give the same figures: at tt the divider bench's highest input is 5.625 GHz
-merged against 5.0 GHz finger by finger, and band 4 at 0.55 V runs 0.07% faster merged. That difference is not yet
+kit's convention. The two forms do not give the same figures: the divider bench's highest input is 5.625 GHz merged
+against 5.0 GHz finger by finger at tt and 4.625 GHz at ss_hot, and band 4 at 0.55 V runs 0.07% faster merged. That difference is not yet
 traced (rr12_per_finger_sensitivity on the pending list). The cells' own configurations still simulate Magic's
 extraction finger by finger. The layout fault div2_clock_via_missing, a missing via stack on the slave latch's
 clock riser, is caught by LVS.
