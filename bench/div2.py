@@ -16,7 +16,7 @@ START_GHZ = 1.8
 STEP_GHZ = 0.1
 LAST_GHZ = 6.0
 # Every fourth step runs side by side, and the 100 MHz steps between the last passing and the first failing one
-# are bisected. A latch has one upper limit, so this gives the figure of a plain step-up at a third of the runs.
+# are bisected, in about a third of a plain step-up's runs. This takes the latch to have one upper limit.
 COARSE_EVERY = 4
 
 VECTORS = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
