@@ -201,9 +201,9 @@ def kicked_ring(folder, lock, bias, node, part=0):
     """Ring crossings through the kicks into one node, with the ring into the level shifter and divider alone.
 
     Each node's kicks run on their own after the same START, so the runs go side by side (the output node's in two
-    runs of 29 ns and the tail's in one of 32 ns at 200 steps a cycle, against 70 ns for all in one run). The converters and buffers load only the divider's outputs
-    but add about half again to a run, so they are left out here, as in the ring bench. The unkicked run gives the
-    bias points and edge slopes of the whole path.
+    runs of 29 ns and the tail's in one of 32 ns at 200 steps a cycle, against 70 ns for all in one run). The
+    converters and buffers load only the divider's outputs but add about half again to a run, so they are left out
+    here, as in the ring bench. The unkicked run gives the bias points and edge slopes of the whole path.
     """
     kicks, stop = kick_schedule(1 / lock["f_ring"], [node], part, KICK_RUNS[node])
     record = f"{kick_run_name(node, part)}.dat"
@@ -658,6 +658,7 @@ def add_source_jobs(jobs, folder, lock, reset_pulse=RESET_PULSE):
     for node in KICKS:
         jobs.add(f"noise_dc_{kick_name(node)}", partial(lambda node, point: dc_frequency(runs, point, bias, node),
                                                         node), needs=[lock], urgency=blocks.SOON)
+
     def isf(point, unkicked, *found):
         kicked, at = {}, 0
         for node in KICKS:
