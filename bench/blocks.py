@@ -117,13 +117,8 @@ def ring_bands(*points):
 
 
 def add_ring_jobs(jobs, folder, urgency=URGENT):
-    """A job for each ring point, named by ring_job(), and 'ring' with every band."""
-    bias = ring.bias_lines()
-    names = []
-    for band in BANDS:
-        for vctrl in ring.VCTRL:
-            names.append(jobs.add(ring_job(band, vctrl), partial(ring.point, Path(folder) / "ring", band, vctrl,
-                                                                 ring.guess(band, vctrl), bias), urgency=urgency))
+    """The ring bench's points as jobs named by ring_job(), and 'ring' with every band."""
+    names = ring.add_point_jobs(jobs, Path(folder) / "ring", ring.bias_lines(), urgency)
     return jobs.add("ring", ring_bands, needs=names, urgency=urgency)
 
 
@@ -159,8 +154,8 @@ def drift_job(band, k, temp):
 
 
 def drift_point(folder, band, k, temp, bias, lowest):
-    """Frequency at one temperature end, with the time step set by the band's lowest point at the corner."""
-    return ring.point(folder, band, ring.VCTRL[k], ring.GUESS_MARGIN ** 2 * lowest[0], bias, temp)[0]
+    """Frequency at one temperature end, as the ring bench's drift points run."""
+    return ring.drift_point(folder, band, ring.VCTRL[k], temp, bias, lowest)[0]
 
 
 def band_fit(measured):
@@ -412,7 +407,7 @@ wrdata {output or f"pump_b{band}.dat"} v(ref) v(fb) i(vhold) v(vmid)
 
 def measure_pump(folder, band, vdd):
     name = f"pump_b{band}"
-    spice.run(pump_deck(band), folder, name, outputs=[f"{name}.dat"])
+    spice.run(pump_deck(band), folder, name, outputs=[f"{name}.dat"], shared=True)
     data = spice.table(folder / f"{name}.dat")
     # ngspice may write a breakpoint twice at the same time
     kept = np.r_[True, np.diff(data["time"]) > 0]

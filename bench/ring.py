@@ -98,7 +98,8 @@ wrdata {output} v(outp) v(outn) v(xring.vpg)
 def point(folder, band, vctrl, f_guess, bias, temp=None):
     label = point_name(band, vctrl, temp)
     # each point writes its own data file, so that points can run side by side in one folder
-    spice.run(deck(band, vctrl, f_guess, bias, temp, f"{label}.dat"), folder, label, outputs=[f"{label}.dat"])
+    spice.run(deck(band, vctrl, f_guess, bias, temp, f"{label}.dat"), folder, label, outputs=[f"{label}.dat"],
+              shared=True)
     data = spice.table(folder / f"{label}.dat")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
     rises = measure.crossings(t, v, 0.0)
@@ -132,26 +133,40 @@ def point_name(band, vctrl, temp=None):
     return f"ring_b{band}_v{vctrl * 1000:.0f}" + (f"_t{temp}" if temp is not None else "")
 
 
-def main():
-    """Every point at the corner, and the middle of each band at both temperature ends, side by side in one folder.
-    Each run's time step follows the point before it, as a chain from band 0 at 0.30 V, so a point runs once the
-    one it follows has."""
-    folder = spice.run_folder()
-    bias = bias_lines()
-    middle = VCTRL.index(0.55)
+def add_point_jobs(jobs, folder, bias, urgency=URGENT):
+    """A job for every point at the corner, named by point_name(). Each run's time step follows the point before
+    it, as a chain from band 0 at 0.30 V, so a point runs once the one it follows has."""
 
     def run(band, vctrl, temp=None, margin=GUESS_MARGIN):
         return lambda before=None: point(folder, band, vctrl, margin * before[0] if before else FIRST_GUESS, bias, temp)
 
-    jobs = Jobs()
     for band in BANDS:
-        first = point_name(band, VCTRL[0])
-        jobs.add(first, run(band, VCTRL[0]), needs=[point_name(band - 1, VCTRL[0])] if band else [], urgency=URGENT)
+        below = [point_name(band - 1, VCTRL[0])] if band else []
+        jobs.add(point_name(band, VCTRL[0]), run(band, VCTRL[0]), needs=below, urgency=urgency)
         for before, vctrl in zip(VCTRL, VCTRL[1:]):
-            jobs.add(point_name(band, vctrl), run(band, vctrl), needs=[point_name(band, before)])
+            jobs.add(point_name(band, vctrl), run(band, vctrl), needs=[point_name(band, before)], urgency=urgency)
+    return [point_name(band, vctrl) for band in BANDS for vctrl in VCTRL]
+
+
+def drift_point(folder, band, vctrl, temp, bias, lowest):
+    """A point at one temperature end, with the time step set by its band's lowest point at the corner."""
+    return point(folder, band, vctrl, GUESS_MARGIN ** 2 * lowest[0], bias, temp)
+
+
+def main():
+    """Every point at the corner, and the middle of each band at both temperature ends, side by side in one folder.
+    The model bench runs the same decks, so at a corner each runs once."""
+    folder = spice.run_folder()
+    bias = bias_lines()
+    middle = VCTRL.index(0.55)
+
+    jobs = Jobs()
+    add_point_jobs(jobs, folder, bias)
+    for band in BANDS:
         for temp in TEMPERATURES:
-            jobs.add(point_name(band, VCTRL[middle], temp), run(band, VCTRL[middle], temp, GUESS_MARGIN ** 2),
-                     needs=[first])
+            jobs.add(point_name(band, VCTRL[middle], temp),
+                     lambda lowest, band=band, temp=temp: drift_point(folder, band, VCTRL[middle], temp, bias, lowest),
+                     needs=[point_name(band, VCTRL[0])])
     jobs.run()
     jobs.write_times(folder / "jobs.csv")
 

@@ -29,7 +29,7 @@ GROUPS = {"range_20m": OUT_OF_RANGE + r"f_ref=2", "range_50m": OUT_OF_RANGE + r"
           "double_tt": DOUBLE_RATE + r"corner=tt", "double_ss_hot": DOUBLE_RATE + r"corner=ss",
           "double_ff_cold": DOUBLE_RATE + r"corner=ff",
           "others_a_m": OTHERS + r"[a-m]", "others_n_z": OTHERS + r"[^a-m]"}
-WORKERS = min(3, len(os.sched_getaffinity(0)))
+WORKERS = min(6, len(os.sched_getaffinity(0)))
 
 # A hung simulator is stopped here; the cases themselves run far shorter.
 WALL_LIMIT_S = 3600

@@ -1,5 +1,6 @@
 """Start-up of the loop from power-up to lock, with the sequencer's own constants."""
 
+import bisect
 import csv
 import math
 import re
@@ -57,6 +58,23 @@ def n_total(n_sel):
     return 2 * (12 + n_sel)
 
 
+def interpolate(x, points, values):
+    """np.interp at one point, in plain floats and with the same arithmetic, so the answers agree to the bit."""
+    if x < points[0]:
+        return values[0]
+    if x >= points[-1]:
+        return values[-1]
+    j = bisect.bisect_right(points, x) - 1
+    if points[j] == x:
+        return values[j]
+    slope = (values[j + 1] - values[j]) / (points[j + 1] - points[j])
+    return slope * (x - points[j]) + values[j]
+
+
+def clip(value, low, high):
+    return low if value < low else high if value > high else value
+
+
 # ring
 
 @dataclass
@@ -77,6 +95,10 @@ class RingTable:
             raise StartupError("ring table frequencies must be positive")
         if np.any(np.diff(self.frequency, axis=1) <= 0):
             raise StartupError("ring frequency must rise with VCTRL in every band")
+
+        # plain lists for the event loop, where numpy's per-call cost dominates
+        self.points = self.vctrl.tolist()
+        self.rows = self.frequency.tolist()
 
     @classmethod
     def from_csv(cls, path):
@@ -110,7 +132,7 @@ class RingTable:
 
     def f(self, band, vctrl):
         """Frequency at VCTRL; beyond the table the ring holds its end value, as the V-to-I does."""
-        return float(np.interp(vctrl, self.vctrl, self.frequency[band]))
+        return float(interpolate(vctrl, self.points, self.rows[band]))
 
     def f_mid(self, band):
         return self.f(band, 0.55)
@@ -154,6 +176,17 @@ def pump_current(loop, ring, band):
     return loop.icp * law / (ring.f_mid(3) / ring.kvco(3))
 
 
+def dot(row, pair):
+    return row[0] * pair[0] + row[1] * pair[1]
+
+
+def mode_step(value, dt, start, drive):
+    growth = math.exp(value * dt)
+    # with the preset switch open one eigenvalue is zero, or within rounding of it
+    integral = dt if abs(value) * dt < 1e-9 else (growth - 1) / value
+    return growth * start + integral * drive
+
+
 class Filter:
     """R1 and C1 from VCTRL to ground beside C2, with the preset switch on C1's own node. Solved exactly between
     events with the pump current and the switch held."""
@@ -163,20 +196,24 @@ class Filter:
         self._modes = {}
 
     def _mode(self, conductance):
+        """Eigenvalues, the matrix of eigenvectors and its inverse, as lists of floats."""
         if conductance not in self._modes:
             r1, c1, c2 = self.loop.r1, self.loop.c1, self.loop.c2
             a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2)],
                           [1 / (r1 * c1), -1 / (r1 * c1) - conductance / c1]])
             values, vectors = np.linalg.eig(a)
-            self._modes[conductance] = (values.real, vectors.real, np.linalg.inv(vectors.real))
+            self._modes[conductance] = (values.real.tolist(), vectors.real.tolist(),
+                                        np.linalg.inv(vectors.real).tolist())
         return self._modes[conductance]
 
     def step(self, state, dt, current, conductance, level):
-        values, vectors, inverse = self._mode(conductance)
-        drive = np.array([current / self.loop.c2, conductance * level / self.loop.c1])
-        growth = np.exp(values * dt)
-        integral = np.where(np.abs(values) * dt < 1e-9, dt, (growth - 1) / np.where(values == 0, 1, values))
-        return vectors @ (growth * (inverse @ state) + integral * (inverse @ drive))
+        """(VCTRL, C1 node) after dt, one mode at a time: x = V (e^(L dt) V^-1 x0 + (e^(L dt) - 1) / L V^-1 u)."""
+        (value_a, value_b), vectors, (inverse_a, inverse_b) = self._mode(conductance)
+        drive = (current / self.loop.c2, conductance * level / self.loop.c1)
+        mode_a = mode_step(value_a, dt, dot(inverse_a, state), dot(inverse_a, drive))
+        mode_b = mode_step(value_b, dt, dot(inverse_b, state), dot(inverse_b, drive))
+        modes = (mode_a, mode_b)
+        return dot(vectors[0], modes), dot(vectors[1], modes)
 
 
 @dataclass
@@ -208,7 +245,7 @@ class Plant:
         self.filter = Filter(self.loop)
         self._pump = [pump_current(self.loop, self.ring, band) for band in BANDS]
         self.t = 0.0
-        self.state = np.array([self.loop.vmid, self.loop.vmid])
+        self.state = (self.loop.vmid, self.loop.vmid)
         self.cycles = float(self.random.uniform(0, 1))
         self.fb = 0
         self.up = self.dn = False
@@ -228,16 +265,17 @@ class Plant:
     def ring_hz(self, vctrl=None):
         if not self.powered:
             return 0.0
-        vctrl = self.vctrl if vctrl is None else vctrl
+        vctrl = self.state[0] if vctrl is None else vctrl
         return self.scale(vctrl) * self.ring.f(self.band, vctrl)
 
     def scale(self, vctrl):
-        if np.ndim(self.drift) == 0:
-            return self.drift
-        factors = self.drift[self.band]
-        if np.ndim(factors) == 0:
+        drift = self.drift
+        if isinstance(drift, float) or np.ndim(drift) == 0:
+            return drift
+        factors = drift[self.band]
+        if isinstance(factors, float) or np.ndim(factors) == 0:
             return factors
-        return float(np.interp(vctrl, self.ring.vctrl, factors))
+        return float(interpolate(vctrl, self.ring.points, np.asarray(factors, dtype=float).tolist()))
 
     def _divider_rate(self, frequency):
         """Ring cycles a second that reach the feedback divider; an FB half period is 12 + n_sel of them."""
@@ -254,17 +292,20 @@ class Plant:
                 setattr(self, name, value)
 
     def advance(self, t):
+        if self.t >= t - 1e-15:
+            return
+        current = self._pump[self.band] * (int(self.up) - int(self.dn))
+        current = current if self.pump_enable else 0.0
+        conductance = 1 / self.loop.r_preset if self.preset else 0.0
+        rate_start = self._divider_rate(self.ring_hz())
         while self.t < t - 1e-15:
             dt = min(t - self.t, self.max_step_s)
-            rate_start = self._divider_rate(self.ring_hz())
-            current = self._pump[self.band] * (int(self.up) - int(self.dn))
-            current = current if self.pump_enable else 0.0
-            conductance = 1 / self.loop.r_preset if self.preset else 0.0
-            self.state = self.filter.step(self.state, dt, current, conductance, self.preset_level)
-            self.state = np.clip(self.state, 0.0, 1.2)
+            state = self.filter.step(self.state, dt, current, conductance, self.preset_level)
+            self.state = (clip(state[0], 0.0, 1.2), clip(state[1], 0.0, 1.2))
             rate_end = self._divider_rate(self.ring_hz())
             self.cycles += 0.5 * (rate_start + rate_end) * dt
             self.t += dt
+            rate_start = rate_end
 
     def half_period_cycles(self):
         return 12 + self.n_sel
@@ -388,8 +429,10 @@ class Sequence:
             rise = self.edge * self.period
             fall = rise + self.period / 2
             for moment, action in ((rise, "rise"), (fall, "fall")):
-                while plant.next_toggle() <= moment:
-                    self._fb_edge(plant.next_toggle())
+                toggle_at = plant.next_toggle()
+                while toggle_at <= moment:
+                    self._fb_edge(toggle_at)
+                    toggle_at = plant.next_toggle()
                 plant.advance(moment)
                 if action == "rise":
                     plant.ref_rise()

@@ -1,9 +1,12 @@
 """Batch ngspice runs for the command benches."""
 
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -51,13 +54,52 @@ def run_folder():
     return Path(folder)
 
 
-def run(deck, folder, name, outputs=()):
+def shared_runs():
+    """Folder of the runs that every bench of one signoff run can take, or None outside a signoff spec run."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    spec = Path(folder).parents[1]
+    return spec / "shared" if spec.name == "spec" else None
+
+
+def included_text(path):
+    """An included file without its comment lines, which name the bench that wrote it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no included file {path}")
+    return "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
+
+
+def run_key(deck, outputs):
+    """Digest of a deck with each included file's text in place of its path, and of the files it writes."""
+    digest = hashlib.sha256()
+    for line in deck.splitlines():
+        include = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        digest.update((included_text(include.group(1)) if include else line).encode())
+        digest.update(b"\n")
+    digest.update("\n".join(outputs).encode())
+    return digest.hexdigest()
+
+
+def run(deck, folder, name, outputs=(), shared=False):
+    """One ngspice run in folder. A shared run whose deck, included files and outputs match one that another bench
+    of the same signoff run has finished takes that run's outputs and log instead of simulating again."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+
+    store = shared_runs() if shared else None
+    entry = store / run_key(deck, outputs) if store else None
+    if entry and (entry / "source").is_file():
+        for output in outputs:
+            shutil.copyfile(entry / output, folder / output)
+        log = (entry / "run.log").read_text()
+        log_path.write_text(f"* taken from the identical run {(entry / 'source').read_text().strip()}\n{log}")
+        return log
 
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -71,7 +113,24 @@ def run(deck, folder, name, outputs=()):
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise SimulationError(f"{name}: ngspice wrote no {missing[0]}; see {log_path}")
+    if entry:
+        keep(entry, folder, name, outputs, log)
     return log
+
+
+def keep(entry, folder, name, outputs, log):
+    """Copy a finished run into the shared folder, whole or not at all."""
+    partial = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.mkdir(parents=True)
+    for output in outputs:
+        shutil.copyfile(folder / output, partial / output)
+    (partial / "run.log").write_text(log)
+    (partial / "source").write_text(f"{folder / name}.sp\n")
+    try:
+        partial.rename(entry)
+    except OSError:
+        # the same run finished first elsewhere
+        shutil.rmtree(partial)
 
 
 def table(path):

@@ -546,3 +546,25 @@ def test_vmid_of_a_run_that_stops_early_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks.spice, "run", run)
     with pytest.raises(blocks.BlockError):
         blocks.measure_vmid(tmp_path, 3, 1.2)
+
+
+def test_model_takes_the_ring_bench_chain_of_points(tmp_path, monkeypatch):
+    guesses = {}
+
+    def point(folder, band, vctrl, f_guess, bias, temp=None):
+        guesses[blocks.ring.point_name(band, vctrl, temp)] = f_guess
+        return (1e9 * (1 + 0.1 * band) * (1 + vctrl), 0.5, 1.0)
+
+    monkeypatch.setattr(blocks.ring, "point", point)
+    monkeypatch.setattr(blocks.ring, "bias_lines", lambda: "")
+    jobs = blocks.Jobs(2)
+    blocks.add_ring_jobs(jobs, tmp_path)
+    found = jobs.run().result("ring")
+    assert sorted(found) == list(blocks.BANDS)
+    assert guesses["ring_b0_v300"] == blocks.ring.FIRST_GUESS
+    margin = blocks.ring.GUESS_MARGIN
+    assert guesses["ring_b3_v300"] == pytest.approx(margin * 1.2e9 * 1.3)
+    assert guesses["ring_b3_v425"] == pytest.approx(margin * 1.3e9 * 1.3)
+    lowest = (1.5e9, 0.5, 1.0)
+    assert blocks.drift_point(tmp_path, 2, 2, -40, "", lowest) == pytest.approx(1.2e9 * 1.55)
+    assert guesses["ring_b2_v550_t-40"] == pytest.approx(margin ** 2 * 1.5e9)

@@ -139,6 +139,27 @@ def test_end_check_needs_a_count_of_margin(params):
     assert not startup.end_out_of_reach(7, 65, 58, params)
 
 
+# filter
+
+@pytest.mark.parametrize("dt", [1e-12, 3e-10, 1e-9, 20e-9])
+@pytest.mark.parametrize("current, preset", [(55e-6, False), (-30e-6, False), (0.0, True), (40e-6, True)])
+def test_filter_step_matches_the_matrix_exponential(dt, current, preset):
+    from scipy.linalg import expm
+
+    loop = startup.LoopValues()
+    conductance = 1 / loop.r_preset if preset else 0.0
+    level = 0.55
+    r1, c1, c2 = loop.r1, loop.c1, loop.c2
+    # the pump current and the preset's pull as a third state that stays at 1
+    system = np.array([[-1 / (r1 * c2), 1 / (r1 * c2), current / c2],
+                       [1 / (r1 * c1), -1 / (r1 * c1) - conductance / c1, conductance * level / c1],
+                       [0.0, 0.0, 0.0]])
+    start = (0.42, 0.61)
+    expected = expm(system * dt) @ [*start, 1.0]
+    stepped = startup.Filter(loop).step(start, dt, current, conductance, level)
+    assert stepped == pytest.approx(expected[:2].tolist(), rel=0, abs=1e-12)
+
+
 # start-up runs
 
 def sequence_us(params, end_check=False, probes=3):
