@@ -208,7 +208,7 @@ def kicked_ring(folder, lock, bias, node, part=0):
     kicks, stop = kick_schedule(1 / lock["f_ring"], [node], part, KICK_RUNS[node])
     record = f"{kick_run_name(node, part)}.dat"
     spice.run(kick_deck(lock, bias, kicks, stop, record=record, load="front", probes=KICK_RECORD), folder,
-              f"noise_{kick_run_name(node, part)}", outputs=[record])
+              f"noise_{kick_run_name(node, part)}", outputs=[record], shared=True)
     crossings = ring_crossings(spice.table(Path(folder) / record))
     return {"crossings": crossings[crossings > START / 2], "kicks": kicks,
             "frequency": window_frequency(crossings, START / 2, kicks[0][1])}
@@ -219,7 +219,8 @@ def unkicked_ring(folder, lock, bias):
     DC levels and the edge slopes."""
     kicks, _ = kick_schedule(1 / lock["f_ring"])
     first = kicks[0][1]
-    spice.run(kick_deck(lock, bias, [], first, record="base.dat"), folder, "noise_base", outputs=["base.dat"])
+    spice.run(kick_deck(lock, bias, [], first, record="base.dat"), folder, "noise_base", outputs=["base.dat"],
+              shared=True)
     data = spice.table(Path(folder) / "base.dat")
     t = data["time"]
     crossings = ring_crossings(data)
@@ -280,7 +281,7 @@ def dc_frequency(folder, lock, bias, node):
     name = "dc_" + node.split(".")[-1]
     deck = kick_deck(lock, bias, [], stop, extra=f"idc 0 {node} dc {DC_CURRENT:g}", record=f"{name}.dat",
                      load="front", probes=KICK_RECORD)
-    spice.run(deck, folder, f"noise_{name}", outputs=[f"{name}.dat"])
+    spice.run(deck, folder, f"noise_{name}", outputs=[f"{name}.dat"], shared=True)
     return window_frequency(ring_crossings(spice.table(Path(folder) / f"{name}.dat")), START / 2, stop)
 
 

@@ -1,5 +1,6 @@
 """Batch ngspice runs for the command benches."""
 
+import functools
 import hashlib
 import os
 import re
@@ -54,37 +55,109 @@ def run_folder():
     return Path(folder)
 
 
-def shared_runs():
-    """Folder of the runs that every bench of one signoff run can take, or None outside a signoff spec run."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        return None
-    spec = Path(folder).parents[1]
-    return spec / "shared" if spec.name == "spec" else None
+# Runs that any bench can take again: a stored run is used where its deck, the subcircuits that deck reaches, the
+# other files it includes, the kit files those name and the simulator are all the same.
+RUNS = ROOT / "build" / "runs"
+
+INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.I | re.M)
 
 
-def included_text(path):
-    """An included file without its comment lines, which name the bench that wrote it."""
+def netlist_lines(text):
+    """Lines with continuations joined and comment lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    return joined
+
+
+def subckt_blocks(text):
+    """{name: lines} of each .subckt of a netlist, and the lines outside them."""
+    blocks, outside, current = {}, [], None
+    for line in netlist_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = blocks.setdefault(words[1].lower(), [])
+        if current is None:
+            outside.append(line)
+        else:
+            current.append(line)
+        if words[0].lower() == ".ends":
+            current = None
+    return blocks, outside
+
+
+def instantiated(lines):
+    """Subcircuit names that the x lines name, which is the last word that is no parameter."""
+    names = set()
+    for line in lines:
+        if line.lstrip()[:1].lower() == "x":
+            words = [word for word in line.split()[1:] if "=" not in word]
+            if words:
+                names.add(words[-1].lower())
+    return names
+
+
+@functools.cache
+def file_text(path, stamp):
+    """An included file's lines, and the sizes and times of the files it includes in turn."""
+    text = Path(path).read_text()
+    named = []
+    for name in INCLUDE.findall(text):
+        target = Path(name)
+        named.append(f"{name} {target.stat().st_size} {target.stat().st_mtime_ns}" if target.is_file() else name)
+    return "\n".join(netlist_lines(text) + named)
+
+
+def included(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no included file {path}")
-    return "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
+    info = path.stat()
+    return file_text(str(path), (info.st_size, info.st_mtime_ns))
+
+
+@functools.cache
+def simulator():
+    return subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout.strip()
 
 
 def run_key(deck, outputs):
-    """Digest of a deck with each included file's text in place of its path, and of the files it writes."""
-    digest = hashlib.sha256()
+    """Digest of a deck's own lines, each included file, the subcircuits of the cell netlist that the deck reaches,
+    the files it writes and the simulator's version."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    parts, reached = [], []
     for line in deck.splitlines():
-        include = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
-        digest.update((included_text(include.group(1)) if include else line).encode())
-        digest.update(b"\n")
-    digest.update("\n".join(outputs).encode())
-    return digest.hexdigest()
+        include = INCLUDE.match(line)
+        if include and netlist and Path(include.group(1)) == Path(netlist):
+            parts.append("cell netlist")
+        elif include:
+            text = included(include.group(1))
+            parts.append(text)
+            reached.append(text)
+        else:
+            parts.append(line)
+    reached.append(deck)
+    if "cell netlist" in parts:
+        blocks, outside = subckt_blocks(Path(netlist).read_text())
+        needed, waiting = set(), instantiated(line for text in reached for line in text.splitlines())
+        while waiting:
+            name = waiting.pop()
+            if name in blocks and name not in needed:
+                needed.add(name)
+                waiting |= instantiated(blocks[name])
+        parts += outside + [line for name in sorted(needed) for line in blocks[name]]
+    parts += list(outputs) + [simulator()]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 
 def run(deck, folder, name, outputs=(), shared=False):
-    """One ngspice run in folder. A shared run whose deck, included files and outputs match one that another bench
-    of the same signoff run has finished takes that run's outputs and log instead of simulating again."""
+    """One ngspice run in folder. A shared run whose inputs match a stored run (run_key) takes that run's outputs
+    and log instead of simulating again, and is stored itself once it has passed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
@@ -92,8 +165,7 @@ def run(deck, folder, name, outputs=(), shared=False):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
 
-    store = shared_runs() if shared else None
-    entry = store / run_key(deck, outputs) if store else None
+    entry = RUNS / run_key(deck, outputs) if shared else None
     if entry and (entry / "source").is_file():
         for output in outputs:
             shutil.copyfile(entry / output, folder / output)
@@ -119,7 +191,7 @@ def run(deck, folder, name, outputs=(), shared=False):
 
 
 def keep(entry, folder, name, outputs, log):
-    """Copy a finished run into the shared folder, whole or not at all."""
+    """Store a finished run, whole or not at all."""
     partial = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}")
     partial.mkdir(parents=True)
     for output in outputs:

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from sim import spice
@@ -8,7 +6,7 @@ DECK = """shared run
 .include "{cells}"
 v1 a 0 1
 r1 a b 1k
-r2 b 0 {value}
+x1 b 0 load
 .control
 op
 set wr_singlescale
@@ -17,73 +15,85 @@ wrdata out.txt v(b)
 .end
 """
 
+CELLS = """* The cells of bench {bench}
+.subckt load p n
+* the load
+x2 p n inner
+.ends
+.subckt inner p n
+r3 p n {inner}
+.ends
+.subckt filter p n
+r4 p
++ n {filter}
+.ends
+"""
 
-def bench_folder(root, bench):
-    folder = root / "spec" / bench / "tt"
-    folder.mkdir(parents=True)
-    return folder
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "RUNS", tmp_path / "runs")
+    return tmp_path / "runs"
 
 
-def cells(folder, text):
+def netlist(folder, monkeypatch, bench="ring", inner="1k", filter="10k"):
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
-    path.write_text(text)
-    return path
+    path.write_text(CELLS.format(bench=bench, inner=inner, filter=filter))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    return DECK.format(cells=path)
 
 
-def test_key_ignores_the_comment_lines_of_included_files(tmp_path):
-    first = cells(bench_folder(tmp_path, "ring"), "* The cells of bench ring\nr9 x 0 1\n")
-    second = cells(bench_folder(tmp_path, "model"), "* The cells of bench model\nr9 x 0 1\n")
-    other = cells(bench_folder(tmp_path, "loop"), "* The cells of bench loop\nr9 x 0 2\n")
-    key = spice.run_key(DECK.format(cells=first, value="1k"), ["out.txt"])
-    assert spice.run_key(DECK.format(cells=second, value="1k"), ["out.txt"]) == key
-    assert spice.run_key(DECK.format(cells=other, value="1k"), ["out.txt"]) != key
-    assert spice.run_key(DECK.format(cells=first, value="2k"), ["out.txt"]) != key
-    assert spice.run_key(DECK.format(cells=first, value="1k"), ["other.txt"]) != key
+def test_key_follows_only_the_subcircuits_the_deck_reaches(tmp_path, monkeypatch):
+    key = spice.run_key(netlist(tmp_path / "ring", monkeypatch), ["out.txt"])
+    assert spice.run_key(netlist(tmp_path / "model", monkeypatch, bench="model"), ["out.txt"]) == key
+    assert spice.run_key(netlist(tmp_path / "fault", monkeypatch, filter="0.1"), ["out.txt"]) == key
+    assert spice.run_key(netlist(tmp_path / "other", monkeypatch, inner="2k"), ["out.txt"]) != key
+    deck = netlist(tmp_path / "ring", monkeypatch)
+    assert spice.run_key(deck.replace("r1 a b 1k", "r1 a b 2k"), ["out.txt"]) != key
+    assert spice.run_key(deck, ["other.txt"]) != key
 
 
-def test_missing_include_fails(tmp_path):
+def test_key_reads_other_includes_whole(tmp_path, monkeypatch):
+    deck = netlist(tmp_path / "ring", monkeypatch)
+    level = tmp_path / "level.spice"
+    level.write_text(".subckt top p n\nx1 p n filter\n.ends\n")
+    with_level = deck.replace("v1 a 0 1", f'.include "{level}"\nv1 a 0 1')
+    key = spice.run_key(with_level, ["out.txt"])
+    netlist(tmp_path / "fault", monkeypatch, filter="0.1")
+    assert spice.run_key(with_level.replace(str(tmp_path / "ring"), str(tmp_path / "fault")), ["out.txt"]) != key
+
+
+def test_missing_include_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(spice.SimulationError, match="no included file"):
-        spice.run_key(DECK.format(cells=tmp_path / "none.spice", value="1k"), ["out.txt"])
+        spice.run_key(DECK.format(cells=tmp_path / "none.spice"), ["out.txt"])
 
 
-def test_second_bench_takes_the_first_run(tmp_path, monkeypatch):
-    ring, model = bench_folder(tmp_path, "ring"), bench_folder(tmp_path, "model")
-    monkeypatch.setenv("SIGNOFF_DIR", str(ring))
-    spice.run(DECK.format(cells=cells(ring, "* ring\n"), value="1k"), ring, "point", ["out.txt"], shared=True)
-    assert len(list((tmp_path / "spec" / "shared").iterdir())) == 1
+def test_a_stored_run_is_taken_again(tmp_path, monkeypatch, runs):
+    first, second = tmp_path / "ring", tmp_path / "model"
+    spice.run(netlist(first, monkeypatch), first, "point", ["out.txt"], shared=True)
+    assert len(list(runs.iterdir())) == 1
 
     def no_simulation(*arguments, **options):
         raise AssertionError("ngspice ran again")
 
-    monkeypatch.setenv("SIGNOFF_DIR", str(model))
+    spice.simulator()
     monkeypatch.setattr(spice.subprocess, "run", no_simulation)
-    spice.run(DECK.format(cells=cells(model, "* model\n"), value="1k"), model, "point", ["out.txt"], shared=True)
-    assert (model / "out.txt").read_text() == (ring / "out.txt").read_text()
-    assert (model / "point.log").read_text().startswith(f"* taken from the identical run {ring / 'point.sp'}")
+    spice.run(netlist(second, monkeypatch, bench="model", filter="0.1"), second, "point", ["out.txt"], shared=True)
+    assert (second / "out.txt").read_text() == (first / "out.txt").read_text()
+    assert (second / "point.log").read_text().startswith(f"* taken from the identical run {first / 'point.sp'}")
 
 
-def test_changed_deck_runs_again(tmp_path, monkeypatch):
-    ring, model = bench_folder(tmp_path, "ring"), bench_folder(tmp_path, "model")
-    monkeypatch.setenv("SIGNOFF_DIR", str(ring))
-    spice.run(DECK.format(cells=cells(ring, "* ring\n"), value="1k"), ring, "point", ["out.txt"], shared=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(model))
-    log = spice.run(DECK.format(cells=cells(model, "* model\n"), value="3k"), model, "point", ["out.txt"], shared=True)
-    assert "taken from" not in (model / "point.log").read_text()
+def test_a_changed_subcircuit_runs_again(tmp_path, monkeypatch, runs):
+    first, second = tmp_path / "ring", tmp_path / "model"
+    spice.run(netlist(first, monkeypatch), first, "point", ["out.txt"], shared=True)
+    log = spice.run(netlist(second, monkeypatch, inner="3k"), second, "point", ["out.txt"], shared=True)
     assert "taken from" not in log
-    assert len(list((tmp_path / "spec" / "shared").iterdir())) == 2
+    assert len(list(runs.iterdir())) == 2
 
 
-def test_nothing_is_shared_outside_a_spec_run(tmp_path, monkeypatch):
-    folder = tmp_path / "runs" / "ring"
-    folder.mkdir(parents=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert spice.shared_runs() is None
-    spice.run(DECK.format(cells=cells(folder, "* ring\n"), value="1k"), folder, "point", ["out.txt"], shared=True)
-    assert not any(Path(tmp_path).rglob("shared"))
-
-
-def test_unshared_run_keeps_nothing(tmp_path, monkeypatch):
-    ring = bench_folder(tmp_path, "ring")
-    monkeypatch.setenv("SIGNOFF_DIR", str(ring))
-    spice.run(DECK.format(cells=cells(ring, "* ring\n"), value="1k"), ring, "point", ["out.txt"])
-    assert not (tmp_path / "spec" / "shared").exists()
+def test_unshared_run_keeps_nothing(tmp_path, monkeypatch, runs):
+    folder = tmp_path / "ring"
+    spice.run(netlist(folder, monkeypatch), folder, "point", ["out.txt"])
+    assert not runs.exists()
