@@ -289,9 +289,11 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        lock search, free runs and transistor cycles ends the spec items, and signoff starts it only after the ring,
        divider, iq and model runs, about 1060 s into them. Running the other benches niced, and then the model
        bench alone, did not shorten that chain and took the model bench past half its time-out, so every bench
-       runs at the normal priority. The cuts of RR-18 took the model bench to 1625 to 1753 CPU s a corner, but in
-       the clean-clone run of 53e489d the loop bench still took 2085 to 2146 s, past half its time-out, because it
-       shares the machine with the model, rtl, flow and soa benches for most of its run (ci_time).
+       runs at the normal priority. With the cuts of RR-18 the clean-clone run of 4350d33 took 51.6 minutes, but
+       the loop bench still took 1865 to 1945 s, past half its time-out, because its settling run and its
+       transistor chain each take about 1600 s beside the other benches after a lock search of 270 to 360 s
+       (ci_time). The soa and flow benches passed half of 30 minutes in that run (976 and 1039 s) and have
+       60-minute time-outs since, because neither can be split further.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.
@@ -439,5 +441,13 @@ Most findings are still open and stand on the pending list under their own keys.
        other four, reads the ISF's mean against the kicked run's own frequency before its first kick, settles for
        8 ns instead of 12 before the kicks, runs the ring output's kicks as two halves, and runs its lock-time model
        beside the noise decks. The loop bench reads VMID from a pump deck stopped at the pump's enable instead of a
-       whole pump run. Both drawn cells simulate with merged fingers (RR-12). Still over the limit (ci_cpu).
+       whole pump run. Both drawn cells simulate with merged fingers (RR-12). Runs whose inputs are unchanged are
+       kept in build/runs under a digest of the deck, the subcircuits it reaches, its other included files, the kit
+       files they name and the simulator's version, so the model bench takes the ring bench's points and the
+       filter fault's copy of the project reruns only what the filter reaches (CI's faults 788 to 102 s). The
+       model now takes the ring bench's chain of time steps: giving the ring bench the model's fixed guesses
+       instead moved its band 7 top at tt from 4.4494 to 4.4368 GHz (about 32 steps a cycle), and jitter at
+       ff_cold moved from 8.24 to 8.20 ps with the finer ring table. The start-up model steps in plain floats,
+       with the same outcomes (the tests from 212 to 44 s), and the logic bench runs six groups at a time (161 s
+       in CI against 1139). The clean-clone run of 4350d33 used 381 CPU minutes, still over the limit (ci_cpu).
      - CI's CPU time, recorded in the README.

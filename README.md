@@ -23,7 +23,7 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 53e489d (empty HOME, 8 cores), whose
+Figures come from the clean-clone `bash .ci/run` of commit 4350d33 (empty HOME, 8 cores), whose
 `signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 37 of 40 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
@@ -49,10 +49,10 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | reference_spur | at most -35 dBc | -67.98 (tt), -71.39 (ss_hot), -67.96 dBc (ff_cold) | loop bench, settling run | met |
 | power | at most 30 mW | 29.02 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
 | model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.34% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
-| bandwidth_low | at least 2.5 MHz | 3.44 MHz worst (ss_hot) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 6.44 MHz worst (ff_cold) | model bench (model) | met |
-| phase_margin | at least 55 deg | 62.6 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.95 (tt), 7.32 (ss_hot), 8.24 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| bandwidth_low | at least 2.5 MHz | 3.45 MHz worst (ss_hot) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.50 MHz worst (ff_cold) | model bench (model) | met |
+| phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
+| jitter | at most 8 ps rms | 7.92 (tt), 7.32 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
@@ -80,38 +80,42 @@ The duty rows are met since the divider's extraction is simulated with its finge
 the same 30 samples gave 47.63 to 52.28% and 6.97 deg with the divider finger by finger (CI run of b931f04). Both
 forms are the same drawn cell, and why they differ this much is not yet traced (rr12_per_finger_sensitivity).
 
-The clean-clone CI run of 53e489d took 70.8 minutes (4250 s, exit 0) on 8 cores and used 504 CPU minutes (30080 s
-user and 172 s system, `/usr/bin/time -v`), so ci_time and ci_cpu stay on the pending list. It ended SIGNOFF OPEN
-for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The macro's spec items
-took 3162 s and its faults 864 s, while the drawn cells' own configurations ran beside them (spec items 437 and 352
-s). The tests alone took 199 s in this run against the 83 s of build and tests in the run of b931f04, which
-suggests that the machine ran slower than in that run. signoff runs up to eight benches at once in the order of the
-specification's rows, and most benches run their own independent runs side by side (one folder and one thread each):
+The clean-clone CI run of 4350d33 took 51.6 minutes (3098 s, exit 0) on 8 cores and used 381 CPU minutes (22752 s
+user and 136 s system, `/usr/bin/time -v`). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and
+SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The tests took 37 s, the macro's spec items 2932 s and its faults
+102 s, while the drawn cells' own configurations ran beside them (spec items 439 and 361 s). The run before it, of
+d2630ee, took 70.5 minutes and 511 CPU minutes, its faults alone 788 s. signoff runs up to eight benches at once in
+the order of the specification's rows, and most benches run their own independent runs side by side (one folder and
+one thread each):
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 612 to 659 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 653 to 693 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 63 to 306 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 990 to 1044 s (1625 to 1753 CPU s) | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 2085 to 2146 s (1936 to 2097 CPU s) | 60 min |
-| soa | six modes | 615 to 907 s | 30 min |
-| rtl | eleven groups of cocotb cases and the reset test | 1139 s | 30 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 1142 s | 30 min |
-| pump, tspc, preset, powerdown | | 63 to 311 s | 30 min |
-| div2 (blq_div2.toml) | every fourth 100 MHz step, then bisection | 437 s of spec items for three corners | 30 min |
+| ring | 40 points and 16 drift points a corner | 617 to 664 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 673 to 706 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 60 to 312 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 749 to 774 s (1121 to 1177 CPU s) | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1865 to 1945 s (1876 to 2076 CPU s) | 60 min |
+| soa | six modes | 614 to 976 s | 60 min (30 in the run) |
+| rtl | eleven groups of cocotb cases and the reset test, six at a time | 161 s | 30 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 1039 s | 60 min (30 in the run) |
+| pump, tspc, preset, powerdown | | 70 to 320 s | 30 min |
+| div2 (blq_div2.toml) | every fourth 100 MHz step, then bisection | 439 s of spec items for three corners | 30 min |
 
-Four benches passed half their time-out in this run: the loop (by up to 346 s), rtl, flow and soa at ff_cold (by 7
-s). At tt outside CI, with at most two other benches beside it, the work of this commit cut the model bench from 2753
-to 2093 CPU seconds, the loop bench from 2056 to 1809, the ring bench from 829 to 565 and the drawn divider's own
-bench from about 35 runs in a row to 14 (signoff sim). In CI the machine was oversubscribed from about 900 to 2200 s into the
-spec items, while the three model benches (eight workers each), the three loop benches, rtl, flow and soa ran
-together, and the loop's chain of runs (its transistor run and its settling run, 849 and 741 s at tt outside CI) stretched to
-about 2100 s. The next cuts are the number of threads that run beside the loop (the model bench's eight workers a
-corner) and the total CPU, for which the ring-type runs of the ring and model benches, the iq samples and the
-fault's rerun of the model bench are the largest items. The fault filter_resistor_short reruns the model bench at three corners on
-two of signoff's lanes. The faults window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout
-fault div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
+Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
+share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
+signoff plants the filter fault takes every run that the patched filter does not reach (ring and drift points,
+charge kicks, pump runs into a held VCTRL). The key is a digest of the deck, the subcircuits of the cell netlist that
+the deck reaches, its other included files, the kit files that those name and the simulator's version (`run_key` in
+`sim/spice.py`). A taken run's log begins with the run it came from. On a patched copy at tt the fault's model bench
+took 65 CPU s (signoff sim), and it is still caught (phase margin 9.3 deg at tt); CI's faults fell from 788 to 102 s.
+
+The loop bench still passes half of its 60-minute time-out, by up to 145 s. Its settling run and its transistor chain
+(free runs, then the closed run) each take about 1600 s beside the other benches, after a lock search of 270 to 360
+s, and signoff starts the loop about 1020 s into the spec items. The soa and flow benches, which passed half of 30
+minutes by up to 76 and 139 s, got 60-minute time-outs after the run, because neither can be split further: the
+soa bench's modes already run side by side and its start-up ramp is one run, and the flow is one chain of steps
+whose detailed routing takes about 10 minutes in CI. The faults window_on_rising_edge, tspc_swapped_select,
+filter_resistor_short and the layout fault div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
