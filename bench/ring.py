@@ -137,8 +137,8 @@ def add_point_jobs(jobs, folder, bias, urgency=URGENT):
     """A job for every point at the corner, named by point_name(). Each run's time step follows the point before
     it, as a chain from band 0 at 0.30 V, so a point runs once the one it follows has."""
 
-    def run(band, vctrl, temp=None, margin=GUESS_MARGIN):
-        return lambda before=None: point(folder, band, vctrl, margin * before[0] if before else FIRST_GUESS, bias, temp)
+    def run(band, vctrl):
+        return lambda before=None: point(folder, band, vctrl, GUESS_MARGIN * before[0] if before else FIRST_GUESS, bias)
 
     for band in BANDS:
         below = [point_name(band - 1, VCTRL[0])] if band else []

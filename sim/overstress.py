@@ -51,7 +51,7 @@ class Device:
         return f"@q.{self.path}.qnpn13g2[ic]"
 
 
-def _lines(text):
+def netlist_lines(text):
     """Netlist lines with continuations joined and comments dropped, in lower case."""
     joined = []
     for raw in text.splitlines():
@@ -71,7 +71,7 @@ def parse(text, subckts=None):
     """Subcircuit definitions and the top-level instances of a netlist. A name defined twice keeps its first."""
     subckts = {} if subckts is None else subckts
     top, current, name = [], None, None
-    for line in _lines(text):
+    for line in netlist_lines(text):
         tokens = line.split()
         if tokens[0] == ".subckt":
             if current is not None:

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from sim.measure import MeasureError
+from sim.overstress import netlist_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -60,19 +61,6 @@ def run_folder():
 RUNS = ROOT / "build" / "runs"
 
 INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.I | re.M)
-
-
-def netlist_lines(text):
-    """Lines with continuations joined and comment lines dropped."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.rstrip())
-    return joined
 
 
 def subckt_blocks(text):
@@ -130,11 +118,11 @@ def run_key(deck, outputs):
     """Digest of a deck's own lines, each included file, the subcircuits of the cell netlist that the deck reaches,
     the files it writes and the simulator's version."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    parts, reached = [], []
+    parts, reached, uses_netlist = [], [], False
     for line in deck.splitlines():
         include = INCLUDE.match(line)
         if include and netlist and Path(include.group(1)) == Path(netlist):
-            parts.append("cell netlist")
+            uses_netlist = True
         elif include:
             text = included(include.group(1))
             parts.append(text)
@@ -142,7 +130,7 @@ def run_key(deck, outputs):
         else:
             parts.append(line)
     reached.append(deck)
-    if "cell netlist" in parts:
+    if uses_netlist:
         blocks, outside = subckt_blocks(Path(netlist).read_text())
         needed, waiting = set(), instantiated(line for text in reached for line in text.splitlines())
         while waiting:
