@@ -283,11 +283,12 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        instead of 48, the divider's points settle for 10 input cycles instead of 16, and the model and loop
        time-outs are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of
        the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
-       for the small-signal deck at ss_hot and for a ring point at ff_cold. On the loop's settling and closed decks
-       at tt (shortened runs, signoff's own decks) KLU was 3% slower and 6% faster, so they keep Sparse too. The
-       iq bench takes 8 ps steps (39 an input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg. The divider bench keeps 60
-       steps a cycle, since 30 lowered its highest input at ff_cold by one bisection step. The loop bench's chain of
-       lock search, free runs and transistor cycles ends the spec items, and signoff starts it only after the ring,
+       for the small-signal deck at ss_hot and for a ring point at ff_cold. On shortened copies of the loop's tt
+       settling and closed decks from the CI run of d2630ee, KLU was 3% slower and 6% faster, so they keep Sparse
+       too. The iq bench takes 8 ps steps (39 an input cycle), which moved no figure by more than 0.012 points of
+       duty or 0.004 deg. The divider bench keeps 60 steps a cycle, since 30 lowered its highest input at ff_cold
+       by one bisection step. The loop bench's chain of lock search, free runs and transistor cycles ends the spec
+       items, and signoff starts it only after the ring,
        divider, iq and model runs, about 1060 s into them. Running the other benches niced, and then the model
        bench alone, did not shorten that chain and took the model bench past half its time-out, so every bench
        runs at the normal priority. With the cuts of RR-18 the clean-clone run of 4350d33 took 51.6 minutes, but
