@@ -17,6 +17,7 @@ import blocks as block_bench  # noqa: E402
 import loop as loop_bench  # noqa: E402
 from model import loop, noise, startup  # noqa: E402
 from sim import spice  # noqa: E402
+from sim.jobs import run_in_background  # noqa: E402
 
 
 def cpu_seconds():
@@ -247,6 +248,7 @@ def main():
     folder = spice.run_folder()
     wall = time.time()
     if arguments.mode == "model":
+        run_in_background()
         model_mode(folder)
     else:
         loop_mode(folder, arguments.run)
@@ -254,4 +256,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "pll bench")
+    spice.bench_main(main, "pll bench", background=False)

@@ -11,6 +11,8 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sim.jobs import run_in_background
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["blq_sync.sv", "blq_window.sv", "blq_slip.sv", "blq_sequencer.sv", "blq_regs.sv", "blq_logic.sv"]
 TOP = "blq_logic"
@@ -143,6 +145,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background()
     try:
         sys.exit(main())
     except BenchError as failure:

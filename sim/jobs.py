@@ -12,6 +12,15 @@ WORKERS = min(3, CORES)
 # order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
 URGENT, SOON, LATER = 2, 1, 0
 
+# Every bench but the loop runs at this niceness. The loop's settling and closed runs at each corner are the longest
+# chain of a sign-off run, and at equal priority beside the model benches' 24 workers they got about half a core.
+BACKGROUND_NICENESS = 10
+
+
+def run_in_background():
+    """Lower the priority of this bench and of every run it starts."""
+    os.nice(BACKGROUND_NICENESS)
+
 
 class Jobs:
     """Runs side by side on a fixed number of threads, each job at most one ngspice run at a time.

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import jobs
 from sim.measure import MeasureError
 from sim.overstress import netlist_lines
 
@@ -214,8 +215,10 @@ def measures(log):
     return found
 
 
-def bench_main(main, name):
+def bench_main(main, name, background=True):
     """Run a command bench, and exit non-zero with the reason on stderr when a simulation or measurement fails."""
+    if background:
+        jobs.run_in_background()
     try:
         sys.exit(main() or 0)
     except (SimulationError, MeasureError) as failure:
