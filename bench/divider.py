@@ -60,7 +60,7 @@ def deck(fin, clocked=True, output="divider.txt"):
 
 {ring_source(fin, amplitude)}
 
-xquad inp inn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+xquad inp inn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk qtap vdd12 vdd25 0 blq_quad
 
 * next stage outside the macro
 {next_stages()}
@@ -225,4 +225,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "divider bench")
+    spice.bench_main(main, "divider bench", background=False)

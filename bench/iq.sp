@@ -21,7 +21,7 @@ xbias iref 0 vmid vlow vhigh ib_ring ib_ef ib_div ib_cp vdd12 vdd25 0 blq_bias
 rring vdd25 ib_ring 40k
 rpump vdd12 ib_cp 40k
 
-xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk qtap vdd12 vdd25 0 blq_quad
 
 * next stage outside the macro on every phase
 .include macro_loads.sp

@@ -86,7 +86,7 @@ def ring_lines(band, vctrl, bias, load="quad"):
     bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(3))
     if load == "quad":
         levels = spice.includes("blq_ring", "blq_quad")
-        path = f"xquad outp outn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad\n{NEXT_STAGES}"
+        path = f"xquad outp outn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk qtap vdd12 vdd25 0 blq_quad\n{NEXT_STAGES}"
     elif load == "front":
         levels = f"{spice.includes('blq_ring')}\n{front_end((spice.ROOT / 'netlist' / 'blq_quad.spice').read_text())}"
         path = "xquad outp outn ib_ef ib_div pd vdd12 vdd25 0 blq_quad_front"
@@ -599,7 +599,7 @@ vpd pd 0 0
 vringcm ringcm 0 {ring_level:.5f}
 vring ringp ringcm dc 0 ac {noise_ac}
 ering ringn ringcm ringp ringcm -1
-xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk vdd12 vdd25 0 blq_quad
+xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk qtap vdd12 vdd25 0 blq_quad
 {NEXT_STAGES}
 vdivcm divcm 0 {{0.8 * vdd}}
 vdiv divp divcm dc 0 ac {noise_ac}

@@ -196,4 +196,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "ring bench")
+    spice.bench_main(main, "ring bench", background=False)

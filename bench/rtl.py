@@ -23,13 +23,16 @@ TOP = "blq_logic"
 OUT_OF_RANGE = r"^[^.]*\.reference_out_of_range/"
 MISSING_PULSE = r"^[^.]*\.missing_reference_pulse/"
 DOUBLE_RATE = r"^[^.]*\.double_rate_feedback/"
-OTHERS = r"^[^.]*\.(?!reference_out_of_range/|missing_reference_pulse/|double_rate_feedback/)"
+SCALED = r"^[^.]*\.double_rate_scaled_ring/"
+OTHERS = r"^[^.]*\.(?!reference_out_of_range/|missing_reference_pulse/|double_rate_feedback/|double_rate_scaled_ring/)"
 GROUPS = {"range_20m": OUT_OF_RANGE + r"f_ref=2", "range_50m": OUT_OF_RANGE + r"f_ref=5",
           "range_150m": OUT_OF_RANGE + r"f_ref=1",
           "pulse_tt": MISSING_PULSE + r"point=tt", "pulse_ss_hot": MISSING_PULSE + r"point=ss",
           "pulse_ff_cold": MISSING_PULSE + r"point=ff",
           "double_tt": DOUBLE_RATE + r"corner=tt", "double_ss_hot": DOUBLE_RATE + r"corner=ss",
           "double_ff_cold": DOUBLE_RATE + r"corner=ff",
+          "scaled_tt": SCALED + r"corner=tt", "scaled_ss_hot": SCALED + r"corner=ss",
+          "scaled_ff_cold": SCALED + r"corner=ff",
           "others_a_m": OTHERS + r"[a-m]", "others_n_z": OTHERS + r"[^a-m]"}
 WORKERS = min(6, len(os.sched_getaffinity(0)))
 

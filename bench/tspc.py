@@ -1,4 +1,5 @@
-"""Feedback divider: exact periods at every n_sel, at the highest input that the band search can give."""
+"""Feedback divider and ratio prescaler: exact periods at every n_sel, at the highest input that the band search can
+give, and how far above it each still counts."""
 
 import os
 
@@ -68,6 +69,44 @@ wrdata {name}.txt v(fbclk) v(fb)
 """
 
 
+RATIO = 16
+
+
+def ratio_deck(fin, name):
+    """The ratio prescaler behind its tap on CLK_Q, into the logic's clock pin."""
+    period = 1 / fin
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.2) * RATIO * period
+    step = period / STEPS_PER_CYCLE
+    return f"""ratio prescaler, input {fin / 1e9:.4g} GHz
+{spice.includes()}
+{spice.kit_cells()}
+
+vdd vdd 0 {{vdd}}
+
+vclk source 0 pulse(0 {{vdd}} {period / 4} {EDGE} {EDGE} {period / 2 - EDGE} {period})
+rclk source clk_q 100
+xcw_clk_q clk_q 0 cparasitic c=10f
+xtap qtap clk_q vdd 0 sg13g2_buf_4
+xcw_qtap qtap 0 cparasitic c=10f
+
+xratio qtap rck vdd 0 blq_ratio
+
+* the logic's clock pin and its wire
+xcw_rck rck 0 cparasitic c=15f
+xload rck_n rck vdd 0 sg13g2_inv_1
+
+.option method=trap rshunt=1e10
+.control
+set num_threads=1
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(qtap) v(rck)
+.endc
+.end
+"""
+
+
 def period_errors(t, clock, output, ratio, vdd, settle_periods=SETTLE_PERIODS, periods=MEASURE_PERIODS):
     """Output periods after the settling ones whose length is not exactly ratio input periods, plus missing ones."""
     level = vdd / 2
@@ -92,6 +131,35 @@ def check(folder, fin, n_sel, vdd):
     return errors, lengths
 
 
+def ratio_check(folder, fin, vdd, report=False):
+    name = f"ratio_{fin / 1e9:.4f}ghz"
+    spice.run(ratio_deck(fin, name), folder, name, outputs=[f"{name}.txt"])
+    data = spice.table(folder / f"{name}.txt")
+    errors, lengths = period_errors(data["time"], data["v(qtap)"], data["v(rck)"], RATIO, vdd)
+    if report:
+        shown = " ".join(f"{length:.2f}" for length in lengths)
+        print(f"# ratio prescaler at {fin / 1e9:.4g} GHz: periods of {shown} input cycles, {errors} wrong or missing")
+    return errors
+
+
+def highest_input(fin, counts):
+    """Highest input that still counts exactly, stepping up from fin (which counted) and then bisecting."""
+    working, failing, trial = fin, None, fin * SWEEP_STEP
+    while trial <= SWEEP_LIMIT_GHZ * 1e9:
+        if counts(trial):
+            failing = trial
+            break
+        working, trial = trial, trial * SWEEP_STEP
+    if failing:
+        for _ in range(BISECT_STEPS):
+            middle = (working + failing) / 2
+            if counts(middle):
+                failing = middle
+            else:
+                working = middle
+    return working
+
+
 def all_counts(folder, fin, vdd, report=False, settings=N_SEL):
     jobs = Jobs()
     for n_sel in settings:
@@ -113,28 +181,32 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fin = SEARCH_MAX_GHZ.get(corner, DEFAULT_MAX_GHZ) * 1e9
 
-    errors = all_counts(folder, fin, vdd, report=True)
-    print(f"fin_check_ghz = {fin / 1e9:.4g}")
-    print(f"count_errors = {errors}")
-
-    # highest input that still counts exactly, stepping up from the check frequency
-    working, failing = (fin, None) if errors == 0 else (None, fin)
-    if working:
-        trial = working * SWEEP_STEP
-        while trial <= SWEEP_LIMIT_GHZ * 1e9:
-            if all_counts(folder, trial, vdd, settings=SWEEP_N_SEL):
-                failing = trial
-                break
-            working, trial = trial, trial * SWEEP_STEP
-        if failing:
-            for _ in range(BISECT_STEPS):
-                middle = (working + failing) / 2
-                if all_counts(folder, middle, vdd, settings=SWEEP_N_SEL):
-                    failing = middle
-                else:
-                    working = middle
-        print(f"fin_max_ghz = {working / 1e9:.4g}")
+    # the feedback divider and the ratio prescaler side by side
+    jobs = Jobs(2)
+    jobs.add("tspc", lambda: tspc_figures(folder, fin, vdd))
+    jobs.add("ratio", lambda: ratio_figures(folder, fin, vdd))
+    jobs.run()
+    for name, value in jobs.result("tspc") + jobs.result("ratio"):
+        print(f"{name} = {value}")
     return 0
+
+
+def tspc_figures(folder, fin, vdd):
+    errors = all_counts(folder, fin, vdd, report=True)
+    figures = [("fin_check_ghz", f"{fin / 1e9:.4g}"), ("count_errors", errors)]
+    if errors == 0:
+        working = highest_input(fin, lambda trial: all_counts(folder, trial, vdd, settings=SWEEP_N_SEL))
+        figures.append(("fin_max_ghz", f"{working / 1e9:.4g}"))
+    return figures
+
+
+def ratio_figures(folder, fin, vdd):
+    errors = ratio_check(folder, fin, vdd, report=True)
+    figures = [("ratio_count_errors", errors)]
+    if errors == 0:
+        working = highest_input(fin, lambda trial: ratio_check(folder, trial, vdd))
+        figures.append(("ratio_fin_max_ghz", f"{working / 1e9:.4g}"))
+    return figures
 
 
 if __name__ == "__main__":

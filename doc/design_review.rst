@@ -256,7 +256,7 @@ Review of the logic, model, corners and first drawn cells
 
 A third reader ran a clean-clone sign-off, held the converter's clock at ss_hot, tried held-out logic cases in Icarus
 and compared the model with an independent event-driven loop. RR-1 to RR-5 concern the quadrature path and CI, and
-RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
+RR-6 to RR-9 the logic and the model.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +349,11 @@ RR-6 to RR-9 the logic and the model. RR-8 keeps a part on the pending list.
        frequency with cal_fail clear.
      - serious
      - The end-band check needs band 0 to count at least END_MARGIN (one count) under 64 at 0.30 V, and band 7
-       one count over it at 0.80 V. No ratio check outside the TSPC is built, because the logic sees the ring only
-       through FB. With the recorded tables the search ends on band 0 at every n_sel, the margin fails it at n_sel 0
-       to 2, and the band window at n_sel 3 and 4.
+       one count over it at 0.80 V. With the recorded tables the search ends on band 0 at every n_sel, the margin
+       fails it at n_sel 0 to 2, and the band window at n_sel 3 and 4. The ratio check of RR-14 covers the rest.
      - cocotb cases double_rate_feedback at every n_sel on the tt, ss_hot and ff_cold tables, and
        feedback_doubles_while_locked at tt (n_sel 4) and ss_hot (n_sel 2) (rtl bench), and
-       test_double_rate_feedback_fails for the start-up model. The ratio check stays pending
-       (rr8_double_rate_feedback).
+       test_double_rate_feedback_fails for the start-up model.
    * - RR-9
      - The 0.5 ns step spends little time near lock, so model_agreement cannot see a detector slope 1.6 times off
        within 30 ps of lock.
@@ -415,8 +413,14 @@ Most findings are still open and stand on the pending list under their own keys.
    * - RR-14
      - FB at twice its rate with the ring 1 to 3% slow passes the end-band check and locks at half frequency.
      - serious
-     - Not yet built, as RR-8 (rr8_double_rate_feedback).
-     - cocotb double_rate_feedback on slowed tables.
+     - A ratio check that leaves out the TSPC. The CLK_Q tap drives blq_ratio, a divide-by-16 of TSPC toggle
+       stages, and its output RCK is counted over the same lock windows as FB. A window whose FB count is exact
+       must give RCK within RATIO_MARGIN (2) of 64 x 2 x (12 + n_sel) / 32, else the sequencer raises cal_fail and
+       LOCK never rises. A TSPC off by one count moves RCK by 4, and FB at twice its rate by 24 to 32. On the
+       ss_hot table 2% slow at n_sel 2 the start-up model without the check locked at 9.33 us on band 0.
+     - cocotb double_rate_scaled_ring at every n_sel on the three tables scaled by 0.97 to 1.03 (90 cases), and
+       ratio_check_quiet with the ring 1% under and 3% over each table at every n_sel, which must lock (rtl bench);
+       test_double_rate_on_scaled_ring_fails and test_ratio_check_quiet_on_scaled_ring for the start-up model.
    * - RR-15
      - The divider's own bench stepped up from 1.8 GHz one 100 MHz run at a time, about 35 runs in a row, and reached
        its time-out at ff_cold on a busier machine.

@@ -193,6 +193,34 @@ The counter is clocked by a flop that is high for exactly one input cycle.
 **Flop output 0.36 V above the supply.** At ff_cold a floating output was lifted by channel coupling in the stack
 above it. The device gated by that output now sits at the bottom of the stack, and the overshoot is 0.14 V.
 
+Ratio prescaler
+---------------
+
+Figures are the cell alone behind its CLK_Q tap, with its input held low after 40 to 43 cycles so that every state
+of the two TSPC stages is held once.
+
+**A stopped clock left a stage at mid-level.** With its clock stopped, the bare output of a TSPC toggle stage drifts
+to mid-level, and the next toggle stage then runs as a ring oscillator. Each TSPC stage now has a weak keeper
+(0.15/0.5 um) on its output.
+
+**Held nodes coupled past the rails.** With the clock held, an edge lifted stage 2's pull-up series node above VDD
+(1.447 V across a data PMOS at ff_cold) and pulled stage 1's foot to -0.22 V (1.477 V across its evaluate NMOS),
+against the 1.32 V held rating. A 2.6 um cap_cmim on the series node and PMOS gate capacitors on both precharged
+feet fixed those. Stage 2's data node, held low with its clock high, then went to -0.085 V (1.346 V), fixed by a
+2.0 um cap_cmim and a pull-down narrowed to 0.15 um, and its precharged node to -0.062 V (1.322 V), fixed by a
+0.5/0.5 um PMOS gate capacitor. The worst held voltage of the cell alone was then 1.303 V at ff_cold. These
+capacitors raised its current at 1.6 GHz from 72 to 88.8 uA at tt and cut its highest input at tt from 4.0 to
+3.5 GHz.
+
+**Stage 1 coupled past the rails in the macro.** In the soa bench at ff_cold (band 0 at 0.30 V, so CLK_Q near
+1 GHz) stage 1's series node went to -0.17 V, 1.494 V across its data PMOS, which the cell's own deck had not shown.
+A 2.6 um cap_cmim on that node left its data node at -0.054 V (1.374 V across the clock PMOS), and a 2.0 um cap_cmim
+there, as in stage 2, brought every device of the cell under its rating in all six soa modes at ff_cold. The highest
+input at ss_hot went from 2.97 to 2.81 GHz (tspc bench).
+
+**A smaller foot capacitor failed.** 0.6/1.0 um in place of 1.0/1.5 um on stage 1's foot would have saved 4.7 uA
+but gave 1.325 V, so it stays as in blq_tspc.
+
 Loop
 ----
 

@@ -1,9 +1,11 @@
 # Clocks
 # PCLK is constrained at 100 MHz, twice the logic bench's APB clock. FB is the TSPC's output, 100 MHz in lock, and
-# gets 250 MHz so that a ring far above its bands during the search is still counted.
+# gets 250 MHz so that a ring far above its bands during the search is still counted. RCK, the ring divided by 32
+# for the ratio check, is 75 to 100 MHz in lock and gets the same.
 create_clock -name REF_CLK -period 10.0 [get_ports REF_CLK]
 create_clock -name PCLK -period 10.0 [get_ports PCLK]
 create_clock -name FB -period 4.0 [get_ports FB]
+create_clock -name RCK -period 4.0 [get_ports RCK]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -33,10 +35,11 @@ set_output_delay {*}$apb -max 2.0 $apb_outputs
 set_output_delay {*}$apb -min 0.0 $apb_outputs
 
 # Crossings
-# The three clocks are unrelated. Every crossing goes through a two-flop synchroniser, a toggle handshake or a
+# The four clocks are unrelated. Every crossing goes through a two-flop synchroniser, a toggle handshake or a
 # counter read after it has stopped, so each pair keeps a bound of the shorter period and loses its hold check.
 # The bound keeps the bits of a word, such as n_sel or the count, within one cycle of each other.
-foreach {from to bound} {PCLK REF_CLK 10.0 REF_CLK PCLK 10.0 REF_CLK FB 4.0 FB REF_CLK 4.0} {
+foreach {from to bound} {PCLK REF_CLK 10.0 REF_CLK PCLK 10.0 REF_CLK FB 4.0 FB REF_CLK 4.0
+                         REF_CLK RCK 4.0 RCK REF_CLK 4.0} {
   set_max_delay $bound -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
   set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }

@@ -16,7 +16,7 @@ puts $report "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_
 puts $report "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 
 # fmax of each clock
-foreach clock {PCLK REF_CLK FB} {
+foreach clock {PCLK REF_CLK FB RCK} {
   set period [sta::find_clk_min_period [sta::find_clock $clock] 1]
   if {$period <= 0} {
     error "no register path on $clock"

@@ -10,8 +10,6 @@ import sys
 import time
 from pathlib import Path
 
-from sim.jobs import run_in_background
-
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
@@ -105,7 +103,7 @@ def corner(run, name):
             raise FlowError(f"{report}: unparsed line {line!r}")
         figures[match[1]] = float(match[2])
     expected = {"setup_slack_ns", "hold_slack_ns", "area_um2", "cell_count",
-                "fmax_pclk_mhz", "fmax_ref_clk_mhz", "fmax_fb_mhz"}
+                "fmax_pclk_mhz", "fmax_ref_clk_mhz", "fmax_fb_mhz", "fmax_rck_mhz"}
     if set(figures) != expected:
         raise FlowError(f"{report}: expected {sorted(expected)}, found {sorted(figures)}")
     return figures
@@ -136,12 +134,11 @@ def main():
     for name, figures in corners.items():
         print(f"setup_slack_{name}_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_{name}_ns = {figures['hold_slack_ns']:.4f}")
-        for clock in ["pclk", "ref_clk", "fb"]:
+        for clock in ["pclk", "ref_clk", "fb", "rck"]:
             print(f"fmax_{clock}_{name}_mhz = {figures[f'fmax_{clock}_mhz']:.1f}")
 
 
 if __name__ == "__main__":
-    run_in_background()
     try:
         main()
     except (FlowError, OSError, ValueError) as error:

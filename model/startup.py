@@ -223,7 +223,8 @@ class Plant:
     Times are in seconds. The detector is a tri-state one with an instant reset. Above divider_max_hz the
     divide-by-2 either stops ("stop") or divides by 3 ("erratic"). feedback_rate scales the FB edges of a working
     divider chain, so 2 stands for a TSPC that skips to half its ratio. drift scales the ring's frequency, by one
-    factor, one for each band, or one for each band at each of the table's control voltages.
+    factor, one for each band, or one for each band at each of the table's control voltages. RCK, the ring through
+    the divide-by-2 and the ratio prescaler, toggles every RATIO_CYCLES / 2 ring cycles and never passes the TSPC.
     """
 
     ring: RingTable
@@ -255,6 +256,8 @@ class Plant:
         self.preset_level = self.loop.vmid
         self.powered = True
         self.fb_dead = False
+        self.ratio_cycles = 0.0
+        self.rck = 0
         self.drift = 1.0
         self._jitter = 0.0  # ring cycles by which the next FB rising edge is late
 
@@ -277,13 +280,19 @@ class Plant:
             return factors
         return float(interpolate(vctrl, self.ring.points, np.asarray(factors, dtype=float).tolist()))
 
-    def _divider_rate(self, frequency):
-        """Ring cycles a second that reach the feedback divider; an FB half period is 12 + n_sel of them."""
-        if self.fb_dead or frequency <= 0:
+    def _halved_rate(self, frequency):
+        """Ring cycles a second as the divide-by-2 passes them on, two for each of its output cycles."""
+        if frequency <= 0:
             return 0.0
         if frequency > self.divider_max_hz:
-            return 0.0 if self.divider_above == "stop" else frequency * 2 / 3 * self.feedback_rate
-        return frequency * self.feedback_rate
+            return 0.0 if self.divider_above == "stop" else frequency * 2 / 3
+        return frequency
+
+    def _divider_rate(self, frequency):
+        """Ring cycles a second that reach the feedback divider; an FB half period is 12 + n_sel of them."""
+        if self.fb_dead:
+            return 0.0
+        return self._halved_rate(frequency) * self.feedback_rate
 
     def set_controls(self, band=None, n_sel=None, pump_enable=None, preset=None, preset_level=None, powered=None):
         for name, value in (("band", band), ("n_sel", n_sel), ("pump_enable", pump_enable), ("preset", preset),
@@ -297,15 +306,17 @@ class Plant:
         current = self._pump[self.band] * (int(self.up) - int(self.dn))
         current = current if self.pump_enable else 0.0
         conductance = 1 / self.loop.r_preset if self.preset else 0.0
-        rate_start = self._divider_rate(self.ring_hz())
+        halved_start = self._halved_rate(self.ring_hz())
         while self.t < t - 1e-15:
             dt = min(t - self.t, self.max_step_s)
             state = self.filter.step(self.state, dt, current, conductance, self.preset_level)
             self.state = (clip(state[0], 0.0, 1.2), clip(state[1], 0.0, 1.2))
-            rate_end = self._divider_rate(self.ring_hz())
-            self.cycles += 0.5 * (rate_start + rate_end) * dt
+            halved_end = self._halved_rate(self.ring_hz())
+            halved = 0.5 * (halved_start + halved_end) * dt
+            self.cycles += 0.0 if self.fb_dead else halved * self.feedback_rate
+            self.ratio_cycles += halved
             self.t += dt
-            rate_start = rate_end
+            halved_start = halved_end
 
     def half_period_cycles(self):
         return 12 + self.n_sel
@@ -333,6 +344,18 @@ class Plant:
         elif self.jitter_s > 0:
             self._jitter = float(self.random.normal(0, self.jitter_s)) * self.ring_hz()
         return self.fb
+
+    def next_ratio_toggle(self, ratio_cycles):
+        """Time of the next RCK edge if the ring keeps its present frequency; RCK toggles every ratio_cycles / 2."""
+        rate = self._halved_rate(self.ring_hz())
+        if rate <= 0:
+            return math.inf
+        return self.t + max(ratio_cycles / 2 - self.ratio_cycles, 0.0) / rate
+
+    def ratio_toggle(self, ratio_cycles):
+        self.ratio_cycles -= ratio_cycles / 2
+        self.rck ^= 1
+        return self.rck
 
     def ref_rise(self):
         if self.dn:
@@ -366,6 +389,12 @@ def end_out_of_reach(band, count, count_at_vmid, params):
     if band == 0:
         return count < floor or count > target - margin
     return floor <= count and count > count_at_vmid and count < target + margin
+
+
+def ratio_wrong(count, n_sel, params):
+    """The prescaled ring's count in an exact window lies more than RATIO_MARGIN from its share."""
+    share = params["WINDOW_CYCLES"] * n_total(n_sel) // params["RATIO_CYCLES"]
+    return abs(count - share) > params["RATIO_MARGIN"]
 
 
 def band_window(params, n_sel):
@@ -529,10 +558,14 @@ class Sequence:
         for window in range(params["LOCK_TIMEOUT_WINDOWS"]):
             start = self.now()
             slips = self.slips
+            ratio_start = int(self.plant.ratio_cycles // params["RATIO_CYCLES"])
             self.window_count = 0
             self.window_open = True
             self.cycles(params["WINDOW_CYCLES"])
             count = min(self.window_count, params["COUNT_MAX"])
+            ratio = int(self.plant.ratio_cycles // params["RATIO_CYCLES"]) - ratio_start
+            if count == params["WINDOW_CYCLES"] and ratio_wrong(ratio, n_sel, params):
+                break
             clean = count == params["WINDOW_CYCLES"] and self.slips == slips
             exact = exact + 1 if clean else 0
             if exact >= params["LOCK_WINDOWS"]:

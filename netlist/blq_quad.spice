@@ -1,6 +1,6 @@
 * Blaquad quadrature path: level shifter, divide-by-2, converters and clock outputs
 
-.subckt blq_quad INP INN IB_EF IB_DIV PD CLK_I CLK_Q CLK_IB CLK_QB FBCLK VDD12 VDD25 VSS
+.subckt blq_quad INP INN IB_EF IB_DIV PD CLK_I CLK_Q CLK_IB CLK_QB FBCLK QTAP VDD12 VDD25 VSS
 
 * level shifter and divider
 xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift
@@ -20,9 +20,10 @@ xbuf_ib CONV_IB PD CLK_IB VDD12 VSS blq_obuf
 xbuf_q CONV_Q PD CLK_Q VDD12 VSS blq_obuf
 xbuf_qb CONV_QB PD CLK_QB VDD12 VSS blq_obuf
 
-* FBCLK tap on CLK_I, with an identical dummy on each other phase so that all four see one load
+* FBCLK tap on CLK_I, with an identical tap on each other phase so that all four see one load. The CLK_Q tap feeds
+* the ratio prescaler.
 xtap_i FBCLK CLK_I VDD12 VSS sg13g2_buf_4
-xtap_q DUMMY_Q CLK_Q VDD12 VSS sg13g2_buf_4
+xtap_q QTAP CLK_Q VDD12 VSS sg13g2_buf_4
 xtap_ib DUMMY_IB CLK_IB VDD12 VSS sg13g2_buf_4
 xtap_qb DUMMY_QB CLK_QB VDD12 VSS sg13g2_buf_4
 
@@ -43,7 +44,7 @@ xcw_clk_i CLK_I VSS cparasitic c=10f
 xcw_clk_ib CLK_IB VSS cparasitic c=10f
 xcw_clk_q CLK_Q VSS cparasitic c=10f
 xcw_clk_qb CLK_QB VSS cparasitic c=10f
-xcw_dummy_q DUMMY_Q VSS cparasitic c=10f
+xcw_qtap QTAP VSS cparasitic c=10f
 xcw_dummy_ib DUMMY_IB VSS cparasitic c=10f
 xcw_dummy_qb DUMMY_QB VSS cparasitic c=10f
 .ends blq_quad

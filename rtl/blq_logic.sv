@@ -14,6 +14,7 @@ module blq_logic (
   // loop
   input  logic       REF_CLK,
   input  logic       FB,
+  input  logic       RCK,
   output logic       N0,
   output logic       N1,
   output logic       N2,
@@ -31,7 +32,7 @@ module blq_logic (
   logic       run, relock_on_loss, restart_toggle, override_en, ref_lost;
   logic [2:0] n_sel, override_band, band;
   logic       locked, cal_fail, loss_toggle, count_toggle, ref_toggle, restart_ack;
-  logic [7:0] last_count, window_count;
+  logic [7:0] last_count, window_count, ratio_count;
   logic       window_start, window_continuous, window_abort, window_done, slip;
   logic       pump_enable, preset, preset_low, preset_high;
 
@@ -60,7 +61,7 @@ module blq_logic (
     .run(run), .restart_toggle(restart_toggle), .relock_on_loss(relock_on_loss), .n_sel(n_sel),
     .override_en(override_en), .override_band(override_band),
     .window_start(window_start), .window_continuous(window_continuous), .window_abort(window_abort),
-    .window_done(window_done), .window_count(window_count), .slip(slip),
+    .window_done(window_done), .window_count(window_count), .ratio_count(ratio_count), .slip(slip),
     .band(band), .pump_enable(pump_enable), .preset(preset), .preset_low(preset_low), .preset_high(preset_high),
     .locked(locked), .cal_fail(cal_fail), .loss_toggle(loss_toggle), .count_toggle(count_toggle),
     .last_count(last_count), .ref_toggle(ref_toggle), .restart_ack(restart_ack)
@@ -70,6 +71,13 @@ module blq_logic (
     .ref_clk(REF_CLK), .ref_reset_n(ref_reset_n), .fb(FB),
     .start(window_start), .continuous(window_continuous), .abort(window_abort),
     .done(window_done), .count(window_count)
+  );
+
+  // the prescaled ring, counted over the same windows
+  blq_window ratio_windows (
+    .ref_clk(REF_CLK), .ref_reset_n(ref_reset_n), .fb(RCK),
+    .start(window_start), .continuous(window_continuous), .abort(window_abort),
+    .done(), .count(ratio_count)
   );
 
   blq_slip slips (.ref_clk(REF_CLK), .ref_reset_n(ref_reset_n), .fb(FB), .slip(slip));

@@ -19,6 +19,12 @@ localparam int COUNT_MAX = 255;
 // An end band must count at least this far from the target at the end of its control range, so that it has tuning left.
 localparam int END_MARGIN = 1;
 
+// Ratio check. The ring reaches the logic a second time, through the divide-by-2, the CLK_Q tap and a divide-by-16
+// prescaler, which leaves out the TSPC. In a window whose FB count is exact this clock must count within RATIO_MARGIN
+// of WINDOW_CYCLES x 2 x (12 + n_sel) / RATIO_CYCLES, or the feedback divider is not dividing by N.
+localparam int RATIO_CYCLES = 32;
+localparam int RATIO_MARGIN = 2;
+
 // reference watchdog: REF_CLK is divided by 2**(REF_TOGGLE_BIT + 1) before it crosses into PCLK
 localparam int REF_TOGGLE_BIT = 3;
 localparam int WATCHDOG_CYCLES = 64;

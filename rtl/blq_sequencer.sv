@@ -2,8 +2,9 @@
 // After bias settle it searches the eight bands with VCTRL held at a preset, counting FB over a 64-cycle window for
 // each probe: three binary steps, then the better of the two bands around the target. A search that ends on band 0
 // or 7 counts again at the end of that band's control range and needs a count of tuning margin there. The loop is
-// then closed, and lock is declared after three exact windows in a row without a slip. After lock, any other count
-// or a single slip is a loss, and only a new acquisition from bias settle can raise lock again.
+// then closed, and lock is declared after three exact windows in a row without a slip, each with the prescaled ring
+// at its share of the count (cal_fail otherwise). After lock, any other count or a single slip is a loss, and only a
+// new acquisition from bias settle can raise lock again.
 module blq_sequencer (
   input  logic       ref_clk,
   input  logic       ref_reset_n,
@@ -22,6 +23,7 @@ module blq_sequencer (
   output logic       window_abort,
   input  logic       window_done,
   input  logic [7:0] window_count,
+  input  logic [7:0] ratio_count,
   input  logic       slip,
 
   // analog controls
@@ -134,6 +136,15 @@ module blq_sequencer (
       end_out_of_reach = window_count < FLOOR || window_count > END_LOW_LIMIT;
     else
       end_out_of_reach = window_count >= FLOOR && window_count > lower_count && window_count < END_HIGH_LIMIT;
+
+  // Ratio check. An exact FB count with the prescaled ring off its share means a divider chain that skips or
+  // doubles, so the loop sits at the wrong frequency.
+  logic [8:0] ratio_target;
+
+  always_comb ratio_target = 9'((WINDOW_CYCLES * 2 / RATIO_CYCLES) * (12 + int'(n_sel_held)));
+
+  wire ratio_wrong = 9'(ratio_count) > ratio_target + 9'(RATIO_MARGIN) ||
+                     9'(ratio_count) + 9'(RATIO_MARGIN) < ratio_target;
 
   // lock detect
   wire window_exact = window_count == TARGET;
@@ -334,7 +345,13 @@ module blq_sequencer (
               // Only the acquisition that follows bias settle may raise lock. After a loss without relock the
               // windows keep counting for COUNT, and lock waits for a restart.
               if (acquiring) begin
-                if (lock_reached) begin
+                if (window_exact && ratio_wrong) begin
+                  state          <= FAIL;
+                  window_abort   <= 1'b1;
+                  cal_fail       <= 1'b1;
+                  pump_request   <= 1'b0;
+                  preset_request <= 1'b1;
+                end else if (lock_reached) begin
                   locked    <= 1'b1;
                   acquiring <= 1'b0;
                 end else begin

@@ -12,8 +12,10 @@ WORKERS = min(3, CORES)
 # order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
 URGENT, SOON, LATER = 2, 1, 0
 
-# Every bench but the loop runs at this niceness. The loop's settling and closed runs at each corner are the longest
-# chain of a sign-off run, and at equal priority beside the model benches' 24 workers they got about half a core.
+# Benches made of many runs side by side (model, soa, logic and the short block benches) run at this niceness. The
+# loop's settling and closed runs and the flow's one OpenROAD run are the longest chains of a sign-off run, and at
+# equal priority beside the model benches' 24 workers they got about half a core. Ring and divider run before them
+# and keep normal priority, since the iq bench's decks, which signoff starts itself, run beside them at that priority.
 BACKGROUND_NICENESS = 10
 
 

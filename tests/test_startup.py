@@ -219,6 +219,43 @@ def test_double_rate_feedback_fails(params, corner, n_sel):
     assert result.cal_fail and math.isnan(result.lock_us), result.probes
 
 
+def scaled_start_up(ring, n_sel, params, scale, **options):
+    plant = startup.Plant(ring, startup.LoopValues(), n_sel=n_sel, **options)
+    plant.drift = scale
+    return startup.Sequence(plant, params).run(n_sel)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("scale", [0.97, 0.98, 0.99, 1.01, 1.02, 1.03])
+def test_double_rate_on_scaled_ring_fails(params, corner, scale):
+    # with the ss_hot table 1 to 3% slow, band 0 passes the end-band check at n_sel 2 and only the ratio check stops it
+    ring = RingTable.from_csv(startup.ROOT / "tests" / "cases" / "ring" / f"{corner}.csv")
+    for n_sel in range(5):
+        result = scaled_start_up(ring, n_sel, params, scale, feedback_rate=2.0)
+        assert result.cal_fail and math.isnan(result.lock_us), (n_sel, result.probes)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("scale", [0.97, 0.98, 0.99, 1.01, 1.02, 1.03])
+def test_ratio_check_quiet_on_scaled_ring(params, corner, scale):
+    ring = RingTable.from_csv(startup.ROOT / "tests" / "cases" / "ring" / f"{corner}.csv")
+    for n_sel in range(5):
+        result = scaled_start_up(ring, n_sel, params, scale)
+        low, high = startup.band_window(params, n_sel)
+        if not low <= result.band <= high:
+            # The band window's own cal_fail: the ss_hot table 3% slow needs band 7 at n_sel 2.
+            assert (corner, scale, n_sel, result.band) == ("ss_hot", 0.97, 2, 7) and result.cal_fail
+            continue
+        assert not result.cal_fail and result.lock_us < 10, (n_sel, result.probes)
+
+
+def test_ratio_share(params):
+    # 64 windows of a ring at 2 x 16 x f_ref give 64 prescaled cycles; one TSPC count off moves it by 4
+    assert not startup.ratio_wrong(64, 4, params)
+    assert startup.ratio_wrong(60, 4, params) and startup.ratio_wrong(32, 4, params)
+    assert not startup.ratio_wrong(46, 0, params) and startup.ratio_wrong(45, 0, params)
+
+
 def test_double_rate_feedback_counts_twice(params):
     ring = synthetic_ring()
     single = startup.start_up(ring, 4, params=params)

@@ -448,6 +448,35 @@ async def double_rate_feedback(dut, corner, n_sel):
     assert ("PRE_LOW" in watch.seen) is (n_sel <= 2), f"end-band check {'PRE_LOW' in watch.seen}"
 
 
+# the ratio check outside the TSPC (RR-8, RR-14)
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"], n_sel=[0, 1, 2, 3, 4],
+                    scale=[0.97, 0.98, 0.99, 1.01, 1.02, 1.03])
+async def double_rate_scaled_ring(dut, corner, n_sel, scale):
+    """FB at twice its rate with the ring scale times its table: cal_fail and LOCK never rises. Where a band reaches
+    the halved target with tuning to spare, the end-band check passes and the ratio check must fail the lock windows."""
+    bench, _ = await start(dut, corner, n_sel, feedback_rate=2.0)
+    bench.plant.drift = scale
+    await expect_cal_fail(bench, 15)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"], scale=[0.99, 1.03])
+async def ratio_check_quiet(dut, corner, scale):
+    """A sound divider chain with the ring 1% under or 3% over its table locks at every n_sel without cal_fail, so
+    the ratio check holds its fire where the ratio is the programmed one. From 2% under, the ss_hot table can need
+    band 7 at n_sel 2, outside that n_sel's band window (band_window_margin)."""
+    bench, began = await start(dut, corner, 0)
+    bench.plant.drift = scale
+    for n_sel in range(5):
+        if n_sel:
+            await bench.write(DIV, n_sel)
+            began = now_s()
+        await lock_from(bench, began)
+        await check_locked(bench, hold_us=1.0)
+
+
 @cocotb.test()
 @cocotb.parametrize(point=["tt_n4", "ss_hot_n2"])
 async def feedback_doubles_while_locked(dut, point):

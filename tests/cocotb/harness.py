@@ -1,4 +1,4 @@
-"""Testbench around blq_logic: REF_CLK, PCLK, APB and the behavioural loop that makes FB."""
+"""Testbench around blq_logic: REF_CLK, PCLK, APB and the behavioural loop that makes FB and RCK."""
 
 import math
 from pathlib import Path
@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model.startup import LoopValues, Plant, RingTable, n_total
+from model.startup import LoopValues, Plant, RingTable, n_total, read_parameters
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "ring"
@@ -18,6 +18,8 @@ PCLK_NS = 20
 
 # The plant is brought up to date at least this often, so the logic's controls reach it within a step.
 PLANT_STEP_PS = 2000
+
+RATIO_CYCLES = read_parameters()["RATIO_CYCLES"]
 
 
 def ring_table(corner):
@@ -45,7 +47,7 @@ class Bench:
 
     async def start(self):
         dut = self.dut
-        for name in ("PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "FB", "REF_CLK"):
+        for name in ("PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "FB", "RCK", "REF_CLK"):
             getattr(dut, name).value = 0
         dut.PRESETN.value = 0
         cocotb.start_soon(Clock(dut.PCLK, PCLK_NS, unit="ns").start())
@@ -129,6 +131,11 @@ class Bench:
             if edge <= moment + 0.5e-12:
                 self.dut.FB.value = plant.toggle()
                 continue
+            ratio_edge = plant.next_ratio_toggle(RATIO_CYCLES)
+            if ratio_edge <= moment + 0.5e-12:
+                self.dut.RCK.value = plant.ratio_toggle(RATIO_CYCLES)
+                continue
+            edge = min(edge, ratio_edge)
             wait = PLANT_STEP_PS if math.isinf(edge) else min(PLANT_STEP_PS, max(1, round((edge - moment) * 1e12)))
             await Timer(wait, unit="ps")
 

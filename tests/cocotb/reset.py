@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 
 OUTPUTS = ["PRDATA", "LOCK", "N0", "N1", "N2", "B0", "B1", "B2", "CP_EN", "PRE", "PREB", "PRE_LOW", "PRE_HIGH", "PD"]
-INPUTS = ["PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "FB", "REF_CLK"]
+INPUTS = ["PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "FB", "RCK", "REF_CLK"]
 
 
 def unknown(dut):

@@ -13,6 +13,7 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
              FB <-- TSPC /12..16 <-- buffer <-- CLK_I               |
                                                                    DSCL /2 --> 4 x SCL-to-CMOS --> 4 x output buffer
                                                                    (master: I, IB; slave: Q, QB)
+             RCK <-- /16 <-- buffer <-- CLK_Q (ratio check in the logic)
 ```
 
 ## Results
@@ -190,7 +191,10 @@ The start-up and register logic (`rtl/`, SystemVerilog) runs the sequence on REF
 to VMID, a binary band search that counts FB over 64-cycle windows opened and closed on falling REF_CLK edges, the
 end-band check at 0.30 or 0.80 V where the search ends on band 0 or 7, and loop close. At the end-band check band 0
 must count 63 or less at 0.30 V, and band 7 65 or more at 0.80 V, so that a band that only just reaches is not
-taken. Lock needs three exact windows in a row, because two let a loop 0.7% slow report lock. A slip check takes a
+taken. Lock needs three exact windows in a row, because two let a loop 0.7% slow report lock. Each of those windows
+also counts RCK, the ring divided by 32 through the divide-by-2, the CLK_Q tap and the blq_ratio prescaler, which
+leave out the TSPC. With FB exact, RCK must count 4 x (12 + n_sel) within two, or cal_fail is raised, so a divider
+chain that skips or doubles cannot report lock at the wrong frequency. A slip check takes a
 toggle on FB at every falling REF_CLK edge, so a single missing or extra reference pulse while locked is a loss of
 lock, and a window with a slip does not count towards lock. After a loss with relock_on_loss cleared, LOCK stays low
 until a restart. A watchdog on PCLK sets ref_lost when REF_CLK stops, and LOCK is locked and not ref_lost.
