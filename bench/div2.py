@@ -167,4 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "div2 bench")
+    spice.bench_main(main, "div2 bench", background=False)

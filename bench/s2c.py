@@ -153,4 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "s2c")
+    spice.bench_main(main, "s2c", background=False)

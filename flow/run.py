@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+from sim.jobs import FLOW_NICENESS, run_in_background
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
@@ -139,6 +141,7 @@ def main():
 
 
 if __name__ == "__main__":
+    run_in_background(FLOW_NICENESS)
     try:
         main()
     except (FlowError, OSError, ValueError) as error:

@@ -12,16 +12,19 @@ WORKERS = min(3, CORES)
 # order among ready jobs: the chain to the longest run first, then the runs that the estimates need, then the rest
 URGENT, SOON, LATER = 2, 1, 0
 
-# Benches made of many runs side by side (model, soa, logic and the short block benches) run at this niceness. The
-# loop's settling and closed runs and the flow's one OpenROAD run are the longest chains of a sign-off run, and at
-# equal priority beside the model benches' 24 workers they got about half a core. Ring and divider run before them
-# and keep normal priority, since the iq bench's decks, which signoff starts itself, run beside them at that priority.
+# Niceness of the benches that run beside the loop bench (model, soa, logic and the short block benches). The loop's
+# settling and closed runs at each corner are the longest chain of a sign-off run, and at equal priority beside the
+# model benches' 24 workers they got about half a core. The flow's three threads take a smaller step down, because
+# at niceness 10 the flow came within 4% of half its time-out, and at 0 it slowed the loop by 330 s at ff_cold. The
+# benches that run before the loop (ring, divider and the drawn cells' own) keep normal priority, as do the iq
+# bench's decks, which signoff starts itself.
 BACKGROUND_NICENESS = 10
+FLOW_NICENESS = 5
 
 
-def run_in_background():
+def run_in_background(niceness=BACKGROUND_NICENESS):
     """Lower the priority of this bench and of every run it starts."""
-    os.nice(BACKGROUND_NICENESS)
+    os.nice(niceness)
 
 
 class Jobs:
