@@ -190,16 +190,16 @@ clock riser, is caught by LVS.
 The start-up and register logic (`rtl/`, SystemVerilog) runs the sequence on REF_CLK: bias settle with VCTRL preset
 to VMID, a binary band search that counts FB over 64-cycle windows opened and closed on falling REF_CLK edges, the
 end-band check at 0.30 or 0.80 V where the search ends on band 0 or 7, and loop close. At the end-band check band 0
-must count 63 or less at 0.30 V, and band 7 65 or more at 0.80 V, so that a band that only just reaches is not
-taken. Lock needs three exact windows in a row, because two let a loop 0.7% slow report lock. Each of those windows
-also counts RCK, the ring divided by 32 through the divide-by-2, the CLK_Q tap and the blq_ratio prescaler, which
-leave out the TSPC. With FB exact, RCK must count 4 x (12 + n_sel) within two, or cal_fail is raised, so a divider
-chain that skips or doubles cannot report lock at the wrong frequency. A slip check takes a
-toggle on FB at every falling REF_CLK edge, so a single missing or extra reference pulse while locked is a loss of
-lock, and a window with a slip does not count towards lock. After a loss with relock_on_loss cleared, LOCK stays low
-until a restart. A watchdog on PCLK sets ref_lost when REF_CLK stops, and LOCK is locked and not ref_lost.
-`make rtl` maps the logic onto sg13g2_stdcell with Yosys and fails on a latch or a cell outside the library (969
-cells, 16588 um2 at the typical library).
+must count 63 or less at 0.30 V, and band 7 65 or more at 0.80 V, so that a band that only just reaches is not taken.
+Lock needs three exact windows in a row, because two let a loop 0.7% slow report lock. Each of those windows also
+counts RCK, the ring divided by 32 through the divide-by-2, the CLK_Q tap and the blq_ratio prescaler, which leave
+out the TSPC. With FB exact, RCK must count 4 x (12 + n_sel) within two, or cal_fail is raised, so a divider chain
+that skips or doubles cannot report lock at the wrong frequency. A slip check takes a toggle on FB at every falling
+REF_CLK edge, so a single missing or extra reference pulse while locked is a loss of lock, and a window with a slip
+does not count towards lock. After a loss with relock_on_loss cleared, LOCK stays low until a restart. A watchdog on
+PCLK sets ref_lost when REF_CLK stops, and LOCK is locked and not ref_lost. `make rtl` maps the logic onto
+sg13g2_stdcell with Yosys and fails on a latch or a cell outside the library (1175 cells, 20218 um2 at the typical
+library in the CI run of c75ab3c).
 
 | Address | Register | Bits |
 |---|---|---|
@@ -211,7 +211,8 @@ cells, 16588 um2 at the typical library).
 
 Writing DIV or BAND while running restarts the sequence. The cocotb bench (`tests/cocotb/`) closes the logic's
 loops around a ring and divider model built on recorded ring tables, and its cases are named in
-`doc/design_review.rst`. Its 79 cases run in eleven groups on three workers, which took 133 to 147 s outside CI.
+`doc/design_review.rst`. Its 175 cases run in fourteen groups, six at a time, which took 144 s (430 CPU s) outside
+CI with `signoff sim`.
 
 `make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow (`flow/`, doc/logic_flow.rst) and
 times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. In the CI
