@@ -279,7 +279,7 @@ RR-6 to RR-9 the logic and the model.
        block runs and measures only the lock band's own pump, beside band 3's for VMID and the small signal (26 to
        15 CPU minutes at tt). The kicks into the ring output and into the tail run as two decks side by side on
        six workers (jitter 7.87966 to 7.87908 ps at tt). The ring, divider, soa, pump and TSPC benches run their
-       points side by side, the logic bench runs its cases as five groups side by side, the iq bench runs 40 ns
+       points side by side, the logic bench runs its cases in groups side by side (fourteen groups, six at a time, since the ratio check's cases), the iq bench runs 40 ns
        instead of 48, the divider's points settle for 10 input cycles instead of 16, and the model and loop
        time-outs are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of
        the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
@@ -288,14 +288,15 @@ RR-6 to RR-9 the logic and the model.
        too. The iq bench takes 8 ps steps (39 an input cycle), which moved no figure by more than 0.012 points of
        duty or 0.004 deg. The divider bench keeps 60 steps a cycle, since 30 lowered its highest input at ff_cold
        by one bisection step. The loop bench's chain of lock search, free runs and transistor cycles ends the spec
-       items, and signoff starts it only after the ring,
-       divider, iq and model runs, about 1060 s into them. Running the other benches niced, and then the model
-       bench alone, did not shorten that chain and took the model bench past half its time-out, so every bench
-       runs at the normal priority. With the cuts of RR-18 the clean-clone run of 4350d33 took 51.6 minutes, but
-       the loop bench still took 1865 to 1945 s, past half its time-out, because its settling run and its
-       transistor chain each take about 1600 s beside the other benches after a lock search of 270 to 360 s
-       (ci_time). The soa and flow benches passed half of 30 minutes in that run (976 and 1039 s) and have
-       60-minute time-outs since, because neither can be split further.
+       items. ngspice's analysis time is wall time, so its long runs were slowed by the model bench's workers
+       beside them, not by their own work. The loop, ring, divider and drawn cells' benches now run at the normal
+       priority, the flow at niceness 5 and the other benches at niceness 10. On the machine of the runs before,
+       the clean-clone run of c75ab3c took 52.3 minutes with the loop at 1221 to 1593 s, but the cells' div2 and
+       s2c benches and the logic bench, niced then, passed half of their time-outs. With the drawn cells' benches
+       at the normal priority and the logic bench at 60 minutes, the clean-clone run of 6a05e26 took 24.2 minutes
+       and 171 CPU minutes on this machine, which is faster, and every bench finished in under half its time-out
+       (the loop 544 to 737 s of 3600, the div2 bench 191 to 204 s of 1800). The soa, flow, logic and loop
+       benches have 60-minute time-outs, because none can be split further.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.

@@ -25,8 +25,11 @@ Clocks
    * - FB
      - 4 ns
      - TSPC output, 100 MHz in lock, with room for a ring far above its bands during the search
+   * - RCK
+     - 4 ns
+     - ratio prescaler output, 100 to 200 MHz over the bands, counted beside FB in the lock windows
 
-The three clocks are unrelated. Every crossing between them goes through a two-flop synchroniser, a toggle
+The four clocks are unrelated. Every crossing between them goes through a two-flop synchroniser, a toggle
 handshake or a counter that is read after it has stopped, so each pair of clocks keeps a bound of the shorter
 period and has no hold check. The band, divider, pump and preset outputs drive analog inputs that settle over many
 reference cycles, and are bounded to 10 ns. The APB inputs and outputs have 2 ns budgets, counted from the mean
@@ -66,10 +69,10 @@ Flow settings
 Results
 -------
 
-The figures below come from the flow bench in the clean-clone CI run of b931f04, with the flow on three threads
-beside the other benches, where it took 622 s. ``check_setup`` was clean at both libraries, and no pin broke a slew,
-capacitance or fanout limit. Area and cell count cover the standard cells, the clock tree and the buffers that the
-flow added, without fillers. The slip check added 27 cells and 534 um2 to the figures of the first run on c8df9c2.
+The figures below come from the flow bench in the clean-clone CI run of 6a05e26, with the flow on three threads
+at niceness 5 beside the other benches, where it took 440 s (295 CPU s). ``check_setup`` was clean at both libraries,
+since the bench fails where it is not. Area and cell count cover the standard cells, the clock tree and the buffers
+that the flow added, without fillers. The CI run of b931f04, before the ratio check, gave 1214 cells and 20133 um2.
 
 .. list-table::
    :header-rows: 1
@@ -81,26 +84,29 @@ flow added, without fillers. The slip check added 27 cells and 534 um2 to the fi
      - 0
      - 0
    * - Setup slack
-     - 1.964 ns
-     - 3.091 ns
+     - 1.646 ns
+     - 3.045 ns
    * - Hold slack
-     - 0.308 ns
-     - 0.100 ns
+     - 0.303 ns
+     - 0.099 ns
    * - fmax of REF_CLK
-     - 186.3 MHz
-     - 430.6 MHz
+     - 168.7 MHz
+     - 390.1 MHz
    * - fmax of PCLK
-     - 175.4 MHz
-     - 207.1 MHz
+     - 175.8 MHz
+     - 207.6 MHz
    * - fmax of FB
-     - 519.4 MHz
-     - 1100.0 MHz
+     - 491.0 MHz
+     - 1046.6 MHz
+   * - fmax of RCK
+     - 541.6 MHz
+     - 1140.4 MHz
    * - Area
-     - 20133 um2
-     - 20133 um2
+     - 24195 um2
+     - 24195 um2
    * - Cells
-     - 1214
-     - 1214
+     - 1465
+     - 1465
 
 Setup binds on the FB counters at both libraries, and hold on the same counters at the fast library. The fmax
 figures take each clock's own paths and its ports, without the crossings.

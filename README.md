@@ -24,8 +24,8 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 4350d33 (empty HOME, 8 cores), whose
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 37 of 40 spec items, every miss on the
+Figures come from the clean-clone `bash .ci/run` of commit 6a05e26 (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 39 of 42 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
@@ -48,7 +48,7 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
 | lock_correction | at least 1 mV | 2.54 (tt), 3.21 (ss_hot), 2.48 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
 | reference_spur | at most -35 dBc | -67.98 (tt), -71.39 (ss_hot), -67.96 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 29.02 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
+| power | at most 30 mW | 29.15 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
 | model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.34% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
 | bandwidth_low | at least 2.5 MHz | 3.45 MHz worst (ss_hot) | model bench (model) | met |
 | bandwidth_high | at most 8 MHz | 6.50 MHz worst (ff_cold) | model bench (model) | met |
@@ -57,11 +57,12 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 1.964 ns (slow), 0.100 ns (fast), with a 5% derate | flow bench, slow and fast libraries | met |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 1.646 ns (slow), 0.099 ns (fast), with a 5% derate | flow bench, slow and fast libraries | met |
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
-| soa_excess (own) | 0 V | 0.054 V (tt), 0 (ss_hot), 0.040 V (ff_cold) | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 7.72 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
+| ratio rows (own) | 0 errors, at least 2.0 GHz | 0, 2.81 GHz (ss_hot) | tspc bench, blq_ratio | met |
+| soa_excess (own) | 0 V | 0.054 V (tt), 0 (ss_hot), 0.035 V (ff_cold) | soa bench, drawn cells extracted | open |
+| powerdown rows (own) | 20 uA, outputs low | 7.73 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
@@ -69,9 +70,9 @@ pulse shrink (its slope near zero is about 1.36 times the pump current) and the 
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
 and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess comes
 from the output buffer's stacked NMOS (MNI) of IB on entering power-down (1.374 V held at tt, 0.054 V over), from
-QF1 and QF2 of the level shifter in run (0.015 V at tt, 0.022 V at ff_cold) and from the TSPC's flops during
-start-up at ff_cold (0.020 V). With the divider's fingers merged the ff_cold excess fell from 0.138 to 0.040 V, which
-has not been traced.
+QF1 and QF2 of the level shifter in run (0.015 V at tt, 0.022 V at ff_cold) and from the TSPC's flops at ff_cold
+(0.035 V at the gate-to-drain of XM9 in run and on entering power-down, 0.021 V during start-up). With the divider's
+fingers merged the ff_cold excess fell from 0.138 to 0.040 V, which has not been traced.
 
 The quadrature row with mismatch is missed since the converter lost its duty loop. That loop removed the half-width
 errors of the deciding stage, inverters and buffer from the rising edges, but it oscillated whenever the divider
@@ -81,26 +82,32 @@ The duty rows are met since the divider's extraction is simulated with its finge
 the same 30 samples gave 47.63 to 52.28% and 6.97 deg with the divider finger by finger (CI run of b931f04). Both
 forms are the same drawn cell, and why they differ this much is not yet traced (rr12_per_finger_sensitivity).
 
-The clean-clone CI run of 4350d33 took 51.6 minutes (3098 s, exit 0) on 8 cores and used 381 CPU minutes (22752 s
-user and 136 s system, `/usr/bin/time -v`). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and
-SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The tests took 37 s, the macro's spec items 2932 s and its faults
-102 s, while the drawn cells' own configurations ran beside them (spec items 439 and 361 s). The run before it, of
-d2630ee, took 70.5 minutes and 511 CPU minutes, its faults alone 788 s. signoff runs up to eight benches at once in
-the order of the specification's rows, and most benches run their own independent runs side by side (one folder and
-one thread each):
+The clean-clone CI run of 6a05e26 took 24.2 minutes (1453 s, exit 0) on 8 cores and used 171 CPU minutes (10174 s
+user and 101 s system, `/usr/bin/time -v`). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and
+SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The tests took 17 s, the macro's spec items 1351 s and its faults
+70 s, while the drawn cells' own configurations ran beside them (spec items 204 and 153 s). This machine is faster
+than the one of the runs before: there the same benches of c75ab3c took 52.3 minutes and 388 CPU minutes, the loop
+bench 1221 to 1593 s. signoff runs up to eight benches at once in the order of the specification's rows, and most
+benches run their own independent runs side by side (one folder and one thread each). The loop, ring, divider and
+the drawn cells' benches run at the normal priority, the flow at niceness 5 and the rest at niceness 10, so that the
+loop's chain of runs keeps its cores:
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 617 to 664 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 673 to 706 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 60 to 312 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 749 to 774 s (1121 to 1177 CPU s) | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1865 to 1945 s (1876 to 2076 CPU s) | 60 min |
-| soa | six modes | 614 to 976 s | 60 min (30 in the run) |
-| rtl | eleven groups of cocotb cases and the reset test, six at a time | 161 s | 30 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 1039 s | 60 min (30 in the run) |
-| pump, tspc, preset, powerdown | | 70 to 320 s | 30 min |
-| div2 (blq_div2.toml) | every fourth 100 MHz step, then bisection | 439 s of spec items for three corners | 30 min |
+| ring | 40 points and 16 drift points a corner | 273 to 299 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 314 to 325 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 23 to 138 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 588 to 602 s | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 544 to 737 s | 60 min |
+| soa | six modes | 403 to 514 s | 60 min |
+| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 357 s | 60 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 440 s (295 CPU s) | 60 min |
+| pump, tspc, preset, powerdown | | 48 to 137 s | 30 min |
+| div2 (blq_div2.toml) | coarse steps, then bisection | 191 to 204 s | 30 min |
+| s2c (blq_s2c.toml) | duty and the held drive | 148 to 153 s | 30 min |
+
+Every bench finished in under half its time-out; the longest against its time-out was the loop at ff_cold (737 of
+3600 s).
 
 Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
 share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
@@ -110,13 +117,11 @@ the deck reaches, its other included files, the kit files that those name and th
 `sim/spice.py`). A taken run's log begins with the run it came from. On a patched copy at tt the fault's model bench
 took 65 CPU s (signoff sim), and it is still caught (phase margin 9.3 deg at tt); CI's faults fell from 788 to 102 s.
 
-The loop bench still passes half of its 60-minute time-out, by up to 145 s. Its settling run and its transistor chain
-(free runs, then the closed run) each take about 1600 s beside the other benches, after a lock search of 270 to 360
-s, and signoff starts the loop about 1020 s into the spec items. The soa and flow benches, which passed half of 30
-minutes by up to 76 and 139 s, got 60-minute time-outs after the run, because neither can be split further: the
-soa bench's modes already run side by side and its start-up ramp is one run, and the flow is one chain of steps
-whose detailed routing takes about 10 minutes in CI. The faults window_on_rising_edge, tspc_swapped_select,
-filter_resistor_short and the layout fault div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
+The soa, flow, logic and loop benches have 60-minute time-outs, because none can be split further: the soa
+bench's modes already run side by side and its start-up ramp is one run, the flow is one chain of steps, the logic
+bench's groups already run six at a time, and the loop's settling run and its transistor chain are each one run.
+The faults window_on_rising_edge, tspc_swapped_select, filter_resistor_short and the layout fault
+div2_clock_via_missing (signoff/blq_div2.toml) are run by CI.
 
 The closed loop is judged in the specification's two-run form at every corner, because the whole 1 us transistor
 loop takes about 90 CPU minutes. The settling run holds the transistor detector, pump, filter, V-to-I, ring bias and
@@ -216,13 +221,13 @@ CI with `signoff sim`.
 
 `make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow (`flow/`, doc/logic_flow.rst) and
 times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. In the CI
-run of b931f04 it routed with no violation, 1214 cells and 20133 um2 without fillers:
+run of 6a05e26 it routed with no violation, 1465 cells and 24195 um2 without fillers:
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack | 1.964 ns | 3.091 ns |
-| Hold slack | 0.308 ns | 0.100 ns |
-| fmax of REF_CLK, PCLK, FB | 186.3, 175.4, 519.4 MHz | 430.6, 207.1, 1100.0 MHz |
+| Setup slack | 1.646 ns | 3.045 ns |
+| Hold slack | 0.303 ns | 0.099 ns |
+| fmax of REF_CLK, PCLK, FB, RCK | 168.7, 175.8, 491.0, 541.6 MHz | 390.1, 207.6, 1046.6, 1140.4 MHz |
 
 ## Set-up
 
