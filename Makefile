@@ -21,6 +21,7 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@
 
+# Every target that simulates the macro builds the drawn cells' extracted netlists, which its benches hold.
 # Magic layouts: layout/CELL.tcl draws build/layout/CELL.mag, its generated devices and CELL.gds. Magic exits 0
 # even when the script stops on an error, so the old outputs go first and a missing GDS fails the rule. Magic
 # writes rppd without EXTBlock, which extblock.py adds in KLayout.
@@ -37,20 +38,24 @@ build/layout/%.gds build/layout/%.mag: layout/%.tcl
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*.gds
 
-# The drawn cells' extractions with their parallel fingers merged, which blaquad.toml simulates
+# The drawn cells' extractions with their parallel fingers merged, which blaquad.toml and the cells' own
+# configurations simulate. Magic's extraction comes from a configuration of the cell without that netlist, since
+# signoff asks for a configuration's extracted netlist before it extracts.
 extracted: build/extracted/blq_s2c.merged.spice build/extracted/blq_div2.merged.spice
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+	@mkdir -p build/extract
+	printf 'include = "signoff/$*.limits.toml"\n[library]\ncells = ["$*"]\nschematic = "build/netlist/{cell}.spice"\nlayout = "build/layout/{cell}.gds"\n' > build/extract/$*.toml
+	signoff extract build/extract/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-loop: netlists
+loop: netlists extracted
 	signoff sim signoff/blaquad.toml loop --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists extracted
 	signoff run signoff/blaquad.toml
 
 clean:
@@ -59,7 +64,7 @@ clean:
 # The whole 1 us transistor loop, which CI replaces by the settling run and ten transistor cycles. It takes about
 # 90 CPU minutes a corner, past the loop bench's time-out, so it runs under a configuration with more patience.
 LOOP_JOBS ?= 1
-loop-full: netlists
+loop-full: netlists extracted
 	printf 'include = "signoff/blaquad.toml"\npatience = 4\n' > build/loop_full.toml
 	signoff sim build/loop_full.toml loop --corner $(CORNER) -D loop_run=full -j $(LOOP_JOBS)
 
@@ -71,7 +76,7 @@ loop-behavioural:
 
 # Datasheet plots from the typical-corner ring and loop runs
 RUNS := build/signoff/blaquad.sim
-plots: netlists
+plots: netlists extracted
 	signoff sim signoff/blaquad.toml ring --corner tt
 	signoff sim signoff/blaquad.toml loop --corner tt
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
@@ -95,7 +100,7 @@ flow-bench:
 
 # Ring tables of the logic bench, remade from the ring bench. The bench exits non-zero while ring_drift_margin is
 # missed, so only a missing table stops the copy.
-ring-tables: netlists
+ring-tables: netlists extracted
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/blaquad.toml ring --corner $$corner; \
 	  cp $(RUNS).ring/spec/ring/$$corner/ring_table.csv tests/cases/ring/$$corner.csv || exit 1; \
@@ -103,7 +108,7 @@ ring-tables: netlists
 
 # Shortest benches at the crossings that the specification's ranges allow, outside CI (doc/crossings.rst)
 CROSSING_BENCHES ?= ring divider tspc
-crossings: netlists
+crossings: netlists extracted
 	printf 'include = "signoff/blaquad.toml"\n' > build/crossings.toml
 	printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\nparams = {vdd_ring = %s}\n' \
 	  ss_cold_low ss 1.14 -40 wcs wcs wcs 2.375 ff_hot_low ff 1.14 125 bcs bcs bcs 2.375 \

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(1, str(Path(__file__).resolve().parent))
 from divider import (LAG_WINDOW, MEASURE_CYCLES, PERIOD_TOLERANCE, SETTLE_CYCLES, STEPS_PER_CYCLE,  # noqa: E402
                      ring_source, toggles)
 
@@ -52,10 +54,8 @@ xshift inp inn ckp ckn vbck ib_ef vdd25 0 blq_lshift
 xvbck vbck ib_div pd vdd12 0 blq_vbck
 xdiv ckp ckn ip in qp qn vdd12 0 blq_div2
 xvcm vcm pd vdd12 0 blq_s2cbias
-xconv_i ip in conv_i vdd12 0 vcm blq_s2c
-xconv_ib in ip conv_ib vdd12 0 vcm blq_s2c
-xconv_q qp qn conv_q vdd12 0 vcm blq_s2c
-xconv_qb qn qp conv_qb vdd12 0 vcm blq_s2c
+xconv_i ip in conv_i conv_ib vdd12 0 vcm pd blq_s2c
+xconv_q qp qn conv_q conv_qb vdd12 0 vcm pd blq_s2c
 
 * routes between the blocks, as in the quadrature path
 xcw_ckp ckp 0 cparasitic c=4f

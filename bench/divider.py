@@ -1,11 +1,15 @@
 """Divide-by-2 input range, from a ring-like clock through the quadrature path."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from sim import measure, spice
-from sim.jobs import Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
+from sim.jobs import Jobs  # noqa: E402
 
 # every 100 MHz across the rows' span, coarse outside it, bisection at the ends of the working run
 SPAN_GHZ = (1.8, 4.0)

@@ -1,8 +1,13 @@
 """Quadrature and duty of the four loaded clock outputs that bench/iq.sp wrote."""
 
 import os
+import sys
+from pathlib import Path
 
-from sim import measure, spice
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
 
 # Skip the first 24 ns, while the divider starts, the coupling capacitors settle and VCM comes up. With mismatch the
 # duty still creeps by up to 0.03 points over the 16 ns after that, within measure.DUTY_DRIFT.

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(1, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 
 from model import loop, noise  # noqa: E402
@@ -605,10 +607,13 @@ vdivcm divcm 0 {{0.8 * vdd}}
 vdiv divp divcm dc 0 ac {noise_ac}
 ediv divn divcm divp divcm -1
 xvcm vcm pd vdd12 0 blq_s2cbias
-xconv divp divn conv vdd12 0 vcm blq_s2c
+xconv divp divn conv convb vdd12 0 vcm pd blq_s2c
 xbuf conv pd clk vdd12 0 blq_obuf
 xcw clk 0 cparasitic c=110f
 xnext next clk vdd12 0 sg13g2_buf_8
+xbufb convb pd clkb vdd12 0 blq_obuf
+xcwb clkb 0 cparasitic c=110f
+xnextb nextb clkb vdd12 0 sg13g2_buf_8
 iprobe 0 xquad.ip dc 0 ac {1 - noise_ac}
 .option rshunt=1e10"""
 

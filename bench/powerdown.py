@@ -1,11 +1,16 @@
 """Power-down: supply current of the whole macro and the level of every clock output, with PD asserted."""
 
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from sim import spice
-from sim.jobs import Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import spice  # noqa: E402
+from sim.jobs import Jobs  # noqa: E402
 
 OUTPUTS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 HIGH_SHARE = 0.1

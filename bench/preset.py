@@ -1,10 +1,15 @@
 """End-band presets: VCTRL from VMID to the 0.30 and 0.80 V taps, the gate that each control state turns on, and the taps in power-down."""
 
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from sim import measure, spice
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
 
 EDGE = 20e-9
 STOP = EDGE + 300e-9

@@ -1,9 +1,14 @@
 """Pump current per band, UP/DN mismatch over the control range, the first cycle after enable and the static phase offset."""
 
 import numpy as np
+import sys
+from pathlib import Path
 
-from sim import measure, spice
-from sim.jobs import Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
+from sim.jobs import Jobs  # noqa: E402
 
 BANDS = range(8)
 VCTRL_RANGE = (0.30, 0.80)

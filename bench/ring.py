@@ -2,11 +2,16 @@
 
 import csv
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from sim import measure, spice
-from sim.jobs import URGENT, Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
+from sim.jobs import URGENT, Jobs  # noqa: E402
 
 BANDS = range(8)
 VCTRL = (0.30, 0.425, 0.55, 0.675, 0.80)

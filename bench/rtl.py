@@ -10,8 +10,10 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim.jobs import run_in_background
+from sim.jobs import run_in_background  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["blq_sync.sv", "blq_window.sv", "blq_slip.sv", "blq_sequencer.sv", "blq_regs.sv", "blq_logic.sv"]

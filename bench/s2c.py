@@ -1,10 +1,15 @@
-"""Duty of one SCL-to-CMOS converter alone, driven like a divider output and loaded by its output buffer, and its
-outputs with the drive stopped."""
+"""Duty of one SCL-to-CMOS converter alone, driven like a divider output with an output buffer on each of its two
+outputs, and its outputs with the drive stopped."""
 
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from sim import measure, spice
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
 
 FREQUENCY = 1.6e9
 
@@ -84,13 +89,19 @@ rsourcep sourcep inp {SOURCE_RESISTANCE}
 rsourcen sourcen inn {SOURCE_RESISTANCE}
 
 xvcm vcm pd vdd 0 blq_s2cbias
-xdut inp inn out vdd 0 vcm blq_s2c
+* the converter on its own supply branch, so that its current is read apart from the buffer's
+vconv vdd vddconv 0
+xdut inp inn out outb vddconv 0 vcm pd blq_s2c
 xbuf out pd clk vdd 0 blq_obuf
+xbufb outb pd clkb vdd 0 blq_obuf
 
 * next stage as on every clock output of the macro
 xwire clk 0 cparasitic c=100f
 xnext next clk vdd 0 sg13g2_buf_8
 xwire_next next 0 cparasitic c=20f
+xwireb clkb 0 cparasitic c=100f
+xnextb nextb clkb vdd 0 sg13g2_buf_8
+xwire_nextb nextb 0 cparasitic c=20f
 
 .option method=trap
 .control
@@ -98,7 +109,7 @@ set num_threads=1
 tran {STEP} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata s2c.txt v(out) v(clk) v(inp) v(inn) i(vdd)
+wrdata s2c.txt v(out) v(outb) v(clk) v(clkb) v(inp) v(inn) i(vdd) i(vconv)
 .endc
 .end
 """
@@ -134,15 +145,18 @@ def main():
         clocked, stopped = pool.map(run, (False, True))
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
-    low, high, error = duty_error(clocked["time"], clocked["v(out)"], level, SETTLE)
-    print(f"duty_min_pct = {low:.4f}")
-    print(f"duty_max_pct = {high:.4f}")
-    print(f"duty_error_pct = {error:.4f}")
+    lows, highs, errors = zip(*(duty_error(clocked["time"], clocked[f"v({name})"], level, SETTLE)
+                                for name in ("out", "outb")))
+    print(f"duty_min_pct = {min(lows):.4f}")
+    print(f"duty_max_pct = {max(highs):.4f}")
+    print(f"duty_error_pct = {max(errors):.4f}")
+    clocked_ua = 1e6 * float(clocked["i(vconv)"][clocked["time"] >= SETTLE].mean())
+    print(f"clocked_converter_ua = {clocked_ua:.3f}")
 
     time = stopped["time"]
     watch = time >= HOLD_STOP - HOLD_WATCH
     count = 0
-    for name in ("out", "clk"):
+    for name in ("out", "outb", "clk", "clkb"):
         edges = held_edges(time, stopped[f"v({name})"], level)
         count += len(edges)
         listed = ", ".join(f"{1e9 * t:.3f}" for t in edges) or "none"
@@ -150,6 +164,11 @@ def main():
         print(f"held_{name}_v = {float(stopped[f'v({name})'][watch].mean()):.4f}")
     print(f"held_edges = {count}")
     print(f"held_supply_ua = {-1e6 * float(stopped['i(vdd)'][watch].mean()):.3f}")
+    held_ua = 1e6 * float(stopped["i(vconv)"][watch].mean())
+    print(f"held_converter_ua = {held_ua:.3f}")
+    if clocked_ua <= 0:
+        raise measure.MeasureError(f"converter current while clocked is {clocked_ua:g} uA")
+    print(f"held_current_ratio = {held_ua / clocked_ua:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
 """Safe operating area: every device of the macro against its rating, in run, power-down and start-up."""
 
 import os
+import sys
+from pathlib import Path
 
-from sim import overstress, spice
-from sim.jobs import LATER, URGENT, Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import overstress, spice  # noqa: E402
+from sim.jobs import LATER, URGENT, Jobs  # noqa: E402
 
 # Each mode: band, held VCTRL (None: none), stop time (None: an operating point), and the supply, IREF and PD
 # waveforms as (time, share of full scale) points.

@@ -2,11 +2,16 @@
 give, and how far above it each still counts."""
 
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from sim import measure, spice
-from sim.jobs import Jobs
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import measure, spice  # noqa: E402
+from sim.jobs import Jobs  # noqa: E402
 
 N_SEL = range(5)
 BASE_RATIO = 12

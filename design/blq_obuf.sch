@@ -16,17 +16,12 @@ N 120 -120 120 30 {}
 N 120 60 180 60 {}
 N 120 90 120 120 {}
 N 120 120 120 150 {}
-N 120 180 80 180 {}
-N 80 180 80 240 {}
-N 80 240 120 240 {}
+N 120 150 120 210 {}
 N 120 210 120 240 {}
 N 120 240 120 400 {}
 N -200 -70 80 -70 {}
 N 80 -200 80 -70 {}
 N 80 -70 80 60 {}
-N 40 270 40 120 {}
-N 40 120 120 120 {}
-N 40 330 40 400 {}
 N 440 -200 480 -200 {}
 N 480 -200 480 -250 {}
 N 480 -250 440 -250 {}
@@ -35,7 +30,7 @@ N 440 -250 440 -300 {}
 N 440 -170 440 -120 {}
 N 300 -200 400 -200 {}
 N 300 -200 300 180 {}
-N 160 180 300 180 {}
+N 220 180 300 180 {}
 N 300 180 340 180 {}
 N 340 100 320 100 {}
 N 320 100 320 50 {}
@@ -85,18 +80,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 1 {name=MPE l=0.13u w=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 1 {name=MNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPI l=0.13u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MPH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNI l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 180 0 1 {name=MNH l=0.13u w=14u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNI l=0.13u w=8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -200 0 0 {name=MPO l=0.2u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=MNO l=0.13u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 560 -20 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 40 300 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 220 270 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-T {threshold set with the stack} -50 -250 0 0 0.2 0.2 {}
-T {rising CLK edge} -90 90 0 0 0.2 0.2 {}
-T {1.4 x MNI, adds little} -150 160 0 0 0.2 0.2 {}
-T {to the rising edge} -150 180 0 0 0.2 0.2 {}
-T {local wire} -60 290 0 0 0.2 0.2 {}
+T {12 to 8 with MNI: CLK at 50%} -50 -250 0 0 0.2 0.2 {}
+T {at OUT's 51%, flat over corners} -50 -230 0 0 0.2 0.2 {}
+T {rising CLK edge, no foot:} -90 90 0 0 0.2 0.2 {}
+T {the converter holds IN low} -90 110 0 0 0.2 0.2 {}
+T {in power-down} -90 130 0 0 0.2 0.2 {}
 T {GATED high in power-down} 470 -150 0 0 0.2 0.2 {}
 T {static, small} 400 300 0 0 0.2 0.2 {}
 T {local wire} 140 330 0 0 0.2 0.2 {}

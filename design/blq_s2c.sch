@@ -8,6 +8,7 @@ N -600 -700 220 -700 {}
 N -600 -60 -380 -60 {}
 N -600 300 -380 300 {}
 N -600 560 -520 560 {}
+N -600 620 -520 620 {}
 N -600 700 300 700 {}
 N -320 -60 -60 -60 {}
 N -320 300 160 300 {}
@@ -192,7 +193,7 @@ N 3680 100 3820 100 {}
 N 3820 -200 3820 100 {}
 N 3820 100 3820 200 {}
 N 3860 -700 4060 -700 {}
-N 3860 -230 3860 -700 {}
+N 3860 -230 3860 -450 {}
 N 3860 -170 3860 140 {}
 N 3860 140 3860 170 {}
 N 3860 140 4340 140 {}
@@ -202,7 +203,7 @@ N 3940 -60 4020 -60 {}
 N 4020 -200 4020 -60 {}
 N 4020 -60 4020 200 {}
 N 4060 -700 4340 -700 {}
-N 4060 -230 4060 -700 {}
+N 4060 -230 4060 -450 {}
 N 4060 -170 4060 -100 {}
 N 4060 -100 4060 170 {}
 N 4060 -100 4300 -100 {}
@@ -212,7 +213,7 @@ N 4300 -200 4300 -100 {}
 N 4300 -100 4300 200 {}
 N 4300 -100 4540 -100 {}
 N 4340 -700 4540 -700 {}
-N 4340 -230 4340 -700 {}
+N 4340 -230 4340 -450 {}
 N 4340 -170 4340 140 {}
 N 4340 140 4340 170 {}
 N 4340 140 4500 140 {}
@@ -220,26 +221,19 @@ N 4340 230 4340 700 {}
 N 4340 700 4540 700 {}
 N 4500 -200 4500 140 {}
 N 4500 140 4500 200 {}
-N 4500 140 4960 140 {}
+N 4500 140 4760 140 {}
+N 4760 140 4960 140 {}
 N 4540 -700 4840 -700 {}
-N 4540 -230 4540 -700 {}
+N 4540 -230 4540 -450 {}
 N 4540 -170 4540 -100 {}
 N 4540 -100 4540 170 {}
 N 4540 -100 4700 -100 {}
 N 4540 230 4540 700 {}
-N 4540 700 4840 700 {}
-N 4700 -100 4800 -100 {}
-N 4780 420 4800 420 {}
-N 4800 -200 4800 -100 {}
-N 4800 -100 4800 200 {}
+N 4540 700 4760 700 {}
+N 4760 700 4840 700 {}
+N 4700 -100 4860 -100 {}
+N 4860 -100 4960 -100 {}
 N 4840 -700 5260 -700 {}
-N 4840 -230 4840 -700 {}
-N 4840 -170 4840 0 {}
-N 4840 0 4840 170 {}
-N 4840 0 4900 0 {}
-N 4840 230 4840 300 {}
-N 4840 300 4840 390 {}
-N 4840 450 4840 700 {}
 N 4840 700 5260 700 {}
 N 5180 0 5220 0 {}
 N 5220 -200 5220 0 {}
@@ -267,12 +261,21 @@ N 5460 700 5600 700 {}
 N 5500 -620 2960 -620 {}
 N 5500 -520 5500 -620 {}
 N 5500 0 5500 -520 {}
+N 3860 -450 4700 -450 {}
+N 4700 -570 4700 -700 {}
+N 4700 -510 4700 -450 {}
+N 4760 140 4760 190 {}
+N 4760 250 4760 700 {}
+N 4860 -100 4860 -50 {}
 C {ipin.sym} -600 -60 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 300 0 0 {name=p2 lab=INN}
 C {opin.sym} 4960 140 0 0 {name=p3 lab=OUT}
+C {opin.sym} 4960 -100 0 0 {name=p7 lab=OUTB}
 C {iopin.sym} -600 -700 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -600 700 0 1 {name=p5 lab=VSS}
 C {ipin.sym} -600 560 0 0 {name=p6 lab=VCM}
+C {ipin.sym} -600 620 0 0 {name=p8 lab=PD}
+C {lab_pin.sym} -520 620 0 0 {name=l80 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -520 560 0 0 {name=l1 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} -350 -60 3 0 {name=CIP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -350 300 3 0 {name=CIN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
@@ -380,15 +383,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -200 0 0 {name=MPYB l=0.13u w=4u ng=1 m=1 mo
 C {lab_pin.sym} 4540 -200 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 200 0 0 {name=MNYB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4540 200 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -200 0 0 {name=MPL l=0.13u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4840 -200 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4820 200 0 0 {name=MNL l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4840 200 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4820 420 0 0 {name=MNLH l=0.13u w=14u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4840 420 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4780 420 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 4700 -100 0 0 {name=l62 sig_type=std_logic lab=OUTB}
-C {lab_wire.sym} 4900 0 0 0 {name=l63 sig_type=std_logic lab=LOADB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -200 0 0 {name=MPD l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5260 -200 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5240 200 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -400,7 +394,21 @@ C {lab_pin.sym} 5460 200 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5180 0 0 1 {name=l68 sig_type=std_logic lab=VCM}
 C {lab_wire.sym} 5340 300 0 0 {name=l69 sig_type=std_logic lab=PDI}
 C {lab_wire.sym} 5500 -520 0 0 {name=l70 sig_type=std_logic lab=RUN}
-C {lab_wire.sym} 4840 300 0 0 {name=l71 sig_type=std_logic lab=LOADS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -540 0 0 {name=MPHO l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 -540 0 0 {name=l81 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4700 -540 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 4200 -450 0 0 {name=l83 sig_type=std_logic lab=VDDO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 220 0 0 {name=MNCO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 220 0 0 {name=l84 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4760 220 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 -20 0 0 {name=MNCOB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -20 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4860 -20 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4860 10 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {header, off in power-down: the output} 4720 -600 0 0 0.2 0.2 {}
+T {stage cannot rise once PD is high} 4720 -580 0 0 0.2 0.2 {}
+T {wide, so that it slows OUT little} 4720 -560 0 0 0.2 0.2 {}
+T {OUT and OUTB low in power-down} 4780 260 0 0 0.2 0.2 {}
 T {5 x 5 um, divider load as before} -430 -130 0 0 0.2 0.2 {}
 T {rhigh, 40 kohm} -180 20 0 0 0.2 0.2 {}
 T {4 um, light on the divider} 130 90 0 0 0.2 0.2 {}
@@ -428,8 +436,8 @@ T {a quarter of the first inverter} 3260 -290 0 0 0.2 0.2 {}
 T {so that it never holds} 3260 -270 0 0 0.2 0.2 {}
 T {drives the buffer, N sized so that} 3770 -290 0 0 0.2 0.2 {}
 T {OUT leads the buffer's loss} 3770 -270 0 0 0.2 0.2 {}
-T {equal dummy on DRIVEB} 4000 290 0 0 0.2 0.2 {}
+T {equal inverter on DRIVEB} 4000 290 0 0 0.2 0.2 {}
+T {gives OUTB} 4000 310 0 0 0.2 0.2 {}
 T {keeps OUT and OUTB complementary} 4270 -290 0 0 0.2 0.2 {}
-T {copy of the buffer's input stage} 4740 -290 0 0 0.2 0.2 {}
 T {weak PMOS, PDI low while VCM is up} 5200 -290 0 0 0.2 0.2 {}
 T {RUN for the COMPB clamp} 5380 290 0 0 0.2 0.2 {}

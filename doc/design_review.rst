@@ -387,14 +387,24 @@ Most findings are still open and stand on the pending list under their own keys.
      - 30 samples at tt on the extracted cells: 6.97 deg worst and duty 47.63 to 52.28%. Each converter and buffer
        spreads its rising edge by about 2.9 ps (sigma), set by 0.13 um PMOS length draws and a slow deciding stage.
      - serious
-     - Not yet built (rr10_edge_budget).
-     - quadrature_error, duty_cycle_low and duty_cycle_high (iq bench), which stay pending.
+     - Partly built (rr10_edge_budget). One converter now gives I and IB, and the other Q and QB, from their two
+       outputs, and the buffer has no foot. On the schematics the iq bench gave 4.22 deg worst of 30 with that
+       arrangement against 5.13 deg with four converters (signoff sim --schematic, same seeds), and 4.41 deg once
+       the power-down header of RR-11 was added. In a scratch copy of the s2c deck the rising edge of one converter
+       and buffer spreads 1.72 ps, 1.57 ps of it half-width; 0.2 um PMOS on the edge path, wider deciding pairs,
+       a faster second stage, scaled stages and longer cross-coupled pairs were each no better (doc/failures.rst).
+       The duty correction that would remove the half-width is not built.
+     - quadrature_error, duty_cycle_low and duty_cycle_high (iq bench); quadrature_error stays pending.
    * - RR-11
      - ff_cold, PD rising while the divider runs: the converter gives four or five more edges after the buffer's foot
        opens, and MNI holds up to 1.46 V from drain to source.
      - serious
-     - Not yet built (rr11_powerdown_order).
-     - soa_excess (soa bench), which stays pending.
+     - The buffer's foot is gone, and the converter takes PD itself: a 60 um header on its output stage turns off
+       and two small NMOS pull OUT and OUTB low, so no output rises after PD and MNI's source is ground. The soa
+       bench's power-down entry no longer lists any converter or buffer device (tt and ff_cold, signoff sim
+       --schematic); what remains at ff_cold is the TSPC's and the level shifter's followers'.
+     - soa_excess (soa bench), still pending for the TSPC and the followers; powerdown_current and
+       powerdown_outputs_high (powerdown bench).
    * - RR-12
      - The converter's extraction was simulated with its fingers merged and the divider's finger by finger, so the
        two cells took their mismatch under different conventions.
@@ -402,15 +412,19 @@ Most findings are still open and stand on the pending list under their own keys.
      - Both extractions are merged (one device, and one mismatch draw, for each group of parallel fingers), which is
        how the kit models a multi-finger device. In the CI run of 53e489d the divider's highest input rose from 5.0 to
        5.625 GHz at tt and from 4.625 to 5.625 GHz at ss_hot, and the 30 samples at tt went from 6.97 to 4.57 deg and
-       from 47.63 to 52.28% to 48.42 to 51.13% of duty. The cause of that difference is not yet traced
+       from 47.63 to 52.28% to 48.42 to 51.13% of duty. The cells' own configurations now simulate the merged
+       netlists too (library.extracted), so both cells are judged under one convention everywhere, and the README
+       quotes the per-finger figures as a sensitivity. The cause of the difference is not yet traced
        (rr12_per_finger_sensitivity).
-     - Every macro bench that holds the drawn cells (blaquad.toml's cell entries).
+     - Every bench that holds the drawn cells (blaquad.toml's cell entries, and blq_div2.toml and blq_s2c.toml).
    * - RR-13
      - Four converters take 7.5 mW at tt, the loop's power is 28.91 mW against 30, and with the divider stopped the
        first inverters sit at threshold.
      - serious
-     - Not yet built (rr13_converter_power).
-     - power (loop bench) and the s2c bench's held case.
+     - Two converters with two outputs each instead of four: the loop bench's power at tt fell from 29.15 to
+       24.92 mW (signoff sim --schematic). With the drive held, a converter draws 0.69 to 0.83 of its clocked
+       current (s2c bench, tt, ss_hot, ff_cold and five mismatch seeds at tt, schematic).
+     - power (loop bench); s2c_held_current and s2c_held_edges_mismatch (blq_s2c.toml).
    * - RR-14
      - FB at twice its rate with the ring 1 to 3% slow passes the end-band check and locks at half frequency.
      - serious

@@ -169,6 +169,78 @@ outputs, with the divider included. The iq testbench (signoff sim, 30 samples, t
 and faster deciding stage and buffer, at more power than the 1.6 mA that each converter draws now, or a duty
 correction that cannot oscillate when the clock stops.
 
+**Quadrature: where the converter's spread comes from (open).** A scratch copy of the s2c deck, one schematic
+converter with its buffer, 30 mismatch samples at tt (seeds 1 to 30, kit mismatch libraries), wrote the
+differential crossings of G3P and G3N, COMP and COMPB, DRIVE and DRIVEB, then OUT and CLK. The rising edge at CLK
+spread 1.72 ps (sigma) from the drive's crossing, with a duty sigma of 0.50 points, which is 1.57 ps of half-width,
+so the centre adds about 0.7 ps. On the same converter with a foot-less buffer on each of OUT and OUTB (1.84 ps),
+mismatch switched on one group of devices at a time (mm_ok, 16 samples each) gave 0.70 ps with the
+MOS devices all off, so the resistors and capacitors alone move the edge as a delay, not as a duty (duty sigma 0.03
+points); with one group on, the first inverters and the DRIVE pair took the spread to 1.47 ps, the deciding pairs and
+the output inverters with the OUT pair to 1.15 and 1.14 ps, and the CML stages, the mirrors and the buffer to 0.99,
+0.98 and 0.99 ps. The edge takes 394 ps from the drive's crossing to CLK, and a random delay error of about 0.5% of
+that is 1.9 ps. These attempts were measured in that deck:
+
+- every PMOS on the edge path at 0.2 um (first inverters 11/0.2, output inverters 14/0.2, cross-coupled pairs 2.6
+  and 5.2/0.2, buffer input 16/0.2): 2.23 ps against 1.72, since the edge took 477 ps against 394;
+
+and, against 1.84 ps for the present converter with a foot-less buffer (12/0.13 over 8/0.13 um) on each of OUT and
+OUTB:
+
+- deciding pairs of 12 um with 1.5 times their current and 36 um mirrors: 1.98 ps;
+- the second CML stage at twice its current with half its load: 1.75 ps;
+- the deciding stage, the second CML stage and the first inverters scaled by 1.5 and by 2 in width and current
+  (3.42 and 3.83 mA for the converter with two buffers, against 2.99): 1.78 and 1.83 ps;
+- tail resistors of the deciding pairs four and sixteen times the area: 1.84 ps, unchanged.
+
+- the DRIVE and OUT cross-coupled pairs at twice and four times their width and length (same strength, four and
+  sixteen times the area): 2.05 and 3.61 ps, since the edge slowed from 384 to 433 and 582 ps.
+
+Width probably does not help because the kit draws each device's length error once whatever its width, and that
+error moves drive and delay. I and IB taken from the two outputs of one converter save two converters, but the two
+rising edges of one converter came out anticorrelated (-0.42), since OUTB rises where OUT falls and a half-width
+error moves them apart. A Monte Carlo of 30 macro samples on those edge statistics, without the divider, gave a
+median worst quadrature of 4.39 deg against 4.11 deg for four separate converters of the same spread. The iq bench
+itself, on the schematics (signoff sim --schematic, 30 samples at tt, seeds 1 to 30), gave the opposite: 4.22 deg
+worst with two converters and the foot-less buffer, against 5.13 deg with four converters and the buffer before. The
+Monte Carlo left out the divider, whose outputs now carry one converter input each instead of two, and which samples
+the same seeds differently, so the two converters are kept. What remains is a duty correction that cannot oscillate
+when the clock stops, which would take the 1.57 ps of half-width away: its trim can act on the output buffer's input
+stage, whose input rests at a rail once the divider stops, so no setting of the trim can make the clock move then.
+Its loop must settle within the 40 ns of the iq bench's run, or the bench must start from the settled trim.
+
+**Output buffer's foot overstressed its input NMOS (RR-11).** The buffer's first NMOS stood on a PD-gated foot
+(MNH), which opened within about 50 ps of PD, while the converter kept switching until VCM had decayed. Each falling
+edge then pumped the node between MNI and MNH below ground, and MNI held 1.374 V from drain to source at tt (soa
+bench, power-down entry) against 1.32 V. The converter holds the buffer's input low in power-down, so the foot was
+taken out: MNI goes to ground, and MPH alone holds the first stage's output high. Without the stack the buffer no
+longer loses the point of duty that the converter's OUT leads by, so the input stage is 14/0.13 um over 8/0.13 um
+(against 12 and 10 um over a 14 um foot): CLK reads 50.11 (tt), 49.55 (ss_hot) and 50.27% (ff_cold) in the scratch
+deck without mismatch, against 50.11, 49.56 and 50.10% for the buffer before, and the rising edge spreads 1.67 ps
+against 1.72 ps over the same 30 samples.
+
+**Two converters drawn: the extracted spread grew (open).** With the converter drawn again for two outputs and
+its header (2347.8 um2 before the last compaction), the iq bench on the extracted cells (signoff sim, 30 samples at
+tt) gave 7.82 deg worst, 5 samples over 4, with a median of 3.16 deg, where the schematics had given 4.41 deg and the
+four drawn converters before it 4.57 deg (median 2.63, CI run of 6a05e26). Without mismatch the extracted macro sits 0.45 deg from
+quadrature at tt against 0.03 deg on the schematic. In the worst sample (5) the converters' MOS mismatch alone
+makes the error: switched off there (mm_ok=0 on every converter device) the sample reads 0.53 deg, and switched on
+by group it reads 3.11 deg from the first inverters and DRIVE pair, 2.02 deg from the deciding pairs and mirrors,
+1.87 deg from the CML stages and 0.47 deg from the output stage, errors that add in that sample. With every
+extracted capacitance taken out of the converter and the same draws, it reads 5.32 deg, and with only the
+coupling capacitances taken out 6.34 deg. The extracted netlist lists the devices in another order than the
+schematic, so one seed gives each device another draw, and the two figures are different samples of the same
+spread. COMPB carries 1.25 fF more than COMP and D1N 1.1 fF more than D1P in the extraction, but those loads added
+to the schematic converter left its rising-edge spread at 1.64 against 1.62 ps (scratch s2c deck, 30 samples).
+
+**OUTB rested high in power-down.** With OUTB as a clock, the foot-less buffer of IB would have seen its input high
+in power-down, since the VCM-driven clamps leave DRIVEB low and OUTB high, and MPH alone cannot hold the first
+stage's output against MNI. The converter now has a PD input: a 60 um header (MPHO) feeds the output inverters and
+the OUT pair and turns off with PD, and MNCO and MNCOB pull OUT and OUTB low. No output can rise after PD, the four
+clocks rest low, and the power-down bench reads 1.64 (tt), 7.62 (ss_hot) and 2.11 uA (ff_cold) with every output low
+(signoff sim --schematic). The header's drop cost CLK about 0.7 points of duty at tt, which the buffer's input stage
+(12 over 8 um instead of 14 over 8 um) takes back.
+
 **Duty still moved after 15 ns with mismatch.** In the same run 8 of the 30 samples failed the iq
 testbench's settling check (0.055 to 0.070 points between the halves of the 15 to 60 ns window), while the runs
 without mismatch settled (0.014 to 0.037). VCM and the divider's outputs drift over the first tens of ns (VCM by

@@ -9,7 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sim import spice
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import spice  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
 

@@ -1,8 +1,9 @@
 Quadrature and duty
 ===================
 
-The four clock outputs take their edges from the divide-by-2. The master latch drives the I and IB converters with
-swapped inputs, the slave drives Q and QB, and each converter (blq_s2c) feeds its own output buffer (blq_obuf). Only
+The four clock outputs take their edges from the divide-by-2. The master latch drives one converter (blq_s2c),
+whose two outputs OUT and OUTB give I and IB, and the slave drives the converter of Q and QB. Each of the four
+outputs feeds its own output buffer (blq_obuf). Only
 rising edges set the quadrature figure, while the duty figure takes both. Every figure on this page is a schematic
 figure with estimated wire loads, at 1.6 GHz out.
 
@@ -25,10 +26,10 @@ and a slow path. The differential crossing of DRIVE and DRIVEB then sits at 50% 
 What remains is the level at which DRIVE and DRIVEB cross, because OUT is single-ended. That level follows the
 distance between COMP's crossing level and the first inverters' threshold. The mirror devices are 24 um wide so
 that they run at low overdrive, and COMP's level then tracks the inverters over corners (with 8 um mirrors OUT fell
-2.5 points at ss_hot). The output inverter drives OUT, an equal dummy drives OUTB, and a second cross-coupled pair
-on OUT and OUTB pulls their crossing to mid-supply. OUTB is loaded by a copy of the output buffer's input stage and
-5 fF for the route that OUT has outside the cell, so both halves see one load. The output inverter's NMOS leaves OUT
-about 1 point above 50%, which is what the output buffer loses.
+2.5 points at ss_hot). The output inverter drives OUT, an equal inverter on DRIVEB drives OUTB, and a second
+cross-coupled pair on OUT and OUTB pulls their crossing to mid-supply. OUTB was a dummy loaded by a copy of the
+output buffer's input stage, and it is now the converter's second clock, so two converters serve four outputs. The
+output inverter's NMOS leaves OUT about 1 point above 50%, which the output buffer's input stage takes back.
 
 There is no loop. When the divider stops, the couplings discharge to VCM within a few nanoseconds, both pairs sit
 balanced and the two cross-coupled pairs settle into one state, which mismatch picks. Nothing moves after that, but
@@ -38,10 +39,12 @@ ss_hot, 1.92 mA at ff_cold), about twice the duty-loop converter's 0.74 mA, most
 (310 uA each) and in the first inverters, whose input never reaches the rails.
 
 In power-down blq_s2cbias grounds VCM, which turns off every stage. A weak inverter on VCM (MPD, MND) gives PDI,
-which grounds COMP through MNF, and its complement RUN lifts COMPB through MPF. DRIVE is then high and OUT low, both
-cross-coupled pairs agree with the clamps, and only leakage flows.
+which grounds COMP through MNF, and its complement RUN lifts COMPB through MPF, so DRIVE is high and DRIVEB low. VCM
+takes several nanoseconds to fall, so PD itself acts on the output stage at once: the header MPHO (60 um) that feeds
+the output inverters and the OUT pair turns off, and MNCO and MNCOB pull OUT and OUTB low. Neither output can rise
+after PD, both rest low, which is the state the output buffers need, and only leakage flows.
 
-blq_s2cbias runs on about 100 uA (it was 25 uA). The 24 bias resistors of the four converters carry the charge that
+blq_s2cbias runs on about 100 uA (it was 25 uA). The bias resistors of the converters (24 when there were four) carry the charge that
 the gates rectify while the clock starts, and VCM must not follow it for long, because the iq testbench checks that
 the duty no longer moves once it reads (from 24 ns of a 40 ns run).
 
@@ -86,21 +89,24 @@ DRIVE 15.6 fF, MIRA 19.2 fF), much of it inside the generated devices.
    * - Cross-coupled pair on OUT
      - MPYA, MNYA, MPYB, MNYB
      - 4 and 1.6 um, 0.13 um
-   * - Dummy buffer input
-     - MPL, MNL, MNLH
-     - 12, 10 and 14 um, 0.13 um, as in blq_obuf
-   * - Power-down
+   * - Power-down from VCM
      - MPD, MND, MPR, MNR, MNF, MPF
      - 0.5 um (MPD 2 um long)
+   * - Power-down from PD
+     - MPHO; MNCO, MNCOB
+     - 60 um; 0.5 um, all 0.13 um
 
 The output buffer
 -----------------
 
-blq_obuf is unchanged. Its first stage's NMOS is stacked with the power-down NMOS (MNH), so CLK rises late. With the
-new converter's OUT edges the buffer loses 0.94 (tt), 1.07 (ss_hot) and 1.09 points (ff_cold) in the s2c testbench,
-nearly the same at every corner, and the converter leaves OUT that much high. A buffer with a PD-gated PMOS in series with
-MPI, so that both edges pass a stack, gained 0.27 to 1.5 points over the corners instead, which spreads more, and
-it was not taken (see the design failures).
+blq_obuf is two inverters. Its first stage was stacked on a power-down NMOS (MNH), which opened within about 50 ps
+of PD while the converter went on switching until VCM had decayed, and each falling edge then pumped the node between
+MNI and MNH below ground (MNI held 1.374 V from drain to source at tt, over its 1.32 V rating). The converter now
+holds its outputs low from PD itself, so the foot is gone: MNI goes to ground, and MPH, turned on by PD, holds the
+first stage's output high. Without the stack the first stage no longer loses about a point of duty, so it is
+12/0.13 um over 8/0.13 um, which leaves CLK at 50.46 (tt), 50.03 (ss_hot) and 50.51% (ff_cold) behind the converter
+with its header, in a scratch copy of the s2c deck without mismatch (schematic). The output stage is unchanged, 36
+um at 0.2 um over 24 um.
 
 Skew budget
 -----------

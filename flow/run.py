@@ -10,7 +10,10 @@ import sys
 import time
 from pathlib import Path
 
-from sim.jobs import FLOW_NICENESS, run_in_background
+# this checkout's sim and model first, whichever copy of the project is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim.jobs import FLOW_NICENESS, run_in_background  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))

@@ -7,12 +7,10 @@ xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift
 xvbck VBCK IB_DIV PD VDD12 VSS blq_vbck
 xdiv CKP CKN IP IN QP QN VDD12 VSS blq_div2
 
-* converters, master latch to I and IB, slave latch to Q and QB
+* converters: the master latch's gives I and IB from its two outputs, the slave latch's Q and QB
 xvcm VCM PD VDD12 VSS blq_s2cbias
-xconv_i IP IN CONV_I VDD12 VSS VCM blq_s2c
-xconv_ib IN IP CONV_IB VDD12 VSS VCM blq_s2c
-xconv_q QP QN CONV_Q VDD12 VSS VCM blq_s2c
-xconv_qb QN QP CONV_QB VDD12 VSS VCM blq_s2c
+xconv_i IP IN CONV_I CONV_IB VDD12 VSS VCM PD blq_s2c
+xconv_q QP QN CONV_Q CONV_QB VDD12 VSS VCM PD blq_s2c
 
 * output buffers
 xbuf_i CONV_I PD CLK_I VDD12 VSS blq_obuf

@@ -11,7 +11,7 @@ REF_CLK --> PFD --UP/DN--> CP --> LPF --VCTRL--> V-to-I --> RING (3 x CML, 8 ban
              ^              ^ band                                 |
              |              |                                     emitter followers + AC coupling
              FB <-- TSPC /12..16 <-- buffer <-- CLK_I               |
-                                                                   DSCL /2 --> 4 x SCL-to-CMOS --> 4 x output buffer
+                                                                   DSCL /2 --> 2 x SCL-to-CMOS --> 4 x output buffer
                                                                    (master: I, IB; slave: Q, QB)
              RCK <-- /16 <-- buffer <-- CLK_Q (ratio check in the logic)
 ```
@@ -179,11 +179,13 @@ nets still carry 3.5 to 21 fF against the 3 to 6 fF that the schematic estimated
 devices. Magic writes each finger as a device of its own, which made the iq bench twice as slow as with the
 schematic and put 140 instances of the divider's 16 devices into every ring point. `make extracted` merges the
 parallel fingers of both extractions into one device each (summed width, areas and perimeters, ng set to the
-count), and blaquad.toml simulates those netlists, so each designed device takes one mismatch draw, which is the
-kit's convention. The two forms do not give the same figures: the divider bench's highest input is 5.625 GHz merged
-against 5.0 GHz finger by finger at tt and 4.625 GHz at ss_hot, and band 4 at 0.55 V runs 0.07% faster merged. That difference is not yet
-traced (rr12_per_finger_sensitivity on the pending list). The cells' own configurations still simulate Magic's
-extraction finger by finger. The layout fault div2_clock_via_missing, a missing via stack on the slave latch's
+count), and blaquad.toml and the cells' own configurations simulate those netlists, so each designed device takes one
+mismatch draw. That is the kit's convention, and both drawn cells are judged under it. The per-finger form, where
+Magic's every finger draws its own mismatch, stands as a sensitivity: in the CI run of b931f04 it gave the divider
+bench's highest input as 5.0 GHz at tt and 4.625 GHz at ss_hot (5.625 GHz merged, CI run of 53e489d), band 4 at
+0.55 V 0.07% slower, and 6.97 deg and 47.63 to 52.28% of duty over the 30 samples at tt against 4.57 deg and 48.42
+to 51.13% merged, with the four converters and the buffer of that time. Why the two forms differ this much is not
+yet traced (rr12_per_finger_sensitivity). The layout fault div2_clock_via_missing, a missing via stack on the slave latch's
 clock riser, is caught by LVS.
 
 ![blq_s2c layout](doc/layout_blq_s2c.png)
