@@ -15,6 +15,11 @@ C {iopin.sym} -160 420 0 1 {name=p8 lab=VSS}
 N -160 -400 1640 -400 {}
 N -160 420 1640 420 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=MREF l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -340 0 0 {name=RC1 w=4e-6 l=1.7e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1440 -340 0 0 {name=RC2 w=4e-6 l=1.7e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {about 130 ohm: 0.08 V off VCE} 660 -360 0 0 0.2 0.2 {}
+T {at 0.6 mA, under 1.4 V} 660 -340 0 0 0.2 0.2 {}
+T {about 130 ohm, as RC1} 1300 -360 0 0 0.2 0.2 {}
 T {IB diode, thick oxide on VDD25} -150 -290 0 0 0.2 0.2 {}
 N 20 -350 20 -400 {}
 C {lab_pin.sym} 20 -320 0 1 {name=l9 sig_type=std_logic lab=VDD25}
@@ -45,7 +50,8 @@ N 180 140 300 140 {}
 N 300 140 560 140 {}
 C {sg13g2_pr/npn13G2.sym} 620 -250 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 T {follower, 0.6 mA} 660 -210 0 0 0.2 0.2 {}
-N 640 -280 640 -400 {}
+N 640 -400 640 -370 {}
+N 640 -310 640 -280 {}
 C {lab_pin.sym} 640 -250 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 540 -250 560 -250 {}
 N 560 -250 600 -250 {}
@@ -80,7 +86,8 @@ C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=C5 model=cparasitic C=10f spiceprefi
 N 840 -60 840 -30 {}
 C {lab_pin.sym} 840 30 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1460 -250 0 1 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
-N 1440 -280 1440 -400 {}
+N 1440 -400 1440 -370 {}
+N 1440 -310 1440 -280 {}
 C {lab_pin.sym} 1440 -250 0 0 {name=l17 sig_type=std_logic lab=VSS}
 N 1540 -250 1520 -250 {}
 N 1520 -250 1480 -250 {}

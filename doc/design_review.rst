@@ -438,13 +438,18 @@ Most findings are still open and stand on the pending list under their own keys.
        test_double_rate_on_scaled_ring_fails and test_ratio_check_quiet_on_scaled_ring for the start-up model.
    * - RR-15
      - The divider's own bench stepped up from 1.8 GHz one 100 MHz run at a time, about 35 runs in a row, and reached
-       its time-out at ff_cold on a busier machine.
+       its time-out at ff_cold on a busier machine; `make loop` on a fresh clone failed at once for want of the
+       drawn cells' layout; and a bench could import another checkout's sim and model through the editable install.
      - serious
      - Every fourth 100 MHz step runs side by side, then the steps between the last passing and the first failing
-       one are bisected. At tt this gave 5.2 GHz from 14 runs in 140 s (divider alone, extracted), and the steps at
-       5.1 and 5.2 GHz, run one by one, both divide. The CI run of 53e489d gave 5.2, 4.9 and 5.7 GHz against 5.1,
-       4.7 and 5.6 GHz from the step-up in the CI run of b931f04, which is not yet explained (div2_search_figures).
-     - div2_high_end (blq_div2.toml), tests/test_div2_check.py, and the bench's time in the clean-clone run.
+       one are bisected, and the drawn cells' benches run at the normal priority beside the macro's. Every make
+       target that simulates (loop, loop-full, loop-corners, plots, crossings, ring-tables, signoff) builds the
+       drawn cells' layouts and merged extractions first, and every bench puts the project root at the head of its
+       path before it imports sim or model. The clean-clone run of 01f8da7 took 19.4 minutes, the div2 bench 59 to
+       69 s and the s2c bench 70 to 95 s of their 30-minute time-outs. The step-up's and the bisection's figures of
+       the runs of b931f04 and 53e489d still differ unexplained (div2_search_figures).
+     - div2_high_end (blq_div2.toml), tests/test_div2_check.py, tests/test_make_targets.py (make -n -B of each
+       simulating target, and each bench's path), and the bench times in the clean-clone run.
    * - RR-16
      - A run pulse of two PCLK cycles gives a false LOCK pulse, and a commanded power-down can set loss_sticky.
      - serious

@@ -454,10 +454,13 @@ the sense path powered the amplifier, which charged the follower's base. QH carr
 200 fF capacitor from VDD to IB now carries IB up with the supply, and MPDN is 4 um wide so that it holds the base
 while the sense node catches up.
 
-**Level-shifter followers at 1.42 V (open).** QF1 and QF2 have their collectors on VDD25. A shared 171 ohm
+**Level-shifter followers at 1.42 V.** QF1 and QF2 have their collectors on VDD25. A shared 171 ohm
 collector resistor with 1 pF to ground took 0.2 V off, but it left the clock path's noise deck without an operating
 point at ss_hot at most ring levels tried (2.05 and 2.099 V failed with 100 and 171 ohm), so the jitter estimate lost
-its ss_hot figure. The resistor was taken out again.
+its ss_hot figure, and the resistor was taken out again. Each follower now has its own rppd of about 130 ohm
+(4 x 1.7 um) and no capacitor, which takes about 0.08 V off at 0.6 mA: the soa bench reads 1.378 V peak at ff_cold
+against 1.422 V, tt is within every rating, and the model bench's noise decks found their operating points at
+ss_hot (jitter 7.29 against 7.32 ps; signoff sim, schematic).
 
 **TSPC nodes past the rails (partly open).** Charge injection and gate coupling held floating nodes up to 0.4 V
 past a rail for a whole clock phase, which put 1.69 V across thin oxide at ff_cold. Gate and MIM capacitors now sit
