@@ -271,32 +271,31 @@ RR-6 to RR-9 the logic and the model.
      - Clean clone, 8 cores: the model bench passed its 25-minute time-out at every corner in the ring's charge-kick
        run (74 ns of the ring and the whole quadrature path), so CI ended SIGNOFF FAIL after 122 minutes.
      - serious
-     - The model and loop benches run their decks as jobs, each job one ngspice run in its own folder, started as
-       soon as the jobs it needs are done. The charge kicks drive only the level shifter and divider, the ring's
-       real load, and a separate 12 ns run of the whole path gives the bias points and slopes. At tt alone the
-       model bench fell from 896 to 414 s and the loop bench from 649 to 549 s, with the same figures (jitter
-       7.871 to 7.880 ps from the lighter kick deck). The loop bench then dropped the model bench's full set of
-       block runs and measures only the lock band's own pump, beside band 3's for VMID and the small signal (26 to
-       15 CPU minutes at tt). The kicks into the ring output and into the tail run as two decks side by side on
-       six workers (jitter 7.87966 to 7.87908 ps at tt). The ring, divider, soa, pump and TSPC benches run their
-       points side by side, the logic bench runs its cases in groups side by side (fourteen groups, six at a time, since the ratio check's cases), the iq bench runs 40 ns
-       instead of 48, the divider's points settle for 10 input cycles instead of 16, and the model and loop
-       time-outs are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of
-       the time with the same figures; the other decks keep the Sparse solver, because KLU found no operating point
-       for the small-signal deck at ss_hot and for a ring point at ff_cold. On shortened copies of the loop's tt
-       settling and closed decks from the CI run of d2630ee, KLU was 3% slower and 6% faster, so they keep Sparse
-       too. The iq bench takes 8 ps steps (39 an input cycle), which moved no figure by more than 0.012 points of
-       duty or 0.004 deg. The divider bench keeps 60 steps a cycle, since 30 lowered its highest input at ff_cold
-       by one bisection step. The loop bench's chain of lock search, free runs and transistor cycles ends the spec
-       items. ngspice's analysis time is wall time, so its long runs were slowed by the model bench's workers
-       beside them, not by their own work. The loop, ring, divider and drawn cells' benches now run at the normal
-       priority, the flow at niceness 5 and the other benches at niceness 10. On the machine of the runs before,
-       the clean-clone run of c75ab3c took 52.3 minutes with the loop at 1221 to 1593 s, but the cells' div2 and
-       s2c benches and the logic bench, niced then, passed half of their time-outs. With the drawn cells' benches
-       at the normal priority and the logic bench at 60 minutes, the clean-clone run of 6a05e26 took 24.2 minutes
-       and 171 CPU minutes on this machine, which is faster, and every bench finished in under half its time-out
-       (the loop 544 to 737 s of 3600, the div2 bench 191 to 204 s of 1800). The soa, flow, logic and loop
-       benches have 60-minute time-outs, because none can be split further.
+     - The model and loop benches run their decks as jobs, each job one ngspice run in its own folder, started as soon
+       as the jobs it needs are done. The charge kicks drive only the level shifter and divider, the ring's real load,
+       and a separate 12 ns run of the whole path gives the bias points and slopes. At tt alone the model bench fell
+       from 896 to 414 s and the loop bench from 649 to 549 s, with the same figures (jitter 7.871 to 7.880 ps from the
+       lighter kick deck). The loop bench then dropped the model bench's full set of block runs and measures only the
+       lock band's own pump, beside band 3's for VMID and the small signal (26 to 15 CPU minutes at tt). The kicks into
+       the ring output and into the tail run as two decks side by side on six workers (jitter 7.87966 to 7.87908 ps at
+       tt). The ring, divider, soa, pump and TSPC benches run their points side by side, the logic bench runs its cases
+       in groups side by side (fourteen groups, six at a time, since the ratio check's cases), the iq bench runs 40 ns
+       instead of 48, the divider's points settle for 10 input cycles instead of 16, and the model and loop time-outs
+       are 60 minutes. The iq and divider decks solve with ngspice's KLU, which takes an iq sample in 60% of the time
+       with the same figures; the other decks keep the Sparse solver, because KLU found no operating point for the
+       small-signal deck at ss_hot and for a ring point at ff_cold. On shortened copies of the loop's tt settling and
+       closed decks from the CI run of d2630ee, KLU was 3% slower and 6% faster, so they keep Sparse too. The iq bench
+       takes 8 ps steps (39 an input cycle), which moved no figure by more than 0.012 points of duty or 0.004 deg. The
+       divider bench keeps 60 steps a cycle, since 30 lowered its highest input at ff_cold by one bisection step. The
+       loop bench's chain of lock search, free runs and transistor cycles ends the spec items. ngspice's analysis time
+       is wall time, so its long runs were slowed by the model bench's workers beside them, not by their own work. The
+       loop, ring, divider and drawn cells' benches now run at the normal priority, the flow at niceness 5 and the other
+       benches at niceness 10. On the machine of the runs before, the clean-clone run of c75ab3c took 52.3 minutes with
+       the loop at 1221 to 1593 s, but the cells' div2 and s2c benches and the logic bench, niced then, passed half of
+       their time-outs. With the drawn cells' benches at the normal priority and the logic bench at 60 minutes, the
+       clean-clone run of 6a05e26 took 24.2 minutes and 171 CPU minutes on this machine, which is faster, and every
+       bench finished in under half its time-out (the loop 544 to 737 s of 3600, the div2 bench 191 to 204 s of 1800).
+       The soa, flow, logic and loop benches have 60-minute time-outs, because none can be split further.
      - Each bench's wall time in the CI run, recorded in the README, and CI's own wall time.
    * - RR-2
      - The macro simulated a bare converter schematic, neither drawn nor given wire estimates.
@@ -475,5 +474,6 @@ Most findings are still open and stand on the pending list under their own keys.
        instead moved its band 7 top at tt from 4.4494 to 4.4368 GHz (about 32 steps a cycle), and jitter at
        ff_cold moved from 8.24 to 8.20 ps with the finer ring table. The start-up model steps in plain floats,
        with the same outcomes (the tests from 212 to 44 s), and the logic bench runs six groups at a time (161 s
-       in CI against 1139). The clean-clone run of 4350d33 used 381 CPU minutes, still over the limit (ci_cpu).
+       in CI against 1139). The clean-clone run of 4350d33 used 381 CPU minutes, still over the limit, on the machine of that time; on
+       this machine the clean-clone runs of 6a05e26, 01f8da7 and 59b795b used 171, 140 and 160 CPU minutes, under 200.
      - CI's CPU time, recorded in the README.

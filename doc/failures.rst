@@ -219,19 +219,36 @@ longer loses the point of duty that the converter's OUT leads by, so the input s
 deck without mismatch, against 50.11, 49.56 and 50.10% for the buffer before, and the rising edge spreads 1.67 ps
 against 1.72 ps over the same 30 samples.
 
-**Two converters drawn: the extracted spread grew (open).** With the converter drawn again for two outputs and
-its header (2347.8 um2 before the last compaction), the iq bench on the extracted cells (signoff sim, 30 samples at
-tt) gave 7.82 deg worst, 5 samples over 4, with a median of 3.16 deg, where the schematics had given 4.41 deg and the
-four drawn converters before it 4.57 deg (median 2.63, CI run of 6a05e26). Without mismatch the extracted macro sits 0.45 deg from
-quadrature at tt against 0.03 deg on the schematic. In the worst sample (5) the converters' MOS mismatch alone
-makes the error: switched off there (mm_ok=0 on every converter device) the sample reads 0.53 deg, and switched on
-by group it reads 3.11 deg from the first inverters and DRIVE pair, 2.02 deg from the deciding pairs and mirrors,
-1.87 deg from the CML stages and 0.47 deg from the output stage, errors that add in that sample. With every
-extracted capacitance taken out of the converter and the same draws, it reads 5.32 deg, and with only the
+**A first duty correction in the output buffer (open).** The clock's mean, taken through two rhigh sections (about 8
+kohm each, with a 5 x 5 um cap_cmim between them), is compared with VREF, half of VDD12 from two rhigh resistors
+shared by every buffer, in a PMOS-input transconductor whose output VT drives two trim branches in the buffer's
+input stage (a PMOS in series with the pull-up, an NMOS in series with the pull-down, both gated by VT). The input
+stage's input rests at a rail when the divider stops, so no value of VT can make the clock move then. In the scratch
+s2c deck (schematic, tt) a 5-transistor NMOS version first settled too slowly and then, with a stronger tail, had no
+headroom, the first PMOS version had its inputs the wrong way round, and with a PMOS pair of 8/1 um and an NMOS
+mirror of 8/1 um the clock settled from its start within about 15 ns at 49.3%. Over 30 mismatch samples the rising
+edge at CLK spread 1.29 ps against 1.62 ps without the loop, and the duty sigma fell from 0.49 to 0.26 points only,
+with the transconductor's mismatch switched off too (0.30 points over 16 samples). The loop leaves 5 to 20 mV
+between the clock's mean and VREF from sample to sample: the transconductor's gain is about 10, so a trim that
+differs by sample needs an input error to hold it. Trim devices twice as wide did not help (0.27 points). The
+correction needs an integrator with a gain of a few hundred (a cascode or a second stage) that still settles within
+the iq bench's 24 ns, and it is not in the product.
+
+**Two converters drawn: the extracted spread grew (open).** With the converter drawn again for two outputs and its
+header (2347.8 um2 before the last compaction), the iq bench on the extracted cells (signoff sim, 30 samples at tt)
+gave 7.82 deg worst, 5 samples over 4, with a median of 3.16 deg, where the schematics had given 4.41 deg and the
+four drawn converters before it 4.57 deg (median 2.63, CI run of 6a05e26). Without mismatch the extracted macro sits
+0.45 deg from quadrature at tt against 0.03 deg on the schematic. In the worst sample (5) the converters' MOS
+mismatch alone makes the error: switched off there (mm_ok=0 on every converter device) the sample reads 0.53 deg,
+and switched on by group it reads 3.11 deg from the first inverters and DRIVE pair, 2.02 deg from the deciding pairs
+and mirrors, 1.87 deg from the CML stages and 0.47 deg from the output stage, errors that add in that sample. With
+every extracted capacitance taken out of the converter and the same draws, it reads 5.32 deg, and with only the
 coupling capacitances taken out 6.34 deg. The extracted netlist lists the devices in another order than the
-schematic, so one seed gives each device another draw, and the two figures are different samples of the same
-spread. COMPB carries 1.25 fF more than COMP and D1N 1.1 fF more than D1P in the extraction, but those loads added
-to the schematic converter left its rising-edge spread at 1.64 against 1.62 ps (scratch s2c deck, 30 samples).
+schematic, so one seed gives each device another draw, and the two figures are different samples of the same spread.
+On the final drawing (1987 um2) the CI runs of 01f8da7 and 59b795b gave 5.62 and 6.54 deg worst, 2 and 8 samples
+over 4, the second only because two resistors added to the level shifter renumber every later device. COMPB carries
+1.25 fF more than COMP and D1N 1.1 fF more than D1P in the extraction, but those loads added to the schematic
+converter left its rising-edge spread at 1.64 against 1.62 ps (scratch s2c deck, 30 samples).
 
 **OUTB rested high in power-down.** With OUTB as a clock, the foot-less buffer of IB would have seen its input high
 in power-down, since the VCM-driven clamps leave DRIVEB low and OUTB high, and MPH alone cannot hold the first
@@ -600,6 +617,12 @@ before ``load -force``, gate vias stay off in the generator, and every via landi
 39.4 x 233.5 um, and its internal nets carried 9.5 to 19 fF of wiring, so the duty loop rang at ss_hot and the
 circuit was redesigned without it. The redesigned converter is drawn in 48.7 x 59.9 um (2917 um2), with the
 inverters, cross-coupled pairs, dummy load and power-down chain in an NMOS and a PMOS row under the deciding stage.
+Drawn again for two outputs (no dummy load) with the power-down header and clamps, it is 43.0 x 46.2 um (1987
+um2): the supply trunks moved in to the mirror wells, the CML tails turned horizontal between the pairs, the
+deciding stage's bias resistors moved between the pairs, and the inverter rows sit closer to their rails. Two
+things failed on the way: the clamps' wires to OUT and OUTB crossed the header's metal2 and shorted OUT to VDD until
+OUT and OUTB ran above the header, and VCM on metal5 shorted to the bottom plate of the G3P capacitor until it
+crossed under it on metal4.
 
 **The repository's schematic can't pass LVS yet (open).** It carries its wire estimates as cparasitic elements
 (XCW1 to XCW25), and signoff's LVS refuses a schematic that holds ideal elements, before any matching. Without
@@ -615,7 +638,10 @@ with the summed width, junction areas and perimeters and ng set to the finger co
 multi-finger device, and blaquad.toml simulates that netlist (make extracted). The same 9 runs took 27.9 CPU
 minutes merged. Without mismatch the two netlists agree within 0.07 points of duty at tt and ff_cold, but at ss_hot
 the merged one gives 49.00% against 48.40%. Why has not been traced. The per-finger lines model every finger as
-an isolated device, and the converter's duty is most sensitive at ss_hot, but no run has split the two.
+an isolated device, and the converter's duty is most sensitive at ss_hot, but no run has split the two. A DC check
+of one group, four 2 um fingers as Magic writes them against the merged 8 um device with ng=4 and the summed areas
+(ss, 125 C, 0.3 to 1.2 V on the gate), gave the same drain current to six digits, so the difference is not in the
+devices' DC model.
 
 **The drawn nets carry more than the estimates (open).** Every internal net of the extracted cell is above the
 3 to 6 fF that the schematic puts on it, for example COMP 16.5 fF against 5, DRIVE 15.6 against 6, MIRA 19.2

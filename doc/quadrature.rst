@@ -44,14 +44,16 @@ takes several nanoseconds to fall, so PD itself acts on the output stage at once
 the output inverters and the OUT pair turns off, and MNCO and MNCOB pull OUT and OUTB low. Neither output can rise
 after PD, both rest low, which is the state the output buffers need, and only leakage flows.
 
-blq_s2cbias runs on about 100 uA (it was 25 uA). The bias resistors of the converters (24 when there were four) carry the charge that
-the gates rectify while the clock starts, and VCM must not follow it for long, because the iq testbench checks that
-the duty no longer moves once it reads (from 24 ns of a 40 ns run).
+blq_s2cbias runs on about 100 uA (it was 25 uA). The bias resistors of the converters (24 when there were four)
+carry the charge that the gates rectify while the clock starts, and VCM must not follow it for long, because the iq
+testbench checks that the duty no longer moves once it reads (from 24 ns of a 40 ns run).
 
-The converter is drawn (layout/blq_s2c.tcl, 48.7 x 59.9 um), and every macro testbench simulates its extraction
-with the parallel fingers merged (layout/merge_fingers.py). While it was being drawn, the schematic carried
-cparasitic estimates of 3 to 6 fF on every internal net. The drawn nets came out at 3.5 to 21 fF (COMP 16.5 fF,
-DRIVE 15.6 fF, MIRA 19.2 fF), much of it inside the generated devices.
+The converter is drawn (layout/blq_s2c.tcl, 43.0 x 46.2 um, 1987 um2), and every testbench simulates its
+extraction with the parallel fingers merged (layout/merge_fingers.py). The header MPHO is drawn as two 6-finger
+halves beside the output inverters, one on each side of the fold, joined by a metal3 VDDO strap over the VDD rail.
+The drawn nets carry 7 to 20 fF (COMP 16.0 and COMPB 17.1 fF, DRIVE 15.7 and DRIVEB 15.7 fF, OUT 17.9 and OUTB
+17.1 fF, MIRA and MIRB 19.5 fF), much of it inside the generated devices. COMPB's extra 1.1 fF and OUT's extra 0.8
+fF come from the power-down lines, which reach the VCM pair on the left side only.
 
 .. list-table::
    :header-rows: 1

@@ -24,36 +24,36 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 6a05e26 (empty HOME, 8 cores), whose
+Figures come from the clean-clone `bash .ci/run` of commit 59b795b (empty HOME, 8 cores), whose
 `signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 39 of 42 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
 | Row | Limit | Figure | Run (schematic unless marked) | Status |
 |---|---|---|---|---|
-| ring_low_end | at most 2.4 GHz | 2.113 GHz worst (ff_cold) | ring bench, divider extracted as its load | met |
-| ring_high_end | at least 3.2 GHz | 3.358 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
-| ring_band_overlap | at least 3% | 20.5% worst (ss_hot) | ring bench | met |
-| ring_drift_margin (own row) | at least 0% | +1.66% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.25 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
-| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (tt and ss_hot) | divider bench, divider and converters extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 4.57 deg, 3 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
-| quadrature_error_corners | at most 4 deg | 0.33 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 4.57 deg, 21 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.42 to 51.13% | iq bench, tt, divider and converters extracted | met |
-| duty_cycle_low_corners | at least 48% | 49.07% (ss_hot) | iq bench, divider and converters extracted | met |
-| duty_cycle_high_corners | at most 52% | 49.91% (ff_cold) | iq bench, divider and converters extracted | met |
-| lock_typical | at most 50 ps | 7.40 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 7.40 (tt), 6.10 (ss_hot), 7.89 ps (ff_cold) | loop bench, settling run | met |
+| ring_low_end | at most 2.4 GHz | 2.111 GHz worst (ff_cold) | ring bench, divider extracted as its load | met |
+| ring_high_end | at least 3.2 GHz | 3.350 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
+| ring_band_overlap | at least 3% | 20.4% worst (ss_hot) | ring bench | met |
+| ring_drift_margin (own row) | at least 0% | +1.69% worst (ss_hot) | ring bench | met |
+| divider_low_end | at most 1.8 GHz | 1.3 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
+| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (tt), 6.0 GHz (sweep limit) at ss_hot and ff_cold | divider bench, divider and converters extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 6.54 deg, 8 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.74 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 6.54 deg, 22 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.48 to 51.84% | iq bench, tt, divider and converters extracted | met |
+| duty_cycle_low_corners | at least 48% | 49.03% (ss_hot) | iq bench, divider and converters extracted | met |
+| duty_cycle_high_corners | at most 52% | 50.21% (ff_cold) | iq bench, divider and converters extracted | met |
+| lock_typical | at most 50 ps | 7.33 ps | loop bench, tt, settling run | met |
+| lock | at most 50 ps | 7.33 (tt), 6.59 (ss_hot), 7.88 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
-| lock_correction | at least 1 mV | 2.54 (tt), 3.21 (ss_hot), 2.48 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
-| reference_spur | at most -35 dBc | -67.98 (tt), -71.39 (ss_hot), -67.96 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 29.15 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
-| model_agreement | at most 20% | 3.30 (tt), 10.36 (ss_hot), 3.34% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
-| bandwidth_low | at least 2.5 MHz | 3.45 MHz worst (ss_hot) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 6.50 MHz worst (ff_cold) | model bench (model) | met |
+| lock_correction | at least 1 mV | 2.56 (tt), 3.22 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
+| reference_spur | at most -35 dBc | -68.00 (tt), -71.50 (ss_hot), -67.99 dBc (ff_cold) | loop bench, settling run | met |
+| power | at most 30 mW | 25.05 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
+| model_agreement | at most 20% | 3.30 (tt), 10.33 (ss_hot), 3.38% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
+| bandwidth_low | at least 2.5 MHz | 3.44 MHz worst (ss_hot) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
 | phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.92 (tt), 7.32 (ss_hot), 8.20 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| jitter | at most 8 ps rms | 7.90 (tt), 7.29 (ss_hot), 8.19 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
@@ -61,53 +61,56 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
 | ratio rows (own) | 0 errors, at least 2.0 GHz | 0, 2.81 GHz (ss_hot) | tspc bench, blq_ratio | met |
-| soa_excess (own) | 0 V | 0.054 V (tt), 0 (ss_hot), 0.035 V (ff_cold) | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 7.73 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
+| soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.027 V (ff_cold) | soa bench, drawn cells extracted | open |
+| powerdown rows (own) | 20 uA, outputs low | 7.62 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
-and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's excess comes
-from the output buffer's stacked NMOS (MNI) of IB on entering power-down (1.374 V held at tt, 0.054 V over), from
-QF1 and QF2 of the level shifter in run (0.015 V at tt, 0.022 V at ff_cold) and from the TSPC's flops at ff_cold
-(0.035 V at the gate-to-drain of XM9 in run and on entering power-down, 0.021 V during start-up). With the divider's
-fingers merged the ff_cold excess fell from 0.138 to 0.040 V, which has not been traced.
+and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's only excess
+is at ff_cold, from the TSPC's flops in run and on entering power-down (0.027 V at the gate-to-drain of XM8, XM11
+and XM13). The output buffer's foot, whose node the converter pumped below ground on entering power-down, is gone,
+and each level-shifter follower has its own collector resistor.
 
-The quadrature row with mismatch is missed since the converter lost its duty loop. That loop removed the half-width
-errors of the deciding stage, inverters and buffer from the rising edges, but it oscillated whenever the divider
-stopped, and its drawn version rang at ss_hot. Without it each converter and buffer spreads its rising edge by about
-2.0 ps (sigma) against 1.7 ps. The attempts are in doc/failures.rst, and doc/quadrature.rst gives the split by stage.
-The duty rows are met since the divider's extraction is simulated with its fingers merged, as the converter's was:
-the same 30 samples gave 47.63 to 52.28% and 6.97 deg with the divider finger by finger (CI run of b931f04). Both
-forms are the same drawn cell, and why they differ this much is not yet traced (rr12_per_finger_sensitivity).
+The quadrature row with mismatch is missed. The converter has no duty correction, so the half-width errors of its
+deciding stage, inverters and buffer reach the rising edges: one converter and buffer spreads its rising edge by
+about 1.6 to 1.7 ps (sigma, schematic), 1.57 ps of it half-width. Two converters now serve the four outputs (I and
+IB from the master latch's, Q and QB from the slave's), which brought the loop's power from 29.15 to 25.05 mW, and
+the worst of 30 samples has been 4.4 to 7.8 deg in the runs of this arrangement (schematic 4.22 and 4.41 deg,
+extracted 7.82, 5.62 and 6.54 deg; the four converters before gave 4.57 deg extracted, 5.13 on the schematic).
+Adding two resistors to the level shifter renumbers every later device and so redraws every sample, which moved
+the figure from 5.62 to 6.54 deg between the CI runs of 01f8da7 and 59b795b, so one run's worst sample carries
+about a degree of chance either way. The attempts are in doc/failures.rst, among them a first duty correction in
+the output buffer, and doc/quadrature.rst describes the converter. Both drawn cells are judged with their fingers
+merged (see Drawn cells).
 
-The clean-clone CI run of 6a05e26 took 24.2 minutes (1453 s, exit 0) on 8 cores and used 171 CPU minutes (10174 s
-user and 101 s system, `/usr/bin/time -v`). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and
-SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The tests took 17 s, the macro's spec items 1351 s and its faults
-70 s, while the drawn cells' own configurations ran beside them (spec items 204 and 153 s). This machine is faster
-than the one of the runs before: there the same benches of c75ab3c took 52.3 minutes and 388 CPU minutes, the loop
-bench 1221 to 1593 s. signoff runs up to eight benches at once in the order of the specification's rows, and most
-benches run their own independent runs side by side (one folder and one thread each). The loop, ring, divider and
-the drawn cells' benches run at the normal priority, the flow at niceness 5 and the rest at niceness 10, so that the
-loop's chain of runs keeps its cores:
+The clean-clone CI run of 59b795b took 25.5 minutes (1533 s, exit 0) on 8 cores and used 160 CPU minutes (9495 s
+user and 92 s system, `/usr/bin/time -v`), with scratch simulations of one converter running beside it. It ended
+SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The
+macro's spec items took 1380 s and its faults 124 s, while the drawn cells' own configurations ran beside them
+(spec items 81 and 111 s). The run of 01f8da7 before it, alone on the machine, took 19.4 minutes and 140 CPU
+minutes. The machine of the runs before 6a05e26 was slower: there the benches of c75ab3c took 52.3 minutes and 388
+CPU minutes. signoff runs up to eight benches at once in the order of the specification's rows, and most benches
+run their own independent runs side by side (one folder and one thread each). The loop, ring, divider and the drawn
+cells' benches run at the normal priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's
+chain of runs keeps its cores:
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 273 to 299 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 314 to 325 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 23 to 138 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 588 to 602 s | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 544 to 737 s | 60 min |
-| soa | six modes | 403 to 514 s | 60 min |
-| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 357 s | 60 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 440 s (295 CPU s) | 60 min |
-| pump, tspc, preset, powerdown | | 48 to 137 s | 30 min |
-| div2 (blq_div2.toml) | coarse steps, then bisection | 191 to 204 s | 30 min |
-| s2c (blq_s2c.toml) | duty and the held drive | 148 to 153 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 223 to 243 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 173 to 215 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 13 to 99 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 776 to 784 s | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 545 to 673 s | 60 min |
+| soa | six modes | 487 to 627 s | 60 min |
+| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 428 s | 60 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 603 s | 60 min |
+| pump, tspc, preset, powerdown | | 50 to 168 s | 30 min |
+| div2 (blq_div2.toml) | coarse steps, then bisection | 68 to 80 s | 30 min |
+| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 81 to 111 s | 30 min |
 
-Every bench finished in under half its time-out; the longest against its time-out was the loop at ff_cold (737 of
-3600 s).
+Every bench finished in under half its time-out; the closest was the model bench (784 of 3600 s).
 
 Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
 share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
@@ -161,22 +164,25 @@ figures, and the phase noise is the model's estimate.
 blq_div2 and blq_s2c are drawn in Magic by one short script each (`layout/`), from the kit's device generators,
 and `make layout` builds their .mag and GDS into `build/layout/`. Magic's GDS gets EXTBlock over every rppd and rhigh
 and nSD over every rhigh from `layout/extblock.py`. Each has a configuration of kind analog
-(`signoff/blq_div2.toml`, `signoff/blq_s2c.toml`) with one bench on the cell alone, run on the extracted netlist.
+(`signoff/blq_div2.toml`, `signoff/blq_s2c.toml`) with one bench on the cell alone, run on the extracted netlist with its fingers merged.
 Matched devices are common-centroid with tied dummies, the divider's slave latch is the mirror image of its master,
 and the converter's N half mirrors its P half.
 
 | Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
 |---|---|---|---|---|---|---|
-| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.2 (tt), 4.9 (ss_hot), 5.7 GHz (ff_cold) | met |
-| blq_s2c | 2917.1 um2 (48.7 x 59.9 um) | 281.2 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.59 (tt), 0.84 (ss_hot), 0.99% (ff_cold) | met |
+| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.9 (tt), 6.0 (ss_hot), 6.0 GHz (ff_cold, the sweep's end) | met |
+| blq_s2c | 1987.0 um2 (43.0 x 46.2 um) | 282.4 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.08 (tt), 1.31 (ss_hot), 0.50% (ff_cold) | met |
 | blq_s2c | | | | s2c_held_edges, 0 edges with the drive stopped | 0 at every corner | met |
+| blq_s2c | | | | s2c_held_edges_mismatch (own), the same on seeds 1 to 5 at tt | 0 | met |
+| blq_s2c | | | | s2c_held_current (own), held over clocked current, at most 1 | 0.73 (tt), 0.67 (ss_hot), 0.79 (ff_cold), 0.67 to 0.74 on the seeds | met |
 
 The converter has no servo. Two mirror-image mirror-loaded pairs and two cross-coupled inverter pairs (on DRIVE and
 on OUT) make each output edge the mean of a fast and a slow path, so the duty sits near 50% by construction, and
 with the divider stopped the converter settles into one state and stays there (doc/quadrature.rst). Its coupling
-bias is rhigh, which with the loop's filters and integrator gone took the cell from 9200 to 2917 um2. The drawn
-nets still carry 3.5 to 21 fF against the 3 to 6 fF that the schematic estimated, much of it inside the generated
-devices. Magic writes each finger as a device of its own, which made the iq bench twice as slow as with the
+bias is rhigh, which with the loop's filters and integrator gone took the cell from 9200 to 2917 um2. Drawn
+again with OUTB as its second clock, its power-down header and clamps, and a tighter floor plan, it is 43.0 x 46.2
+um (1987 um2). The drawn nets carry 7 to 20 fF (COMP 16.0, COMPB 17.1, OUT 17.9, OUTB 17.1 fF), much of it inside
+the generated devices. Magic writes each finger as a device of its own, which made the iq bench twice as slow as with the
 schematic and put 140 instances of the divider's 16 devices into every ring point. `make extracted` merges the
 parallel fingers of both extractions into one device each (summed width, areas and perimeters, ng set to the
 count), and blaquad.toml and the cells' own configurations simulate those netlists, so each designed device takes one
