@@ -232,7 +232,10 @@ with the transconductor's mismatch switched off too (0.30 points over 16 samples
 between the clock's mean and VREF from sample to sample: the transconductor's gain is about 10, so a trim that
 differs by sample needs an input error to hold it. Trim devices twice as wide did not help (0.27 points). The
 correction needs an integrator with a gain of a few hundred (a cascode or a second stage) that still settles within
-the iq bench's 24 ns, and it is not in the product.
+the iq bench's 24 ns, and it is not in the product. A telescopic version, PMOS and NMOS cascodes with their gates on
+VREF, left the clock at 49.65 and 51.64% after 40 ns from the bench's start, since the deck's operating point puts
+VT at a rail with the clock not yet running and the cascodes leave little current near the rails; a reset of VT to
+VREF in power-down helps the product's start but not a deck that starts with PD low.
 
 **Two converters drawn: the extracted spread grew (open).** With the converter drawn again for two outputs and its
 header (2347.8 um2 before the last compaction), the iq bench on the extracted cells (signoff sim, 30 samples at tt)
