@@ -90,7 +90,8 @@ user and 92 s system, `/usr/bin/time -v`), with scratch simulations of one conve
 SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The
 macro's spec items took 1380 s and its faults 124 s, while the drawn cells' own configurations ran beside them
 (spec items 81 and 111 s). The run of 01f8da7 before it, alone on the machine, took 19.4 minutes and 140 CPU
-minutes. The machine of the runs before 6a05e26 was slower: there the benches of c75ab3c took 52.3 minutes and 388
+minutes, and the run of 61f488f after it, with the same figures, 23.1 minutes and 155 CPU minutes, its benches
+again under half their time-outs (the model bench 599 s, the ring bench 274 s). The machine of the runs before 6a05e26 was slower: there the benches of c75ab3c took 52.3 minutes and 388
 CPU minutes. signoff runs up to eight benches at once in the order of the specification's rows, and most benches
 run their own independent runs side by side (one folder and one thread each). The loop, ring, divider and the drawn
 cells' benches run at the normal priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's
