@@ -21,7 +21,6 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@
 
-# Every target that simulates the macro builds the drawn cells' extracted netlists, which its benches hold.
 # Magic layouts: layout/CELL.tcl draws build/layout/CELL.mag, its generated devices and CELL.gds. Magic exits 0
 # even when the script stops on an error, so the old outputs go first and a missing GDS fails the rule. Magic
 # writes rppd without EXTBlock, which extblock.py adds in KLayout.
@@ -52,6 +51,7 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# Every target that simulates builds the drawn cells' extracted netlists first, since its benches hold them.
 loop: netlists extracted
 	signoff sim signoff/blaquad.toml loop --corner $(CORNER)
 
