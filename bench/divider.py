@@ -1,5 +1,6 @@
 """Divide-by-2 input range, from a ring-like clock through the quadrature path."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -53,11 +54,12 @@ rring vdd25 ib_ring 40k
 rpump vdd12 ib_cp 40k"""
 
 
-def deck(fin, clocked=True, output="divider.txt"):
+def deck(fin, clocked=True, output="divider.txt", amplitude=RING_AMPLITUDE):
     period = 1 / fin
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
-    amplitude = RING_AMPLITUDE if clocked else 0
+    if not clocked:
+        amplitude = 0
     return f"""divider input range at {fin / 1e9:.4g} GHz
 {spice.includes("blq_quad")}
 {spice.kit_cells()}
@@ -92,10 +94,10 @@ def next_stages():
     return "\n".join(lines)
 
 
-def simulate(folder, fin, clocked=True):
+def simulate(folder, fin, clocked=True, amplitude=RING_AMPLITUDE):
     name = f"divider_{fin / 1e9:.4f}ghz" if clocked else "divider_free"
     # each run writes its own data file, so that runs can go side by side in one folder
-    spice.run(deck(fin, clocked, f"{name}.txt"), folder, name, outputs=[f"{name}.txt"])
+    spice.run(deck(fin, clocked, f"{name}.txt", amplitude), folder, name, outputs=[f"{name}.txt"])
     return spice.table(folder / f"{name}.txt")
 
 
@@ -149,20 +151,42 @@ def free_running(folder):
     return 2 * (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def sweep_points():
+def span_points():
     low, high = SPAN_GHZ
     count = int(round((high - low) / SPAN_STEP_GHZ))
-    span = [round(low + k * (high - low) / count, 4) for k in range(count + 1)]
-    return sorted(set(OUTER_GHZ + span))
+    return [round(low + k * (high - low) / count, 4) for k in range(count + 1)]
+
+
+def sweep_points():
+    return sorted(set(OUTER_GHZ + span_points()))
+
+
+def span_only(folder, amplitude):
+    """Every 100 MHz step of the rows' span at a weaker drive, side by side, and the steps that do not divide."""
+    jobs = Jobs()
+    for ghz in span_points():
+        jobs.add(f"{ghz:.4f}", lambda ghz=ghz: divides(simulate(folder, ghz * 1e9, amplitude=amplitude), ghz * 1e9))
+    jobs.run()
+    misses = [ghz for ghz in span_points() if not jobs.result(f"{ghz:.4f}")]
+    if misses:
+        print(f"no division at {', '.join(f'{ghz:.4g}' for ghz in misses)} GHz", file=sys.stderr)
+    print(f"span_misses = {len(misses)}")
+    return 0
 
 
 def main():
     """The sweep and the free-running run side by side, then each edge of the working run bisected, both edges at
     once."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--amplitude", type=float, default=RING_AMPLITUDE, help="ring drive on each side, V")
+    parser.add_argument("--span-only", action="store_true", help="only the 100 MHz steps of the rows' span")
+    options = parser.parse_args()
     folder = spice.run_folder()
+    if options.span_only:
+        return span_only(folder, options.amplitude)
 
     def point(ghz):
-        data = simulate(folder, ghz * 1e9)
+        data = simulate(folder, ghz * 1e9, amplitude=options.amplitude)
         return divides(data, ghz * 1e9), clock_swing(data, ghz * 1e9)
 
     jobs = Jobs()
