@@ -36,7 +36,7 @@ def leaf_includes():
     return "\n".join(lines)
 
 
-# The divider is clocked through blq_lshift itself (followers, cap_cmim coupling and rppd to VBCK), because that is
+# The divider is clocked through blq_lshift itself (followers, cap_cmim coupling and rppd to VBCK and VBP), because that is
 # its source in the macro and sets its swing and edges at each corner.
 def deck(fin, output="div2.txt"):
     period = 1 / fin
@@ -50,9 +50,9 @@ def deck(fin, output="div2.txt"):
 {ring_source(fin)}
 
 * clock source, the drawn divider and its converters
-xshift inp inn ckp ckn vbck ib_ef vdd25 0 blq_lshift
-xvbck vbck ib_div pd vdd12 0 blq_vbck
-xdiv ckp ckn ip in qp qn vdd12 0 blq_div2
+xshift inp inn ckp ckn ckpl cknl vbck vbp ib_ef vdd25 0 blq_lshift
+xvbck vbck vbp ib_div pd vdd12 0 blq_vbck
+xdiv ckp ckn ckpl cknl ip in qp qn vdd12 0 blq_div2
 xvcm vcm pd vdd12 0 blq_s2cbias
 xconv_i ip in conv_i conv_ib vdd12 0 vcm pd blq_s2c
 xconv_q qp qn conv_q conv_qb vdd12 0 vcm pd blq_s2c
@@ -60,7 +60,10 @@ xconv_q qp qn conv_q conv_qb vdd12 0 vcm pd blq_s2c
 * routes between the blocks, as in the quadrature path
 xcw_ckp ckp 0 cparasitic c=4f
 xcw_ckn ckn 0 cparasitic c=4f
+xcw_ckpl ckpl 0 cparasitic c=4f
+xcw_cknl cknl 0 cparasitic c=4f
 xcw_vbck vbck 0 cparasitic c=5f
+xcw_vbp vbp 0 cparasitic c=5f
 xcw_ip ip 0 cparasitic c=10f
 xcw_in in 0 cparasitic c=10f
 xcw_qp qp 0 cparasitic c=10f

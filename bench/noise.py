@@ -53,8 +53,8 @@ DIVIDER_START = ".ic v(xquad.ip)=0.75 v(xquad.in)=0.65"
 
 
 # the quadrature path's nodes up to the divider outputs, and the ports of its front end
-FRONT_END_NODES = {"inp", "inn", "ib_ef", "ib_div", "pd", "vdd12", "vdd25", "vss", "ckp", "ckn", "vbck", "ip", "in",
-                   "qp", "qn"}
+FRONT_END_NODES = {"inp", "inn", "ib_ef", "ib_div", "pd", "vdd12", "vdd25", "vss", "ckp", "ckn", "ckpl", "cknl", "vbck",
+                   "vbp", "ip", "in", "qp", "qn"}
 FRONT_END_PORTS = "inp inn ib_ef ib_div pd vdd12 vdd25 vss"
 
 

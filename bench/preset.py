@@ -49,7 +49,7 @@ xcw_vmid vmid 0 cparasitic c=10f
 xcw_vlow vlow 0 cparasitic c=10f
 xcw_vhigh vhigh 0 cparasitic c=10f
 xcw_vctrl vctrl 0 cparasitic c=10f
-xvbck vbck ib_div pd vdd12 0 blq_vbck
+xvbck vbck vbp ib_div pd vdd12 0 blq_vbck
 xef_load ib_ef ib_ef vdd25 vdd25 sg13_hv_pmos w=10u l=0.5u ng=2
 xringbias ib_ring vbt vdd25 0 blq_ringbias
 xvtoi vctrl vpg vbt vdd25 0 blq_vtoi

@@ -75,9 +75,9 @@ xring vctrl b0 b1 b2 outp outn ib_ring vdd12 vdd25 0 blq_ring
 * loads as in the macro
 xcw_outp outp 0 cparasitic c=10f
 xcw_outn outn 0 cparasitic c=10f
-xshift outp outn ckp ckn vbck ib_ef vdd25 0 blq_lshift
-xvbck vbck ib_div 0 vdd12 0 blq_vbck
-xdiv ckp ckn ip in qp qn vdd12 0 blq_div2
+xshift outp outn ckp ckn ckpl cknl vbck vbp ib_ef vdd25 0 blq_lshift
+xvbck vbck vbp ib_div 0 vdd12 0 blq_vbck
+xdiv ckp ckn ckpl cknl ip in qp qn vdd12 0 blq_div2
 xcw_ip ip 0 cparasitic c=10f
 xcw_in in 0 cparasitic c=10f
 xcw_qp qp 0 cparasitic c=10f

@@ -36,7 +36,7 @@ xcw_vhigh vhigh 0 cparasitic c=10f
 xcw_vctrl vctrl 0 cparasitic c=10f
 
 * the other bias outputs into their next stages
-xvbck vbck ib_div pd vdd12 0 blq_vbck
+xvbck vbck vbp ib_div pd vdd12 0 blq_vbck
 xcw_vbck vbck 0 cparasitic c=5f
 xef_load ib_ef ib_ef vdd25 vdd25 sg13_hv_pmos w=10u l=0.5u ng=2
 

@@ -6,6 +6,8 @@ S {}
 E {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=CKP}
 C {ipin.sym} -300 -460 0 0 {name=p2 lab=CKN}
+C {ipin.sym} -300 -580 0 0 {name=p9 lab=CKPL}
+C {ipin.sym} -300 -540 0 0 {name=p10 lab=CKNL}
 C {opin.sym} -300 -420 0 0 {name=p3 lab=IP}
 C {opin.sym} -300 -380 0 0 {name=p4 lab=IN}
 C {opin.sym} -300 -340 0 0 {name=p5 lab=QP}
@@ -25,8 +27,8 @@ N 120 -420 140 -420 {}
 N 140 -420 140 -500 {}
 N 320 -420 300 -420 {}
 N 300 -420 300 -500 {}
-C {lab_pin.sym} 80 -420 0 0 {name=l3 sig_type=std_logic lab=CKP}
-C {lab_pin.sym} 360 -420 0 1 {name=l4 sig_type=std_logic lab=CKP}
+C {lab_pin.sym} 80 -420 0 0 {name=l3 sig_type=std_logic lab=CKPL}
+C {lab_pin.sym} 360 -420 0 1 {name=l4 sig_type=std_logic lab=CKPL}
 T {dynamic loads, long} 400 -470 0 0 0.2 0.2 {}
 T {for low hold leakage} 400 -450 0 0 0.2 0.2 {}
 N 120 -390 120 -300 {lab=IN}
@@ -91,8 +93,8 @@ N 1220 -420 1240 -420 {}
 N 1240 -420 1240 -500 {}
 N 1420 -420 1400 -420 {}
 N 1400 -420 1400 -500 {}
-C {lab_pin.sym} 1180 -420 0 0 {name=l19 sig_type=std_logic lab=CKN}
-C {lab_pin.sym} 1460 -420 0 1 {name=l20 sig_type=std_logic lab=CKN}
+C {lab_pin.sym} 1180 -420 0 0 {name=l19 sig_type=std_logic lab=CKNL}
+C {lab_pin.sym} 1460 -420 0 1 {name=l20 sig_type=std_logic lab=CKNL}
 T {dynamic loads, long} 1500 -470 0 0 0.2 0.2 {}
 T {for low hold leakage} 1500 -450 0 0 0.2 0.2 {}
 N 1220 -390 1220 -300 {lab=QN}

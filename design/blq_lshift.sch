@@ -8,7 +8,10 @@ C {ipin.sym} 540 -250 0 0 {name=p1 lab=INP}
 C {ipin.sym} 1540 -250 0 1 {name=p2 lab=INN}
 C {opin.sym} 900 -60 0 0 {name=p3 lab=CKP}
 C {opin.sym} 1180 -60 0 1 {name=p4 lab=CKN}
+C {opin.sym} 380 -20 0 1 {name=p9 lab=CKPL}
+C {opin.sym} 1700 -20 0 0 {name=p10 lab=CKNL}
 C {iopin.sym} 1040 60 0 0 {name=p5 lab=VBCK}
+C {iopin.sym} 1040 110 0 0 {name=p11 lab=VBP}
 C {iopin.sym} -160 -250 0 1 {name=p6 lab=IB}
 C {iopin.sym} -160 -400 0 1 {name=p7 lab=VDD25}
 C {iopin.sym} -160 420 0 1 {name=p8 lab=VSS}
@@ -130,4 +133,31 @@ C {lab_pin.sym} -100 -150 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 N 300 140 300 170 {}
 C {lab_pin.sym} 300 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {Emitter followers from the ring into the divider clock, AC coupled and biased at VBCK} -160 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 460 -50 0 0 {name=CL1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {load clock, 0.1 pF: a smaller} 250 -170 0 0 0.2 0.2 {}
+T {swing on the loads than on} 250 -150 0 0 0.2 0.2 {}
+T {the tails keeps 4.8 GHz} 250 -130 0 0 0.2 0.2 {}
+N 640 -100 460 -100 {}
+N 460 -100 460 -80 {}
+N 460 -20 460 20 {}
+N 460 -20 380 -20 {}
+C {sg13g2_pr/rppd.sym} 460 50 0 0 {name=RL1 w=0.5e-6 l=38e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+T {VBP bias} 360 40 0 0 0.2 0.2 {}
+N 460 80 460 110 {}
+N 460 110 1040 110 {}
+C {sg13g2_pr/cap_cpara.sym} 400 30 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
+N 400 -20 400 0 {}
+C {lab_pin.sym} 400 60 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1620 -50 0 0 {name=CL2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {as CL1} 1650 -90 0 0 0.2 0.2 {}
+N 1440 -100 1620 -100 {}
+N 1620 -100 1620 -80 {}
+N 1620 -20 1620 20 {}
+N 1620 -20 1700 -20 {}
+C {sg13g2_pr/rppd.sym} 1620 50 0 0 {name=RL2 w=0.5e-6 l=38e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+N 1620 80 1620 110 {}
+N 1620 110 1040 110 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 30 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+N 1680 -20 1680 0 {}
+C {lab_pin.sym} 1680 60 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {Emitter followers from the ring into the divider clock, AC coupled to the tails at VBCK and to the loads at VBP} -160 -480 0 0 0.3 0.3 {}

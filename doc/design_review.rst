@@ -37,7 +37,7 @@ that does not exist yet; every such item is on the pending list (``signoff/pendi
      - The DSCL divider has no tail, so its speed follows sg13_lv; centred at tt it needs a 4.5:1 range around
        self-oscillation.
      - serious
-     - VBCK from a replica latch fed by IREF, self-oscillation near 2.7 GHz input-referred, at least 0.5 V
+     - VBCK for the tails and VBP for the loads, each from a diode replica fed by IREF, at least 0.5 V
        peak-to-peak differential clock, divider bench run at ss_hot and ff_cold first.
      - divider_low_end and divider_high_end at every corner (divider bench), and the crossing runs.
    * - DR-5
@@ -477,3 +477,8 @@ Most findings are still open and stand on the pending list under their own keys.
        in CI against 1139). The clean-clone run of 4350d33 used 381 CPU minutes, still over the limit, on the machine of that time; on
        this machine the clean-clone runs of 6a05e26, 01f8da7 and 59b795b used 171, 140 and 160 CPU minutes, under 200.
      - CI's CPU time, recorded in the README.
+   * - RR-19
+     - ff, 125 C, 1.26 V, ring drive 0.125 V: no step from 1.8 to 4.0 GHz divides.
+     - serious
+     - Loads clocked through their own coupling at VBP from a PMOS replica, and tails at VBCK from an NMOS replica.
+     - divider_fast_hot (divider_hot bench).

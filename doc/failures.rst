@@ -43,11 +43,29 @@ mismatch would: the divider and iq benches with a 20 uA pulse into IP, the loop 
 difference between IP and IN.
 
 **Common-mode lock-up above the clock window.** With no tail source the latch has a large negative common-mode
-gain, so two latches in a loop can hold a common-mode state. The replica holds VBCK inside the window.
+gain, so two latches in a loop can hold a common-mode state. The tail bias must keep the clock inside the window.
 
-**Slow and cold crossing (open).** At ss, -40 C and 1.14 V the divider stops at 3.3 GHz once the real converters
-load it, since each divider output carries two coupled converter inputs and 10 fF of route. A wider latch reached
-3.6 GHz. It is listed as a crossing miss.
+**Slow and cold crossing.** At ss, -40 C and 1.14 V the divider stopped at 3.3 GHz once the real converters
+loaded it, since each divider output carried two coupled converter inputs and 10 fF of route. A wider latch reached
+3.6 GHz, and the drawn divider 3.413 GHz. The separate load bias below mended it (1.8 to 4.0 GHz at 0.125 V drive).
+
+**Fast, hot and high supply stopped the divider.** At ff, 125 C and 1.26 V none of the 100 MHz steps from 1.8 to
+4.0 GHz divided with the ring's own drive there (0.125 V a side), and IP - IN stayed at a few millivolts. The old
+replica set VBCK 0.834 V under VDD12 at that corner (0.426 V), and the loads and tails shared that one bias. Hot,
+the sg13_lv tails conduct 55 uA at the bottom of a 0.1 V clock, so the latches never cut off in hold, and the loads
+sit at 350 to 650 ohm in both phases, which leaves too little gain for the hold pairs to regenerate. No single
+VBCK worked there: ideal sources from 0.30 to 0.54 V each left some of 1.8, 2.4, 3.2 and 4.0 GHz undivided, and
+weaker loads (4 um at 0.25 um) that mended the corner lost 4.0 GHz at tt and ss_hot. The loads now take their
+clock through their own 0.1 pF coupling capacitors, biased at VBP from a PMOS diode replica, while the tails stay
+at VBCK from an NMOS diode replica of the tail, both fed by IB. VBP rises where the PMOS is strong (0.60 V at ff,
+125 C, 1.26 V, 0.46 V at tt) and VBCK falls where the NMOS is (0.355 V against 0.47 V at tt). The divider bench
+then gives 1.0 to 5.875 GHz at tt, 1.0 to 6.0 at ss_hot and 1.15 to 5.625 at ff_cold, and 0 of the 23 steps miss
+at ff, 125 C, 1.26 V and at the five other supply and temperature crossings of fast and slow devices (extracted
+divider, ``signoff sim`` runs on the working tree of the commit that made the change). A 2.5 fC pulse into IP,
+2 ns after the ring starts from the operating point, starts division at 1.8, 3.2 and 4.0 GHz at all nine of those
+corners, and so does 0.25 fC. With 0.6 pF of load coupling the replica's width traded one end for the other:
+0.4 um lost 1.8 GHz at ff, 125 C, 1.26 V on the schematic divider, and 0.5 um lost 4.0 GHz at tt with the divider
+bench's 0.175 V drive. With 0.1 pF the loads see a smaller clock than the tails, and 0.45 um keeps both ends.
 
 **Larger coupling capacitor lowered the tt high end.** Going from 0.6 to 1.2 pF raised the clock swing but cut the
 tt high end from 5.9 to 4.9 GHz, because VBCK sat on the upper edge of the window. A smaller replica load moved

@@ -84,7 +84,7 @@ set pmos_top 7.9
 set pmos_gate 5.18
 set vdd_rail 8.7
 set vss_rail -4.0
-set tracks {ckn -4.85 shield -5.55 ckp -6.25}
+set tracks {ckn -4.85 shield -5.55 ckp -6.25 ckpl -6.95 load_shield -7.65 cknl -8.35}
 set bus {qn 0.7 qp 2.6 in 4.35 ip 6.37}
 
 set nmos_params {w 2.5 l 0.13 nf 2}
@@ -302,32 +302,33 @@ proc latch {} {
     stack 0.5 $tail_gate 1 4
     vwire m4 0.5 $track(ckn) $tail_gate
     stack 1.2 $pmos_gate 1 4
-    vwire m4 1.2 $track(ckp) $pmos_gate
-    vwire m4 1.9 $track(shield) 8.0
+    vwire m4 1.2 $track(ckpl) $pmos_gate
+    vwire m4 1.9 $track(load_shield) 8.0
     stack 1.9 $track(shield) 3 4
+    stack 1.9 $track(load_shield) 3 4
 }
 
 # The slave gets the other clock phase, so its tail riser (drawn on "ckn") lands on the CKP track and its load
-# riser on the CKN track.
+# riser (drawn on "ckpl") on the CKNL track.
 latch
 set side slave
-set tracks {ckp -4.85 shield -5.55 ckn -6.25}
+set tracks {ckp -4.85 shield -5.55 ckn -6.25 cknl -6.95 load_shield -7.65 ckpl -8.35}
 latch
 set side master
-set tracks {ckn -4.85 shield -5.55 ckp -6.25}
+set tracks {ckn -4.85 shield -5.55 ckp -6.25 ckpl -6.95 load_shield -7.65 cknl -8.35}
 
-# clock tracks and their shield, full width
+# clock tracks and their shields, full width
 array set track $tracks
-foreach name {ckn shield ckp} {
+foreach name {ckn shield ckp ckpl load_shield cknl} {
     hwire m3 0 $width $track($name) 0.15
 }
 
 # riser landings: master tail and load clocks, then the slave's
 stack 0.5 $track(ckn) 3 4
-stack 1.2 $track(ckp) 3 4
+stack 1.2 $track(ckpl) 3 4
 set side slave
 stack 0.5 $track(ckp) 3 4
-stack 1.2 $track(ckn) 3 4
+stack 1.2 $track(cknl) 3 4
 set side master
 
 # supply rails with substrate and well ties
@@ -385,6 +386,7 @@ set side master
 # ports, in the schematic's order
 set index 1
 foreach {name layer x y} [list CKP m3 0.2 $track(ckp) CKN m3 0.2 $track(ckn) \
+        CKPL m3 0.2 $track(ckpl) CKNL m3 0.2 $track(cknl) \
         IP m5 [expr {$bus_left + 0.2}] $level(ip) IN m5 [expr {$bus_left + 0.2}] $level(in) \
         QP m5 [expr {$bus_left + 0.2}] $level(qp) QN m5 [expr {$bus_left + 0.2}] $level(qn) \
         VDD m1 0.2 $vdd_rail VSS m1 0.2 $vss_rail] {

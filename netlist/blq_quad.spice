@@ -3,9 +3,9 @@
 .subckt blq_quad INP INN IB_EF IB_DIV PD CLK_I CLK_Q CLK_IB CLK_QB FBCLK QTAP VDD12 VDD25 VSS
 
 * level shifter and divider
-xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift
-xvbck VBCK IB_DIV PD VDD12 VSS blq_vbck
-xdiv CKP CKN IP IN QP QN VDD12 VSS blq_div2
+xshift INP INN CKP CKN CKPL CKNL VBCK VBP IB_EF VDD25 VSS blq_lshift
+xvbck VBCK VBP IB_DIV PD VDD12 VSS blq_vbck
+xdiv CKP CKN CKPL CKNL IP IN QP QN VDD12 VSS blq_div2
 
 * converters: the master latch's gives I and IB from its two outputs, the slave latch's Q and QB
 xvcm VCM PD VDD12 VSS blq_s2cbias
@@ -28,7 +28,10 @@ xtap_qb DUMMY_QB CLK_QB VDD12 VSS sg13g2_buf_4
 * wire loads between blocks
 xcw_ckp CKP VSS cparasitic c=4f
 xcw_ckn CKN VSS cparasitic c=4f
+xcw_ckpl CKPL VSS cparasitic c=4f
+xcw_cknl CKNL VSS cparasitic c=4f
 xcw_vbck VBCK VSS cparasitic c=5f
+xcw_vbp VBP VSS cparasitic c=5f
 xcw_ip IP VSS cparasitic c=10f
 xcw_in IN VSS cparasitic c=10f
 xcw_qp QP VSS cparasitic c=10f

@@ -279,7 +279,7 @@ def test_front_end_without_a_divider_fails():
     bench = noise_bench()
     with pytest.raises(Exception, match="divider"):
         bench.front_end(".subckt blq_quad INP INN IB_EF IB_DIV PD VDD12 VDD25 VSS\n"
-                        "xshift INP INN CKP CKN VBCK IB_EF VDD25 VSS blq_lshift\n.ends blq_quad\n")
+                        "xshift INP INN CKP CKN CKPL CKNL VBCK VBP IB_EF VDD25 VSS blq_lshift\n.ends blq_quad\n")
 
 
 def test_source_jobs_all_exist_and_end_in_the_sources(tmp_path, monkeypatch):

@@ -35,8 +35,9 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | ring_high_end | at least 3.2 GHz | 3.350 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
 | ring_band_overlap | at least 3% | 20.4% worst (ss_hot) | ring bench | met |
 | ring_drift_margin (own row) | at least 0% | +1.69% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.3 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
-| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (tt), 6.0 GHz (sweep limit) at ss_hot and ff_cold | divider bench, divider and converters extracted | met |
+| divider_low_end | at most 1.8 GHz | 1.15 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
+| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (ff_cold), 5.875 (tt), 6.0 GHz (sweep limit) at ss_hot | divider bench, divider and converters extracted | met |
+| divider_fast_hot (own) | 0 steps missed, 1.8 to 4.0 GHz | 0 at ff, 125 C, 1.26 V | divider_hot bench, 0.125 V drive, divider extracted | met |
 | quadrature_error | at most 4 deg, 30 samples | 6.54 deg, 8 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
 | quadrature_error_corners | at most 4 deg | 0.74 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
 | quadrature_error_stretch | at most 2 deg, 30 samples | 6.54 deg, 22 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
@@ -171,11 +172,15 @@ and the converter's N half mirrors its P half.
 
 | Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
 |---|---|---|---|---|---|---|
-| blq_div2 | 934.6 um2 | 87.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 5.9 (tt), 6.0 (ss_hot), 6.0 GHz (ff_cold, the sweep's end) | met |
+| blq_div2 | 1059.2 um2 (59.3 x 17.9 um) | 108.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 6.0 (tt), 6.0 (ss_hot, both the sweep's end), 5.8 GHz (ff_cold) | met |
 | blq_s2c | 1987.0 um2 (43.0 x 46.2 um) | 282.4 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.08 (tt), 1.31 (ss_hot), 0.50% (ff_cold) | met |
 | blq_s2c | | | | s2c_held_edges, 0 edges with the drive stopped | 0 at every corner | met |
 | blq_s2c | | | | s2c_held_edges_mismatch (own), the same on seeds 1 to 5 at tt | 0 | met |
 | blq_s2c | | | | s2c_held_current (own), held over clocked current, at most 1 | 0.73 (tt), 0.67 (ss_hot), 0.79 (ff_cold), 0.67 to 0.74 on the seeds | met |
+
+The divider's PMOS loads take the clock through their own 0.1 pF couplings, biased at VBP from a PMOS diode
+replica, and its tails at VBCK from an NMOS diode replica of the tail, so each bias follows its own device over
+the corners (doc/failures.rst, fast, hot and high supply).
 
 The converter has no servo. Two mirror-image mirror-loaded pairs and two cross-coupled inverter pairs (on DRIVE and
 on OUT) make each output edge the mean of a fast and a slow path, so the duty sits near 50% by construction, and
