@@ -99,9 +99,16 @@ Divider and TSPC benches
      - 0 at 2.8 GHz
      - 4.16
 
-The divider misses the 4.0 GHz end at ss_cold_low, where each divider output carries two converter inputs and its
-route. The logic treats a failed count during the search as too fast (RL-13), but the loop can still run past the
-divider's range after loop close, so the case is listed. The TSPC counts exactly at both crossings.
+These divider figures are of the divider before its separate load bias. With it the divider missed the 4.0 GHz end
+at ss_cold_low, and still did so once each output carried one converter input instead of two. There, with band 7
+preset to VHIGH for the end-band check, the ring ran above the divider's range and the feedback gave no edge, so the
+search ended in cal_fail and the loop did not lock at n_sel 3 and 4. The TSPC counts exactly at both crossings.
+
+With the loads on their own bias (VBP) the divider bench gives 1.0 to 4.375 GHz at ss_cold_low (extracted divider,
+``signoff sim`` with ``--at`` on the ss_hot corner, on the working tree of the commit that added the load bias).
+The divider_hot bench, 0.125 V of drive from 1.8 to 4.0 GHz, misses no step at ff and ss with -40 and 125 C and
+1.14 and 1.26 V. The end-band check and the loop have not been run at ss_cold_low with this divider, so the case
+stays listed (divider_runaway).
 
 Quadrature bench
 ----------------
@@ -139,9 +146,12 @@ time on two threads.
      - 0.92 to 5.55
      - 50.4 to 53.3
 
-At ss_cold_low the divide-by-2 runs 4% under the highest input it reaches there (3.325 GHz), so its outputs are
-small, the converters give 40% duty, and with mismatch almost a third of the samples stop. The mismatch spread at
-the other crossings is that of tt, which the converter's redesign must mend (RL-7, RL-8).
+At ss_cold_low the divide-by-2 of that commit ran 4% under the highest input it reached there (3.325 GHz), so its
+outputs were small, the converters gave 40% duty, and with mismatch almost a third of the samples stopped. The
+present converters with the divider before its separate load bias still gave under 48% duty there without mismatch.
+With the load bias the iq bench at ss_cold_low gives 49.06 to 49.73% without mismatch, but the bench does not take
+it as settled (I's duty moves 0.078 points over the window, against 0.05), and the mismatch samples have not been
+run again. The mismatch spread at the other crossings is that of tt (RL-7, RL-8).
 
 Not run at the crossings
 ------------------------

@@ -276,7 +276,8 @@ in power-down, since the VCM-driven clamps leave DRIVEB low and OUTB high, and M
 stage's output against MNI. The converter now has a PD input: a 60 um header (MPHO) feeds the output inverters and
 the OUT pair and turns off with PD, and MNCO and MNCOB pull OUT and OUTB low. No output can rise after PD, the four
 clocks rest low, and the power-down bench reads 1.64 (tt), 7.62 (ss_hot) and 2.11 uA (ff_cold) with every output low
-(signoff sim --schematic). The header's drop cost CLK about 0.7 points of duty at tt, which the buffer's input stage
+(signoff sim --schematic). These figures hold with the bench's 10 Gohm from every node to ground. Left to leakage,
+the floating nodes of blq_tspc and blq_ratio take the current past 20 uA at ff_cold. The header's drop cost CLK about 0.7 points of duty at tt, which the buffer's input stage
 (12 over 8 um instead of 14 over 8 um) takes back.
 
 **Duty still moved after 15 ns with mismatch.** In the same run 8 of the 30 samples failed the iq

@@ -35,8 +35,8 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | ring_high_end | at least 3.2 GHz | 3.350 GHz worst (ss_hot) | ring bench, divider extracted as its load | met |
 | ring_band_overlap | at least 3% | 20.4% worst (ss_hot) | ring bench | met |
 | ring_drift_margin (own row) | at least 0% | +1.69% worst (ss_hot) | ring bench | met |
-| divider_low_end | at most 1.8 GHz | 1.15 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot | divider bench, divider and converters extracted | met |
-| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (ff_cold), 5.875 (tt), 6.0 GHz (sweep limit) at ss_hot | divider bench, divider and converters extracted | met |
+| divider_low_end | at most 1.8 GHz | 1.15 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot; 1.0 GHz at ss, -40 C, 1.14 V (doc/crossings.rst) | divider bench, divider and converters extracted | met |
+| divider_high_end | at least 4.0 GHz | 5.625 GHz worst (ff_cold), 5.875 (tt), 6.0 GHz (sweep limit) at ss_hot; 4.375 GHz at ss, -40 C, 1.14 V, where the divider before its separate load bias stopped under 4.0 GHz (doc/crossings.rst, signoff/pending) | divider bench, divider and converters extracted | met |
 | divider_fast_hot (own) | 0 steps missed, 1.8 to 4.0 GHz | 0 at ff, 125 C, 1.26 V | divider_hot bench, 0.125 V drive, divider extracted | met |
 | quadrature_error | at most 4 deg, 30 samples | 6.54 deg, 8 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
 | quadrature_error_corners | at most 4 deg | 0.74 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
@@ -63,7 +63,7 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
 | ratio rows (own) | 0 errors, at least 2.0 GHz | 0, 2.81 GHz (ss_hot) | tspc bench, blq_ratio | met |
 | soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.027 V (ff_cold) | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 7.62 uA worst (ss_hot), all low, both detector states | powerdown bench, drawn cells extracted | met |
+| powerdown rows (own) | 20 uA, outputs low | 7.62 uA worst (ss_hot), all low, both detector states, with 10 Gohm from every node to ground; with the floating nodes of blq_tspc and blq_ratio left to leakage the current fails at ff_cold | powerdown bench, drawn cells extracted | not met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
