@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extracted test loop loop-full loop-corners loop-behavioural plots signoff clean
+.PHONY: all netlists layout extracted test loop loop-full loop-corners loop-behavioural iq-samples plots signoff clean
 
 all: netlists
 
@@ -80,6 +80,13 @@ plots: netlists extracted
 	signoff sim signoff/blaquad.toml ring --corner tt
 	signoff sim signoff/blaquad.toml loop --corner tt
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
+
+# The iq bench over 120 further mismatch draws at tt (seed 2), beyond the 30 that sign-off takes. About 80 CPU
+# minutes, so it stays outside CI; doc/quadrature.rst records its last run.
+IQ_SAMPLES ?= 120
+IQ_SEED ?= 2
+iq-samples: netlists extracted
+	signoff sim signoff/blaquad.toml iq --corner tt --samples $(IQ_SAMPLES) --seed $(IQ_SEED) --out build/iq_samples
 
 # Control logic mapped onto sg13g2_stdcell; fails on a latch or a cell that is not the library's
 .PHONY: rtl rtl-bench flow flow-bench ring-tables crossings

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SIMULATING = ["loop", "loop-full", "loop-corners", "plots", "crossings", "ring-tables", "signoff"]
+SIMULATING = ["loop", "loop-full", "loop-corners", "iq-samples", "plots", "crossings", "ring-tables", "signoff"]
 
 
 def dry_run(target):
