@@ -275,8 +275,8 @@ sign-off takes, in about 12 minutes and 93 CPU minutes on eight cores. Its last 
 the divider's loads on their own bias (VBP), gave duty from 48.32 to 51.70% at the four outputs, every sample inside
 48 to 52%, and quadrature from 0.51 to 6.62 degrees, 25 of 120 samples above 4, so the target exits non-zero on the
 quadrature row. The sign-off run's own 30 samples on the same circuit gave 48.62 to 51.45% (``signoff sim``, working
-tree of the commit that gave the divider its load bias). Draws of the circuit before that change gave 47.6% and
-52.1% at two outputs in one sample in 13, so the duty rows rest on a margin of about 0.3 points in 150 samples.
+tree of the commit that gave the divider its load bias). Over these 150 samples the duty rows keep a margin of
+0.3 points, which one draw in a few hundred can take, since the converter path has no duty correction.
 
 With the drive held at its mean, the s2c testbench sees no edge at OUT or at CLK over the last 50 ns of a 260 ns hold
 at any corner. OUT rests high at tt and ss_hot and low at ff_cold, as mismatch and the tiny asymmetries of the
