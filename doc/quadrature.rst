@@ -276,7 +276,7 @@ the divider's loads on their own bias (VBP), gave duty from 48.32 to 51.70% at t
 48 to 52%, and quadrature from 0.51 to 6.62 degrees, 25 of 120 samples above 4, so the target exits non-zero on the
 quadrature row. The sign-off run's own 30 samples on the same circuit gave 48.62 to 51.45% (``signoff sim``, working
 tree of the commit that gave the divider its load bias). Over these 150 samples the duty rows keep a margin of
-0.3 points, which one draw in a few hundred can take, since the converter path has no duty correction.
+0.3 points at the low end, with no duty correction in the converter path.
 
 With the drive held at its mean, the s2c testbench sees no edge at OUT or at CLK over the last 50 ns of a 260 ns hold
 at any corner. OUT rests high at tt and ss_hot and low at ff_cold, as mismatch and the tiny asymmetries of the
