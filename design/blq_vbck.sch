@@ -8,7 +8,7 @@ T {Clock biases: VBCK for the divider's tails and VBP for its loads, each a diod
 C {opin.sym} 520 0 0 0 {name=p1 lab=VBCK}
 C {opin.sym} 1240 0 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -160 -150 0 1 {name=p2 lab=IB}
-C {ipin.sym} 680 -220 0 0 {name=p3 lab=PD}
+C {ipin.sym} 700 -260 0 0 {name=p3 lab=PD}
 C {iopin.sym} -160 -300 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -160 300 0 1 {name=p5 lab=VSS}
 N -160 -300 1200 -300 {}
@@ -83,14 +83,16 @@ N 820 150 820 0 {}
 N 820 210 820 300 {}
 C {lab_pin.sym} 820 180 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -220 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cuts the replica in PD} 840 -260 0 0 0.2 0.2 {}
+T {cuts the replica in PD} 960 -240 0 0 0.2 0.2 {}
 N 820 -250 820 -300 {}
 C {lab_pin.sym} 820 -220 0 1 {name=l11 sig_type=std_logic lab=VDD}
-N 680 -220 780 -220 {}
+N 700 -260 740 -260 {}
+N 740 -260 740 -220 {}
+N 740 -220 780 -220 {}
 N 820 -190 820 -150 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=MRP l=0.18u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load replica: its Vsg at IB} 840 -100 0 0 0.2 0.2 {}
-T {sets the loads' gate level} 840 -80 0 0 0.2 0.2 {}
+T {load replica: its Vsg at IB} 960 -140 0 0 0.2 0.2 {}
+T {sets the loads' gate level} 960 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -120 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 780 -120 760 -120 {}
 N 760 -120 760 -40 {}
