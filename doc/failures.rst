@@ -289,6 +289,14 @@ that into duty. The iq testbench ran 48 ns and read from 28 ns, where the worst 
 24 ns. Read again over 24 to 40 ns, the 30 tt samples of the 48 ns runs moved by at most 0.032 points between the
 window's halves, and their worst duty and quadrature moved by at most 0.03 points and 0.03 deg.
 
+**Output buffer's first stage at 0.2 um did not narrow the duty spread.** With the duty rows resting on a margin of
+0.3 points over 150 mismatch draws at tt, the buffer's input stage was tried at 18/0.2 um over 12/0.2 um, to lower
+the share of the kit's 2 nm length draw. Over the sign-off run's 30 draws (``signoff sim`` of the iq testbench,
+both cells extracted) every output's duty moved up by about 2.7 points (51.41 to 54.09%, and 52.1 to 52.8% at the
+corners without mismatch), while the spread of the lowest output stayed at 1.21 points against 1.24, and the worst
+quadrature rose from 5.85 deg (4 samples over 4) to 6.26 deg (9 over). The stage's length draw is not what spreads
+the duty, so the buffer stays at 0.13 um, and the converter path still has no duty correction.
+
 Feedback divider
 ----------------
 
