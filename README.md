@@ -24,8 +24,8 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 59b795b (empty HOME, 8 cores), whose
-`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 39 of 42 spec items, every miss on the
+Figures come from the clean-clone `bash .ci/run` of commit 00a9739 (empty HOME, 8 cores), whose
+`signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 40 of 43 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
 
@@ -38,23 +38,23 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | divider_low_end | at most 1.8 GHz | 1.15 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot; 1.0 GHz at ss, -40 C, 1.14 V (doc/crossings.rst) | divider bench, divider and converters extracted | met |
 | divider_high_end | at least 4.0 GHz | 5.625 GHz worst (ff_cold), 5.875 (tt), 6.0 GHz (sweep limit) at ss_hot; 4.375 GHz at ss, -40 C, 1.14 V, where the divider before its separate load bias stopped under 4.0 GHz (doc/crossings.rst, signoff/pending) | divider bench, divider and converters extracted | met |
 | divider_fast_hot (own) | 0 steps missed, 1.8 to 4.0 GHz | 0 at ff, 125 C, 1.26 V | divider_hot bench, 0.125 V drive, divider extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 6.54 deg, 8 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
-| quadrature_error_corners | at most 4 deg | 0.74 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 6.54 deg, 22 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.48 to 51.84% | iq bench, tt, divider and converters extracted | met |
-| duty_cycle_low_corners | at least 48% | 49.03% (ss_hot) | iq bench, divider and converters extracted | met |
-| duty_cycle_high_corners | at most 52% | 50.21% (ff_cold) | iq bench, divider and converters extracted | met |
-| lock_typical | at most 50 ps | 7.33 ps | loop bench, tt, settling run | met |
-| lock | at most 50 ps | 7.33 (tt), 6.59 (ss_hot), 7.88 ps (ff_cold) | loop bench, settling run | met |
+| quadrature_error | at most 4 deg, 30 samples | 5.85 deg, 4 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.78 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 5.85 deg, 25 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.62 to 51.45%; 48.32 to 51.70% over 120 further draws (make iq-samples) | iq bench, tt, divider and converters extracted | met |
+| duty_cycle_low_corners | at least 48% | 49.06% (ss_hot) | iq bench, divider and converters extracted | met |
+| duty_cycle_high_corners | at most 52% | 50.20% (ff_cold) | iq bench, divider and converters extracted | met |
+| lock_typical | at most 50 ps | 7.32 ps | loop bench, tt, settling run | met |
+| lock | at most 50 ps | 7.32 (tt), 6.67 (ss_hot), 7.88 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
-| lock_correction | at least 1 mV | 2.56 (tt), 3.22 (ss_hot), 2.49 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
-| reference_spur | at most -35 dBc | -68.00 (tt), -71.50 (ss_hot), -67.99 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 25.05 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
-| model_agreement | at most 20% | 3.30 (tt), 10.33 (ss_hot), 3.38% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
-| bandwidth_low | at least 2.5 MHz | 3.44 MHz worst (ss_hot) | model bench (model) | met |
-| bandwidth_high | at most 8 MHz | 6.47 MHz worst (ff_cold) | model bench (model) | met |
+| lock_correction | at least 1 mV | 2.58 (tt), 3.21 (ss_hot), 2.55 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
+| reference_spur | at most -35 dBc | -68.01 (tt), -71.52 (ss_hot), -68.00 dBc (ff_cold) | loop bench, settling run | met |
+| power | at most 30 mW | 25.07 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
+| model_agreement | at most 20% | 3.29 (tt), 10.32 (ss_hot), 3.37% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
+| bandwidth_low | at least 2.5 MHz | 3.43 MHz worst (ss_hot) | model bench (model) | met |
+| bandwidth_high | at most 8 MHz | 6.46 MHz worst (ff_cold) | model bench (model) | met |
 | phase_margin | at least 55 deg | 62.7 deg worst (ff_cold) | model bench (model) | met |
-| jitter | at most 8 ps rms | 7.90 (tt), 7.29 (ss_hot), 8.19 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
+| jitter | at most 8 ps rms | 7.90 (tt), 7.28 (ss_hot), 8.19 ps (ff_cold) | model bench (model, estimate from simulated sensitivities and device noise) | open |
 | lock_time | at most 10 us | 9.33 us at every corner, with the temperature holds | model bench (model) | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | rtl bench | met |
 | logic_route | 0 | 0 violations | flow bench, stock OpenROAD flow | met |
@@ -62,7 +62,7 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
 | ratio rows (own) | 0 errors, at least 2.0 GHz | 0, 2.81 GHz (ss_hot) | tspc bench, blq_ratio | met |
-| soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.027 V (ff_cold) | soa bench, drawn cells extracted | open |
+| soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.064 V (ff_cold) | soa bench, drawn cells extracted | open |
 | powerdown rows (own) | 20 uA, outputs low | 7.62 uA worst (ss_hot), all low, both detector states, with 10 Gohm from every node to ground; with the floating nodes of blq_tspc and blq_ratio left to leakage the current fails at ff_cold | powerdown bench, drawn cells extracted | not met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
@@ -70,8 +70,8 @@ The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band a
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
 and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's only excess
-is at ff_cold, from the TSPC's flops in run and on entering power-down (0.027 V at the gate-to-drain of XM8, XM11
-and XM13). The output buffer's foot, whose node the converter pumped below ground on entering power-down, is gone,
+is at ff_cold: 0.064 V at the gate-to-drain of the TSPC's XM9 in the start-up ramp, and 0.007 V at three converter
+devices on entering power-down. The output buffer's foot, whose node the converter pumped below ground on entering power-down, is gone,
 and each level-shifter follower has its own collector resistor.
 
 The quadrature row with mismatch is missed. The converter has no duty correction, so the half-width errors of its
@@ -79,40 +79,43 @@ deciding stage, inverters and buffer reach the rising edges: one converter and b
 about 1.6 to 1.7 ps (sigma, schematic), 1.57 ps of it half-width. Two converters now serve the four outputs (I and
 IB from the master latch's, Q and QB from the slave's), which brought the loop's power from 29.15 to 25.05 mW, and
 the worst of 30 samples has been 4.4 to 7.8 deg in the runs of this arrangement (schematic 4.22 and 4.41 deg,
-extracted 7.82, 5.62 and 6.54 deg; the four converters before gave 4.57 deg extracted, 5.13 on the schematic).
-Adding two resistors to the level shifter renumbers every later device and so redraws every sample, which moved
-the figure from 5.62 to 6.54 deg between the CI runs of 01f8da7 and 59b795b, so one run's worst sample carries
-about a degree of chance either way. The attempts are in doc/failures.rst, among them a first duty correction in
+extracted 7.82, 5.62, 6.54 and 5.85 deg; the four converters before gave 4.57 deg extracted, 5.13 on the schematic).
+Adding devices to the level shifter or the clock bias renumbers every later device and so redraws every sample,
+which moved the figure from 5.62 to 6.54 deg between the CI runs of 01f8da7 and 59b795b, so one run's worst sample
+carries about a degree of chance either way. Over 120 further draws (`make iq-samples`) the worst is 6.62 deg, 25
+over 4, and the duty stays within 48.32 to 51.70%. The attempts are in doc/failures.rst, among them a first duty correction in
 the output buffer, and doc/quadrature.rst describes the converter. Both drawn cells are judged with their fingers
 merged (see Drawn cells).
 
-The clean-clone CI run of 59b795b took 25.5 minutes (1533 s, exit 0) on 8 cores and used 160 CPU minutes (9495 s
-user and 92 s system, `/usr/bin/time -v`), with scratch simulations of one converter running beside it. It ended
-SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The
-macro's spec items took 1380 s and its faults 124 s, while the drawn cells' own configurations ran beside them
-(spec items 81 and 111 s). The run of 01f8da7 before it, alone on the machine, took 19.4 minutes and 140 CPU
-minutes, and the run of 61f488f after it, with the same figures, 23.1 minutes and 155 CPU minutes, its benches
-again under half their time-outs (the model bench 599 s, the ring bench 274 s). The machine of the runs before 6a05e26 was slower: there the benches of c75ab3c took 52.3 minutes and 388
-CPU minutes. signoff runs up to eight benches at once in the order of the specification's rows, and most benches
-run their own independent runs side by side (one folder and one thread each). The loop, ring, divider and the drawn
-cells' benches run at the normal priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's
-chain of runs keeps its cores:
+The clean-clone CI run of 00a9739 took 49.7 minutes (exit 0) on 8 cores and used 370 CPU minutes (22044 s user and
+169 s system, `/usr/bin/time -v`), over the 200 CPU minutes that a 2-core CI machine can give within 120 minutes
+(ci_cpu on the pending list). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for
+blq_div2.toml and blq_s2c.toml. The macro's spec items took 2719 s and its faults 190 s. Every bench took about
+twice its wall time of the earlier runs (59b795b: 25.5 minutes and 160 CPU minutes), the logic and flow benches
+too, which hold no circuit. Outside CI, one after the other on the same machine, the divider bench at tt used 438
+CPU s on the circuit before the divider's load bias and 444 CPU s after it, and the logic bench 359 CPU s against
+430 in an earlier run, so the growth comes with the fully loaded machine and not with the circuits. signoff runs up
+to eight benches at once in the order of the specification's rows, and most benches run their own independent runs
+side by side (one folder and one thread each). The loop, ring, divider and the drawn cells' benches run at the
+normal priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's chain of runs keeps its
+cores:
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 223 to 243 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 173 to 215 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 13 to 99 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 776 to 784 s | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 545 to 673 s | 60 min |
-| soa | six modes | 487 to 627 s | 60 min |
-| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 428 s | 60 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 603 s | 60 min |
-| pump, tspc, preset, powerdown | | 50 to 168 s | 30 min |
-| div2 (blq_div2.toml) | coarse steps, then bisection | 68 to 80 s | 30 min |
-| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 81 to 111 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 544 to 609 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 403 to 520 s | 30 min |
+| divider_hot | 23 inputs at ff, 125 C, 1.26 V | 115 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 40 to 209 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 1502 to 1526 s | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1127 to 1407 s | 60 min |
+| soa | six modes | 767 to 865 s | 60 min |
+| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 1010 s | 60 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 1047 s | 60 min |
+| pump, tspc, preset, powerdown | | 98 to 297 s | 30 min |
+| div2 (blq_div2.toml) | coarse steps, then bisection | 146 to 177 s | 30 min |
+| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 183 to 225 s | 30 min |
 
-Every bench finished in under half its time-out; the closest was the model bench (784 of 3600 s).
+Every bench finished in under half its time-out; the closest was the model bench (1526 of 3600 s).
 
 Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
 share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
