@@ -48,3 +48,20 @@ def test_sweep_steps_at_most_100_mhz_across_the_rows():
     assert span[0] == 1.8 and span[-1] == 4.0
     assert max(np.diff(span)) <= 0.1 + 1e-9
     assert min(points) < 1.8 and max(points) > 4.0
+
+
+def test_span_only_counts_each_step_that_does_not_divide(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(divider, "simulate", lambda folder, fin, amplitude: fin)
+    monkeypatch.setattr(divider, "divides", lambda data, fin: abs(fin - 2.4e9) > 1 and abs(fin - 3.9e9) > 1)
+    assert divider.span_only(tmp_path, 0.125) == 0
+    out, err = capsys.readouterr()
+    assert out.strip() == "span_misses = 2"
+    assert "2.4" in err and "3.9" in err
+
+
+def test_span_only_fails_when_a_run_fails(monkeypatch, tmp_path):
+    def broken(folder, fin, amplitude):
+        raise divider.spice.SimulationError("no data")
+    monkeypatch.setattr(divider, "simulate", broken)
+    with pytest.raises(Exception, match="no data"):
+        divider.span_only(tmp_path, 0.125)
