@@ -24,7 +24,7 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commit 00a9739 (empty HOME, 8 cores), whose
+Figures come from the clean-clone `bash .ci/run` of commits 00a9739 and cea0332 (empty HOME, 8 cores, the same figures), whose
 `signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 40 of 43 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
@@ -87,35 +87,36 @@ over 4, and the duty stays within 48.32 to 51.70%. The attempts are in doc/failu
 the output buffer, and doc/quadrature.rst describes the converter. Both drawn cells are judged with their fingers
 merged (see Drawn cells).
 
-The clean-clone CI run of 00a9739 took 49.7 minutes (exit 0) on 8 cores and used 370 CPU minutes (22044 s user and
-169 s system, `/usr/bin/time -v`), over the 200 CPU minutes that a 2-core CI machine can give within 120 minutes
-(ci_cpu on the pending list). It ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for
-blq_div2.toml and blq_s2c.toml. The macro's spec items took 2719 s and its faults 190 s. Every bench took about
-twice its wall time of the earlier runs (59b795b: 25.5 minutes and 160 CPU minutes), the logic and flow benches
-too, which hold no circuit. Outside CI, one after the other on the same machine, the divider bench at tt used 438
-CPU s on the circuit before the divider's load bias and 444 CPU s after it, and the logic bench 359 CPU s against
-430 in an earlier run, so the growth comes with the fully loaded machine and not with the circuits. signoff runs up
-to eight benches at once in the order of the specification's rows, and most benches run their own independent runs
-side by side (one folder and one thread each). The loop, ring, divider and the drawn cells' benches run at the
-normal priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's chain of runs keeps its
-cores:
+The clean-clone CI run of cea0332 took 57.6 minutes (exit 0) on 8 cores and used 423 CPU minutes (25191 s user and
+185 s system, `/usr/bin/time -v`), and the run of 00a9739 before it 49.7 minutes and 370 CPU minutes, both over the
+200 CPU minutes that a 2-core CI machine can give within 120 minutes (ci_cpu on the pending list). Both ended SIGNOFF
+OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The macro's spec
+items took 3147 s and its faults 212 s in the later run. Every bench took about twice its wall time of the earlier
+runs (59b795b: 25.5 minutes and 160 CPU minutes), the logic and flow benches too, which hold no circuit. Outside CI,
+one after the other on the same machine, the divider bench at tt used 438 CPU s on the circuit before the divider's
+load bias and 444 CPU s after it, and the logic bench 359 CPU s against 430 in an earlier run, so the growth comes
+with the fully loaded machine and not with the circuits. signoff runs up to eight benches at once in the order of
+the specification's rows, and most benches run their own independent runs side by side (one folder and one thread
+each). The loop, ring, divider and the drawn cells' benches run at the normal priority, the flow at niceness 5 and
+the rest at niceness 10, so that the loop's chain of runs keeps its cores. The times below are those of the run of
+cea0332:
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 544 to 609 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 403 to 520 s | 30 min |
-| divider_hot | 23 inputs at ff, 125 C, 1.26 V | 115 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 40 to 209 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 1502 to 1526 s | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1127 to 1407 s | 60 min |
-| soa | six modes | 767 to 865 s | 60 min |
-| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 1010 s | 60 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 1047 s | 60 min |
-| pump, tspc, preset, powerdown | | 98 to 297 s | 30 min |
-| div2 (blq_div2.toml) | coarse steps, then bisection | 146 to 177 s | 30 min |
-| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 183 to 225 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 717 to 779 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 537 to 694 s | 30 min |
+| divider_hot | 23 inputs at ff, 125 C, 1.26 V | 125 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 43 to 285 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 1661 to 1674 s | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1239 to 1560 s | 60 min |
+| soa | six modes | 885 to 1016 s | 60 min |
+| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 1138 s | 60 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 1137 s | 60 min |
+| pump, tspc, preset, powerdown | | 109 to 357 s | 30 min |
+| div2 (blq_div2.toml) | coarse steps, then bisection | 182 to 245 s | 30 min |
+| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 251 to 319 s | 30 min |
 
-Every bench finished in under half its time-out; the closest was the model bench (1526 of 3600 s).
+Every bench finished in under half its time-out; the closest was the model bench (1674 of 3600 s).
 
 Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
 share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
