@@ -36,8 +36,8 @@ def leaf_includes():
     return "\n".join(lines)
 
 
-# The divider is clocked through blq_lshift itself (followers, cap_cmim coupling and rppd to VBCK and VBP), because that is
-# its source in the macro and sets its swing and edges at each corner.
+# The divider is clocked through blq_lshift itself (followers, cap_cmim coupling and rppd to VBCK and VBP), because
+# that is its source in the macro and sets its swing and edges at each corner.
 def deck(fin, output="div2.txt"):
     period = 1 / fin
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period

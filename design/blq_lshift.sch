@@ -136,7 +136,7 @@ C {lab_pin.sym} 300 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 460 -50 0 0 {name=CL1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 T {load clock, 0.1 pF: a smaller} 250 -170 0 0 0.2 0.2 {}
 T {swing on the loads than on} 250 -150 0 0 0.2 0.2 {}
-T {the tails keeps 4.8 GHz} 250 -130 0 0 0.2 0.2 {}
+T {the tails keeps the high end} 250 -130 0 0 0.2 0.2 {}
 N 640 -100 460 -100 {}
 N 460 -100 460 -80 {}
 N 460 -20 460 20 {}
