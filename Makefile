@@ -81,7 +81,7 @@ plots: netlists extracted
 	signoff sim signoff/blaquad.toml loop --corner tt
 	$(PYTHON) doc/plots.py $(RUNS).ring/spec/ring/tt $(RUNS).loop/spec/loop/tt
 
-# The iq bench over 120 further mismatch draws at tt (seed 2), beyond the 30 that sign-off takes. About 80 CPU
+# The iq bench over 120 further mismatch draws at tt (seed 2), beyond the 30 that sign-off takes. About 90 to 140 CPU
 # minutes, so it stays outside CI; doc/quadrature.rst records its last run.
 IQ_SAMPLES ?= 120
 IQ_SEED ?= 2

@@ -53,7 +53,7 @@ def deck(fin, output="div2.txt"):
 xshift inp inn ckp ckn ckpl cknl vbck vbp ib_ef vdd25 0 blq_lshift
 xvbck vbck vbp ib_div pd vdd12 0 blq_vbck
 xdiv ckp ckn ckpl cknl ip in qp qn vdd12 0 blq_div2
-xvcm vcm pd vdd12 0 blq_s2cbias
+xvcm vcm pd vref vdd12 0 blq_s2cbias
 xconv_i ip in conv_i conv_ib vdd12 0 vcm pd blq_s2c
 xconv_q qp qn conv_q conv_qb vdd12 0 vcm pd blq_s2c
 

@@ -575,7 +575,11 @@ vdd12 vdd12 0 {{vdd}}
 vpd pd 0 0
 vsrc src 0 dc {level:.5f} ac 1
 rsrc src conv 10
-xbuf conv pd clk vdd12 0 blq_obuf
+* The duty servo holds its trim (VT) near mid-supply while clocked, and a static input would drive it to a rail, so
+* VT is held at mid-supply here. Its own noise, filtered by the servo, is left out.
+vref vref 0 {{vdd / 2}}
+vvt xbuf.vt 0 {{vdd / 2}}
+xbuf conv pd vref clk vdd12 0 blq_obuf
 xcw clk 0 cparasitic c=110f
 xnext next clk vdd12 0 sg13g2_buf_8
 xtap tap clk vdd12 0 sg13g2_buf_4
@@ -606,12 +610,12 @@ xquad ringp ringn ib_ef ib_div pd clk_i clk_q clk_ib clk_qb fbclk qtap vdd12 vdd
 vdivcm divcm 0 {{0.8 * vdd}}
 vdiv divp divcm dc 0 ac {noise_ac}
 ediv divn divcm divp divcm -1
-xvcm vcm pd vdd12 0 blq_s2cbias
+xvcm vcm pd vref vdd12 0 blq_s2cbias
 xconv divp divn conv convb vdd12 0 vcm pd blq_s2c
-xbuf conv pd clk vdd12 0 blq_obuf
+xbuf conv pd vref clk vdd12 0 blq_obuf
 xcw clk 0 cparasitic c=110f
 xnext next clk vdd12 0 sg13g2_buf_8
-xbufb convb pd clkb vdd12 0 blq_obuf
+xbufb convb pd vref clkb vdd12 0 blq_obuf
 xcwb clkb 0 cparasitic c=110f
 xnextb nextb clkb vdd12 0 sg13g2_buf_8
 iprobe 0 xquad.ip dc 0 ac {1 - noise_ac}

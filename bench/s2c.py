@@ -88,12 +88,12 @@ vpd pd 0 0
 rsourcep sourcep inp {SOURCE_RESISTANCE}
 rsourcen sourcen inn {SOURCE_RESISTANCE}
 
-xvcm vcm pd vdd 0 blq_s2cbias
+xvcm vcm pd vref vdd 0 blq_s2cbias
 * the converter on its own supply branch, so that its current is read apart from the buffer's
 vconv vdd vddconv 0
 xdut inp inn out outb vddconv 0 vcm pd blq_s2c
-xbuf out pd clk vdd 0 blq_obuf
-xbufb outb pd clkb vdd 0 blq_obuf
+xbuf out pd vref clk vdd 0 blq_obuf
+xbufb outb pd vref clkb vdd 0 blq_obuf
 
 * next stage as on every clock output of the macro
 xwire clk 0 cparasitic c=100f

@@ -6,6 +6,7 @@ S {}
 E {}
 C {opin.sym} -400 40 0 0 {name=p1 lab=VCM}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=PD}
+C {opin.sym} -400 100 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -46,3 +47,21 @@ C {sg13g2_pr/cap_cpara.sym} 320 360 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 320 330 0 0 {name=l21 sig_type=std_logic lab=SOURCE}
 C {lab_pin.sym} 320 390 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {local wire} 350 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRON l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l24 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 630 0 0 {name=l25 sig_type=std_logic lab=RTAP}
+C {lab_pin.sym} 20 600 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {opens in power-down; 20 um, so its drop moves VREF by about 1 mV} 30 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 320 600 0 0 {name=RRTOP w=4e-6 l=144e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 570 0 0 {name=l27 sig_type=std_logic lab=RTAP}
+C {lab_pin.sym} 320 630 0 0 {name=l28 sig_type=std_logic lab=VREF}
+T {50 kohm, 576 um2: VREF within 0.9 mV (sigma), 12 uA} 350 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 960 600 0 0 {name=RRBOT w=4e-6 l=144e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 570 0 0 {name=l29 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 960 630 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {half the supply for the four buffers' duty servos} 990 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CREF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l31 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1600 630 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {holds VREF against the pairs' kicks} 1630 640 0 0 0.2 0.2 {}

@@ -392,7 +392,8 @@ Most findings are still open and stand on the pending list under their own keys.
        the power-down header of RR-11 was added. In a scratch copy of the s2c deck the rising edge of one converter
        and buffer spreads 1.72 ps, 1.57 ps of it half-width; 0.2 um PMOS on the edge path, wider deciding pairs,
        a faster second stage, scaled stages and longer cross-coupled pairs were each no better (doc/failures.rst).
-       The duty correction that would remove the half-width is not built.
+       A duty servo in each output buffer now removes the half-width: 49.54 to 50.62% of duty over the 30 samples
+       at tt (signoff sim); the spread of the edge centres remains.
      - quadrature_error, duty_cycle_low and duty_cycle_high (iq bench); quadrature_error stays pending.
    * - RR-11
      - ff_cold, PD rising while the divider runs: the converter gives four or five more edges after the buffer's foot

@@ -237,7 +237,7 @@ longer loses the point of duty that the converter's OUT leads by, so the input s
 deck without mismatch, against 50.11, 49.56 and 50.10% for the buffer before, and the rising edge spreads 1.67 ps
 against 1.72 ps over the same 30 samples.
 
-**A first duty correction in the output buffer (open).** The clock's mean, taken through two rhigh sections (about 8
+**A first duty correction in the output buffer.** The clock's mean, taken through two rhigh sections (about 8
 kohm each, with a 5 x 5 um cap_cmim between them), is compared with VREF, half of VDD12 from two rhigh resistors
 shared by every buffer, in a PMOS-input transconductor whose output VT drives two trim branches in the buffer's
 input stage (a PMOS in series with the pull-up, an NMOS in series with the pull-down, both gated by VT). The input
@@ -253,7 +253,9 @@ correction needs an integrator with a gain of a few hundred (a cascode or a seco
 the iq bench's 24 ns, and it is not in the product. A telescopic version, PMOS and NMOS cascodes with their gates on
 VREF, left the clock at 49.65 and 51.64% after 40 ns from the bench's start, since the deck's operating point puts
 VT at a rail with the clock not yet running and the cascodes leave little current near the rails; a reset of VT to
-VREF in power-down helps the product's start but not a deck that starts with PD low.
+VREF in power-down helps the product's start but not a deck that starts with PD low. The servo now in the buffer
+(Quadrature and duty, section The output buffer) trims with branches beside the first stage instead of in series
+with it, and integrates in a five-transistor stage of long devices.
 
 **Two converters drawn: the extracted spread grew (open).** With the converter drawn again for two outputs and its
 header (2347.8 um2 before the last compaction), the iq bench on the extracted cells (signoff sim, 30 samples at tt)
@@ -295,7 +297,30 @@ the share of the kit's 2 nm length draw. Over the sign-off run's 30 draws (``sig
 both cells extracted) every output's duty moved up by about 2.7 points (51.41 to 54.09%, and 52.1 to 52.8% at the
 corners without mismatch), while the spread of the lowest output stayed at 1.21 points against 1.24, and the worst
 quadrature rose from 5.85 deg (4 samples over 4) to 6.26 deg (9 over). The stage's length draw is not what spreads
-the duty, so the buffer stays at 0.13 um, and the converter path still has no duty correction.
+the duty, so the buffer stayed at 0.13 um.
+
+**The duty servo's reference crept after the start.** The buffer's duty servo first took VREF from two rhigh of 200
+kohm (2 x 288 um) and a 10 x 10 um cap_cmim in blq_s2cbias. In the iq testbench (``signoff sim``, 30 samples at tt)
+every sample failed the settling check, sample 1 by 0.076 points over the window. The deck starts without a clock, so
+each integrator starts with VT at a rail, and as the four of them slew their tails kick VREF through the pairs' gate
+capacitance, here by 15 mV, which then decayed with the divider's 16 ns. Divider resistors of 50 kohm (4 x 144 um,
+the same area, so the same mismatch) at 12 uA take VREF back within about 25 ns, and every sample settled (at most
+0.019 points). The divider's power-down header is 20 um wide, so that its drop moves VREF by about 1 mV.
+
+**The duty servo settled slowly at ss_hot.** With each integrator's tail at about 21 uA (15 uA at ss_hot) from a 1:1
+mirror, 7 of 30 mismatch samples at ss_hot (``signoff sim --corner ss_hot``, outside sign-off) still moved 0.052 to
+0.074 points over the window, while VT crept down from the rail where it started. The bias diode is now a quarter of
+the tail's width, which puts about 30 uA in the tail (19 uA at ss_hot) for 41 uA in all against 46 uA, and a run of
+the same 30 samples at ss_hot then settled every one (at most 0.024 points), with duty from 49.23 to 50.70%.
+
+**The trim branches' middle nodes floated past the rails.** Without keepers the soa bench at ff_cold (``signoff
+sim``) read 0.130 V of excess, all of it new: with VT high MPTV is off, and the node between it and MPTI took the
+charge that the input's edges coupled in and held it, so MPTI saw 1.45 V from drain to source in the start-up ramp,
+and MNTI 1.42 V on entering power-down, against 1.32 V. Keepers of 0.15/4 um on both nodes (1 to 9 uA at a full drop)
+were too weak: each input edge still coupled in more than they took out within a cycle, and the excess was 0.102 V,
+at the PMOS keeper and MPTI in the start-up ramp. With MPK at 0.3/0.5 um and MNK at 0.15/1 um (12 to 33 uA at a full
+drop) the same run lists no buffer device over its rating (the closest 0.021 V under it), and the excess is the
+TSPC's, 0.0645 V against 0.0637 V before the servo.
 
 Feedback divider
 ----------------

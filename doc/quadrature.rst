@@ -3,9 +3,9 @@ Quadrature and duty
 
 The four clock outputs take their edges from the divide-by-2. The master latch drives one converter (blq_s2c),
 whose two outputs OUT and OUTB give I and IB, and the slave drives the converter of Q and QB. Each of the four
-outputs feeds its own output buffer (blq_obuf). Only
-rising edges set the quadrature figure, while the duty figure takes both. Every figure on this page is a schematic
-figure with estimated wire loads, at 1.6 GHz out.
+outputs feeds its own output buffer (blq_obuf), whose duty servo holds the output at 50%. Only rising edges set the
+quadrature figure, while the duty figure takes both. Every figure on this page is at 1.6 GHz out, and each names the
+form of the cells it was run on; a figure that names none is a schematic figure with estimated wire loads.
 
 The converter
 -------------
@@ -101,14 +101,39 @@ fF come from the power-down lines, which reach the VCM pair on the left side onl
 The output buffer
 -----------------
 
-blq_obuf is two inverters. Its first stage was stacked on a power-down NMOS (MNH), which opened within about 50 ps
-of PD while the converter went on switching until VCM had decayed, and each falling edge then pumped the node between
-MNI and MNH below ground (MNI held 1.374 V from drain to source at tt, over its 1.32 V rating). The converter now
-holds its outputs low from PD itself, so the foot is gone: MNI goes to ground, and MPH, turned on by PD, holds the
-first stage's output high. Without the stack the first stage no longer loses about a point of duty, so it is
-12/0.13 um over 8/0.13 um, which leaves CLK at 50.46 (tt), 50.03 (ss_hot) and 50.51% (ff_cold) behind the converter
-with its header, in a scratch copy of the s2c deck without mismatch (schematic). The output stage is unchanged, 36
-um at 0.2 um over 24 um.
+blq_obuf is two inverters with a duty servo around the first. The clock, taken after the second inverter, is averaged
+by two RC sections (RF1 and RF2, rhigh of about 10 kohm, with CF1 and CF2, 4 x 4 um cap_cmim, and the pair's gate on
+the second), and a five-transistor integrator compares that mean with VREF. Its output VT drives two trim branches
+beside the first inverter (MPI 8 um over MNI 5 um, both 0.13 um): a pull-up branch of MPTI (8 um, gated by the input)
+over MPTV (8 um, gated by VT) and a pull-down branch of MNTI over MNTV (6 um each), whose middle nodes weak keepers
+(MPK, 0.3/0.5 um, and MNK, 0.15/1 um) hold at their rails while the VT device is off. A higher VT weakens the pull-up
+and strengthens the pull-down, so the first inverter's output falls earlier and rises later and the clock's duty
+rises. With VT held by a source in the s2c testbench's deck at tt (run by hand, converter extracted, buffer
+schematic) the clock read 47.40% at 0.3 V, 50.34% at 0.6 V and 53.48% at 0.9 V, about 10 points a volt and 3 points
+of range either way.
+
+The integrator is an NMOS pair of 4/1 um on a PMOS mirror of 8/2 um. Its tail takes about 30 uA at tt (19 uA at
+ss_hot, 46 uA at ff_cold) from a bias diode a quarter of its width, fed through RB (rhigh, about 50 kohm, 11 uA at
+tt) and MPBS, which opens in power-down (operating point of the buffer alone). The pair's threshold mismatch (about 2
+mV) is 0.16 points of duty, about what remains: over the 30 samples at tt the lowest cycle of each run spreads by
+0.13 points (sigma). Its only integrating capacitance is the trim gates and the drains on VT, so from a rail it
+settles before the iq testbench's window opens at 24 ns (each run's drift over the window is in Results). VREF is
+half of VDD12 from two rhigh of 50 kohm in blq_s2cbias, 4 x 144 um each, so their mismatch moves VREF by about 0.9 mV
+(0.07 points). One VREF serves the four buffers, so its error moves all four duties alike and leaves the spacing of
+the rising edges. A 10 x 10 um cap_cmim holds it against the kicks of the four pairs while they slew at the start
+(doc/failures.rst), and its 20 um header opens in power-down.
+
+The servo moves the rising and the falling edge of the clock against each other, so it takes the half-width errors of
+the converter and of the buffer out of the rising edges. It does not move the edge centres, which are delay
+differences between the paths, and those now set the quadrature figure.
+
+With the drive stopped the first inverter's input rests at a rail, and then no value of VT can move the clock: VT
+goes to a rail and stays there, and the s2c testbench sees no edge at CLK or CLKB over the last 50 ns of its 260 ns
+hold at any corner, nor on the five mismatch seeds at tt. In power-down MNVZ holds VT low, MPH holds the first
+inverter's output high and the clock rests low, and the tail and VREF's divider draw nothing. The iq testbench starts
+from an operating point without a clock, where each VT sits at a rail, and reads the duty from 24 ns.
+
+The output stage is 36 um at 0.2 um over 24 um at 0.13 um.
 
 Skew budget
 -----------
@@ -184,11 +209,11 @@ error.
 The duty-loop converter that followed took the half-width at the clock output from 1.65 to 0.64 ps and left the
 centre spread (1.68 ps), so the rising edge spread 1.70 ps (iq testbench deck run by hand, 30 samples, tt).
 
-The present converter has no loop, so every offset from the deciding stage to the buffer moves the rising edge
-again. The two mirror-image halves average the deciding pairs' and the first inverters' errors, which is worth a
+The converter has no loop, so every offset from its deciding stage to OUT moves the rising edge again, and the
+buffer's servo takes the half-width back out at CLK. The two mirror-image halves average the deciding pairs' and the first inverters' errors, which is worth a
 factor of about 1.4 on those stages and no more. The split below comes from one converter with its buffer (the s2c
-testbench deck run by hand, 30 samples, tt, no divider), measured from the drive's own crossing. Each node's figure
-is the spread up to that node, in ps (sigma).
+testbench deck run by hand, 30 samples, tt, no divider, the buffer before its servo), measured from the drive's
+own crossing. Each node's figure is the spread up to that node, in ps (sigma).
 
 .. list-table::
    :header-rows: 1
@@ -218,72 +243,74 @@ is the spread up to that node, in ps (sigma).
      - 1.52
      - 1.37
 
-With the divider's 0.82 ps this is about 2.2 ps for each clock output, against 1.70 ps with the duty loop, and the
-iq testbench gives 5.96 degrees worst of 30 (table below).
+With the divider's 0.82 ps this was about 2.2 ps for each clock output. The servo takes out the half-width at CLK,
+which leaves the centre's 1.52 ps and the divider's 0.82 ps, about 1.7 ps, and the quadrature figures below.
 
 Results
 -------
+
+Every figure below is a ``signoff sim`` run of the iq testbench on the present circuit, with the divider and the
+converters extracted and their fingers merged and the buffers and biases as schematics: 30 mismatch samples at each
+corner (seeds 1 to 30, which sign-off takes at tt only) and one run without mismatch at each corner. A run whose duty
+moves by more than 0.05 points between the halves of its window (24 to 40 ns) fails; none did.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Duty loop, buffer and drawn divider
-     - Symmetric converter, no loop
-   * - quadrature_error (30 samples, tt)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - quadrature_error (30 samples)
      - 4 deg
-     - 3.21 deg, none above
-     - 5.96 deg, 4 of 30 above (22 samples settled)
-   * - quadrature_error_stretch
+     - 6.98 deg, 3 over
+     - 7.00 deg, 7 over
+     - 6.19 deg, 2 over
+   * - quadrature_error_stretch (30 samples)
      - 2 deg
-     - 3.21 deg, 12 of 30 above
-     - 5.96 deg, 25 of 30 above
-   * - duty_cycle_low and duty_cycle_high (30 samples, tt)
+     - 18 over
+     - 19 over
+     - 17 over
+   * - duty_cycle_low and duty_cycle_high (30 samples)
      - 48 to 52%
-     - 49.22 to 50.72%
-     - 48.06 to 51.62%
+     - 49.54 to 50.62%
+     - 49.43 to 50.77%
+     - 49.59 to 50.61%
    * - duty_cycle_low_corners and duty_cycle_high_corners
      - 48 to 52%
-     - 49.52 (ff_cold) to 50.54% (ss_hot)
-     - 49.11 (ss_hot) to 50.02% (ff_cold)
+     - 50.01 to 50.05%
+     - 49.99 to 50.06%
+     - 50.02 to 50.06%
    * - quadrature_error_corners
      - 4 deg
-     - 0.26 deg
-     - 0.33 deg (ss_hot)
-   * - s2c_duty_error (at OUT, s2c testbench)
-     - 2%
-     - 0.33 (tt), 4.40 (ss_hot), 0.45% (ff_cold), drawn
-     - 0.99 (tt), 0.27 (ss_hot), 1.19% (ff_cold)
+     - 0.32 deg
+     - 0.34 deg
+     - 0.30 deg
+   * - largest duty drift of a run over its window
+     - 0.05 points
+     - 0.019 points
+     - 0.036 points
+     - 0.011 points
 
-Both columns are ``signoff sim`` runs of the iq testbench with the drawn divider extracted and the converters and
-output buffers as schematics, at tt with 30 samples and at tt, ss_hot and ff_cold without. The duty-loop column read
-its figures from 40 ns of a 60 ns run. The new column reads the worst cycle after 15 ns (now 24 ns) and fails a run whose duty
-still moves by more than 0.05 points between the two halves of that window. Eight of the 30 samples failed that
-check (0.055 to 0.070 points), so the sign-off rows read not measured. The figures in the table take all 30 samples
-from their written outputs. The slow part is a start-up drift of VCM and of the divider's outputs over the first
-50 ns, not a loop. Every run without mismatch settled (0.014 to 0.037 points).
-
-With both cells drawn and extracted (``signoff sim`` of the iq testbench, the converter's fingers merged as in
-sign-off) the 30 samples give 6.94 degrees worst, 5 above 4, and duty from 47.66 to 52.28%, while the corners give
-0.36 degrees and 49.00 (ss_hot) to 49.91% (ff_cold). With Magic's per-finger extraction, where each finger draws its
-own mismatch, the same run gave 5.66 degrees, 6 above 4, and 47.81 to 51.69%. The quadrature and duty rows with
-mismatch stand on the pending list.
+Sample 1 gives the worst quadrature at every corner, so the figure follows that draw more than the corner. Devices
+added ahead of the converters in the netlist renumber every later device, so two circuits' 30 samples are
+different draws, and their quadrature figures differ by chance as well as by design.
 
 ``make iq-samples`` runs the iq testbench over 120 further mismatch draws at tt (``--seed 2``), beyond the 30 that
-sign-off takes, in about 12 minutes and 93 CPU minutes on eight cores. Its last run, with both cells extracted and
-the divider's loads on their own bias (VBP), gave duty from 48.32 to 51.70% at the four outputs, every sample inside
-48 to 52%, and quadrature from 0.51 to 6.62 degrees, 25 of 120 samples above 4, so the target exits non-zero on the
-quadrature row. The sign-off run's own 30 samples on the same circuit gave 48.62 to 51.45% (``signoff sim``, working
-tree of the commit that gave the divider its load bias). Over these 150 samples the duty rows keep a margin of
-0.3 points at the low end, with no duty correction in the converter path.
+sign-off takes, and exits non-zero on any row those draws miss. Its run on the present circuit took 23.7 minutes and
+120 CPU minutes on eight cores beside other benches, and found no operating point in 1 of the 120 draws (sample
+20072: ngspice's operating point and its transient start both failed, with a singular matrix at the internal node of
+the kit's rhigh model in the Q buffer's second filter resistor after that model reported a NaN temperature), so the
+target exits non-zero and that draw counts as a failed run, not as a pass. The other 119 draws gave duty from 49.31
+to 50.84% at the four outputs and quadrature from 0.43 to 6.81 degrees, 12 above 4, and every one of them settled (at
+most 0.019 points). The kit's resistor model prints the same NaN warning in 94 of the 120 runs, and in one other draw
+(sample 20057) the operating point was found only by source stepping after both gmin steppings failed.
 
 With the drive held at its mean, the s2c testbench sees no edge at OUT or at CLK over the last 50 ns of a 260 ns hold
 at any corner. OUT rests high at tt and ss_hot and low at ff_cold, as mismatch and the tiny asymmetries of the
 schematic pick.
 
-A testbench that moved one parameter of one buffer device at a time by one sigma (tt) gave the buffer 1.12 ps of
-rising-edge spread, 0.89 ps of it from the kit's 2 nm length draw on the 0.13 um output PMOS. The buffer's output
-PMOS is now 36 um at 0.2 um and its first stage 1.5 times wider, which leaves the buffer 0.87 ps. The power-down
-gate of the buffer stays on the rising edge, because with every output held low in power-down the device that
-blocks that state is in series on the edge that leaves it, at whichever stage the gate sits. It is made wide instead.
+A testbench that moved one parameter of one device at a time by one sigma (tt) gave the buffer before the servo
+1.12 ps of rising-edge spread, 0.89 ps of it from the kit's 2 nm length draw on a 0.13 um output PMOS, which is why
+the output PMOS is 36 um at 0.2 um.

@@ -8,15 +8,15 @@ xvbck VBCK VBP IB_DIV PD VDD12 VSS blq_vbck
 xdiv CKP CKN CKPL CKNL IP IN QP QN VDD12 VSS blq_div2
 
 * converters: the master latch's gives I and IB from its two outputs, the slave latch's Q and QB
-xvcm VCM PD VDD12 VSS blq_s2cbias
+xvcm VCM PD VREF VDD12 VSS blq_s2cbias
 xconv_i IP IN CONV_I CONV_IB VDD12 VSS VCM PD blq_s2c
 xconv_q QP QN CONV_Q CONV_QB VDD12 VSS VCM PD blq_s2c
 
-* output buffers
-xbuf_i CONV_I PD CLK_I VDD12 VSS blq_obuf
-xbuf_ib CONV_IB PD CLK_IB VDD12 VSS blq_obuf
-xbuf_q CONV_Q PD CLK_Q VDD12 VSS blq_obuf
-xbuf_qb CONV_QB PD CLK_QB VDD12 VSS blq_obuf
+* output buffers, each holding its clock at 50% against the shared VREF
+xbuf_i CONV_I PD VREF CLK_I VDD12 VSS blq_obuf
+xbuf_ib CONV_IB PD VREF CLK_IB VDD12 VSS blq_obuf
+xbuf_q CONV_Q PD VREF CLK_Q VDD12 VSS blq_obuf
+xbuf_qb CONV_QB PD VREF CLK_QB VDD12 VSS blq_obuf
 
 * FBCLK tap on CLK_I, with an identical tap on each other phase so that all four see one load. The CLK_Q tap feeds
 * the ratio prescaler.
@@ -37,6 +37,7 @@ xcw_in IN VSS cparasitic c=10f
 xcw_qp QP VSS cparasitic c=10f
 xcw_qn QN VSS cparasitic c=10f
 xcw_vcm VCM VSS cparasitic c=10f
+xcw_vref VREF VSS cparasitic c=10f
 xcw_conv_i CONV_I VSS cparasitic c=5f
 xcw_conv_ib CONV_IB VSS cparasitic c=5f
 xcw_conv_q CONV_Q VSS cparasitic c=5f

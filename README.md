@@ -38,12 +38,12 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | divider_low_end | at most 1.8 GHz | 1.15 GHz worst (ff_cold), 1.0 GHz (sweep limit) at tt and ss_hot; 1.0 GHz at ss, -40 C, 1.14 V (doc/crossings.rst) | divider bench, divider and converters extracted | met |
 | divider_high_end | at least 4.0 GHz | 5.625 GHz worst (ff_cold), 5.875 (tt), 6.0 GHz (sweep limit) at ss_hot; 4.375 GHz at ss, -40 C, 1.14 V, where the divider before its separate load bias stopped under 4.0 GHz (doc/crossings.rst, signoff/pending) | divider bench, divider and converters extracted | met |
 | divider_fast_hot (own) | 0 steps missed, 1.8 to 4.0 GHz | 0 at ff, 125 C, 1.26 V | divider_hot bench, 0.125 V drive, divider extracted | met |
-| quadrature_error | at most 4 deg, 30 samples | 5.85 deg, 4 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
-| quadrature_error_corners | at most 4 deg | 0.78 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
-| quadrature_error_stretch | at most 2 deg, 30 samples | 5.85 deg, 25 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
-| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 48.62 to 51.45%; 48.32 to 51.70% over 120 further draws (make iq-samples) | iq bench, tt, divider and converters extracted | met |
-| duty_cycle_low_corners | at least 48% | 49.06% (ss_hot) | iq bench, divider and converters extracted | met |
-| duty_cycle_high_corners | at most 52% | 50.20% (ff_cold) | iq bench, divider and converters extracted | met |
+| quadrature_error | at most 4 deg, 30 samples | 6.98 deg, 3 of 30 over | iq bench, tt, divider and converters extracted, buffers schematic | open |
+| quadrature_error_corners | at most 4 deg | 0.34 deg worst (ss_hot) | iq bench, divider and converters extracted | met |
+| quadrature_error_stretch | at most 2 deg, 30 samples | 6.98 deg, 18 of 30 over | iq bench, tt, divider and converters extracted | stretch, missed |
+| duty_cycle_low, duty_cycle_high | 48 to 52%, 30 samples | 49.54 to 50.62%; 49.31 to 50.84% over 119 further draws, one of 120 found no operating point (make iq-samples) | iq bench, tt, divider and converters extracted | met |
+| duty_cycle_low_corners | at least 48% | 49.99% (ss_hot) | iq bench, divider and converters extracted | met |
+| duty_cycle_high_corners | at most 52% | 50.06% (ss_hot) | iq bench, divider and converters extracted | met |
 | lock_typical | at most 50 ps | 7.32 ps | loop bench, tt, settling run | met |
 | lock | at most 50 ps | 7.32 (tt), 6.67 (ss_hot), 7.88 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
@@ -74,18 +74,17 @@ is at ff_cold: 0.064 V at the gate-to-drain of the TSPC's XM9 in the start-up ra
 devices on entering power-down. The output buffer's foot, whose node the converter pumped below ground on entering power-down, is gone,
 and each level-shifter follower has its own collector resistor.
 
-The quadrature row with mismatch is missed. The converter has no duty correction, so the half-width errors of its
-deciding stage, inverters and buffer reach the rising edges: one converter and buffer spreads its rising edge by
-about 1.6 to 1.7 ps (sigma, schematic), 1.57 ps of it half-width. Two converters now serve the four outputs (I and
-IB from the master latch's, Q and QB from the slave's), which brought the loop's power from 29.15 to 25.05 mW, and
-the worst of 30 samples has been 4.4 to 7.8 deg in the runs of this arrangement (schematic 4.22 and 4.41 deg,
-extracted 7.82, 5.62, 6.54 and 5.85 deg; the four converters before gave 4.57 deg extracted, 5.13 on the schematic).
-Adding devices to the level shifter or the clock bias renumbers every later device and so redraws every sample,
-which moved the figure from 5.62 to 6.54 deg between the CI runs of 01f8da7 and 59b795b, so one run's worst sample
-carries about a degree of chance either way. Over 120 further draws (`make iq-samples`) the worst is 6.62 deg, 25
-over 4, and the duty stays within 48.32 to 51.70%. The attempts are in doc/failures.rst, among them a first duty correction in
-the output buffer, and doc/quadrature.rst describes the converter. Both drawn cells are judged with their fingers
-merged (see Drawn cells).
+The quadrature row with mismatch is missed. Each output buffer holds its clock at 50% with a duty servo: the clock's
+mean, taken through two RC sections, is compared with VREF (half of VDD12 from blq_s2cbias, shared by the four
+buffers) in a five-transistor integrator, whose output trims two branches beside the buffer's first inverter. It
+takes the half-width errors of the converter and the buffer out of the rising edges, so the duty over the 30 samples
+at tt is 49.54 to 50.62%, but the edge centres, which are delay differences between the paths, remain: one converter
+and buffer leaves about 1.5 ps (sigma) of centre spread and the divider 0.8 ps, and the worst of the 30 samples is
+6.98 deg, 3 over 4. Two converters serve the four outputs (I and IB from the master latch's, Q and QB from the
+slave's). Adding devices ahead of the converters renumbers every later device and so redraws every sample, which
+has moved the worst sample by about a degree either way between circuits. The attempts are in doc/failures.rst, and
+doc/quadrature.rst describes the converter, the buffer and the figures at every corner. Both drawn cells are judged
+with their fingers merged (see Drawn cells).
 
 The clean-clone CI run of cea0332 took 57.6 minutes (exit 0) on 8 cores and used 423 CPU minutes (25191 s user and
 185 s system, `/usr/bin/time -v`), and the run of 00a9739 before it 49.7 minutes and 370 CPU minutes, both over the
