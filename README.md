@@ -24,7 +24,7 @@ are drawn, and every bench that holds them simulates their extracted netlists (c
 parallel fingers merged, see Drawn cells). "Worst" is over tt, ss_hot and ff_cold unless the row names
 fewer. Every row not met stands on the pending list, `signoff/pending`, with its reason.
 
-Figures come from the clean-clone `bash .ci/run` of commits 00a9739 and cea0332 (empty HOME, 8 cores, the same figures), whose
+Figures come from the clean-clone `bash .ci/run` of commit 3bda270 (empty HOME, 8 cores), whose
 `signoff run signoff/blaquad.toml` at tt, ss_hot and ff_cold passed 40 of 43 spec items, every miss on the
 pending list. signoff's own table words every row "on the schematic", because most cells are still schematics; the
 rows marked "extracted" ran the drawn cells' extracted netlists, as each run's cells file shows.
@@ -47,9 +47,9 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | lock_typical | at most 50 ps | 7.32 ps | loop bench, tt, settling run | met |
 | lock | at most 50 ps | 7.32 (tt), 6.67 (ss_hot), 7.88 ps (ff_cold) | loop bench, settling run | met |
 | lock_count | 0 cycles | 0 at every corner | loop bench, ten transistor cycles, divider and converters extracted | met |
-| lock_correction | at least 1 mV | 2.58 (tt), 3.21 (ss_hot), 2.55 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
+| lock_correction | at least 1 mV | 2.70 (tt), 3.12 (ss_hot), 2.56 mV (ff_cold) | loop bench, ten transistor cycles, divider and converters extracted | met |
 | reference_spur | at most -35 dBc | -68.01 (tt), -71.52 (ss_hot), -68.00 dBc (ff_cold) | loop bench, settling run | met |
-| power | at most 30 mW | 25.07 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
+| power | at most 30 mW | 25.58 mW | loop bench, tt, ten transistor cycles, divider and converters extracted | met |
 | model_agreement | at most 20% | 3.29 (tt), 10.32 (ss_hot), 3.37% (ff_cold), the worst of both steps | loop bench, model at the lock band against the settling run's 0.5 ns and 20 ps steps | met |
 | bandwidth_low | at least 2.5 MHz | 3.43 MHz worst (ss_hot) | model bench (model) | met |
 | bandwidth_high | at most 8 MHz | 6.46 MHz worst (ff_cold) | model bench (model) | met |
@@ -62,60 +62,60 @@ rows marked "extracted" ran the drawn cells' extracted netlists, as each run's c
 | pump rows (own) | mismatch 5%, law 1%, enable 5%, offset 20 ps | 1.69%, 0.20%, 2.16%, -6.9 to +3.7 ps | pump bench | met |
 | tspc rows (own) | 0 errors, at least 2.0 GHz | 0, 2.25 GHz (ss_hot) | tspc bench | met |
 | ratio rows (own) | 0 errors, at least 2.0 GHz | 0, 2.81 GHz (ss_hot) | tspc bench, blq_ratio | met |
-| soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.064 V (ff_cold) | soa bench, drawn cells extracted | open |
-| powerdown rows (own) | 20 uA, outputs low | 7.62 uA worst (ss_hot), all low, both detector states, with 10 Gohm from every node to ground; with the floating nodes of blq_tspc and blq_ratio left to leakage the current fails at ff_cold | powerdown bench, drawn cells extracted | not met |
+| soa_excess (own) | 0 V | 0 (tt), 0 (ss_hot), 0.0645 V (ff_cold) | soa bench, drawn cells extracted | open |
+| powerdown rows (own) | 20 uA, outputs low | 7.73 uA worst (ss_hot), all low, both detector states, with 10 Gohm from every node to ground; with the floating nodes of blq_tspc and blq_ratio left to leakage the current fails at ff_cold | powerdown bench, drawn cells extracted | not met |
 | preset rows (own) | 200 ns, one gate per state | 188.9 ns worst (ss_hot), 0 wrong states | preset bench | met |
 
 The loop's bandwidth sits inside its 2.5 to 8 MHz window at every corner, band and N, because the detector has no
 pulse shrink (its slope near zero is about 1.36 times the pump current) and the pump runs at 21 uA in band 3. The
 jitter estimate then rests on the loop's own noise: at ff_cold the ring tails' bias (VBT) carries about 69% of it
 and the V-to-I 19%. The attempts on each row that missed are kept in `doc/attempts.rst`. The soa bench's only excess
-is at ff_cold: 0.064 V at the gate-to-drain of the TSPC's XM9 in the start-up ramp, and 0.007 V at three converter
+is at ff_cold: 0.0645 V at the gate-to-drain of the TSPC's XM9 in the start-up ramp, and 0.005 V at three converter
 devices on entering power-down. The output buffer's foot, whose node the converter pumped below ground on entering power-down, is gone,
 and each level-shifter follower has its own collector resistor.
 
 The quadrature row with mismatch is missed. Each output buffer holds its clock at 50% with a duty servo: the clock's
 mean, taken through two RC sections, is compared with VREF (half of VDD12 from blq_s2cbias, shared by the four
 buffers) in a five-transistor integrator, whose output trims two branches beside the buffer's first inverter. It
-takes the half-width errors of the converter and the buffer out of the rising edges, so the duty over the 30 samples
-at tt is 49.54 to 50.62%, but the edge centres, which are delay differences between the paths, remain: one converter
-and buffer leaves about 1.5 ps (sigma) of centre spread and the divider 0.8 ps, and the worst of the 30 samples is
-6.98 deg, 3 over 4. Two converters serve the four outputs (I and IB from the master latch's, Q and QB from the
+takes the half-width errors of the converter and the buffer out of the rising edges, which keeps the duty rows met
+with a margin of more than a point, but the edge centres, which are delay differences between the paths, remain: one
+converter and buffer leaves about 1.5 ps (sigma) of centre spread and the divider 0.8 ps, which sets the quadrature
+figure in the table. Two converters serve the four outputs (I and IB from the master latch's, Q and QB from the
 slave's). Adding devices ahead of the converters renumbers every later device and so redraws every sample, which
 has moved the worst sample by about a degree either way between circuits. The attempts are in doc/failures.rst, and
 doc/quadrature.rst describes the converter, the buffer and the figures at every corner. Both drawn cells are judged
 with their fingers merged (see Drawn cells).
 
-The clean-clone CI run of cea0332 took 57.6 minutes (exit 0) on 8 cores and used 423 CPU minutes (25191 s user and
-185 s system, `/usr/bin/time -v`), and the run of 00a9739 before it 49.7 minutes and 370 CPU minutes, both over the
-200 CPU minutes that a 2-core CI machine can give within 120 minutes (ci_cpu on the pending list). Both ended SIGNOFF
-OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and blq_s2c.toml. The macro's spec
-items took 3147 s and its faults 212 s in the later run. Every bench took about twice its wall time of the earlier
-runs (59b795b: 25.5 minutes and 160 CPU minutes), the logic and flow benches too, which hold no circuit. Outside CI,
-one after the other on the same machine, the divider bench at tt used 438 CPU s on the circuit before the divider's
-load bias and 444 CPU s after it, and the logic bench 359 CPU s against 430 in an earlier run, so the growth comes
-with the fully loaded machine and not with the circuits. signoff runs up to eight benches at once in the order of
-the specification's rows, and most benches run their own independent runs side by side (one folder and one thread
-each). The loop, ring, divider and the drawn cells' benches run at the normal priority, the flow at niceness 5 and
-the rest at niceness 10, so that the loop's chain of runs keeps its cores. The times below are those of the run of
-cea0332:
+The clean-clone CI run of 3bda270 took 55.5 minutes (exit 0) on 8 cores and used 413 CPU minutes (24625 s user and
+173 s system, `/usr/bin/time -v`), and the runs of cea0332 and 00a9739 before it 57.6 and 49.7 minutes and 423 and
+370 CPU minutes, all over the 200 CPU minutes that a 2-core CI machine can give within 120 minutes (ci_cpu on the
+pending list). Each ended SIGNOFF OPEN for blaquad.toml (faults 3 of 3 caught) and SIGNOFF PASS for blq_div2.toml and
+blq_s2c.toml. The macro's spec items took 3046 s and its faults 201 s in the run of 3bda270. Every bench took about
+twice its wall time of the earlier runs (59b795b: 25.5 minutes and 160 CPU minutes), the logic and flow benches too,
+which hold no circuit. Outside CI, one after the other on the same machine, the divider bench at tt used 438 CPU s on
+the circuit before the divider's load bias and 444 CPU s after it, and the logic bench 359 CPU s against 430 in an
+earlier run, so the growth comes with the fully loaded machine and not with the circuits. signoff runs up to eight
+benches at once in the order of the specification's rows, and most benches run their own independent runs side by
+side (one folder and one thread each). The loop, ring, divider and the drawn cells' benches run at the normal
+priority, the flow at niceness 5 and the rest at niceness 10, so that the loop's chain of runs keeps its cores. The
+times below are those of the run of 3bda270, each from its command's start to its log's last write:
 
 | Bench | Runs | Wall time in CI | Time-out |
 |---|---|---|---|
-| ring | 40 points and 16 drift points a corner | 717 to 779 s | 30 min |
-| divider | 28 inputs and the edges' bisection a corner, KLU | 537 to 694 s | 30 min |
-| divider_hot | 23 inputs at ff, 125 C, 1.26 V | 125 s | 30 min |
-| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 43 to 285 s a run | 30 min |
-| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 1661 to 1674 s | 60 min |
-| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1239 to 1560 s | 60 min |
-| soa | six modes | 885 to 1016 s | 60 min |
-| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 1138 s | 60 min |
-| flow | the stock OpenROAD flow and its timing at two libraries | 1137 s | 60 min |
-| pump, tspc, preset, powerdown | | 109 to 357 s | 30 min |
-| div2 (blq_div2.toml) | coarse steps, then bisection | 182 to 245 s | 30 min |
-| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 251 to 319 s | 30 min |
+| ring | 40 points and 16 drift points a corner | 679 to 739 s | 30 min |
+| divider | 28 inputs and the edges' bisection a corner, KLU | 604 to 732 s | 30 min |
+| divider_hot | 23 inputs at ff, 125 C, 1.26 V | 128 s | 30 min |
+| iq | 30 samples at tt and three corners, 40 ns in 8 ps steps each, KLU | 54 to 314 s a run | 30 min |
+| model | block runs, noise decks, 24 drift points and the lock-time model on eight workers | 1547 to 1577 s | 60 min |
+| loop | VMID, lock, fit, settling run with both steps, transistor runs, the lock band's pump | 1059 to 1607 s | 60 min |
+| soa | six modes | 876 to 979 s | 60 min |
+| rtl | fourteen groups of cocotb cases and the reset test, six at a time | 1070 s | 60 min |
+| flow | the stock OpenROAD flow and its timing at two libraries | 1094 s | 60 min |
+| pump, tspc, preset, powerdown | | 91 to 336 s | 30 min |
+| div2 (blq_div2.toml) | coarse steps, then bisection | 159 to 227 s | 30 min |
+| s2c (blq_s2c.toml) | duty and the held drive, three corners and five mismatch seeds at tt | 290 to 355 s | 30 min |
 
-Every bench finished in under half its time-out; the closest was the model bench (1674 of 3600 s).
+Every bench finished in under half its time-out; the closest was the loop bench (1607 of 3600 s).
 
 Runs whose inputs are unchanged are kept in `build/runs` and taken again by any bench: the ring and model benches
 share their ring and drift points, the loop bench the lock band's pump run, and the copy of the project in which
@@ -176,10 +176,10 @@ and the converter's N half mirrors its P half.
 | Cell | Area | Wiring | DRC, LVS | Own row | Figure (extracted) | Status |
 |---|---|---|---|---|---|---|
 | blq_div2 | 1059.2 um2 (59.3 x 17.9 um) | 108.8 fF | 0 errors, match | div2_high_end, at least 4.0 GHz | 6.0 (tt), 6.0 (ss_hot, both the sweep's end), 5.8 GHz (ff_cold) | met |
-| blq_s2c | 1987.0 um2 (43.0 x 46.2 um) | 282.4 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.08 (tt), 1.31 (ss_hot), 0.50% (ff_cold) | met |
+| blq_s2c | 1987.0 um2 (43.0 x 46.2 um) | 282.4 fF | 0 errors, match | s2c_duty_error, at most 2% | 0.12 (tt), 1.30 (ss_hot), 0.48% (ff_cold) | met |
 | blq_s2c | | | | s2c_held_edges, 0 edges with the drive stopped | 0 at every corner | met |
 | blq_s2c | | | | s2c_held_edges_mismatch (own), the same on seeds 1 to 5 at tt | 0 | met |
-| blq_s2c | | | | s2c_held_current (own), held over clocked current, at most 1 | 0.73 (tt), 0.67 (ss_hot), 0.79 (ff_cold), 0.67 to 0.74 on the seeds | met |
+| blq_s2c | | | | s2c_held_current (own), held over clocked current, at most 1 | 0.71 (tt), 0.65 (ss_hot), 0.77 (ff_cold), 0.65 to 0.74 on the seeds | met |
 
 The divider's PMOS loads take the clock through their own 0.1 pF couplings, biased at VBP from a PMOS diode
 replica, and its tails at VBCK from an NMOS diode replica of the tail, so each bias follows its own device over
