@@ -123,9 +123,12 @@ half of VDD12 from two rhigh of 50 kohm in blq_s2cbias, 4 x 144 um each, so thei
 the rising edges. A 10 x 10 um cap_cmim holds it against the kicks of the four pairs while they slew at the start
 (doc/failures.rst), and its 20 um header opens in power-down.
 
-The servo moves the rising and the falling edge of the clock against each other, so it takes the half-width errors of
-the converter and of the buffer out of the rising edges. It does not move the edge centres, which are delay
-differences between the paths, and those now set the quadrature figure.
+Read from the tt run of the iq testbench in the clean-clone CI run of 3bda270 (its deck run again with the buffer's
+nodes written, divider and converters extracted), VT settles at 0.59 V with a ripple of 0.55 to 0.64 V at the clock's
+rate, the same in every cycle, VREF sits at 0.599 V, the pair's tail at 0.18 V and the trim branches' middle nodes
+within 0.07 V of the rails. The servo moves the rising and the falling edge of the clock against each other, so it
+takes the half-width errors of the converter and of the buffer out of the rising edges. It does not move the edge
+centres, which are delay differences between the paths, and those now set the quadrature figure.
 
 With the drive stopped the first inverter's input rests at a rail, and then no value of VT can move the clock: VT
 goes to a rail and stays there, and the s2c testbench sees no edge at CLK or CLKB over the last 50 ns of its 260 ns
